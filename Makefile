@@ -1,0 +1,152 @@
+# fitsize-gates: `make` builds the tool and generates the library; `make test` runs every check.
+# `make help` lists the targets.
+SHELL := /bin/bash
+.DEFAULT_GOAL := all
+NPROC := $(shell nproc)
+BUILD := build
+TOOL := $(BUILD)/tool/fitsize-gates
+TECH := tech/sg13g2
+KIT := $(PDK_ROOT)/ihp-sg13g2
+tech = $(shell python3 -c 'import json,sys; print(json.load(open("$(TECH)/tech.json"))[sys.argv[1]])' $(1))
+KIT_LIB = $(KIT)/$(call tech,kit_liberty_typ)
+KIT_CELLLIST = $(KIT)/$(call tech,kit_celllist)
+KIT_FUNCTIONS := $(BUILD)/kit/functions.txt
+LIB_SPECS := $(sort $(wildcard cells/*.cells))
+TEST_SPECS := $(sort $(wildcard tests/cases/*.cells))
+CELLS_DIR := $(BUILD)/cells
+TEST_CELLS_DIR := $(BUILD)/test-cells
+CORNERS := tt ss ff
+SIM_CORNERS := tt ss
+CHECK := scripts/test/run_check.sh
+RESULTS := $(BUILD)/test/results
+# Cell names come from the specs through the tool, once it exists (see the recursive calls below).
+CELLS ?=
+TEST_CELLS ?=
+
+.SECONDEXPANSION:
+# Generated cells are results, not intermediates: keep them.
+.SECONDARY:
+.PHONY: all help deps tool library test unit ron checks golden clean
+all: library ## build the tool and generate the library into build/cells/
+
+help: ## list the targets
+	@grep -hE '^[a-zA-Z%_-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
+
+deps: ## install missing Debian packages and check the tools and the kit
+	@scripts/deps.sh
+
+tool: deps ## build the fitsize-gates binary and unit tests (CMake, Release)
+	@cmake -S . -B $(BUILD)/tool -DCMAKE_BUILD_TYPE=Release > /dev/null
+	@set -o pipefail; cmake --build $(BUILD)/tool -j $(NPROC) 2>&1 | { grep -vE '^\[|^-- |make\[' || true; }
+
+$(KIT_FUNCTIONS): $(TECH)/tech.json scripts/sta/kit_functions.tcl
+	@mkdir -p $(@D)
+	@echo "kit: reading cell functions from $(notdir $(KIT_LIB)) with OpenSTA"
+	@KIT_LIB=$(KIT_LIB) KIT_CELLLIST=$(KIT_CELLLIST) OUT=$@ sta -no_init -no_splash -exit scripts/sta/kit_functions.tcl
+
+library: tool $(KIT_FUNCTIONS) ## generate every cell of cells/ (in parallel)
+	@$(MAKE) --no-print-directory -j$(NPROC) cells \
+	  CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))"
+
+cell-%: tool $(KIT_FUNCTIONS) ## generate one cell, e.g. make cell-fsg_a211oi_1
+	@$(MAKE) --no-print-directory $(CELLS_DIR)/$*/$*.cdl CELLS=$*
+
+.PHONY: cells
+cells: $(foreach c,$(CELLS),$(CELLS_DIR)/$(c)/$(c).cdl)
+
+# One tool run writes a cell's CDL, Verilog, truth table and sizing report together (or none of them).
+$(CELLS_DIR)/%.cdl: $(TOOL) $(LIB_SPECS) $(KIT_FUNCTIONS) $(TECH)/tech.json $(TECH)/ron.json
+	@start=$$(date +%s.%N); \
+	$(TOOL) generate --tech $(TECH) $(addprefix --spec ,$(LIB_SPECS)) --kit-functions $(KIT_FUNCTIONS) \
+	  --cell $(notdir $*) --out $(CELLS_DIR) && \
+	printf 'generate %-16s %5.2f s\n' $(notdir $*) $$(echo "$$(date +%s.%N) - $$start" | bc)
+
+$(TEST_CELLS_DIR)/%.cdl: $(TOOL) $(TEST_SPECS) $(TECH)/tech.json $(TECH)/ron.json
+	@$(TOOL) generate --tech $(TECH) $(addprefix --spec ,$(TEST_SPECS)) --cell $(notdir $*) --out $(TEST_CELLS_DIR)
+
+# R_on fit: one batched ngspice run per corner (both devices, both points).
+$(BUILD)/ron/%/points.txt: scripts/spice/ron.cir $(TECH)/corners/%.spice
+	@mkdir -p $(@D)
+	@cp $(KIT)/libs.tech/ngspice/.spiceinit $(@D)/ && cp $(TECH)/corners/$*.spice $(@D)/corner.spice
+	@cp scripts/spice/ron.cir $(@D)/
+	@cd $(@D) && PDK=ihp-sg13g2 ngspice -b ron.cir > ngspice.log 2>&1 && grep '^POINT' ngspice.log > points.txt.tmp
+	@mv $@.tmp $@
+
+$(BUILD)/ron/ron.json: $(TOOL) $(foreach c,$(CORNERS),$(BUILD)/ron/$(c)/points.txt)
+	@$(TOOL) ron-fit --tech $(TECH) $(foreach c,$(CORNERS),--points $(c)=$(BUILD)/ron/$(c)/points.txt) --out $@
+
+ron: tool $(BUILD)/ron/ron.json ## measure R_on at every corner and commit-ready copy it to tech/sg13g2/ron.json
+	@cp $(BUILD)/ron/ron.json $(TECH)/ron.json
+	@echo "ron: wrote $(TECH)/ron.json"
+
+test: library ## run every check (unit, R_on, specs, Verilog and ngspice per cell, damage cases)
+	@rm -rf $(RESULTS) $(BUILD)/test/work
+	@mkdir -p $(RESULTS)
+	@$(MAKE) --no-print-directory -k -j$(NPROC) checks \
+	  CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))" \
+	  TEST_CELLS="$$($(TOOL) list $(addprefix --spec ,$(TEST_SPECS)))" || true
+	@scripts/test/summary.sh $(RESULTS)
+
+unit: tool ## unit tests of every stage only (quick)
+	@cd $(BUILD)/tool && ctest --output-on-failure -j $(NPROC)
+
+# --- checks: each writes one result under $(RESULTS) through $(CHECK) --------------------------------
+W := $(BUILD)/test/work
+ALL_CELL_DIRS = $(foreach c,$(CELLS),$(CELLS_DIR)/$(c)) $(foreach c,$(TEST_CELLS),$(TEST_CELLS_DIR)/$(c))
+checks: check-unit check-ron check-bad-specs check-determinism check-kit-duplicates \
+        $(foreach d,$(ALL_CELL_DIRS),check-verilog/$(d)) \
+        $(foreach d,$(ALL_CELL_DIRS),$(foreach k,$(SIM_CORNERS),check-spice-$(k)/$(d))) \
+        $(foreach k,$(SIM_CORNERS),damage-swap-spice-$(k)) damage-swap-verilog damage-ron
+
+.PHONY: check-unit check-ron check-bad-specs check-determinism check-kit-duplicates damage-swap-verilog damage-ron
+check-unit:
+	@$(CHECK) 1-unit all -- bash -c 'cd $(BUILD)/tool && ctest --output-on-failure'
+
+check-ron: $(BUILD)/ron/ron.json
+	@$(CHECK) 1-ron regenerated-equals-committed -- diff -u $(TECH)/ron.json $(BUILD)/ron/ron.json
+
+check-bad-specs:
+	@$(CHECK) 2-spec bad-specs -- scripts/test/bad_specs.sh $(TOOL) $(KIT_FUNCTIONS) $(W)/bad-specs
+
+# The kit's cell list and Liberty functions, read by OpenSTA: no cell of ours may equal a kit cell.
+check-kit-duplicates: $(KIT_FUNCTIONS)
+	@$(CHECK) 2-spec no-kit-duplicate -- $(TOOL) list $(addprefix --spec ,$(LIB_SPECS)) --kit-functions $<
+
+check-determinism:
+	@$(CHECK) 2-spec deterministic-views -- scripts/test/determinism.sh $(TOOL) $(KIT_FUNCTIONS) $(W)/determinism $(CELLS_DIR) $(LIB_SPECS)
+
+check-verilog/%: %/$$(notdir $$*).cdl
+	@$(CHECK) 3-verilog $(notdir $*) -- scripts/test/sim_check.py verilog $* $(W)/verilog/$(notdir $*)
+
+# Damage: A and C swapped in a copy of the AOI21-style cell's Verilog model must fail against the spec.
+AOI21T := $(TEST_CELLS_DIR)/fsg_aoi21t_1
+damage-swap-verilog: $(AOI21T)/fsg_aoi21t_1.cdl
+	@rm -rf $(W)/damage-verilog && mkdir -p $(W)/damage-verilog/fsg_aoi21t_1
+	@cp $(AOI21T)/fsg_aoi21t_1.truth $(W)/damage-verilog/fsg_aoi21t_1/
+	@scripts/test/swap_pins.py $(AOI21T)/fsg_aoi21t_1.v A C > $(W)/damage-verilog/fsg_aoi21t_1/fsg_aoi21t_1.v
+	@$(CHECK) --expect-fail SIM-0001 5-damage swap-A-C-verilog -- scripts/test/sim_check.py verilog \
+	  $(W)/damage-verilog/fsg_aoi21t_1 $(W)/damage-verilog/sim
+
+# Damage: a committed R_on table with one value changed must differ from the regenerated one.
+damage-ron: $(BUILD)/ron/ron.json
+	@mkdir -p $(W)/damage-ron
+	@sed '0,/"nmos_ohm_um": [0-9]/s//&1/' $(TECH)/ron.json > $(W)/damage-ron/ron.json
+	@$(CHECK) --expect-fail nmos_ohm_um 5-damage ron-value-changed -- diff -u $(W)/damage-ron/ron.json $<
+
+define spice_check
+check-spice-$(1)/%: %/$$$$(notdir $$$$*).cdl
+	@$$(CHECK) 4-spice-$(1) $$(notdir $$*) -- scripts/test/sim_check.py spice $$* $(1) $$(W)/spice-$(1)/$$(notdir $$*)
+
+# Damage: A and C swapped in a copy of the AOI21-style cell's CDL must be caught by the ngspice check.
+damage-swap-spice-$(1): $$(AOI21T)/fsg_aoi21t_1.cdl
+	@mkdir -p $$(W)/damage-$(1)
+	@scripts/test/swap_pins.py $$< A C > $$(W)/damage-$(1)/fsg_aoi21t_1.cdl
+	@$$(CHECK) --expect-fail SIM-0001 5-damage swap-A-C-spice-$(1) -- scripts/test/sim_check.py spice \
+	  $$(AOI21T) $(1) $$(W)/damage-$(1)/sim --cdl $$(W)/damage-$(1)/fsg_aoi21t_1.cdl
+endef
+$(foreach k,$(SIM_CORNERS),$(eval $(call spice_check,$(k))))
+
+golden: ron ## regenerate committed data (the R_on table) on purpose
+
+clean: ## remove build/
+	rm -rf $(BUILD)

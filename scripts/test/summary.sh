@@ -1,0 +1,15 @@
+#!/usr/bin/env bash
+# Prints the per-stage timing table and the final 'N passed, N failed' line; fails if any check failed
+# or if no check ran at all.
+set -u
+results=$1
+cat "$results"/*/*.result 2>/dev/null | sort -k2,2 -k3,3 > "$results/all.txt"
+echo
+echo "stage               checks  failed  total s   max s"
+awk '{n[$2]++; t[$2]+=$4; if ($1=="FAIL") f[$2]++; if ($4>m[$2]) m[$2]=$4}
+     END {for (s in n) printf "%-18s %7d %7d %8.1f %7.2f\n", s, n[s], f[s], t[s], m[s]}' "$results/all.txt" | sort
+grep '^FAIL' "$results/all.txt" | sed 's/^/failed: /'
+passed=$(grep -c '^PASS' "$results/all.txt")
+failed=$(grep -c '^FAIL' "$results/all.txt")
+echo "$passed passed, $failed failed"
+[ "$failed" = 0 ] && [ "$passed" -gt 0 ]

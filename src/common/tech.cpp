@@ -1,0 +1,65 @@
+#include "common/tech.hpp"
+
+#include <cstdlib>
+#include <fstream>
+#include <nlohmann/json.hpp>
+#include <regex>
+
+#include "common/error.hpp"
+
+namespace fsg {
+namespace {
+
+nlohmann::json readJson(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw Error("TEC-0001", "cannot read " + path);
+  try {
+    return nlohmann::json::parse(in);
+  } catch (const nlohmann::json::exception& e) {
+    throw Error("TEC-0002", path + ": " + e.what());
+  }
+}
+
+}  // namespace
+
+std::string expandEnv(const std::string& s) {
+  static const std::regex var(R"(\$([A-Za-z_][A-Za-z0-9_]*))");
+  std::string out;
+  auto last = s.cbegin();
+  for (std::sregex_iterator it(s.begin(), s.end(), var), end; it != end; ++it) {
+    const char* value = std::getenv((*it)[1].str().c_str());
+    if (!value) throw Error("TEC-0003", "environment variable " + (*it)[1].str() + " is not set (needed by " + s + ")");
+    out.append(last, s.cbegin() + it->position()).append(value);
+    last = s.cbegin() + it->position() + it->length();
+  }
+  return out.append(last, s.cend());
+}
+
+Tech loadTech(const std::string& dir) {
+  const nlohmann::json j = readJson(dir + "/tech.json");
+  Tech t;
+  t.dir = dir;
+  try {
+    const std::string kitRoot = expandEnv(j.at("kit_root").get<std::string>());
+    t.kitCdl = kitRoot + "/" + j.at("kit_cdl").get<std::string>();
+    t.referenceInverter = j.at("reference_inverter");
+    t.device['N'] = j.at("devices").at("N");
+    t.device['P'] = j.at("devices").at("P");
+    t.sizingCorner = j.at("sizing_corner");
+    const std::string rulePath = kitRoot + "/" + j.at("rule_table").get<std::string>();
+    const nlohmann::json rules = readJson(rulePath).at("drc_rules");
+    auto rule = [&](const char* key) {
+      const std::string id = j.at("rules").at(key);
+      if (!rules.contains(id)) throw Error("TEC-0004", "rule " + id + " is not in " + rulePath);
+      return rules.at(id).get<double>();
+    };
+    t.gridUm = rule("grid");
+    t.gateLengthUm = rule("gate_length");
+    t.minWidthUm = rule("min_width");
+  } catch (const nlohmann::json::exception& e) {
+    throw Error("TEC-0002", dir + "/tech.json: " + e.what());
+  }
+  return t;
+}
+
+}  // namespace fsg

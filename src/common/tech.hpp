@@ -1,0 +1,28 @@
+// Technology data of tech/<kit>/tech.json: where the kit's files are, device names, and rule values
+// looked up by the kit's rule IDs in its own DRC rule table (never retyped here).
+#pragma once
+#include <map>
+#include <string>
+
+namespace fsg {
+
+struct Tech {
+  std::string dir;  // tech/<kit>/
+  std::string kitCdl;
+  std::string referenceInverter;
+  std::map<char, std::string> device;  // 'N' / 'P' -> model name
+  std::string sizingCorner;
+  double gridUm = 0;
+  double gateLengthUm = 0;
+  double minWidthUm = 0;
+
+  std::string ronTablePath() const { return dir + "/ron.json"; }
+  std::string cornerPath(const std::string& corner) const { return dir + "/corners/" + corner + ".spice"; }
+};
+
+Tech loadTech(const std::string& dir);
+
+// Replaces $NAME with the environment's value; an unset variable is an error naming it.
+std::string expandEnv(const std::string& s);
+
+}  // namespace fsg

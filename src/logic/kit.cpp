@@ -1,0 +1,44 @@
+#include "logic/kit.hpp"
+
+#include <algorithm>
+#include <fstream>
+#include <sstream>
+
+namespace fsg::logic {
+
+std::vector<KitCell> readKitFunctions(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw Error("KIT-0002", "cannot read the kit's function list " + path);
+  std::vector<KitCell> cells;
+  std::string line;
+  for (int lineNo = 1; std::getline(in, line); ++lineNo) {
+    std::istringstream fields(line);
+    std::string name, pin, function;
+    fields >> name >> pin;
+    std::getline(fields, function);
+    // XOR and the tie cells' constants cannot be a single complementary stage, so they never equal ours.
+    if (function.find('^') != std::string::npos ||
+        std::none_of(function.begin(), function.end(), [](char c) { return std::isalpha(static_cast<unsigned char>(c)); }))
+      continue;
+    std::replace(function.begin(), function.end(), '*', '&');
+    std::replace(function.begin(), function.end(), '+', '|');
+    const Expr f = parseExpr(function, SourcePos{path, lineNo, static_cast<int>(name.size() + pin.size()) + 2});
+    const size_t underscore = name.rfind('_');
+    const std::string suffix = name.substr(underscore + 1);
+    const bool hasDrive = !suffix.empty() && std::all_of(suffix.begin(), suffix.end(), ::isdigit);
+    cells.push_back({name, hasDrive ? std::stoi(suffix) : 1, TruthTable::of(f, variables(f))});
+  }
+  if (cells.empty()) throw Error("KIT-0003", "the kit's function list " + path + " holds no cell");
+  return cells;
+}
+
+void rejectKitDuplicates(const std::vector<CellSpec>& specs, const std::vector<KitCell>& kit) {
+  for (const CellSpec& s : specs)
+    for (int drive : s.drives)
+      for (const KitCell& k : kit)
+        if (k.drive == drive && equalUpToPermutation(s.truth, k.function))
+          throw Error("LOG-0030", s.pos,
+                      s.name(drive) + " has the function and drive of the kit's " + k.name);
+}
+
+}  // namespace fsg::logic

@@ -1,0 +1,71 @@
+# fitsize-gates
+
+Sizes and (in later stages) lays out complementary static CMOS gates for the IHP SG13G2 open kit, for
+the complex gates sg13g2_stdcell lacks or has in one drive only (AOI211, AOI222, OAI221, AOI33 ...).
+
+What it does now, per cell of `cells/`:
+1. **logic** – parses the spec, rejects what one complementary stage cannot implement, derives the
+   pull-down network from the complement of the output (AND = series, OR = parallel) and the pull-up as
+   its dual (textbook eq. 4.1-4.2, `../shared/references/000_7980f129a7055b95.txt` line 20).
+2. **sizing** – R_on of `sg13_lv_nmos` / `sg13_lv_pmos` fitted from ngspice DC points at |Vds| = VDD and
+   VDD/2 (eq. 4.3, same file line 75) at tt 1.2 V / 25 C, ss 1.08 V / 125 C, ff 1.32 V / -40 C; every
+   series stack sized against its worst-case input pattern (same file lines 91-96) so that the worst-case
+   pull-down and pull-up resistance equal those of the kit's `sg13g2_inv_1` (read from the kit's CDL)
+   times the drive; widths on the kit's grid and at or above its minimum (rule IDs `grid`, `Act_a`).
+3. **views** – CDL in the kit's style, Verilog with a specify block (the style of `sg13g2_stdcell.v`),
+   the spec's truth table and a sizing report.
+
+Layout, extraction, Liberty, LEF and the routed-block proof are the open issues that follow.
+
+## The two commands
+    make          # installs missing Debian packages, builds the tool, generates the library into build/cells/
+    make test     # every check; ends with a per-stage timing table and 'N passed, N failed'
+
+`.ci/run` calls `make test`. Quick targets: `make unit` (unit tests of every stage), `make cell-NAME`
+(one cell, e.g. `make cell-fsg_a211oi_1`), `make ron` (re-measure R_on into `tech/sg13g2/ron.json`;
+`make golden` does the same on purpose), `make help`.
+
+## Cell specs (`cells/*.cells`)
+One cell family per line, `#` starts a comment:
+
+    a211oi drives 1 2 : Y = !((A1 & A2) | B1 | C1)
+
+makes `fsg_a211oi_1` and `fsg_a211oi_2` in library `fitsize_sg13g2`. Operators `!`, `&`, `|` and
+parentheses, with `!` binding tightest, then `&`, then `|`. Pin order is the order of first appearance.
+Refused, with one `file:line:col: ID: message` line, a non-zero exit and no output written: syntax errors
+(LOG-0001), empty functions (LOG-0002), unknown operators (LOG-0003), malformed lines (LOG-0010), a
+function one stage cannot implement: non-inverting, non-unate, or an unused input (LOG-0015), a family
+defined twice (LOG-0017), and a cell with the function (up to pin renaming) and drive of a kit cell
+(LOG-0030; the kit's cell list and Liberty functions are read through OpenSTA,
+`scripts/sta/kit_functions.tcl`). Test-only cells (`tests/cases/*.cells`: the kit functions re-made
+at drive 1 for comparison, and the AOI21-style cell `fsg_aoi21t_1` for the swap damage tests) are never
+part of the library; `tests/cases/bad/` holds the refused specs, each with its expected ID and line.
+
+## Outputs (all under build/, never committed)
+- `build/cells/NAME/NAME.cdl|.v|.truth|.sizing` – library cells; `build/test-cells/` – test-only cells.
+- `build/ron/` – the R_on bench runs; `build/kit/functions.txt` – kit functions from OpenSTA.
+- `build/test/results/STAGE/ITEM.{result,log}` – one verdict, time and log per check.
+Committed data: `tech/sg13g2/ron.json` (the R_on fit; the tests regenerate it and require equality).
+
+## Layout of the source
+- `src/logic`, `src/sizing`, `src/views` – one library per stage, each with unit tests in `tests/`
+  (Catch2); `src/common` – errors with numbered IDs, tech data, all-or-nothing file writing;
+  `src/cli` – the thin `fitsize-gates` command (`generate`, `list`, `ron-fit`).
+- `tech/sg13g2/` – kit paths, device names, rule IDs (values read from the kit's rule table), corners
+  (`corners/*.spice`) and the R_on fit.
+- `scripts/spice/ron.cir` – the R_on bench; `scripts/test/` – the check runner, the function checks
+  (Icarus Verilog and ngspice over every vector) and the damage helpers.
+
+## Checks in `make test`
+Ordered by level: unit tests; R_on regenerated equal to the committed file; bad specs refused; no cell
+equal to a kit cell; byte-identical views over repeated and per-cell runs; per cell, the Verilog model
+equal to the spec over all vectors (Icarus, with `-gspecify`); per cell at tt and ss, ngspice on the CDL
+(kit models, DC operating point per vector) equal to the Verilog model. Damage tests must be caught:
+A and C swapped in the AOI21-style cell's CDL (ngspice, tt and ss) and Verilog model, and a changed
+R_on value.
+
+## Packages
+Debian: cmake, g++, libboost-program-options-dev, libboost-graph-dev, nlohmann-json3-dev,
+libeigen3-dev (nodal analysis for the worst-case resistance), catch2 – installed by `make` when missing
+(`scripts/deps.sh`). From the machine: ngspice with the kit's OSDI models, Icarus Verilog, OpenSTA
+(`sta`), and the kit under `$PDK_ROOT/ihp-sg13g2`.
