@@ -3,6 +3,9 @@
 SHELL := /bin/bash
 .DEFAULT_GOAL := all
 NPROC := $(shell nproc)
+# ngspice is built with OpenMP: with GOMP's default busy-waiting, two ngspice runs sharing two cores
+# took 4.3 s instead of 0.1 s each (measured under taskset -c 0,1). Passive waiting removes that.
+export OMP_WAIT_POLICY := passive
 BUILD := build
 TOOL := $(BUILD)/tool/fitsize-gates
 TECH := tech/sg13g2
