@@ -21,6 +21,11 @@ TEST_CELLS_DIR := $(BUILD)/test-cells
 CORNERS := tt ss ff
 SIM_CORNERS := tt ss
 CHECK := scripts/test/run_check.sh
+KLAYOUT_PY := $(PYTHON_EXE)
+LAYOUT_DIR := $(BUILD)/layout
+LAYOUT_CELLS := $(shell grep -v '^\#' tests/cases/layout.list)
+DRC := $(KIT)/libs.tech/klayout/tech/drc/run_drc.py
+LVS := $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py
 RESULTS := $(BUILD)/test/results
 # Cell names come from the specs through the tool, once it exists (see the recursive calls below).
 CELLS ?=
@@ -67,6 +72,15 @@ $(CELLS_DIR)/%.cdl: $(TOOL) $(LIB_SPECS) $(KIT_FUNCTIONS) $(TECH)/tech.json $(TE
 $(TEST_CELLS_DIR)/%.cdl: $(TOOL) $(TEST_SPECS) $(TECH)/tech.json $(TECH)/ron.json
 	@$(TOOL) generate --tech $(TECH) $(addprefix --spec ,$(TEST_SPECS)) --cell $(notdir $*) --out $(TEST_CELLS_DIR)
 
+# Layout: the tool places and routes (NAME.geom.json, with the cell's other views); KLayout writes GDS.
+$(LAYOUT_DIR)/%.geom.json: $(TOOL) $(TEST_SPECS) $(TECH)/tech.json $(TECH)/row.json $(TECH)/ron.json
+	@start=$$(date +%s.%N); \
+	$(TOOL) generate --tech $(TECH) $(addprefix --spec ,$(TEST_SPECS)) --cell $(notdir $*) --layout --out $(LAYOUT_DIR) && \
+	printf 'layout   %-16s %5.2f s\n' $(notdir $*) $$(echo "$$(date +%s.%N) - $$start" | bc)
+
+$(LAYOUT_DIR)/%.gds: $(LAYOUT_DIR)/%.geom.json scripts/klayout/write_gds.py
+	@$(KLAYOUT_PY) scripts/klayout/write_gds.py $< $@
+
 # R_on fit: one batched ngspice run per corner (both devices, both points).
 $(BUILD)/ron/%/points.txt: scripts/spice/ron.cir $(TECH)/corners/%.spice
 	@mkdir -p $(@D)
@@ -99,9 +113,12 @@ ALL_CELL_DIRS = $(foreach c,$(CELLS),$(CELLS_DIR)/$(c)) $(foreach c,$(TEST_CELLS
 checks: check-unit check-ron check-bad-specs check-determinism check-kit-duplicates \
         $(foreach d,$(ALL_CELL_DIRS),check-verilog/$(d)) \
         $(foreach d,$(ALL_CELL_DIRS),$(foreach k,$(SIM_CORNERS),check-spice-$(k)/$(d))) \
-        $(foreach k,$(SIM_CORNERS),damage-swap-spice-$(k)) damage-swap-verilog damage-ron
+        $(foreach k,$(SIM_CORNERS),damage-swap-spice-$(k)) damage-swap-verilog damage-ron \
+        $(foreach c,$(LAYOUT_CELLS),check-drc/$(c) check-lvs/$(c)) damage-drc-m1-spacing damage-lvs-contact \
+        damage-lvs-swap
 
-.PHONY: check-unit check-ron check-bad-specs check-determinism check-kit-duplicates damage-swap-verilog damage-ron
+.PHONY: check-unit check-ron check-bad-specs check-determinism check-kit-duplicates damage-swap-verilog damage-ron \
+        damage-drc-m1-spacing damage-lvs-contact damage-lvs-swap
 check-unit:
 	@$(CHECK) 1-unit all -- bash -c 'cd $(BUILD)/tool && ctest --output-on-failure'
 
@@ -135,6 +152,41 @@ damage-ron: $(BUILD)/ron/ron.json
 	@mkdir -p $(W)/damage-ron
 	@sed '0,/"nmos_ohm_um": [0-9]/s//&1/' $(TECH)/ron.json > $(W)/damage-ron/ron.json
 	@$(CHECK) --expect-fail nmos_ohm_um 5-damage ron-value-changed -- diff -u $(W)/damage-ron/ron.json $<
+
+# The kit's DRC (never --disable_extra_rules) and LVS against the sizing stage's CDL, per cell; the
+# verdicts are read from the report database and the .lvsdb and log, not from the exit codes.
+LAYOUT_GDS = $(LAYOUT_DIR)/$(1)/$(1).gds
+run_drc = $(KLAYOUT_PY) $(DRC) --path=$(1) --topcell=$(2) --run_dir=$(3) --no_density > /dev/null; \
+	$(KLAYOUT_PY) scripts/klayout/drc_verdict.py $(3)
+run_lvs = $(KLAYOUT_PY) $(LVS) --layout=$(1) --netlist=$(2) --topcell=$(3) --run_dir=$(4) > /dev/null; \
+	$(KLAYOUT_PY) scripts/klayout/lvs_verdict.py $(4)
+
+check-drc/%: $(LAYOUT_DIR)/$$*/$$*.gds
+	@rm -rf $(W)/drc/$*
+	@$(CHECK) 6-drc $* -- bash -c '$(call run_drc,$<,$*,$(W)/drc/$*)'
+
+check-lvs/%: $(LAYOUT_DIR)/$$*/$$*.gds
+	@rm -rf $(W)/lvs/$*
+	@$(CHECK) 7-lvs $* -- bash -c '$(call run_lvs,$<,$(LAYOUT_DIR)/$*/$*.cdl,$*,$(W)/lvs/$*)'
+
+# Damage: a Metal1 bar 0.10 um from pin A of the NAND2 must fail DRC with M1.b; its pin A without
+# the contact to its gate, and its CDL with A and B swapped, must fail LVS.
+DAMAGE_CELL := fsg_nand2_1
+DG := $(W)/damage-layout
+damage-drc-m1-spacing: $(call LAYOUT_GDS,$(DAMAGE_CELL))
+	@rm -rf $(DG)/m1 && mkdir -p $(DG)/m1
+	@$(KLAYOUT_PY) scripts/klayout/damage_gds.py $< $(DG)/m1/$(DAMAGE_CELL).gds m1-spacing A
+	@$(CHECK) --expect-fail 'M1.b' 5-damage drc-m1-spacing -- bash -c '$(call run_drc,$(DG)/m1/$(DAMAGE_CELL).gds,$(DAMAGE_CELL),$(DG)/m1/drc)'
+
+damage-lvs-contact: $(call LAYOUT_GDS,$(DAMAGE_CELL))
+	@rm -rf $(DG)/cont && mkdir -p $(DG)/cont
+	@$(KLAYOUT_PY) scripts/klayout/damage_gds.py $< $(DG)/cont/$(DAMAGE_CELL).gds remove-contact A
+	@$(CHECK) --expect-fail LVS-000 5-damage lvs-contact-removed -- bash -c '$(call run_lvs,$(DG)/cont/$(DAMAGE_CELL).gds,$(LAYOUT_DIR)/$(DAMAGE_CELL)/$(DAMAGE_CELL).cdl,$(DAMAGE_CELL),$(DG)/cont/lvs)'
+
+damage-lvs-swap: $(call LAYOUT_GDS,$(DAMAGE_CELL))
+	@rm -rf $(DG)/swap && mkdir -p $(DG)/swap
+	@scripts/test/swap_pins.py $(LAYOUT_DIR)/$(DAMAGE_CELL)/$(DAMAGE_CELL).cdl A B > $(DG)/swap/$(DAMAGE_CELL).cdl
+	@$(CHECK) --expect-fail LVS-000 5-damage lvs-inputs-swapped -- bash -c '$(call run_lvs,$<,$(DG)/swap/$(DAMAGE_CELL).cdl,$(DAMAGE_CELL),$(DG)/swap/lvs)'
 
 define spice_check
 check-spice-$(1)/%: %/$$$$(notdir $$$$*).cdl

@@ -8,6 +8,7 @@
 #include "common/error.hpp"
 #include "common/files.hpp"
 #include "common/tech.hpp"
+#include "layout/layout.hpp"
 #include "logic/kit.hpp"
 #include "logic/spec.hpp"
 #include "sizing/sizer.hpp"
@@ -31,8 +32,8 @@ std::string sizingReport(const sizing::SizedCell& s, const Tech& tech, const siz
                 s.worstNOhm, s.targetNOhm, s.worstPOhm, s.targetPOhm);
   r += buf;
   for (const logic::Device& d : s.netlist.devices) {
-    std::snprintf(buf, sizeof buf, "%s %s gate %s w %.3f um\n", d.name.c_str(),
-                  d.channel == logic::Channel::N ? "nmos" : "pmos", d.gate.c_str(), d.width_um);
+    std::snprintf(buf, sizeof buf, "%s %s gate %s w %.3f um in %d finger(s)\n", d.name.c_str(),
+                  d.channel == logic::Channel::N ? "nmos" : "pmos", d.gate.c_str(), d.width_um, d.fingers);
     r += buf;
   }
   return r;
@@ -45,7 +46,8 @@ int generate(const po::variables_map& vm) {
     logic::rejectKitDuplicates(specs, logic::readKitFunctions(vm["kit-functions"].as<std::string>()));
   const sizing::RonFit ron = sizing::readRonTable(tech.ronTablePath()).at(tech.sizingCorner);
   const auto ref = sizing::readReferenceInverter(tech.kitCdl, tech.referenceInverter);
-  const sizing::Rules rules{tech.gridUm, tech.minWidthUm};
+  const sizing::Rules rules[2] = {{tech.gridUm, tech.minWidthUm, tech.maxFingerUm[0]},
+                                  {tech.gridUm, tech.minWidthUm, tech.maxFingerUm[1]}};
   std::set<std::string> wanted, found;
   if (vm.count("cell"))
     for (const auto& c : vm["cell"].as<std::vector<std::string>>()) wanted.insert(c);
@@ -63,6 +65,8 @@ int generate(const po::variables_map& vm) {
       files[base + ".v"] = views::verilog(name, spec);
       files[base + ".truth"] = views::truthTable(spec.truth);
       files[base + ".sizing"] = sizingReport(s, tech, ron, ref, drive);
+      if (vm.count("layout"))
+        files[base + ".geom.json"] = layout::toJson(layout::build(s.netlist, tech, place::EulerPlacer()), tech);
     }
   for (const std::string& name : wanted)
     if (!found.count(name)) throw Error("CLI-0002", "no spec defines cell " + name);
@@ -100,6 +104,7 @@ int main(int argc, char** argv) {
       "usage: fitsize-gates COMMAND [options]\n"
       "commands:\n"
       "  generate  size every cell of the specs and write CDL, Verilog, truth table and sizing report\n"
+      "            (with --layout also its placed and routed geometry)\n"
       "  list      print the cell names the specs define (checked against the kit with --kit-functions)\n"
       "  ron-fit   fit R_on (eq. 4.3) from the bench's DC points and write the R_on table\n"
       "options");
@@ -108,6 +113,7 @@ int main(int argc, char** argv) {
       ("spec", po::value<std::vector<std::string>>(), "cell spec file (repeatable)")            //
       ("kit-functions", po::value<std::string>(), "kit function list; cells equal to a kit cell are rejected")  //
       ("cell", po::value<std::vector<std::string>>(), "generate only this cell (repeatable)")  //
+      ("layout", "also place and route the cell and write its geometry (NAME.geom.json)")      //
       ("points", po::value<std::vector<std::string>>(), "CORNER=FILE of R_on bench output (repeatable)")  //
       ("out", po::value<std::string>(), "output folder (generate) or file (ron-fit)");
   po::options_description hidden;

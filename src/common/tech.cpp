@@ -35,6 +35,12 @@ std::string expandEnv(const std::string& s) {
   return out.append(last, s.cend());
 }
 
+double Tech::rule(const std::string& id) const {
+  const auto it = rules.find(id);
+  if (it == rules.end()) throw Error("TEC-0004", "rule " + id + " is not in the kit's rule table");
+  return it->second;
+}
+
 Tech loadTech(const std::string& dir) {
   const nlohmann::json j = readJson(dir + "/tech.json");
   Tech t;
@@ -47,15 +53,16 @@ Tech loadTech(const std::string& dir) {
     t.device['P'] = j.at("devices").at("P");
     t.sizingCorner = j.at("sizing_corner");
     const std::string rulePath = kitRoot + "/" + j.at("rule_table").get<std::string>();
-    const nlohmann::json rules = readJson(rulePath).at("drc_rules");
-    auto rule = [&](const char* key) {
-      const std::string id = j.at("rules").at(key);
-      if (!rules.contains(id)) throw Error("TEC-0004", "rule " + id + " is not in " + rulePath);
-      return rules.at(id).get<double>();
-    };
-    t.gridUm = rule("grid");
-    t.gateLengthUm = rule("gate_length");
-    t.minWidthUm = rule("min_width");
+    const nlohmann::json table = readJson(rulePath);  // named: items() must not outlive it
+    for (const auto& [id, value] : table.at("drc_rules").items())
+      if (value.is_number()) t.rules[id] = value.get<double>();
+    t.gridUm = t.rule(j.at("rules").at("grid"));
+    t.gateLengthUm = t.rule(j.at("rules").at("gate_length"));
+    t.minWidthUm = t.rule(j.at("rules").at("min_width"));
+    t.rowPath = dir + "/row.json";
+    const nlohmann::json row = readJson(t.rowPath);
+    t.maxFingerUm[0] = row.at("nmos_max_finger");
+    t.maxFingerUm[1] = row.at("pmos_max_finger");
   } catch (const nlohmann::json::exception& e) {
     throw Error("TEC-0002", dir + "/tech.json: " + e.what());
   }

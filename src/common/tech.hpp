@@ -15,6 +15,11 @@ struct Tech {
   double gridUm = 0;
   double gateLengthUm = 0;
   double minWidthUm = 0;
+  double maxFingerUm[2] = {0, 0};  // [0] NMOS, [1] PMOS: the row template's diffusion heights
+  std::map<std::string, double> rules;  // every rule of the kit's table, by rule ID (Cnt_a, M1_b ...)
+  std::string rowPath;                  // the row template, read by the layout stage
+
+  double rule(const std::string& id) const;
 
   std::string ronTablePath() const { return dir + "/ron.json"; }
   std::string cornerPath(const std::string& corner) const { return dir + "/corners/" + corner + ".spice"; }

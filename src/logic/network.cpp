@@ -10,7 +10,7 @@ namespace {
 SwitchNet fromNnf(const Expr& e, const SourcePos& where) {
   switch (e.kind) {
     case Expr::Kind::Var:
-      return SwitchNet{SwitchNet::Kind::Device, e.name, 0, {}};
+      return SwitchNet{SwitchNet::Kind::Device, e.name, 0, 1, {}};
     case Expr::Kind::Not:
       throw Error("LOG-0011", where,
                   "input " + e.kids[0].name +
@@ -18,7 +18,7 @@ SwitchNet fromNnf(const Expr& e, const SourcePos& where) {
                       "under one inversion, as !(A & B)");
     case Expr::Kind::And:
     case Expr::Kind::Or: {
-      SwitchNet n{e.kind == Expr::Kind::And ? SwitchNet::Kind::Series : SwitchNet::Kind::Parallel, "", 0, {}};
+      SwitchNet n{e.kind == Expr::Kind::And ? SwitchNet::Kind::Series : SwitchNet::Kind::Parallel, "", 0, 1, {}};
       for (const Expr& k : e.kids) n.kids.push_back(fromNnf(k, where));
       return n;
     }
@@ -38,7 +38,7 @@ class Flattener {
         // Drain on the output side and source on the rail side, as the kit's CDL writes them.
         const bool n = ch == Channel::N;
         n_.devices.push_back({std::string("M") + prefix + std::to_string(index), ch, n ? top : bottom, s.input,
-                              n ? bottom : top, s.width_um});
+                              n ? bottom : top, s.width_um, s.fingers});
         return;
       }
       case SwitchNet::Kind::Parallel:

@@ -16,7 +16,8 @@ struct SwitchNet {
   enum class Kind { Device, Series, Parallel };
   Kind kind = Kind::Device;
   std::string input;
-  double width_um = 0;
+  double width_um = 0;  // total over all fingers
+  int fingers = 1;       // parallel fingers of width_um / fingers, folded to the row's diffusion height
   std::vector<SwitchNet> kids;  // Series: kids[0] sits at the upper node (output of a PDN, VDD of a PUN)
 };
 
@@ -29,7 +30,8 @@ struct Device {
   std::string name;
   Channel channel;
   std::string drain, gate, source;
-  double width_um;
+  double width_um;  // total over all fingers
+  int fingers;
 };
 
 struct Netlist {

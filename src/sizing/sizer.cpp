@@ -57,8 +57,10 @@ ReferenceInverter readReferenceInverter(const std::string& cdlPath, const std::s
 void sizeNetwork(SwitchNet& net, double targetOhm, double ronOhmUm, const Rules& rules) {
   switch (net.kind) {
     case SwitchNet::Kind::Device: {
-      const double snapped = std::round(ronOhmUm / targetOhm / rules.gridUm) * rules.gridUm;
-      net.width_um = std::max(snapped, rules.minWidthUm);
+      const double ideal = ronOhmUm / targetOhm;
+      net.fingers = std::max(1, static_cast<int>(std::ceil(ideal / rules.maxFingerUm - 1e-9)));
+      const double finger = std::round(ideal / net.fingers / rules.gridUm) * rules.gridUm;
+      net.width_um = std::max(finger, rules.minWidthUm) * net.fingers;
       return;
     }
     case SwitchNet::Kind::Parallel:  // worst case: only one branch conducts
@@ -105,14 +107,14 @@ double worstCaseResistance(const logic::Netlist& n, Channel channel, double ronO
 }
 
 SizedCell sizeCell(const logic::CellSpec& spec, int drive, const ReferenceInverter& ref, const RonFit& ron,
-                   const Rules& rules) {
+                   const Rules (&rules)[2]) {
   SizedCell s{};
   s.targetNOhm = ron.nmosOhmUm / (ref.nmosWidthUm * drive);
   s.targetPOhm = ron.pmosOhmUm / (ref.pmosWidthUm * drive);
   SwitchNet pdn = logic::pullDown(spec.function, spec.pos);
   SwitchNet pun = logic::dual(pdn);
-  sizeNetwork(pdn, s.targetNOhm, ron.nmosOhmUm, rules);
-  sizeNetwork(pun, s.targetPOhm, ron.pmosOhmUm, rules);
+  sizeNetwork(pdn, s.targetNOhm, ron.nmosOhmUm, rules[0]);
+  sizeNetwork(pun, s.targetPOhm, ron.pmosOhmUm, rules[1]);
   s.netlist = logic::flatten(spec.name(drive), spec.truth.inputs, spec.output, pdn, pun);
   s.worstNOhm = worstCaseResistance(s.netlist, Channel::N, ron.nmosOhmUm);
   s.worstPOhm = worstCaseResistance(s.netlist, Channel::P, ron.pmosOhmUm);

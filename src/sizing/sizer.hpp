@@ -22,10 +22,12 @@ ReferenceInverter readReferenceInverter(const std::string& cdlPath, const std::s
 struct Rules {
   double gridUm;
   double minWidthUm;
+  double maxFingerUm;  // wider devices are folded into equal fingers no wider than this
 };
 
 // Sets the width of every device of `net` so that its worst-case resistance is `targetOhm`, with each
-// device's R_on = ronOhmUm / width; widths are snapped to the grid and kept at or above the minimum.
+// device's R_on = ronOhmUm / width; finger widths are snapped to the grid and kept at or above the
+// minimum.
 void sizeNetwork(logic::SwitchNet& net, double targetOhm, double ronOhmUm, const Rules& rules);
 
 // Largest resistance from the output to the rail of `channel` over every input vector that makes the
@@ -38,7 +40,8 @@ struct SizedCell {
   double worstNOhm, worstPOhm;        // of the sized networks, after snapping
 };
 
-SizedCell sizeCell(const logic::CellSpec& spec, int drive,
-                   const ReferenceInverter& ref, const RonFit& ron, const Rules& rules);
+// `rules[0]` for the NMOS, `rules[1]` for the PMOS network.
+SizedCell sizeCell(const logic::CellSpec& spec, int drive, const ReferenceInverter& ref, const RonFit& ron,
+                   const Rules (&rules)[2]);
 
 }  // namespace fsg::sizing

@@ -52,7 +52,7 @@ std::string cdl(const logic::Netlist& n, const std::map<char, std::string>& devi
     const bool isN = d.channel == logic::Channel::N;
     o << d.name << " " << d.drain << " " << d.gate << " " << d.source << " " << (isN ? "VSS" : "VDD") << " "
       << deviceModel.at(isN ? 'N' : 'P') << " m=1 w=" << microns(d.width_um) << " l=" << microns(gateLengthUm)
-      << " ng=1\n";
+      << " ng=" << d.fingers << "\n";
   }
   o << ".ENDS\n";
   return o.str();

@@ -18,7 +18,8 @@ struct Setup {
   Tech tech = loadTech(std::string(FSG_SOURCE_DIR) + "/tech/sg13g2");
   RonTable ron = readRonTable(tech.ronTablePath());
   ReferenceInverter ref = readReferenceInverter(tech.kitCdl, tech.referenceInverter);
-  Rules rules{tech.gridUm, tech.minWidthUm};
+  Rules rules[2] = {{tech.gridUm, tech.minWidthUm, tech.maxFingerUm[0]},
+                    {tech.gridUm, tech.minWidthUm, tech.maxFingerUm[1]}};
 };
 
 logic::CellSpec spec(const std::string& line) {
@@ -126,4 +127,16 @@ TEST_CASE("worst case is one path: a parallel branch left on lowers R, never rai
   const SizedCell s = sizeCell(spec("nor2 drives 1 : Y = !(A | B)"), 1, k.ref, k.ron.at("tt"), k.rules);
   // Both NMOS on (vector 11) is half the single-device resistance; the worst case is one device.
   CHECK(s.worstNOhm == Approx(k.ron.at("tt").nmosOhmUm / k.ref.nmosWidthUm).epsilon(0.001));
+}
+
+TEST_CASE("devices wider than the row's diffusion are folded into equal fingers") {
+  const Setup k;
+  const SizedCell s = sizeCell(spec("nand3 drives 2 : Y = !(A & B & C)"), 2, k.ref, k.ron.at("tt"), k.rules);
+  requireOnTarget(s, k);
+  for (const logic::Device& d : s.netlist.devices) {
+    const double maxFinger = k.tech.maxFingerUm[d.channel == logic::Channel::N ? 0 : 1];
+    CHECK(d.width_um / d.fingers <= maxFinger + 1e-9);
+    CHECK(d.fingers == static_cast<int>(std::ceil(d.width_um / maxFinger - 1e-9)));
+  }
+  CHECK(widthOf(s, N, "A") == Approx(6 * k.ref.nmosWidthUm));  // 3-stack at drive 2: 6 fingers of inv_1's
 }

@@ -19,12 +19,12 @@ TEST_CASE("CDL in the kit's style") {
   const logic::CellSpec c = a21oi();
   const logic::SwitchNet pdn = logic::pullDown(c.function, c.pos);
   logic::SwitchNet sized = pdn;
-  sizing::sizeNetwork(sized, 1000, 1480, {0.005, 0.15});
+  sizing::sizeNetwork(sized, 1000, 1480, {0.005, 0.15, 1.48});
   const auto n = logic::flatten(c.name(1), c.truth.inputs, c.output, sized, logic::dual(sized));
   const std::string text = views::cdl(n, {{'N', "sg13_lv_nmos"}, {'P', "sg13_lv_pmos"}}, 0.13, "f");
   CHECK(text.find(".SUBCKT fsg_a21oi_1 Y A1 A2 B1 VDD VSS\n*.PININFO A1:I A2:I B1:I Y:O VDD:B VSS:B\n") !=
         std::string::npos);
-  CHECK(text.find("MN0 Y A1 net1 VSS sg13_lv_nmos m=1 w=2.96u l=0.13u ng=1\n") != std::string::npos);
+  CHECK(text.find("MN0 Y A1 net1 VSS sg13_lv_nmos m=1 w=2.96u l=0.13u ng=2\n") != std::string::npos);
   CHECK(text.find("MN2 Y B1 VSS VSS sg13_lv_nmos m=1 w=1.48u l=0.13u ng=1\n") != std::string::npos);
   CHECK(text.find(" VDD VDD sg13_lv_pmos") != std::string::npos);  // pull-up source on VDD
   CHECK(text.substr(text.size() - 6) == ".ENDS\n");

@@ -1,0 +1,336 @@
+#include "layout/layout.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <nlohmann/json.hpp>
+#include <set>
+
+#include "common/error.hpp"
+#include "route/route.hpp"
+
+namespace fsg::layout {
+namespace {
+
+using place::kN;
+using place::kP;
+using route::Node;
+using route::Rect;
+
+constexpr size_t kMaxPlacements = 24;       // placer candidates tried, best first
+constexpr size_t kMaxPinChoices = 256;      // pin-side combinations tried per placement
+
+int64_t nm(double um) { return std::llround(um * 1000); }
+
+// The row template in nm, with the rule values that shape a cell.
+struct Template {
+  int64_t site, height, vssRail[2], vddRail[2], ptapActiv[2], ptapPsd[2], ptapContY, ntapActiv[2], ntapContY,
+      tapContX0, tapContPitch, implantOverhang, nwell[2], nwellOverhang, pmosPsd[2], nBottom, pTop, maxFinger[2],
+      activMargin, routeYFirst, routeYLast;
+  int64_t gateL, endcap, cont, contEncActiv, contEncPoly, contToGate, contToActiv, m1Width, m1Space, m1Endcap;
+  // Derived: contacted gate pitch, Metal1 row pitch, first slot's x, Activ beyond a slot's centre,
+  // half a poly contact pad.
+  int64_t slotPitch, rowPitch, x0, activExt, padHalf;
+
+  explicit Template(const Tech& t) {
+    std::ifstream in(t.rowPath);
+    const nlohmann::json r = nlohmann::json::parse(in);
+    auto pair = [&](const nlohmann::json& v, int64_t (&out)[2]) { out[0] = nm(v[0]), out[1] = nm(v[1]); };
+    site = nm(r.at("site"));
+    height = nm(r.at("height"));
+    pair(r.at("rail").at("VSS"), vssRail);
+    pair(r.at("rail").at("VDD"), vddRail);
+    pair(r.at("ptap").at("activ"), ptapActiv);
+    pair(r.at("ptap").at("psd"), ptapPsd);
+    ptapContY = nm(r.at("ptap").at("cont_y"));
+    pair(r.at("ntap").at("activ"), ntapActiv);
+    ntapContY = nm(r.at("ntap").at("cont_y"));
+    tapContX0 = nm(r.at("ptap").at("cont_x0"));
+    tapContPitch = nm(r.at("ptap").at("cont_pitch"));
+    implantOverhang = nm(r.at("implant_overhang_x"));
+    pair(r.at("nwell").at("y"), nwell);
+    nwellOverhang = nm(r.at("nwell").at("overhang_x"));
+    pair(r.at("pmos_psd_y"), pmosPsd);
+    nBottom = nm(r.at("nmos_activ_bottom"));
+    pTop = nm(r.at("pmos_activ_top"));
+    maxFinger[kN] = nm(r.at("nmos_max_finger"));
+    maxFinger[kP] = nm(r.at("pmos_max_finger"));
+    activMargin = nm(r.at("activ_margin_x"));
+    routeYFirst = nm(r.at("route_y").at("first"));
+    routeYLast = nm(r.at("route_y").at("last"));
+    gateL = nm(t.rule("Gat_a"));
+    endcap = nm(t.rule("Gat_c"));
+    cont = nm(t.rule("Cnt_a"));
+    contEncActiv = nm(t.rule("Cnt_c"));
+    contEncPoly = nm(t.rule("Cnt_d"));
+    contToGate = nm(t.rule("Cnt_f"));
+    contToActiv = nm(t.rule("Cnt_e"));
+    m1Width = nm(t.rule("M1_a"));
+    m1Space = nm(t.rule("M1_b"));
+    m1Endcap = nm(t.rule("M1_c1"));
+    slotPitch = gateL + 2 * contToGate + cont;
+    rowPitch = std::max(cont + nm(t.rule("Cnt_b")), m1Width + m1Space) / 2;
+    activExt = contEncActiv + cont / 2;
+    x0 = activMargin + activExt;
+    padHalf = cont / 2 + contEncPoly;
+  }
+};
+
+// One attempt: a placement with a pin slot chosen for every gate group.
+struct Attempt {
+  const place::Placement& pl;
+  const Template& t;
+  std::vector<int64_t> xs, ys;
+  int pinRow = 0;     // pins take rows pinRow and pinRow + 1; the gate contact sits between them
+  int64_t padY = 0;   // y of gate contacts
+  std::vector<Shape> shapes;
+  route::Problem problem;
+  std::map<std::string, Node> labelAt;
+
+  Attempt(const place::Placement& p, const Template& tt) : pl(p), t(tt) {
+    for (size_t k = 0; k <= pl.columns.size(); ++k) xs.push_back(t.x0 + static_cast<int64_t>(k) * t.slotPitch);
+    for (int64_t y = t.routeYFirst; y <= t.routeYLast; y += t.rowPitch) ys.push_back(y);
+    // Gate contacts must keep Cnt.e from both rows' diffusion; take the rows whose midpoint is
+    // nearest the middle of that window.
+    const int64_t lo = t.nBottom + t.maxFinger[kN] + t.contToActiv + t.cont / 2;
+    const int64_t hi = t.pTop - t.maxFinger[kP] - t.contToActiv - t.cont / 2;
+    int64_t best = 1LL << 40;
+    for (size_t j = 0; j + 1 < ys.size(); ++j) {
+      const int64_t mid = (ys[j] + ys[j + 1]) / 2;
+      if (mid >= lo && mid <= hi && std::abs(mid - (lo + hi) / 2) < best)
+        best = std::abs(mid - (lo + hi) / 2), pinRow = static_cast<int>(j), padY = mid;
+    }
+    problem.xs = xs;
+    problem.ys = ys;
+    problem.halfWidth = t.m1Width / 2;
+    problem.spacing = t.m1Space;
+  }
+
+  int64_t gateX(size_t k) const { return xs[k] + t.slotPitch / 2; }
+
+  void add(const std::string& layer, const std::string& net, Rect r) {
+    shapes.push_back({layer, net, r.x1, r.y1, r.x2, r.y2});
+    if (layer == "Metal1") problem.fixed[net].push_back(r);
+  }
+
+  Rect contact(int64_t x, int64_t y) const { return {x - t.cont / 2, y - t.cont / 2, x + t.cont / 2, y + t.cont / 2}; }
+
+  int64_t fingerWidth(int r, size_t k) const {
+    if (pl.columns[k].finger[r]) return nm(pl.columns[k].finger[r]->width_um);
+    for (size_t q = k; q-- > 0;)  // plain diffusion: as wide as the finger before it
+      if (pl.columns[q].finger[r]) return nm(pl.columns[q].finger[r]->width_um);
+    return t.maxFinger[r];
+  }
+
+  void diffusionAndGates() {
+    for (int r : {kN, kP})
+      for (size_t k = 0; k < pl.columns.size(); ++k) {
+        if (!pl.diffusion[r][k]) continue;
+        const int64_t w = fingerWidth(r, k);
+        const int64_t y1 = r == kN ? t.nBottom : t.pTop - w, y2 = r == kN ? t.nBottom + w : t.pTop;
+        add("Activ", "", {xs[k] - t.activExt, y1, xs[k + 1] + t.activExt, y2});
+      }
+    for (size_t k = 0; k < pl.columns.size(); ++k) {
+      const place::Column& c = pl.columns[k];
+      if (c.gate.empty()) continue;
+      const int64_t y1 = c.finger[kN] ? t.nBottom - t.endcap : padY - t.padHalf;
+      const int64_t y2 = c.finger[kP] ? t.pTop + t.endcap : padY + t.padHalf;
+      add("GatPoly", c.gate, {gateX(k) - t.gateL / 2, y1, gateX(k) + t.gateL / 2, y2});
+      if (k + 1 < pl.columns.size() && pl.columns[k + 1].gate == c.gate)  // fingers of one input share a bar
+        add("GatPoly", c.gate, {gateX(k) - t.gateL / 2, padY - t.padHalf, gateX(k + 1) + t.gateL / 2, padY + t.padHalf});
+    }
+  }
+
+  // Contacts in every slot whose node must be wired (rails, the output, and nodes found in more
+  // than one piece of diffusion: slots joined only by plain diffusion are one piece), under a Metal1
+  // strap; rail straps run on into the rail.
+  void straps(const std::string& output) {
+    std::map<std::string, std::set<std::pair<int, size_t>>> pieces;  // node -> (row, first slot of piece)
+    for (int r : {kN, kP}) {
+      size_t start = 0;
+      for (size_t k = 0; k < pl.slot[r].size(); ++k) {
+        const bool joined = k > 0 && pl.diffusion[r][k - 1] && !pl.columns[k - 1].finger[r];
+        if (!joined) start = k;
+        if (!pl.slot[r][k].empty()) pieces[pl.slot[r][k]].insert({r, start});
+      }
+    }
+    for (int r : {kN, kP})
+      for (size_t k = 0; k < pl.slot[r].size(); ++k) {
+        const std::string& net = pl.slot[r][k];
+        const bool rail = net == "VDD" || net == "VSS";
+        if (net.empty() || (!rail && net != output && pieces[net].size() < 2)) continue;
+        int64_t w = t.maxFinger[r];  // contacts stay inside the narrower diffusion beside the slot
+        if (k > 0 && pl.diffusion[r][k - 1]) w = std::min(w, fingerWidth(r, k - 1));
+        if (k < pl.columns.size() && pl.diffusion[r][k]) w = std::min(w, fingerWidth(r, k));
+        const int64_t lo = (r == kN ? t.nBottom : t.pTop - w) + t.activExt;
+        const int64_t hi = (r == kN ? t.nBottom + w : t.pTop) - t.activExt;
+        std::vector<Node> strap;
+        // Contacts two rows apart (Cnt.b), from the rail side inwards. A rail takes the one contact
+        // nearest the rail and the output the one nearest the channel, so that wires between other
+        // slots can pass above the rail's and below the output's; inner nodes take them all.
+        std::vector<int> rows;
+        for (int j = 0; j < static_cast<int>(ys.size()); ++j)
+          if (ys[j] >= lo && ys[j] <= hi) rows.push_back(j);
+        if (r == kP) std::reverse(rows.begin(), rows.end());
+        if (rail) rows.resize(1);
+        if (net == output) rows.erase(rows.begin(), rows.end() - 1);
+        for (size_t i = 0; i < rows.size(); i += 2) {
+          const int j = rows[i];
+          add("Cont", net, contact(xs[k], ys[j]));
+          add("Metal1", net, {xs[k] - t.cont / 2 - t.m1Endcap, ys[j] - t.cont / 2, xs[k] + t.cont / 2 + t.m1Endcap,
+                              ys[j] + t.cont / 2});
+          strap.push_back({static_cast<int>(k), j});
+        }
+        if (strap.empty()) throw Error("LAY-0002", "diffusion too narrow for a contact in slot " + std::to_string(k));
+        std::sort(strap.begin(), strap.end());
+        const int first = strap.front().j, last = strap.back().j;
+        strap.clear();
+        for (int j = first; j <= last; ++j) strap.push_back({static_cast<int>(k), j});
+        Rect m = route::wireRect(problem, strap.front(), strap.back());
+        if (net == "VSS") m.y1 = t.vssRail[1] - t.m1Width;
+        if (net == "VDD") m.y2 = t.vddRail[0] + t.m1Width;
+        add("Metal1", net, m);
+        if (rail) continue;
+        problem.groups[net].push_back(strap);
+        if (!labelAt.count(net)) labelAt[net] = strap.front();
+      }
+  }
+
+  // A pin for one gate group in slot `s`: on the group's poly bar (inside the group), or on a pad
+  // that jogs from the group's outer gate into the outer slot. The contact sits between the pin rows.
+  void pin(const std::string& input, size_t first, size_t last, size_t s) {
+    int64_t cx = xs[s];
+    if (s == first || s == last + 1) {
+      const bool left = s == first;
+      const int64_t g = gateX(left ? first : last);
+      const int64_t inner = left ? g + t.gateL / 2 : g - t.gateL / 2;   // gate edge away from the slot
+      const int64_t outer = left ? inner - 2 * t.padHalf : inner + 2 * t.padHalf;
+      add("GatPoly", input, {std::min(inner, outer), padY - t.padHalf, std::max(inner, outer), padY + t.padHalf});
+      cx = (inner + outer) / 2;
+    }
+    const Rect c = contact(cx, padY);
+    add("Cont", input, c);
+    const std::vector<Node> nodes{{static_cast<int>(s), pinRow}, {static_cast<int>(s), pinRow + 1}};
+    const Rect pins = route::wireRect(problem, nodes[0], nodes[1]);
+    add("Metal1", input, {std::min(c.x1, pins.x1), std::min(c.y1 - t.m1Endcap, pins.y1), std::max(c.x2, pins.x2),
+                          std::max(c.y2 + t.m1Endcap, pins.y2)});
+    problem.groups[input].push_back(nodes);
+    if (!labelAt.count(input)) labelAt[input] = nodes[0];
+  }
+};
+
+struct GateGroup {
+  std::string input;
+  size_t first, last;  // columns
+  std::vector<size_t> slots;  // where its pin may go
+};
+
+std::vector<GateGroup> gateGroups(const place::Placement& pl) {
+  std::vector<GateGroup> groups;
+  for (size_t k = 0; k < pl.columns.size(); ++k) {
+    if (pl.columns[k].gate.empty()) continue;
+    if (!groups.empty() && groups.back().last + 1 == k && groups.back().input == pl.columns[k].gate)
+      groups.back().last = k;
+    else
+      groups.push_back({pl.columns[k].gate, k, k, {}});
+  }
+  for (GateGroup& g : groups) {
+    g.slots.push_back(g.first);
+    g.slots.push_back(g.last + 1);
+    for (size_t s = g.first + 1; s <= g.last; ++s) g.slots.push_back(s);
+  }
+  return groups;
+}
+
+void rowTemplate(CellLayout& l, const Template& t) {
+  const int64_t w = l.width;
+  auto add = [&](const char* layer, const std::string& net, int64_t x1, int64_t y1, int64_t x2, int64_t y2) {
+    l.shapes.push_back({layer, net, x1, y1, x2, y2});
+  };
+  add("prBoundary", "", 0, 0, w, t.height);
+  add("Metal1", "VSS", 0, t.vssRail[0], w, t.vssRail[1]);
+  add("Metal1", "VDD", 0, t.vddRail[0], w, t.vddRail[1]);
+  add("Activ", "VSS", 0, t.ptapActiv[0], w, t.ptapActiv[1]);
+  add("pSD", "", -t.implantOverhang, t.ptapPsd[0], w + t.implantOverhang, t.ptapPsd[1]);
+  add("Activ", "VDD", 0, t.ntapActiv[0], w, t.ntapActiv[1]);
+  add("NWell", "", -t.nwellOverhang, t.nwell[0], w + t.nwellOverhang, t.nwell[1]);
+  add("pSD", "", -t.implantOverhang, t.pmosPsd[0], w + t.implantOverhang, t.pmosPsd[1]);
+  for (int64_t x = t.tapContX0; x + t.cont + t.tapContX0 <= w; x += t.tapContPitch) {
+    add("Cont", "VSS", x, t.ptapContY - t.cont / 2, x + t.cont, t.ptapContY + t.cont / 2);
+    add("Cont", "VDD", x, t.ntapContY - t.cont / 2, x + t.cont, t.ntapContY + t.cont / 2);
+  }
+  l.labels.push_back({"VSS", w / 2, (t.vssRail[0] + t.vssRail[1]) / 2});
+  l.labels.push_back({"VDD", w / 2, (t.vddRail[0] + t.vddRail[1]) / 2});
+}
+
+}  // namespace
+
+CellLayout build(const logic::Netlist& n, const Tech& tech, const place::Placer& placer) {
+  const Template t(tech);
+  const std::vector<place::Placement> candidates = placer.place(n);
+  std::set<std::string> unrouted;
+  for (size_t c = 0; c < candidates.size() && c < kMaxPlacements; ++c) {
+    const place::Placement& pl = candidates[c];
+    const std::vector<GateGroup> groups = gateGroups(pl);
+    std::vector<size_t> choice(groups.size(), 0);
+    for (size_t tries = 0; tries < kMaxPinChoices; ++tries) {
+      std::set<size_t> used;
+      bool distinct = true;
+      for (size_t g = 0; g < groups.size(); ++g) distinct &= used.insert(groups[g].slots[choice[g]]).second;
+      if (distinct) {
+        Attempt a(pl, t);
+        a.diffusionAndGates();
+        a.straps(n.output);
+        for (size_t g = 0; g < groups.size(); ++g)
+          a.pin(groups[g].input, groups[g].first, groups[g].last, groups[g].slots[choice[g]]);
+        const route::Result r = route::route(a.problem);
+        if (r.failed.empty()) {
+          CellLayout l;
+          l.cell = n.cell;
+          l.placer = placer.name();
+          l.height = t.height;
+          const int64_t right = a.xs.back() + t.activExt + t.activMargin;
+          l.sites = static_cast<int>((right + t.site - 1) / t.site);
+          l.width = l.sites * t.site;
+          l.shapes = a.shapes;
+          for (const auto& [net, rects] : r.wires)
+            for (const Rect& w : rects) l.shapes.push_back({"Metal1", net, w.x1, w.y1, w.x2, w.y2});
+          for (const auto& [net, node] : a.labelAt)  // pins only: inner nets carry no label
+            if (net == n.output || std::count(n.inputs.begin(), n.inputs.end(), net))
+              l.labels.push_back({net, a.xs[node.k], a.ys[node.j]});
+          rowTemplate(l, t);
+          return l;
+        }
+        unrouted.insert(r.failed.begin(), r.failed.end());
+      }
+      size_t g = 0;  // next combination of pin slots
+      while (g < groups.size() && ++choice[g] == groups[g].slots.size()) choice[g++] = 0;
+      if (g == groups.size()) break;
+    }
+  }
+  std::string nets;
+  for (const std::string& u : unrouted) nets += (nets.empty() ? "" : ", ") + u;
+  throw Error("LAY-0001", n.cell + ": no placement routes; unrouted nets: " + (nets.empty() ? "none tried" : nets));
+}
+
+std::string toJson(const CellLayout& l, const Tech& tech) {
+  std::ifstream in(tech.rowPath);
+  const nlohmann::json row = nlohmann::json::parse(in);
+  nlohmann::ordered_json j;
+  j["cell"] = l.cell;
+  j["width"] = l.width;
+  j["height"] = l.height;
+  j["sites"] = l.sites;
+  j["placer"] = l.placer;
+  j["layers"] = row.at("layers");
+  j["metal1_space"] = std::llround(tech.rule("M1_b") * 1000);  // pieces of one net closer than this merge
+  j["shapes"] = nlohmann::json::array();
+  for (const Shape& s : l.shapes) j["shapes"].push_back({s.layer, s.net, s.x1, s.y1, s.x2, s.y2});
+  j["labels"] = nlohmann::json::array();
+  for (const Label& lb : l.labels) j["labels"].push_back({lb.text, lb.x, lb.y});
+  return j.dump(1) + "\n";
+}
+
+}  // namespace fsg::layout

@@ -1,0 +1,41 @@
+// Geometry of a cell: the row template (tech/<kit>/row.json) with rule values from the kit's table by
+// rule ID, a placement's gates and diffusion, contact straps and gate pins as fixed Metal1, and the
+// router's wires. Written as JSON of rectangles and labels for scripts/klayout/write_gds.py.
+#pragma once
+#include <cstdint>
+#include <string>
+#include <vector>
+
+#include "common/tech.hpp"
+#include "logic/network.hpp"
+#include "place/place.hpp"
+
+namespace fsg::layout {
+
+struct Shape {
+  std::string layer;
+  std::string net;  // "" where no net applies (wells, implants, boundary)
+  int64_t x1, y1, x2, y2;  // nm
+};
+
+struct Label {
+  std::string text;
+  int64_t x, y;
+};
+
+struct CellLayout {
+  std::string cell;
+  int64_t width = 0, height = 0;
+  int sites = 0;
+  std::string placer;
+  std::vector<Shape> shapes;
+  std::vector<Label> labels;  // pin names on Metal1.text
+};
+
+// Places with `placer` and routes; tries the placer's candidates and the gate pins' sides in turn and
+// throws LAY-0001 naming the nets when none routes.
+CellLayout build(const logic::Netlist& n, const Tech& tech, const place::Placer& placer);
+
+std::string toJson(const CellLayout& l, const Tech& tech);
+
+}  // namespace fsg::layout

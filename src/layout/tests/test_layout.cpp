@@ -1,0 +1,56 @@
+#include <catch2/catch_test_macros.hpp>
+#include <cmath>
+#include <set>
+#include <sstream>
+
+#include "common/tech.hpp"
+#include "layout/layout.hpp"
+#include "logic/spec.hpp"
+#include "route/route.hpp"
+#include "sizing/sizer.hpp"
+
+using namespace fsg;
+
+namespace {
+struct Built {
+  Tech tech = loadTech(std::string(FSG_SOURCE_DIR) + "/tech/sg13g2");
+  layout::CellLayout cell;
+  explicit Built(const std::string& line) {
+    std::istringstream in(line);
+    const logic::CellSpec c = logic::parseSpecs(in, "t.cells").at(0);
+    const sizing::Rules rules[2] = {{tech.gridUm, tech.minWidthUm, tech.maxFingerUm[0]},
+                                    {tech.gridUm, tech.minWidthUm, tech.maxFingerUm[1]}};
+    const auto s = sizing::sizeCell(c, c.drives[0], sizing::readReferenceInverter(tech.kitCdl, tech.referenceInverter),
+                                    sizing::readRonTable(tech.ronTablePath()).at("tt"), rules);
+    cell = layout::build(s.netlist, tech, place::EulerPlacer());
+  }
+};
+
+route::Rect rect(const layout::Shape& s) { return {s.x1, s.y1, s.x2, s.y2}; }
+}  // namespace
+
+TEST_CASE("inverter as narrow as the kit's (3 sites); NAND2 with 2-finger NMOS in 4 columns (7 sites)") {
+  CHECK(Built("inv drives 1 : Y = !A").cell.sites == 3);
+  CHECK(Built("nand2 drives 1 : Y = !(A & B)").cell.sites == 7);
+}
+
+TEST_CASE("Metal1 of different nets keeps M1.b; every pin is labelled") {
+  const Built b("nand2 drives 1 : Y = !(A & B)");
+  const int64_t space = std::llround(b.tech.rule("M1_b") * 1000);
+  for (const auto& x : b.cell.shapes)
+    for (const auto& y : b.cell.shapes)
+      if (x.layer == "Metal1" && y.layer == "Metal1" && x.net < y.net) REQUIRE_FALSE(route::tooClose(rect(x), rect(y), space));
+  std::set<std::string> labels;
+  for (const auto& l : b.cell.labels) labels.insert(l.text);
+  CHECK(labels == std::set<std::string>{"A", "B", "Y", "VDD", "VSS"});
+}
+
+TEST_CASE("the geometry stays inside the cell's boundary, wells and implants aside") {
+  const Built b("nor2 drives 1 : Y = !(A | B)");
+  for (const auto& s : b.cell.shapes) {
+    if (s.layer == "NWell" || s.layer == "pSD") continue;
+    INFO(s.layer << " " << s.net);
+    CHECK(s.x1 >= 0);
+    CHECK(s.x2 <= b.cell.width);
+  }
+}

@@ -1,0 +1,56 @@
+// Symbolic placement: gate columns along the row, NMOS fingers below and PMOS fingers above, so that
+// fingers in neighbouring columns share diffusion where their nodes agree. A placer is an interface
+// (as in LibreCell) so that algorithms can be swapped and compared.
+#pragma once
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "logic/network.hpp"
+
+namespace fsg::place {
+
+enum Row { kN = 0, kP = 1 };
+
+struct Finger {
+  std::string device;  // the CDL device it is a finger of
+  std::string gate;
+  std::string left, right;  // diffusion nodes on either side
+  double width_um;
+};
+
+struct Column {
+  std::string gate;                    // input on this column's poly ("" for a column without devices)
+  std::optional<Finger> finger[2];     // [kN], [kP]
+  bool breaks[2] = {false, false};     // the row's diffusion is cut in this column
+};
+
+struct Placement {
+  std::vector<Column> columns;
+  // Per row: the node of diffusion slot k (left of column k; columns.size() + 1 slots), "" where none,
+  // and whether diffusion runs across column k (a finger, or plain diffusion joining equal nodes).
+  std::vector<std::string> slot[2];
+  std::vector<bool> diffusion[2];
+};
+
+class Placer {
+ public:
+  virtual ~Placer() = default;
+  virtual std::string name() const = 0;
+  // Legal placements, best first (fewest columns, then shortest estimated wiring).
+  virtual std::vector<Placement> place(const logic::Netlist& n) const = 0;
+};
+
+// Euler trails through each network's finger graph (Hierholzer, from several deterministic edge
+// orders), the two rows aligned column by column by dynamic programming so that an input's NMOS and
+// PMOS share a poly column wherever the orders allow; each break between trails costs a column.
+class EulerPlacer : public Placer {
+ public:
+  std::string name() const override { return "euler"; }
+  std::vector<Placement> place(const logic::Netlist& n) const override;
+};
+
+// Every finger of `n`, per row.
+std::vector<Finger> fingers(const logic::Netlist& n, Row row);
+
+}  // namespace fsg::place

@@ -1,0 +1,56 @@
+#include <catch2/catch_test_macros.hpp>
+#include <map>
+
+#include "route/route.hpp"
+
+using namespace fsg::route;
+
+namespace {
+Problem grid(int columns, int rows) {
+  Problem p;
+  for (int k = 0; k < columns; ++k) p.xs.push_back(450 + 510 * k);
+  for (int j = 0; j < rows; ++j) p.ys.push_back(570 + 170 * j);
+  p.halfWidth = 80;
+  p.spacing = 180;
+  return p;
+}
+
+void fix(Problem& p, const std::string& net, std::vector<Node> nodes) {
+  p.groups[net].push_back(nodes);
+  p.fixed[net].push_back(wireRect(p, nodes.front(), nodes.back()));
+}
+
+// Every routed shape keeps the spacing from every shape of another net.
+void requireSpaced(const Problem& p, const Result& r) {
+  std::map<std::string, std::vector<Rect>> all = p.fixed;
+  for (const auto& [net, w] : r.wires) all[net].insert(all[net].end(), w.begin(), w.end());
+  for (const auto& [a, ra] : all)
+    for (const auto& [b, rb] : all)
+      if (a < b)
+        for (const Rect& x : ra)
+          for (const Rect& y : rb) REQUIRE_FALSE(tooClose(x, y, p.spacing));
+}
+}  // namespace
+
+TEST_CASE("a net routes around another net's fixed shapes, keeping the spacing") {
+  Problem p = grid(4, 9);
+  fix(p, "A", {{0, 0}});
+  fix(p, "A", {{3, 8}});
+  fix(p, "B", {{3, 0}, {3, 1}, {3, 2}, {3, 3}, {3, 4}});
+  fix(p, "B", {{1, 4}});
+  const Result r = route(p);
+  CHECK(r.failed.empty());
+  CHECK(r.wires.count("A"));
+  CHECK(r.wires.count("B"));
+  requireSpaced(p, r);
+}
+
+TEST_CASE("a net walled in by another net's fixed shapes fails and is named") {
+  Problem p = grid(3, 5);
+  fix(p, "A", {{0, 2}});
+  fix(p, "A", {{2, 2}});
+  fix(p, "B", {{1, 0}, {1, 1}, {1, 2}, {1, 3}, {1, 4}});
+  const Result r = route(p);
+  REQUIRE(r.failed == std::vector<std::string>{"A"});
+}
+
