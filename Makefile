@@ -170,7 +170,8 @@ check-lvs/%: $(LAYOUT_DIR)/$$*/$$*.gds
 	@$(CHECK) 7-lvs $* -- bash -c '$(call run_lvs,$<,$(LAYOUT_DIR)/$*/$*.cdl,$*,$(W)/lvs/$*)'
 
 # Damage: a Metal1 bar 0.10 um from pin A of the NAND2 must fail DRC with M1.b; its pin A without
-# the contact to its gate, and its CDL with A and B swapped, must fail LVS.
+# the contact to its gate must fail LVS, and so must the AOI21-style cell against its CDL with A and C
+# swapped.
 DAMAGE_CELL := fsg_nand2_1
 DG := $(W)/damage-layout
 damage-drc-m1-spacing: $(call LAYOUT_GDS,$(DAMAGE_CELL))
@@ -183,10 +184,10 @@ damage-lvs-contact: $(call LAYOUT_GDS,$(DAMAGE_CELL))
 	@$(KLAYOUT_PY) scripts/klayout/damage_gds.py $< $(DG)/cont/$(DAMAGE_CELL).gds remove-contact A
 	@$(CHECK) --expect-fail LVS-000 5-damage lvs-contact-removed -- bash -c '$(call run_lvs,$(DG)/cont/$(DAMAGE_CELL).gds,$(LAYOUT_DIR)/$(DAMAGE_CELL)/$(DAMAGE_CELL).cdl,$(DAMAGE_CELL),$(DG)/cont/lvs)'
 
-damage-lvs-swap: $(call LAYOUT_GDS,$(DAMAGE_CELL))
+damage-lvs-swap: $(call LAYOUT_GDS,fsg_aoi21t_1)
 	@rm -rf $(DG)/swap && mkdir -p $(DG)/swap
-	@scripts/test/swap_pins.py $(LAYOUT_DIR)/$(DAMAGE_CELL)/$(DAMAGE_CELL).cdl A B > $(DG)/swap/$(DAMAGE_CELL).cdl
-	@$(CHECK) --expect-fail LVS-000 5-damage lvs-inputs-swapped -- bash -c '$(call run_lvs,$<,$(DG)/swap/$(DAMAGE_CELL).cdl,$(DAMAGE_CELL),$(DG)/swap/lvs)'
+	@scripts/test/swap_pins.py $(LAYOUT_DIR)/fsg_aoi21t_1/fsg_aoi21t_1.cdl A C > $(DG)/swap/fsg_aoi21t_1.cdl
+	@$(CHECK) --expect-fail LVS-000 5-damage lvs-swap-A-C -- bash -c '$(call run_lvs,$<,$(DG)/swap/fsg_aoi21t_1.cdl,fsg_aoi21t_1,$(DG)/swap/lvs)'
 
 define spice_check
 check-spice-$(1)/%: %/$$$$(notdir $$$$*).cdl

@@ -19,8 +19,13 @@ using place::kP;
 using route::Node;
 using route::Rect;
 
-constexpr size_t kMaxPlacements = 24;       // placer candidates tried, best first
-constexpr size_t kMaxPinChoices = 256;      // pin-side combinations tried per placement
+constexpr size_t kMaxPlacements = 12;  // placer candidates tried, best first
+constexpr size_t kMaxPinChoices = 48;  // pin-slot combinations tried per placement and contact policy
+
+// Where an inner node's contacts go: the whole diffusion height, or one contact at the rail's or at
+// the channel's side, which leaves the other rows free for wires crossing the diffusion.
+enum class InnerContacts { kAll, kRailSide, kChannelSide };
+constexpr InnerContacts kInnerPolicies[] = {InnerContacts::kAll, InnerContacts::kRailSide, InnerContacts::kChannelSide};
 
 int64_t nm(double um) { return std::llround(um * 1000); }
 
@@ -29,7 +34,8 @@ struct Template {
   int64_t site, height, vssRail[2], vddRail[2], ptapActiv[2], ptapPsd[2], ptapContY, ntapActiv[2], ntapContY,
       tapContX0, tapContPitch, implantOverhang, nwell[2], nwellOverhang, pmosPsd[2], nBottom, pTop, maxFinger[2],
       activMargin, routeYFirst, routeYLast;
-  int64_t gateL, endcap, cont, contEncActiv, contEncPoly, contToGate, contToActiv, m1Width, m1Space, m1Endcap;
+  int64_t gateL, endcap, cont, contEncActiv, contEncPoly, contToGate, contToActiv, m1Width, m1Space, m1Endcap,
+      m1WideSpace;
   // Derived: contacted gate pitch, Metal1 row pitch, first slot's x, Activ beyond a slot's centre,
   // half a poly contact pad.
   int64_t slotPitch, rowPitch, x0, activExt, padHalf;
@@ -70,6 +76,7 @@ struct Template {
     m1Width = nm(t.rule("M1_a"));
     m1Space = nm(t.rule("M1_b"));
     m1Endcap = nm(t.rule("M1_c1"));
+    m1WideSpace = nm(t.rule("M1_e"));
     slotPitch = gateL + 2 * contToGate + cont;
     rowPitch = std::max(cont + nm(t.rule("Cnt_b")), m1Width + m1Space) / 2;
     activExt = contEncActiv + cont / 2;
@@ -106,6 +113,11 @@ struct Attempt {
     problem.ys = ys;
     problem.halfWidth = t.m1Width / 2;
     problem.spacing = t.m1Space;
+    // The rails are wide lines (M1.e): grown by the extra spacing that wide metal needs, the router's
+    // one spacing rule keeps wires far enough from them.
+    const int64_t grow = t.m1WideSpace - t.m1Space, right = xs.back() + t.activExt + t.activMargin;
+    problem.fixed["VSS"].push_back({0, t.vssRail[0], right, t.vssRail[1] + grow});
+    problem.fixed["VDD"].push_back({0, t.vddRail[0] - grow, right, t.vddRail[1]});
   }
 
   int64_t gateX(size_t k) const { return xs[k] + t.slotPitch / 2; }
@@ -146,7 +158,7 @@ struct Attempt {
   // Contacts in every slot whose node must be wired (rails, the output, and nodes found in more
   // than one piece of diffusion: slots joined only by plain diffusion are one piece), under a Metal1
   // strap; rail straps run on into the rail.
-  void straps(const std::string& output) {
+  void straps(const std::string& output, InnerContacts inner) {
     std::map<std::string, std::set<std::pair<int, size_t>>> pieces;  // node -> (row, first slot of piece)
     for (int r : {kN, kP}) {
       size_t start = 0;
@@ -169,13 +181,13 @@ struct Attempt {
         std::vector<Node> strap;
         // Contacts two rows apart (Cnt.b), from the rail side inwards. A rail takes the one contact
         // nearest the rail and the output the one nearest the channel, so that wires between other
-        // slots can pass above the rail's and below the output's; inner nodes take them all.
+        // slots can pass above the rail's and below the output's; inner nodes follow `inner`.
         std::vector<int> rows;
         for (int j = 0; j < static_cast<int>(ys.size()); ++j)
           if (ys[j] >= lo && ys[j] <= hi) rows.push_back(j);
         if (r == kP) std::reverse(rows.begin(), rows.end());
-        if (rail) rows.resize(1);
-        if (net == output) rows.erase(rows.begin(), rows.end() - 1);
+        if (rail || (net != output && inner == InnerContacts::kRailSide)) rows.resize(1);
+        if (net == output || inner == InnerContacts::kChannelSide) rows.erase(rows.begin(), rows.end() - 1);
         for (size_t i = 0; i < rows.size(); i += 2) {
           const int j = rows[i];
           add("Cont", net, contact(xs[k], ys[j]));
@@ -265,6 +277,25 @@ void rowTemplate(CellLayout& l, const Template& t) {
   l.labels.push_back({"VDD", w / 2, (t.vddRail[0] + t.vddRail[1]) / 2});
 }
 
+CellLayout finish(const logic::Netlist& n, const Template& t, const Attempt& a, const route::Result& r,
+                  const std::string& placer) {
+  CellLayout l;
+  l.cell = n.cell;
+  l.placer = placer;
+  l.height = t.height;
+  const int64_t right = a.xs.back() + t.activExt + t.activMargin;
+  l.sites = static_cast<int>((right + t.site - 1) / t.site);
+  l.width = l.sites * t.site;
+  l.shapes = a.shapes;
+  for (const auto& [net, rects] : r.wires)
+    for (const Rect& w : rects) l.shapes.push_back({"Metal1", net, w.x1, w.y1, w.x2, w.y2});
+  for (const auto& [net, node] : a.labelAt)  // pins only: inner nets carry no label
+    if (net == n.output || std::count(n.inputs.begin(), n.inputs.end(), net))
+      l.labels.push_back({net, a.xs[node.k], a.ys[node.j]});
+  rowTemplate(l, t);
+  return l;
+}
+
 }  // namespace
 
 CellLayout build(const logic::Netlist& n, const Tech& tech, const place::Placer& placer) {
@@ -274,40 +305,26 @@ CellLayout build(const logic::Netlist& n, const Tech& tech, const place::Placer&
   for (size_t c = 0; c < candidates.size() && c < kMaxPlacements; ++c) {
     const place::Placement& pl = candidates[c];
     const std::vector<GateGroup> groups = gateGroups(pl);
-    std::vector<size_t> choice(groups.size(), 0);
-    for (size_t tries = 0; tries < kMaxPinChoices; ++tries) {
-      std::set<size_t> used;
-      bool distinct = true;
-      for (size_t g = 0; g < groups.size(); ++g) distinct &= used.insert(groups[g].slots[choice[g]]).second;
-      if (distinct) {
-        Attempt a(pl, t);
-        a.diffusionAndGates();
-        a.straps(n.output);
-        for (size_t g = 0; g < groups.size(); ++g)
-          a.pin(groups[g].input, groups[g].first, groups[g].last, groups[g].slots[choice[g]]);
-        const route::Result r = route::route(a.problem);
-        if (r.failed.empty()) {
-          CellLayout l;
-          l.cell = n.cell;
-          l.placer = placer.name();
-          l.height = t.height;
-          const int64_t right = a.xs.back() + t.activExt + t.activMargin;
-          l.sites = static_cast<int>((right + t.site - 1) / t.site);
-          l.width = l.sites * t.site;
-          l.shapes = a.shapes;
-          for (const auto& [net, rects] : r.wires)
-            for (const Rect& w : rects) l.shapes.push_back({"Metal1", net, w.x1, w.y1, w.x2, w.y2});
-          for (const auto& [net, node] : a.labelAt)  // pins only: inner nets carry no label
-            if (net == n.output || std::count(n.inputs.begin(), n.inputs.end(), net))
-              l.labels.push_back({net, a.xs[node.k], a.ys[node.j]});
-          rowTemplate(l, t);
-          return l;
+    for (const InnerContacts inner : kInnerPolicies) {
+      std::vector<size_t> choice(groups.size(), 0);
+      for (size_t tries = 0; tries < kMaxPinChoices; ++tries) {
+        std::set<size_t> used;
+        bool distinct = true;
+        for (size_t g = 0; g < groups.size(); ++g) distinct &= used.insert(groups[g].slots[choice[g]]).second;
+        if (distinct) {
+          Attempt a(pl, t);
+          a.diffusionAndGates();
+          a.straps(n.output, inner);
+          for (size_t g = 0; g < groups.size(); ++g)
+            a.pin(groups[g].input, groups[g].first, groups[g].last, groups[g].slots[choice[g]]);
+          const route::Result r = route::route(a.problem);
+          if (r.failed.empty()) return finish(n, t, a, r, placer.name());
+          unrouted.insert(r.failed.begin(), r.failed.end());
         }
-        unrouted.insert(r.failed.begin(), r.failed.end());
+        size_t g = 0;  // next combination of pin slots
+        while (g < groups.size() && ++choice[g] == groups[g].slots.size()) choice[g++] = 0;
+        if (g == groups.size()) break;
       }
-      size_t g = 0;  // next combination of pin slots
-      while (g < groups.size() && ++choice[g] == groups[g].slots.size()) choice[g++] = 0;
-      if (g == groups.size()) break;
     }
   }
   std::string nets;
