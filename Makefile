@@ -23,7 +23,12 @@ SIM_CORNERS := tt ss
 CHECK := scripts/test/run_check.sh
 KLAYOUT_PY := $(PYTHON_EXE)
 LAYOUT_DIR := $(BUILD)/layout
-LAYOUT_CELLS := $(shell grep -v '^\#' tests/cases/layout.list)
+LIB_LAYOUT_CELLS := $(shell grep -v '^\#' cells/layout.list)
+TEST_LAYOUT_CELLS := $(shell grep -v '^\#' tests/cases/layout.list)
+LAYOUT_CELLS := $(LIB_LAYOUT_CELLS) $(TEST_LAYOUT_CELLS)
+# A laid-out cell's GDS: library cells under build/cells/, test cells under build/layout/.
+gds_of = $(if $(filter $(1),$(LIB_LAYOUT_CELLS)),$(CELLS_DIR),$(LAYOUT_DIR))/$(1)/$(1).gds
+KIT_GDS = $(KIT)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 DRC := $(KIT)/libs.tech/klayout/tech/drc/run_drc.py
 LVS := $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py
 RESULTS := $(BUILD)/test/results
@@ -52,7 +57,7 @@ $(KIT_FUNCTIONS): $(TECH)/tech.json scripts/sta/kit_functions.tcl
 	@echo "kit: reading cell functions from $(notdir $(KIT_LIB)) with OpenSTA"
 	@KIT_LIB=$(KIT_LIB) KIT_CELLLIST=$(KIT_CELLLIST) OUT=$@ sta -no_init -no_splash -exit scripts/sta/kit_functions.tcl
 
-library: tool $(KIT_FUNCTIONS) ## generate every cell of cells/ (in parallel)
+library: tool $(KIT_FUNCTIONS) ## generate every cell of cells/ and the GDS of those in cells/layout.list (in parallel)
 	@$(MAKE) --no-print-directory -j$(NPROC) cells \
 	  CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))"
 
@@ -60,7 +65,7 @@ cell-%: tool $(KIT_FUNCTIONS) ## generate one cell, e.g. make cell-fsg_a211oi_1
 	@$(MAKE) --no-print-directory $(CELLS_DIR)/$*/$*.cdl CELLS=$*
 
 .PHONY: cells
-cells: $(foreach c,$(CELLS),$(CELLS_DIR)/$(c)/$(c).cdl)
+cells: $(foreach c,$(CELLS),$(CELLS_DIR)/$(c)/$(c).cdl) $(foreach c,$(LIB_LAYOUT_CELLS),$(call gds_of,$(c)))
 
 # One tool run writes a cell's CDL, Verilog, truth table and sizing report together (or none of them).
 $(CELLS_DIR)/%.cdl: $(TOOL) $(LIB_SPECS) $(KIT_FUNCTIONS) $(TECH)/tech.json $(TECH)/ron.json
@@ -73,12 +78,18 @@ $(TEST_CELLS_DIR)/%.cdl: $(TOOL) $(TEST_SPECS) $(TECH)/tech.json $(TECH)/ron.jso
 	@$(TOOL) generate --tech $(TECH) $(addprefix --spec ,$(TEST_SPECS)) --cell $(notdir $*) --out $(TEST_CELLS_DIR)
 
 # Layout: the tool places and routes (NAME.geom.json, with the cell's other views); KLayout writes GDS.
+$(CELLS_DIR)/%.geom.json: $(TOOL) $(LIB_SPECS) $(KIT_FUNCTIONS) $(TECH)/tech.json $(TECH)/row.json $(TECH)/ron.json
+	@start=$$(date +%s.%N); \
+	$(TOOL) generate --tech $(TECH) $(addprefix --spec ,$(LIB_SPECS)) --kit-functions $(KIT_FUNCTIONS) \
+	  --cell $(notdir $*) --layout --out $(CELLS_DIR) && \
+	printf 'layout   %-16s %5.2f s\n' $(notdir $*) $$(echo "$$(date +%s.%N) - $$start" | bc)
+
 $(LAYOUT_DIR)/%.geom.json: $(TOOL) $(TEST_SPECS) $(TECH)/tech.json $(TECH)/row.json $(TECH)/ron.json
 	@start=$$(date +%s.%N); \
 	$(TOOL) generate --tech $(TECH) $(addprefix --spec ,$(TEST_SPECS)) --cell $(notdir $*) --layout --out $(LAYOUT_DIR) && \
 	printf 'layout   %-16s %5.2f s\n' $(notdir $*) $$(echo "$$(date +%s.%N) - $$start" | bc)
 
-$(LAYOUT_DIR)/%.gds: $(LAYOUT_DIR)/%.geom.json scripts/klayout/write_gds.py
+%.gds: %.geom.json scripts/klayout/write_gds.py
 	@$(KLAYOUT_PY) scripts/klayout/write_gds.py $< $@
 
 # R_on fit: one batched ngspice run per corner (both devices, both points).
@@ -114,11 +125,11 @@ checks: check-unit check-ron check-bad-specs check-determinism check-kit-duplica
         $(foreach d,$(ALL_CELL_DIRS),check-verilog/$(d)) \
         $(foreach d,$(ALL_CELL_DIRS),$(foreach k,$(SIM_CORNERS),check-spice-$(k)/$(d))) \
         $(foreach k,$(SIM_CORNERS),damage-swap-spice-$(k)) damage-swap-verilog damage-ron \
-        $(foreach c,$(LAYOUT_CELLS),check-drc/$(c) check-lvs/$(c)) damage-drc-m1-spacing damage-lvs-contact \
-        damage-lvs-swap
+        $(foreach c,$(LAYOUT_CELLS),check-drc/$(c) check-lvs/$(c) check-xor/$(c)) damage-drc-m1-spacing \
+        damage-lvs-contact damage-lvs-swap damage-xor-copy
 
 .PHONY: check-unit check-ron check-bad-specs check-determinism check-kit-duplicates damage-swap-verilog damage-ron \
-        damage-drc-m1-spacing damage-lvs-contact damage-lvs-swap
+        damage-drc-m1-spacing damage-lvs-contact damage-lvs-swap damage-xor-copy
 check-unit:
 	@$(CHECK) 1-unit all -- bash -c 'cd $(BUILD)/tool && ctest --output-on-failure'
 
@@ -133,7 +144,8 @@ check-kit-duplicates: $(KIT_FUNCTIONS)
 	@$(CHECK) 2-spec no-kit-duplicate -- $(TOOL) list $(addprefix --spec ,$(LIB_SPECS)) --kit-functions $<
 
 check-determinism:
-	@$(CHECK) 2-spec deterministic-views -- scripts/test/determinism.sh $(TOOL) $(KIT_FUNCTIONS) $(W)/determinism $(CELLS_DIR) $(LIB_SPECS)
+	@$(CHECK) 2-spec deterministic-views -- scripts/test/determinism.sh $(TOOL) $(KIT_FUNCTIONS) $(W)/determinism $(CELLS_DIR) \
+	  "$(LIB_LAYOUT_CELLS)" $(LIB_SPECS)
 
 check-verilog/%: %/$$(notdir $$*).cdl
 	@$(CHECK) 3-verilog $(notdir $*) -- scripts/test/sim_check.py verilog $* $(W)/verilog/$(notdir $*)
@@ -155,36 +167,45 @@ damage-ron: $(BUILD)/ron/ron.json
 
 # The kit's DRC (never --disable_extra_rules) and LVS against the sizing stage's CDL, per cell; the
 # verdicts are read from the report database and the .lvsdb and log, not from the exit codes.
-LAYOUT_GDS = $(LAYOUT_DIR)/$(1)/$(1).gds
 run_drc = $(KLAYOUT_PY) $(DRC) --path=$(1) --topcell=$(2) --run_dir=$(3) --no_density > /dev/null; \
 	$(KLAYOUT_PY) scripts/klayout/drc_verdict.py $(3)
 run_lvs = $(KLAYOUT_PY) $(LVS) --layout=$(1) --netlist=$(2) --topcell=$(3) --run_dir=$(4) > /dev/null; \
 	$(KLAYOUT_PY) scripts/klayout/lvs_verdict.py $(4)
 
-check-drc/%: $(LAYOUT_DIR)/$$*/$$*.gds
+check-drc/%: $$(call gds_of,$$*)
 	@rm -rf $(W)/drc/$*
 	@$(CHECK) 6-drc $* -- bash -c '$(call run_drc,$<,$*,$(W)/drc/$*)'
 
-check-lvs/%: $(LAYOUT_DIR)/$$*/$$*.gds
+check-lvs/%: $$(call gds_of,$$*)
 	@rm -rf $(W)/lvs/$*
-	@$(CHECK) 7-lvs $* -- bash -c '$(call run_lvs,$<,$(LAYOUT_DIR)/$*/$*.cdl,$*,$(W)/lvs/$*)'
+	@$(CHECK) 7-lvs $* -- bash -c '$(call run_lvs,$<,$(<:.gds=.cdl),$*,$(W)/lvs/$*)'
+
+# No cell of ours may equal a kit cell of its width on Activ, GatPoly and Metal1.
+check-xor/%: $$(call gds_of,$$*)
+	@$(CHECK) 8-xor $* -- $(KLAYOUT_PY) scripts/klayout/xor_kit.py $< $(KIT_GDS)
+
+# Damage: the kit's inv_1 copied under one of our names must be found equal.
+damage-xor-copy:
+	@mkdir -p $(DG)
+	@$(KLAYOUT_PY) scripts/klayout/xor_kit.py --copy sg13g2_inv_1 fsg_inv_1 $(KIT_GDS) $(DG)/kit_copy.gds
+	@$(CHECK) --expect-fail XOR-0001 5-damage xor-kit-copy -- $(KLAYOUT_PY) scripts/klayout/xor_kit.py $(DG)/kit_copy.gds $(KIT_GDS)
 
 # Damage: a Metal1 bar 0.10 um from pin A of the NAND2 must fail DRC with M1.b; its pin A without
 # the contact to its gate must fail LVS, and so must the AOI21-style cell against its CDL with A and C
 # swapped.
 DAMAGE_CELL := fsg_nand2_1
 DG := $(W)/damage-layout
-damage-drc-m1-spacing: $(call LAYOUT_GDS,$(DAMAGE_CELL))
+damage-drc-m1-spacing: $(call gds_of,$(DAMAGE_CELL))
 	@rm -rf $(DG)/m1 && mkdir -p $(DG)/m1
 	@$(KLAYOUT_PY) scripts/klayout/damage_gds.py $< $(DG)/m1/$(DAMAGE_CELL).gds m1-spacing A
 	@$(CHECK) --expect-fail 'M1.b' 5-damage drc-m1-spacing -- bash -c '$(call run_drc,$(DG)/m1/$(DAMAGE_CELL).gds,$(DAMAGE_CELL),$(DG)/m1/drc)'
 
-damage-lvs-contact: $(call LAYOUT_GDS,$(DAMAGE_CELL))
+damage-lvs-contact: $(call gds_of,$(DAMAGE_CELL))
 	@rm -rf $(DG)/cont && mkdir -p $(DG)/cont
 	@$(KLAYOUT_PY) scripts/klayout/damage_gds.py $< $(DG)/cont/$(DAMAGE_CELL).gds remove-contact A
 	@$(CHECK) --expect-fail LVS-000 5-damage lvs-contact-removed -- bash -c '$(call run_lvs,$(DG)/cont/$(DAMAGE_CELL).gds,$(LAYOUT_DIR)/$(DAMAGE_CELL)/$(DAMAGE_CELL).cdl,$(DAMAGE_CELL),$(DG)/cont/lvs)'
 
-damage-lvs-swap: $(call LAYOUT_GDS,fsg_aoi21t_1)
+damage-lvs-swap: $(call gds_of,fsg_aoi21t_1)
 	@rm -rf $(DG)/swap && mkdir -p $(DG)/swap
 	@scripts/test/swap_pins.py $(LAYOUT_DIR)/fsg_aoi21t_1/fsg_aoi21t_1.cdl A C > $(DG)/swap/fsg_aoi21t_1.cdl
 	@$(CHECK) --expect-fail LVS-000 5-damage lvs-swap-A-C -- bash -c '$(call run_lvs,$<,$(DG)/swap/fsg_aoi21t_1.cdl,fsg_aoi21t_1,$(DG)/swap/lvs)'

@@ -1,12 +1,21 @@
 #!/usr/bin/env bash
-# The same sources must give byte-identical views: generate the library twice in one run each, and
-# compare both with the per-cell build of `make` (one tool run per cell).
+# The same sources must give byte-identical views: generate the library twice in one run each (and
+# the laid-out cells' geometry twice), and compare both with the per-cell build of `make`.
+# usage: determinism.sh TOOL KIT_FUNCTIONS WORK PER_CELL_DIR "LAYOUT CELLS" SPEC...
 set -eu
-tool=$1 kit=$2 work=$3 per_cell=$4; shift 4
+tool=$1 kit=$2 work=$3 per_cell=$4 layout_cells=$5; shift 5
+specs=$(printf -- '--spec %s ' "$@")
 rm -rf "$work"
 for run in a b; do
-  "$tool" generate $(printf -- '--spec %s ' "$@") --kit-functions "$kit" --out "$work/$run"
+  "$tool" generate $specs --kit-functions "$kit" --out "$work/$run"
+  for cell in $layout_cells; do
+    "$tool" generate $specs --kit-functions "$kit" --cell "$cell" --layout --out "$work/$run"
+  done
 done
 diff -r "$work/a" "$work/b"
-diff -r "$work/a" "$per_cell"
-echo "$(find "$work/a" -type f | wc -l) files identical over two runs"
+count=0
+for f in $(cd "$work/a" && find . -type f | sort); do
+  cmp "$work/a/$f" "$per_cell/$f"
+  count=$((count + 1))
+done
+echo "$count files identical over two runs and the per-cell build"

@@ -20,12 +20,7 @@ using route::Node;
 using route::Rect;
 
 constexpr size_t kMaxPlacements = 12;  // placer candidates tried, best first
-constexpr size_t kMaxPinChoices = 48;  // pin-slot combinations tried per placement and contact policy
-
-// Where an inner node's contacts go: the whole diffusion height, or one contact at the rail's or at
-// the channel's side, which leaves the other rows free for wires crossing the diffusion.
-enum class InnerContacts { kAll, kRailSide, kChannelSide };
-constexpr InnerContacts kInnerPolicies[] = {InnerContacts::kAll, InnerContacts::kRailSide, InnerContacts::kChannelSide};
+constexpr size_t kMaxPinChoices = 96;  // pin-slot combinations tried per placement
 
 int64_t nm(double um) { return std::llround(um * 1000); }
 
@@ -35,7 +30,7 @@ struct Template {
       tapContX0, tapContPitch, implantOverhang, nwell[2], nwellOverhang, pmosPsd[2], nBottom, pTop, maxFinger[2],
       activMargin, routeYFirst, routeYLast;
   int64_t gateL, endcap, cont, contEncActiv, contEncPoly, contToGate, contToActiv, m1Width, m1Space, m1Endcap,
-      m1WideSpace;
+      m1WideSpace, m1MinArea;
   // Derived: contacted gate pitch, Metal1 row pitch, first slot's x, Activ beyond a slot's centre,
   // half a poly contact pad.
   int64_t slotPitch, rowPitch, x0, activExt, padHalf;
@@ -77,6 +72,7 @@ struct Template {
     m1Space = nm(t.rule("M1_b"));
     m1Endcap = nm(t.rule("M1_c1"));
     m1WideSpace = nm(t.rule("M1_e"));
+    m1MinArea = std::llround(t.rule("M1_d") * 1e6);  // um2 -> nm2
     slotPitch = gateL + 2 * contToGate + cont;
     rowPitch = std::max(cont + nm(t.rule("Cnt_b")), m1Width + m1Space) / 2;
     activExt = contEncActiv + cont / 2;
@@ -156,9 +152,10 @@ struct Attempt {
   }
 
   // Contacts in every slot whose node must be wired (rails, the output, and nodes found in more
-  // than one piece of diffusion: slots joined only by plain diffusion are one piece), under a Metal1
-  // strap; rail straps run on into the rail.
-  void straps(const std::string& output, InnerContacts inner) {
+  // than one piece of diffusion: slots joined only by plain diffusion are one piece). Rails and the
+  // output get theirs now, under a Metal1 strap (a rail's runs on into the rail); an inner node's one
+  // contact goes where the router's wire reaches its slot (see contactsWhereRouted).
+  void straps(const std::string& output) {
     std::map<std::string, std::set<std::pair<int, size_t>>> pieces;  // node -> (row, first slot of piece)
     for (int r : {kN, kP}) {
       size_t start = 0;
@@ -179,15 +176,20 @@ struct Attempt {
         const int64_t lo = (r == kN ? t.nBottom : t.pTop - w) + t.activExt;
         const int64_t hi = (r == kN ? t.nBottom + w : t.pTop) - t.activExt;
         std::vector<Node> strap;
-        // Contacts two rows apart (Cnt.b), from the rail side inwards. A rail takes the one contact
-        // nearest the rail and the output the one nearest the channel, so that wires between other
-        // slots can pass above the rail's and below the output's; inner nodes follow `inner`.
+        // A rail takes the contact nearest the rail and the output the one nearest the channel, so
+        // that wires between other slots can pass above the rail's and below the output's.
         std::vector<int> rows;
         for (int j = 0; j < static_cast<int>(ys.size()); ++j)
           if (ys[j] >= lo && ys[j] <= hi) rows.push_back(j);
         if (r == kP) std::reverse(rows.begin(), rows.end());
-        if (rail || (net != output && inner == InnerContacts::kRailSide)) rows.resize(1);
-        if (net == output || inner == InnerContacts::kChannelSide) rows.erase(rows.begin(), rows.end() - 1);
+        if (rows.empty()) throw Error("LAY-0002", "diffusion too narrow for a contact in slot " + std::to_string(k));
+        if (!rail && net != output) {
+          route::Group g{{}, true};
+          for (int j : rows) g.nodes.push_back({static_cast<int>(k), j});
+          problem.groups[net].push_back(g);
+          continue;
+        }
+        rows = {net == output ? rows.back() : rows.front()};
         for (size_t i = 0; i < rows.size(); i += 2) {
           const int j = rows[i];
           add("Cont", net, contact(xs[k], ys[j]));
@@ -195,7 +197,6 @@ struct Attempt {
                               ys[j] + t.cont / 2});
           strap.push_back({static_cast<int>(k), j});
         }
-        if (strap.empty()) throw Error("LAY-0002", "diffusion too narrow for a contact in slot " + std::to_string(k));
         std::sort(strap.begin(), strap.end());
         const int first = strap.front().j, last = strap.back().j;
         strap.clear();
@@ -205,7 +206,7 @@ struct Attempt {
         if (net == "VDD") m.y2 = t.vddRail[0] + t.m1Width;
         add("Metal1", net, m);
         if (rail) continue;
-        problem.groups[net].push_back(strap);
+        problem.groups[net].push_back({strap});
         if (!labelAt.count(net)) labelAt[net] = strap.front();
       }
   }
@@ -224,14 +225,38 @@ struct Attempt {
     }
     const Rect c = contact(cx, padY);
     add("Cont", input, c);
-    const std::vector<Node> nodes{{static_cast<int>(s), pinRow}, {static_cast<int>(s), pinRow + 1}};
-    const Rect pins = route::wireRect(problem, nodes[0], nodes[1]);
-    add("Metal1", input, {std::min(c.x1, pins.x1), std::min(c.y1 - t.m1Endcap, pins.y1), std::max(c.x2, pins.x2),
-                          std::max(c.y2 + t.m1Endcap, pins.y2)});
-    problem.groups[input].push_back(nodes);
+    const Rect landing{c.x1, c.y1 - t.m1Endcap, c.x2, c.y2 + t.m1Endcap};  // M1.c1 endcaps in y
+    // The pin runs over rows pinRow and pinRow + 1, lengthened a row at a time, below and above in
+    // turn, until its Metal1 has the minimum area (M1.d).
+    int lo = pinRow, hi = pinRow + 1;
+    auto area = [&] {
+      const Rect w = route::wireRect(problem, {static_cast<int>(s), lo}, {static_cast<int>(s), hi});
+      const Rect both{std::max(w.x1, landing.x1), std::max(w.y1, landing.y1), std::min(w.x2, landing.x2),
+                      std::min(w.y2, landing.y2)};
+      const int64_t overlap = both.x2 > both.x1 && both.y2 > both.y1 ? (both.x2 - both.x1) * (both.y2 - both.y1) : 0;
+      return (w.x2 - w.x1) * (w.y2 - w.y1) + (landing.x2 - landing.x1) * (landing.y2 - landing.y1) - overlap;
+    };
+    for (bool below = true; area() < t.m1MinArea && lo > 0; below = !below) below ? --lo : ++hi;
+    std::vector<Node> nodes;
+    for (int j = lo; j <= hi; ++j) nodes.push_back({static_cast<int>(s), j});
+    add("Metal1", input, landing);
+    add("Metal1", input, route::wireRect(problem, nodes.front(), nodes.back()));
+    problem.groups[input].push_back({nodes});
     if (!labelAt.count(input)) labelAt[input] = nodes[0];
   }
 };
+
+// The inner nodes' contacts, where the router chose them.
+void contactsWhereRouted(Attempt& a, const route::Result& r) {
+  for (const auto& [net, nodes] : r.chosen)
+    for (const Node& n : nodes) {
+      if (n.k < 0) continue;
+      const int64_t x = a.xs[n.k], y = a.ys[n.j];
+      a.add("Cont", net, a.contact(x, y));
+      a.add("Metal1", net, {x - a.t.cont / 2 - a.t.m1Endcap, y - a.t.cont / 2, x + a.t.cont / 2 + a.t.m1Endcap,
+                            y + a.t.cont / 2});
+    }
+}
 
 struct GateGroup {
   std::string input;
@@ -305,26 +330,27 @@ CellLayout build(const logic::Netlist& n, const Tech& tech, const place::Placer&
   for (size_t c = 0; c < candidates.size() && c < kMaxPlacements; ++c) {
     const place::Placement& pl = candidates[c];
     const std::vector<GateGroup> groups = gateGroups(pl);
-    for (const InnerContacts inner : kInnerPolicies) {
-      std::vector<size_t> choice(groups.size(), 0);
-      for (size_t tries = 0; tries < kMaxPinChoices; ++tries) {
-        std::set<size_t> used;
-        bool distinct = true;
-        for (size_t g = 0; g < groups.size(); ++g) distinct &= used.insert(groups[g].slots[choice[g]]).second;
-        if (distinct) {
-          Attempt a(pl, t);
-          a.diffusionAndGates();
-          a.straps(n.output, inner);
-          for (size_t g = 0; g < groups.size(); ++g)
-            a.pin(groups[g].input, groups[g].first, groups[g].last, groups[g].slots[choice[g]]);
-          const route::Result r = route::route(a.problem);
-          if (r.failed.empty()) return finish(n, t, a, r, placer.name());
-          unrouted.insert(r.failed.begin(), r.failed.end());
+    std::vector<size_t> choice(groups.size(), 0);
+    for (size_t tries = 0; tries < kMaxPinChoices; ++tries) {
+      std::set<size_t> used;
+      bool distinct = true;
+      for (size_t g = 0; g < groups.size(); ++g) distinct &= used.insert(groups[g].slots[choice[g]]).second;
+      if (distinct) {
+        Attempt a(pl, t);
+        a.diffusionAndGates();
+        a.straps(n.output);
+        for (size_t g = 0; g < groups.size(); ++g)
+          a.pin(groups[g].input, groups[g].first, groups[g].last, groups[g].slots[choice[g]]);
+        const route::Result r = route::route(a.problem);
+        if (r.failed.empty()) {
+          contactsWhereRouted(a, r);
+          return finish(n, t, a, r, placer.name());
         }
-        size_t g = 0;  // next combination of pin slots
-        while (g < groups.size() && ++choice[g] == groups[g].slots.size()) choice[g++] = 0;
-        if (g == groups.size()) break;
+        unrouted.insert(r.failed.begin(), r.failed.end());
       }
+      size_t g = 0;  // next combination of pin slots
+      while (g < groups.size() && ++choice[g] == groups[g].slots.size()) choice[g++] = 0;
+      if (g == groups.size()) break;
     }
   }
   std::string nets;

@@ -2,6 +2,7 @@
 #include <map>
 #include <random>
 #include <set>
+#include <tuple>
 
 #include "place/place.hpp"
 
@@ -168,6 +169,15 @@ Placement complete(std::vector<Column> columns) {
   return pl;
 }
 
+// Runs of neighbouring columns with one input: each run needs a gate pin, and runs of one input
+// must be joined by Metal1.
+int gateRuns(const Placement& pl) {
+  int runs = 0;
+  for (size_t k = 0; k < pl.columns.size(); ++k)
+    runs += !pl.columns[k].gate.empty() && (k == 0 || pl.columns[k - 1].gate != pl.columns[k].gate);
+  return runs;
+}
+
 // Half-perimeter of every net's slot and column span: the wiring the router will need.
 int wiringEstimate(const Placement& pl) {
   std::map<std::string, std::pair<int, int>> span;
@@ -198,7 +208,7 @@ std::vector<Finger> fingers(const logic::Netlist& n, Row row) {
 std::vector<Placement> EulerPlacer::place(const logic::Netlist& n) const {
   const auto nSeqs = rowSequences(fingers(n, kN));
   const auto pSeqs = rowSequences(fingers(n, kP));
-  std::vector<std::pair<std::pair<size_t, int>, Placement>> ranked;
+  std::vector<std::pair<std::tuple<size_t, int, int>, Placement>> ranked;
   std::set<std::string> seen;
   for (const Sequence& ns : nSeqs)
     for (const Sequence& ps : pSeqs) {
@@ -208,7 +218,7 @@ std::vector<Placement> EulerPlacer::place(const logic::Netlist& n) const {
       for (int r : {kN, kP})
         for (const auto& s : pl.slot[r]) k += s + ",";
       if (!seen.insert(k).second) continue;
-      ranked.push_back({{pl.columns.size(), wiringEstimate(pl)}, std::move(pl)});
+      ranked.push_back({{pl.columns.size(), gateRuns(pl), wiringEstimate(pl)}, std::move(pl)});
     }
   std::stable_sort(ranked.begin(), ranked.end(), [](const auto& x, const auto& y) { return x.first < y.first; });
   std::vector<Placement> out;

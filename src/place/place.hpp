@@ -37,7 +37,8 @@ class Placer {
  public:
   virtual ~Placer() = default;
   virtual std::string name() const = 0;
-  // Legal placements, best first (fewest columns, then shortest estimated wiring).
+  // Legal placements, best first (fewest columns, then fewest runs of one input's columns, then
+  // shortest estimated wiring).
   virtual std::vector<Placement> place(const logic::Netlist& n) const = 0;
 };
 

@@ -30,18 +30,20 @@ class Router {
       }
       for (const std::string& v : victims) {
         wires_.erase(v);
+        chosen_.erase(v);
         queue.push_back(v);
       }
     }
     r.wires = wires_;
+    r.chosen = chosen_;
     return r;
   }
 
  private:
   int span(const std::string& net) const {
     int lo = 1 << 20, hi = -1;
-    for (const auto& g : p_.groups.at(net))
-      for (const Node& n : g) lo = std::min(lo, n.k), hi = std::max(hi, n.k);
+    for (const Group& g : p_.groups.at(net))
+      for (const Node& n : g.nodes) lo = std::min(lo, n.k), hi = std::max(hi, n.k);
     return hi - lo;
   }
 
@@ -60,26 +62,35 @@ class Router {
   }
 
   bool routeNet(const std::string& net, std::set<std::string>& victims) {
-    const auto& groups = p_.groups.at(net);
-    std::set<Node> tree(groups[0].begin(), groups[0].end());
+    const std::vector<Group>& groups = p_.groups.at(net);
+    std::set<Node> tree(groups[0].nodes.begin(), groups[0].nodes.end());
     std::vector<bool> joined(groups.size(), false);
+    std::vector<Node> chosen(groups.size(), Node{-1, -1});
     joined[0] = true;
     for (size_t done = 1; done < groups.size(); ++done) {
       std::set<Node> targets;
       for (size_t g = 0; g < groups.size(); ++g)
-        if (!joined[g]) targets.insert(groups[g].begin(), groups[g].end());
+        if (!joined[g]) targets.insert(groups[g].nodes.begin(), groups[g].nodes.end());
       std::vector<Node> path;
       if (!search(net, tree, targets, false, path, victims) && !search(net, tree, targets, true, path, victims))
         return false;
       for (size_t i = 0; i + 1 < path.size(); ++i) wires_[net].push_back(wireRect(p_, path[i], path[i + 1]));
+      if (done == 1 && groups[0].chooseOne) {  // the first wire decides where the first contact goes
+        chosen[0] = path.front();
+        tree.clear();
+      }
       tree.insert(path.begin(), path.end());
       const Node end = path.back();
-      for (size_t g = 0; g < groups.size(); ++g)
-        if (!joined[g] && std::find(groups[g].begin(), groups[g].end(), end) != groups[g].end()) {
-          joined[g] = true;
-          tree.insert(groups[g].begin(), groups[g].end());
-        }
+      for (size_t g = 0; g < groups.size(); ++g) {
+        const auto& nodes = groups[g].nodes;
+        if (joined[g] || std::find(nodes.begin(), nodes.end(), end) == nodes.end()) continue;
+        joined[g] = true;
+        if (groups[g].chooseOne) chosen[g] = end;
+        else tree.insert(nodes.begin(), nodes.end());
+        break;
+      }
     }
+    chosen_[net] = chosen;
     return true;
   }
 
@@ -135,6 +146,7 @@ class Router {
 
   const Problem& p_;
   std::map<std::string, std::vector<Rect>> wires_;
+  std::map<std::string, std::vector<Node>> chosen_;
 };
 
 }  // namespace

@@ -21,16 +21,24 @@ struct Node {
   bool operator==(const Node& o) const { return k == o.k && j == o.j; }
 };
 
+// A terminal of a net: nodes already drawn (a strap, a pin), or with `chooseOne` the places where a
+// contact may go, of which the router picks the one its wire reaches.
+struct Group {
+  std::vector<Node> nodes;
+  bool chooseOne = false;
+};
+
 struct Problem {
   std::vector<int64_t> xs, ys;  // column and row coordinates
   int64_t halfWidth = 0;        // wires are 2 * halfWidth wide
   int64_t spacing = 0;          // to shapes of other nets
-  std::map<std::string, std::vector<std::vector<Node>>> groups;  // per net: node groups to join
-  std::map<std::string, std::vector<Rect>> fixed;                // per net: shapes already drawn
+  std::map<std::string, std::vector<Group>> groups;  // per net: terminals to join
+  std::map<std::string, std::vector<Rect>> fixed;    // per net: shapes already drawn
 };
 
 struct Result {
   std::map<std::string, std::vector<Rect>> wires;  // routed shapes per net
+  std::map<std::string, std::vector<Node>> chosen;  // per net: the node picked in each chooseOne group
   std::vector<std::string> failed;                 // nets that could not be joined
 };
 

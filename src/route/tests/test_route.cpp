@@ -16,7 +16,7 @@ Problem grid(int columns, int rows) {
 }
 
 void fix(Problem& p, const std::string& net, std::vector<Node> nodes) {
-  p.groups[net].push_back(nodes);
+  p.groups[net].push_back({nodes});
   p.fixed[net].push_back(wireRect(p, nodes.front(), nodes.back()));
 }
 
@@ -54,3 +54,16 @@ TEST_CASE("a net walled in by another net's fixed shapes fails and is named") {
   REQUIRE(r.failed == std::vector<std::string>{"A"});
 }
 
+
+TEST_CASE("a choose-one terminal is reached at one of its places, and that place is reported") {
+  Problem p = grid(3, 6);
+  fix(p, "A", {{0, 0}});
+  p.groups["A"].push_back({{{2, 3}, {2, 4}, {2, 5}}, true});
+  fix(p, "B", {{1, 0}, {1, 1}, {1, 2}, {1, 3}});  // A must go over B
+  const Result r = route(p);
+  REQUIRE(r.failed.empty());
+  const Node picked = r.chosen.at("A").at(1);
+  CHECK(picked.k == 2);
+  CHECK(picked.j >= 3);
+  requireSpaced(p, r);
+}
