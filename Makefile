@@ -39,7 +39,7 @@ TEST_CELLS ?=
 .SECONDEXPANSION:
 # Generated cells are results, not intermediates: keep them.
 .SECONDARY:
-.PHONY: all help deps tool library test unit ron checks golden clean
+.PHONY: all help deps tool library test unit ron checks golden clean area-report
 all: library ## build the tool and generate the library into build/cells/
 
 help: ## list the targets
@@ -222,6 +222,12 @@ damage-swap-spice-$(1): $$(AOI21T)/fsg_aoi21t_1.cdl
 	  $$(AOI21T) $(1) $$(W)/damage-$(1)/sim --cdl $$(W)/damage-$(1)/fsg_aoi21t_1.cdl
 endef
 $(foreach k,$(SIM_CORNERS),$(eval $(call spice_check,$(k))))
+
+area-report: library $(foreach c,$(TEST_LAYOUT_CELLS),$(call gds_of,$(c))) ## write reports/area.md (our widths next to the kit's)
+	@$(TOOL) list $(addprefix --spec ,$(LIB_SPECS)) --kit-functions $(KIT_FUNCTIONS) --kit-match > $(BUILD)/kit/match.txt
+	@$(TOOL) list $(addprefix --spec ,$(TEST_SPECS)) --kit-functions $(KIT_FUNCTIONS) --kit-match >> $(BUILD)/kit/match.txt
+	@scripts/report/area_report.py reports/area.md $(BUILD)/kit/match.txt $(foreach c,$(LAYOUT_CELLS),$(dir $(call gds_of,$(c))))
+	@echo "area-report: wrote reports/area.md"
 
 golden: ron ## regenerate committed data (the R_on table) on purpose
 

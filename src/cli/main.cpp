@@ -76,10 +76,16 @@ int generate(const po::variables_map& vm) {
 
 int list(const po::variables_map& vm) {
   const auto specs = logic::readSpecs(vm["spec"].as<std::vector<std::string>>());
-  if (vm.count("kit-functions"))
-    logic::rejectKitDuplicates(specs, logic::readKitFunctions(vm["kit-functions"].as<std::string>()));
+  std::vector<logic::KitCell> kit;
+  if (vm.count("kit-functions")) kit = logic::readKitFunctions(vm["kit-functions"].as<std::string>());
+  if (!vm.count("kit-match")) logic::rejectKitDuplicates(specs, kit);
   for (const logic::CellSpec& spec : specs)
-    for (int drive : spec.drives) std::cout << spec.name(drive) << "\n";
+    for (int drive : spec.drives) {
+      std::cout << spec.name(drive);
+      if (vm.count("kit-match"))
+        for (const std::string& k : logic::sameFunction(spec, kit)) std::cout << " " << k;
+      std::cout << "\n";
+    }
   return 0;
 }
 
@@ -114,6 +120,7 @@ int main(int argc, char** argv) {
       ("kit-functions", po::value<std::string>(), "kit function list; cells equal to a kit cell are rejected")  //
       ("cell", po::value<std::vector<std::string>>(), "generate only this cell (repeatable)")  //
       ("layout", "also place and route the cell and write its geometry (NAME.geom.json)")      //
+      ("kit-match", "list: after each cell, the kit cells of the same function at any drive")  //
       ("points", po::value<std::vector<std::string>>(), "CORNER=FILE of R_on bench output (repeatable)")  //
       ("out", po::value<std::string>(), "output folder (generate) or file (ron-fit)");
   po::options_description hidden;

@@ -32,6 +32,13 @@ std::vector<KitCell> readKitFunctions(const std::string& path) {
   return cells;
 }
 
+std::vector<std::string> sameFunction(const CellSpec& spec, const std::vector<KitCell>& kit) {
+  std::vector<std::string> names;
+  for (const KitCell& k : kit)
+    if (equalUpToPermutation(spec.truth, k.function)) names.push_back(k.name);
+  return names;
+}
+
 void rejectKitDuplicates(const std::vector<CellSpec>& specs, const std::vector<KitCell>& kit) {
   for (const CellSpec& s : specs)
     for (int drive : s.drives)

@@ -17,6 +17,9 @@ struct KitCell {
 
 std::vector<KitCell> readKitFunctions(const std::string& path);
 
+// The kit cells with the function of `spec`, at any drive.
+std::vector<std::string> sameFunction(const CellSpec& spec, const std::vector<KitCell>& kit);
+
 // Throws at the spec's line when one of its cells has the function and drive of a kit cell.
 void rejectKitDuplicates(const std::vector<CellSpec>& specs, const std::vector<KitCell>& kit);
 
