@@ -126,10 +126,11 @@ checks: check-unit check-ron check-bad-specs check-determinism check-kit-duplica
         $(foreach d,$(ALL_CELL_DIRS),$(foreach k,$(SIM_CORNERS),check-spice-$(k)/$(d))) \
         $(foreach k,$(SIM_CORNERS),damage-swap-spice-$(k)) damage-swap-verilog damage-ron \
         $(foreach c,$(LAYOUT_CELLS),check-drc/$(c) check-lvs/$(c) check-xor/$(c)) damage-drc-m1-spacing \
-        damage-lvs-contact damage-lvs-swap damage-xor-copy
+        damage-lvs-contact damage-lvs-swap damage-xor-copy check-abutment damage-abutment-unmirrored
 
 .PHONY: check-unit check-ron check-bad-specs check-determinism check-kit-duplicates damage-swap-verilog damage-ron \
-        damage-drc-m1-spacing damage-lvs-contact damage-lvs-swap damage-xor-copy
+        damage-drc-m1-spacing damage-lvs-contact damage-lvs-swap damage-xor-copy check-abutment \
+        damage-abutment-unmirrored
 check-unit:
 	@$(CHECK) 1-unit all -- bash -c 'cd $(BUILD)/tool && ctest --output-on-failure'
 
@@ -179,6 +180,21 @@ check-drc/%: $$(call gds_of,$$*)
 check-lvs/%: $$(call gds_of,$$*)
 	@rm -rf $(W)/lvs/$*
 	@$(CHECK) 7-lvs $* -- bash -c '$(call run_lvs,$<,$(<:.gds=.cdl),$*,$(W)/lvs/$*)'
+
+# Every laid-out cell next to every other and to the kit's inv_1, nand2_1, fill_1 and decap_4, odd rows
+# mirrored as a placer lays them: the array must be clean in the kit's DRC; with no row mirrored it
+# must not be (wells and implants of neighbouring rows then clash).
+ALL_GDS = $(foreach c,$(LAYOUT_CELLS),$(call gds_of,$(c)))
+check-abutment: $(ALL_GDS)
+	@rm -rf $(W)/abutment && mkdir -p $(W)/abutment
+	@$(CHECK) 6-drc abutment-array -- bash -c '$(KLAYOUT_PY) scripts/klayout/abut_array.py $(W)/abutment/abut_array.gds \
+	  $(KIT_GDS) $(ALL_GDS) && $(call run_drc,$(W)/abutment/abut_array.gds,abut_array,$(W)/abutment/drc)'
+
+damage-abutment-unmirrored: $(ALL_GDS)
+	@rm -rf $(DG)/abutment && mkdir -p $(DG)/abutment
+	@$(CHECK) --expect-fail 'DRC-0002: pSD' 5-damage abutment-unmirrored -- bash -c '$(KLAYOUT_PY) scripts/klayout/abut_array.py \
+	  --no-mirror $(DG)/abutment/abut_array.gds $(KIT_GDS) $(ALL_GDS) && \
+	  $(call run_drc,$(DG)/abutment/abut_array.gds,abut_array,$(DG)/abutment/drc)'
 
 # No cell of ours may equal a kit cell of its width on Activ, GatPoly and Metal1.
 check-xor/%: $$(call gds_of,$$*)
