@@ -12,10 +12,22 @@ What it does now, per cell of `cells/`:
    series stack sized against its worst-case input pattern (same file lines 91-96) so that the worst-case
    pull-down and pull-up resistance equal those of the kit's `sg13g2_inv_1` (read from the kit's CDL)
    times the drive; widths on the kit's grid and at or above its minimum (rule IDs `grid`, `Act_a`).
-3. **views** – CDL in the kit's style, Verilog with a specify block (the style of `sg13g2_stdcell.v`),
-   the spec's truth table and a sizing report.
+3. **views** – CDL in the kit's style (devices wider than the row's diffusion folded into `ng` fingers),
+   Verilog with a specify block (the style of `sg13g2_stdcell.v`), the spec's truth table and a sizing
+   report.
+4. **place** – gate columns from Euler trails through each network's finger graph, the NMOS and PMOS
+   rows aligned by dynamic programming so that an input's devices share a poly column where they can
+   (`src/place`, behind a `Placer` interface).
+5. **route** – our own Metal1 grid router (A* with rip-up and reroute, legality checked geometrically
+   against the spacing rule); it also picks where each inner node's contact goes.
+6. **layout** – the row template of `tech/sg13g2/row.json` (measured on the kit's cells) with rule values
+   read by rule ID from the kit's table; geometry is written as `NAME.geom.json` and turned into GDS by
+   `scripts/klayout/write_gds.py` (klayout.db).
 
-Layout, extraction, Liberty, LEF and the routed-block proof are the open issues that follow.
+The router does not yet complete every cell: `cells/layout.list` and `tests/cases/layout.list` name the
+cells whose layout is generated and proven so far (the lists grow until they hold every cell). A cell
+that does not route fails with LAY-0001 naming its unrouted nets. Extraction, Liberty, LEF and the
+routed-block proof are the open issues that follow.
 
 ## The two commands
     make          # installs missing Debian packages, builds the tool, generates the library into build/cells/
@@ -23,7 +35,7 @@ Layout, extraction, Liberty, LEF and the routed-block proof are the open issues 
 
 `.ci/run` calls `make test`. Quick targets: `make unit` (unit tests of every stage), `make cell-NAME`
 (one cell, e.g. `make cell-fsg_a211oi_1`), `make ron` (re-measure R_on into `tech/sg13g2/ron.json`;
-`make golden` does the same on purpose), `make help`.
+`make golden` does the same on purpose), `make area-report`, `make help`.
 
 ## Cell specs (`cells/*.cells`)
 One cell family per line, `#` starts a comment:
@@ -42,19 +54,24 @@ at drive 1 for comparison, and the AOI21-style cell `fsg_aoi21t_1` for the swap 
 part of the library; `tests/cases/bad/` holds the refused specs, each with its expected ID and line.
 
 ## Outputs (all under build/, never committed)
-- `build/cells/NAME/NAME.cdl|.v|.truth|.sizing` – library cells; `build/test-cells/` – test-only cells.
+- `build/cells/NAME/NAME.cdl|.v|.truth|.sizing` – library cells, with `NAME.geom.json` and `NAME.gds`
+  for the laid-out ones; `build/test-cells/` – test-only cells; `build/layout/` – laid-out test cells.
 - `build/ron/` – the R_on bench runs; `build/kit/functions.txt` – kit functions from OpenSTA.
 - `build/test/results/STAGE/ITEM.{result,log}` – one verdict, time and log per check.
-Committed data: `tech/sg13g2/ron.json` (the R_on fit; the tests regenerate it and require equality).
+Committed data: `tech/sg13g2/ron.json` (the R_on fit; the tests regenerate it and require equality) and
+`reports/area.md` (`make area-report`: each laid-out cell's width and transistors next to the kit's
+same-function cell, or what Yosys and ABC build from the kit's cells).
 
 ## Layout of the source
-- `src/logic`, `src/sizing`, `src/views` – one library per stage, each with unit tests in `tests/`
+- `src/logic`, `src/sizing`, `src/views`, `src/place`, `src/route`, `src/layout` – one library per
+  stage, each with unit tests in `tests/`
   (Catch2); `src/common` – errors with numbered IDs, tech data, all-or-nothing file writing;
   `src/cli` – the thin `fitsize-gates` command (`generate`, `list`, `ron-fit`).
 - `tech/sg13g2/` – kit paths, device names, rule IDs (values read from the kit's rule table), corners
   (`corners/*.spice`) and the R_on fit.
 - `scripts/spice/ron.cir` – the R_on bench; `scripts/test/` – the check runner, the function checks
-  (Icarus Verilog and ngspice over every vector) and the damage helpers.
+  (Icarus Verilog and ngspice over every vector) and the damage helpers; `scripts/klayout/` – GDS
+  writer, DRC and LVS verdicts, XOR against the kit, abutment array, layout damage.
 
 ## Checks in `make test`
 Ordered by level: unit tests; R_on regenerated equal to the committed file; bad specs refused; no cell
@@ -62,10 +79,18 @@ equal to a kit cell; byte-identical views over repeated and per-cell runs; per c
 equal to the spec over all vectors (Icarus, with `-gspecify`); per cell at tt and ss, ngspice on the CDL
 (kit models, DC operating point per vector) equal to the Verilog model. Damage tests must be caught:
 A and C swapped in the AOI21-style cell's CDL (ngspice, tt and ss) and Verilog model, and a changed
-R_on value.
+R_on value. Per laid-out cell: the kit's `run_drc.py --no_density` with zero violations (read from its
+report database), the kit's `run_lvs.py` against the sizing stage's CDL (verdict read from the .lvsdb and
+the log, since it exits 0 on a mismatch), and a KLayout XOR of Activ, GatPoly and Metal1 against every
+kit cell of the same width; and an abutment array of every laid-out cell beside every other and the
+kit's inv_1, nand2_1, fill_1 and decap_4, odd rows mirrored, clean in DRC. Layout damage caught: a
+Metal1 bar 0.10 um from a pin (DRC, M1.b), the only contact of a gate pin removed (LVS), the AOI21-style
+cell's CDL with A and C swapped (LVS), the kit's inv_1 copied under our name (XOR), and the array with
+no row mirrored (DRC).
 
 ## Packages
 Debian: cmake, g++, libboost-program-options-dev, libboost-graph-dev, nlohmann-json3-dev,
 libeigen3-dev (nodal analysis for the worst-case resistance), catch2 – installed by `make` when missing
 (`scripts/deps.sh`). From the machine: ngspice with the kit's OSDI models, Icarus Verilog, OpenSTA
-(`sta`), and the kit under `$PDK_ROOT/ihp-sg13g2`.
+(`sta`), KLayout's Python module through `$PYTHON_EXE` (GDS, the kit's DRC and LVS decks), Yosys with ABC
+(area report), and the kit under `$PDK_ROOT/ihp-sg13g2`.
