@@ -4,6 +4,7 @@
 #include <cmath>
 #include <fstream>
 #include <functional>
+#include <numeric>
 #include <map>
 #include <nlohmann/json.hpp>
 #include <set>
@@ -330,8 +331,18 @@ CellLayout build(const logic::Netlist& n, const Tech& tech, const place::Placer&
   for (size_t c = 0; c < candidates.size() && c < kMaxPlacements; ++c) {
     const place::Placement& pl = candidates[c];
     const std::vector<GateGroup> groups = gateGroups(pl);
+    // Pin-slot combinations, numbered in mixed radix; where there are more than we try, a stride
+    // coprime to their count spreads the tries over all of them rather than varying the first pins only.
+    size_t combinations = 1;
+    for (const GateGroup& g : groups) combinations = std::min<size_t>(combinations * g.slots.size(), 1u << 30);
+    size_t stride = combinations <= kMaxPinChoices ? 1 : 7919;
+    while (std::gcd(stride, combinations) != 1) ++stride;
     std::vector<size_t> choice(groups.size(), 0);
-    for (size_t tries = 0; tries < kMaxPinChoices; ++tries) {
+    for (size_t tries = 0; tries < std::min(kMaxPinChoices, combinations); ++tries) {
+      for (size_t g = 0, index = tries * stride % combinations; g < groups.size(); ++g) {
+        choice[g] = index % groups[g].slots.size();
+        index /= groups[g].slots.size();
+      }
       std::set<size_t> used;
       bool distinct = true;
       for (size_t g = 0; g < groups.size(); ++g) distinct &= used.insert(groups[g].slots[choice[g]]).second;
@@ -348,9 +359,6 @@ CellLayout build(const logic::Netlist& n, const Tech& tech, const place::Placer&
         }
         unrouted.insert(r.failed.begin(), r.failed.end());
       }
-      size_t g = 0;  // next combination of pin slots
-      while (g < groups.size() && ++choice[g] == groups[g].slots.size()) choice[g++] = 0;
-      if (g == groups.size()) break;
     }
   }
   std::string nets;
