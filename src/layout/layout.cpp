@@ -5,6 +5,7 @@
 #include <fstream>
 #include <functional>
 #include <numeric>
+#include <optional>
 #include <map>
 #include <nlohmann/json.hpp>
 #include <set>
@@ -22,6 +23,8 @@ using route::Rect;
 
 constexpr size_t kMaxPlacements = 12;  // placer candidates tried, best first
 constexpr size_t kMaxPinChoices = 96;  // pin-slot combinations tried per placement
+constexpr size_t kMaxWiderPlacements = 3;   // placements retried a pitch wider ...
+constexpr size_t kMaxWiderPinChoices = 24;  // ... with this many pin-slot combinations per empty column
 
 int64_t nm(double um) { return std::llround(um * 1000); }
 
@@ -322,48 +325,59 @@ CellLayout finish(const logic::Netlist& n, const Template& t, const Attempt& a, 
   return l;
 }
 
+// Routes `pl` with each pin-slot combination in turn; the layout of the first that routes.
+std::optional<CellLayout> tryPlacement(const logic::Netlist& n, const Template& t, const place::Placement& pl,
+                                       const std::string& placer, size_t maxTries, std::set<std::string>& unrouted) {
+  const std::vector<GateGroup> groups = gateGroups(pl);
+  // Pin-slot combinations, numbered in mixed radix; where there are more than we try, a stride
+  // coprime to their count spreads the tries over all of them rather than varying the first pins only.
+  size_t combinations = 1;
+  for (const GateGroup& g : groups) combinations = std::min<size_t>(combinations * g.slots.size(), 1u << 30);
+  size_t stride = combinations <= maxTries ? 1 : 7919;
+  while (std::gcd(stride, combinations) != 1) ++stride;
+  std::vector<size_t> choice(groups.size(), 0);
+  for (size_t tries = 0; tries < std::min(maxTries, combinations); ++tries) {
+    for (size_t g = 0, index = tries * stride % combinations; g < groups.size(); ++g) {
+      choice[g] = index % groups[g].slots.size();
+      index /= groups[g].slots.size();
+    }
+    std::set<size_t> used;
+    bool distinct = true;
+    for (size_t g = 0; g < groups.size(); ++g) distinct &= used.insert(groups[g].slots[choice[g]]).second;
+    if (!distinct) continue;
+    Attempt a(pl, t);
+    a.diffusionAndGates();
+    a.straps(n.output);
+    for (size_t g = 0; g < groups.size(); ++g)
+      a.pin(groups[g].input, groups[g].first, groups[g].last, groups[g].slots[choice[g]]);
+    const route::Result r = route::route(a.problem);
+    if (r.failed.empty()) {
+      contactsWhereRouted(a, r);
+      return finish(n, t, a, r, placer);
+    }
+    unrouted.insert(r.failed.begin(), r.failed.end());
+  }
+  return std::nullopt;
+}
+
 }  // namespace
 
 CellLayout build(const logic::Netlist& n, const Tech& tech, const place::Placer& placer) {
   const Template t(tech);
   const std::vector<place::Placement> candidates = placer.place(n);
   std::set<std::string> unrouted;
-  for (size_t c = 0; c < candidates.size() && c < kMaxPlacements; ++c) {
-    const place::Placement& pl = candidates[c];
-    const std::vector<GateGroup> groups = gateGroups(pl);
-    // Pin-slot combinations, numbered in mixed radix; where there are more than we try, a stride
-    // coprime to their count spreads the tries over all of them rather than varying the first pins only.
-    size_t combinations = 1;
-    for (const GateGroup& g : groups) combinations = std::min<size_t>(combinations * g.slots.size(), 1u << 30);
-    size_t stride = combinations <= kMaxPinChoices ? 1 : 7919;
-    while (std::gcd(stride, combinations) != 1) ++stride;
-    std::vector<size_t> choice(groups.size(), 0);
-    for (size_t tries = 0; tries < std::min(kMaxPinChoices, combinations); ++tries) {
-      for (size_t g = 0, index = tries * stride % combinations; g < groups.size(); ++g) {
-        choice[g] = index % groups[g].slots.size();
-        index /= groups[g].slots.size();
-      }
-      std::set<size_t> used;
-      bool distinct = true;
-      for (size_t g = 0; g < groups.size(); ++g) distinct &= used.insert(groups[g].slots[choice[g]]).second;
-      if (distinct) {
-        Attempt a(pl, t);
-        a.diffusionAndGates();
-        a.straps(n.output);
-        for (size_t g = 0; g < groups.size(); ++g)
-          a.pin(groups[g].input, groups[g].first, groups[g].last, groups[g].slots[choice[g]]);
-        const route::Result r = route::route(a.problem);
-        if (r.failed.empty()) {
-          contactsWhereRouted(a, r);
-          return finish(n, t, a, r, placer.name());
-        }
-        unrouted.insert(r.failed.begin(), r.failed.end());
-      }
-    }
-  }
+  for (size_t c = 0; c < candidates.size() && c < kMaxPlacements; ++c)
+    if (auto l = tryPlacement(n, t, candidates[c], placer.name(), kMaxPinChoices, unrouted)) return *l;
+  // None routes: retry one contacted pitch wider, with an empty column at each place in turn.
+  for (size_t c = 0; c < candidates.size() && c < kMaxWiderPlacements; ++c)
+    for (size_t at = 1; at < candidates[c].columns.size(); ++at)
+      if (auto l = tryPlacement(n, t, place::withEmptyColumn(candidates[c], at), placer.name(), kMaxWiderPinChoices,
+                                unrouted))
+        return *l;
   std::string nets;
   for (const std::string& u : unrouted) nets += (nets.empty() ? "" : ", ") + u;
-  throw Error("LAY-0001", n.cell + ": no placement routes; unrouted nets: " + (nets.empty() ? "none tried" : nets));
+  throw Error("LAY-0001", n.cell + ": no placement routes, nor one a pitch wider; unrouted nets: " +
+                              (nets.empty() ? "none tried" : nets));
 }
 
 std::string toJson(const CellLayout& l, const Tech& tech) {

@@ -141,7 +141,9 @@ std::vector<Column> align(const Sequence& n, const Sequence& p) {
   return columns;
 }
 
-Placement complete(std::vector<Column> columns) {
+}  // namespace
+
+Placement fromColumns(std::vector<Column> columns) {
   Placement pl;
   pl.columns = std::move(columns);
   const size_t cols = pl.columns.size();
@@ -168,6 +170,14 @@ Placement complete(std::vector<Column> columns) {
   }
   return pl;
 }
+
+Placement withEmptyColumn(const Placement& pl, size_t at) {
+  std::vector<Column> columns = pl.columns;
+  columns.insert(columns.begin() + static_cast<long>(at), Column{});
+  return fromColumns(std::move(columns));
+}
+
+namespace {
 
 // Runs of neighbouring columns with one input: each run needs a gate pin, and runs of one input
 // must be joined by Metal1.
@@ -212,7 +222,7 @@ std::vector<Placement> EulerPlacer::place(const logic::Netlist& n) const {
   std::set<std::string> seen;
   for (const Sequence& ns : nSeqs)
     for (const Sequence& ps : pSeqs) {
-      Placement pl = complete(align(ns, ps));
+      Placement pl = fromColumns(align(ns, ps));
       std::string k;
       for (const Column& c : pl.columns) k += c.gate + (c.finger[kN] ? "n" : "") + (c.finger[kP] ? "p" : "") + " ";
       for (int r : {kN, kP})

@@ -51,6 +51,14 @@ class EulerPlacer : public Placer {
   std::vector<Placement> place(const logic::Netlist& n) const override;
 };
 
+// A placement from its columns: slot nodes and diffusion follow from the fingers (a row's diffusion
+// runs on across a column without its finger where its next finger continues the same trail).
+Placement fromColumns(std::vector<Column> columns);
+
+// `pl` with an empty column inserted before column `at`: one contacted pitch wider, giving the router
+// a free slot there.
+Placement withEmptyColumn(const Placement& pl, size_t at);
+
 // Every finger of `n`, per row.
 std::vector<Finger> fingers(const logic::Netlist& n, Row row);
 
