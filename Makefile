@@ -61,8 +61,8 @@ library: tool $(KIT_FUNCTIONS) ## generate every cell of cells/ and the GDS of t
 	@$(MAKE) --no-print-directory -j$(NPROC) cells \
 	  CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))"
 
-cell-%: tool $(KIT_FUNCTIONS) ## generate one cell, e.g. make cell-fsg_a211oi_1
-	@$(MAKE) --no-print-directory $(CELLS_DIR)/$*/$*.cdl CELLS=$*
+cell-%: tool $(KIT_FUNCTIONS) ## generate one cell (its GDS too if laid out), e.g. make cell-fsg_a211oi_1
+	@$(MAKE) --no-print-directory $(CELLS_DIR)/$*/$*.cdl $(if $(filter $*,$(LIB_LAYOUT_CELLS)),$(call gds_of,$*)) CELLS=$*
 
 .PHONY: cells
 cells: $(foreach c,$(CELLS),$(CELLS_DIR)/$(c)/$(c).cdl) $(foreach c,$(LIB_LAYOUT_CELLS),$(call gds_of,$(c)))
@@ -103,11 +103,11 @@ $(BUILD)/ron/%/points.txt: scripts/spice/ron.cir $(TECH)/corners/%.spice
 $(BUILD)/ron/ron.json: $(TOOL) $(foreach c,$(CORNERS),$(BUILD)/ron/$(c)/points.txt)
 	@$(TOOL) ron-fit --tech $(TECH) $(foreach c,$(CORNERS),--points $(c)=$(BUILD)/ron/$(c)/points.txt) --out $@
 
-ron: tool $(BUILD)/ron/ron.json ## measure R_on at every corner and commit-ready copy it to tech/sg13g2/ron.json
+ron: tool $(BUILD)/ron/ron.json ## measure R_on at every corner into tech/sg13g2/ron.json
 	@cp $(BUILD)/ron/ron.json $(TECH)/ron.json
 	@echo "ron: wrote $(TECH)/ron.json"
 
-test: library ## run every check (unit, R_on, specs, Verilog and ngspice per cell, damage cases)
+test: library ## run every check: unit, R_on, specs, Verilog and ngspice per cell, DRC, LVS, XOR, abutment, damage cases
 	@rm -rf $(RESULTS) $(BUILD)/test/work
 	@mkdir -p $(RESULTS)
 	@$(MAKE) --no-print-directory -k -j$(NPROC) checks \
