@@ -23,5 +23,5 @@ for spec in tests/cases/bad/*.cells; do
     echo "ok   $spec: $msg"
   fi
 done
-[ $count -ge 8 ] || { echo "only $count bad specs found"; exit 1; }
+[ $count -ge 9 ] || { echo "only $count bad specs found"; exit 1; }
 exit $failed

@@ -42,6 +42,7 @@ std::string sizingReport(const sizing::SizedCell& s, const Tech& tech, const siz
 int generate(const po::variables_map& vm) {
   const Tech tech = loadTech(vm["tech"].as<std::string>());
   const auto specs = logic::readSpecs(vm["spec"].as<std::vector<std::string>>());
+  logic::rejectDeepStacks(specs, tech.maxSeriesStack);
   if (vm.count("kit-functions"))
     logic::rejectKitDuplicates(specs, logic::readKitFunctions(vm["kit-functions"].as<std::string>()));
   const sizing::RonFit ron = sizing::readRonTable(tech.ronTablePath()).at(tech.sizingCorner);

@@ -52,6 +52,7 @@ Tech loadTech(const std::string& dir) {
     t.device['N'] = j.at("devices").at("N");
     t.device['P'] = j.at("devices").at("P");
     t.sizingCorner = j.at("sizing_corner");
+    t.maxSeriesStack = j.at("max_series_stack");
     const std::string rulePath = kitRoot + "/" + j.at("rule_table").get<std::string>();
     const nlohmann::json table = readJson(rulePath);  // named: items() must not outlive it
     for (const auto& [id, value] : table.at("drc_rules").items())

@@ -12,6 +12,7 @@ struct Tech {
   std::string referenceInverter;
   std::map<char, std::string> device;  // 'N' / 'P' -> model name
   std::string sizingCorner;
+  int maxSeriesStack = 0;  // deepest series stack a cell may have
   double gridUm = 0;
   double gateLengthUm = 0;
   double minWidthUm = 0;

@@ -67,6 +67,13 @@ SwitchNet pullDown(const Expr& f, const SourcePos& where) {
   return fromNnf(negationNormalForm(f, /*negate=*/true), where);
 }
 
+int seriesDepth(const SwitchNet& n) {
+  int depth = 0;
+  for (const SwitchNet& k : n.kids)
+    depth = n.kind == SwitchNet::Kind::Series ? depth + seriesDepth(k) : std::max(depth, seriesDepth(k));
+  return n.kind == SwitchNet::Kind::Device ? 1 : depth;
+}
+
 SwitchNet dual(const SwitchNet& n) {
   SwitchNet d = n;
   if (n.kind == SwitchNet::Kind::Device) return d;

@@ -26,6 +26,9 @@ struct SwitchNet {
 SwitchNet pullDown(const Expr& f, const SourcePos& where);
 SwitchNet dual(const SwitchNet& n);
 
+// Devices on the longest series path through `n`.
+int seriesDepth(const SwitchNet& n);
+
 struct Device {
   std::string name;
   Channel channel;

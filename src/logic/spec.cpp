@@ -73,6 +73,17 @@ std::vector<CellSpec> readSpecs(const std::vector<std::string>& paths) {
   return specs;
 }
 
+void rejectDeepStacks(const std::vector<CellSpec>& specs, int maxStack) {
+  for (const CellSpec& c : specs) {
+    const SwitchNet pdn = pullDown(c.function, c.pos);
+    for (const auto& [name, depth] : {std::pair{"pull-down", seriesDepth(pdn)}, {"pull-up", seriesDepth(dual(pdn))}})
+      if (depth > maxStack)
+        throw Error("LOG-0018", c.pos,
+                    std::string(name) + " stacks " + std::to_string(depth) + " devices in series; the row holds at most " +
+                        std::to_string(maxStack));
+  }
+}
+
 std::vector<CellSpec> parseSpecs(std::istream& in, const std::string& file) {
   std::vector<CellSpec> specs;
   std::map<std::string, SourcePos> seen;

@@ -27,6 +27,9 @@ struct CellSpec {
 // Reads and validates every file; a family defined twice (in one file or across files) is an error.
 std::vector<CellSpec> readSpecs(const std::vector<std::string>& paths);
 
+// Throws at the spec's line when its pull-down or pull-up stacks more than `maxStack` devices in series.
+void rejectDeepStacks(const std::vector<CellSpec>& specs, int maxStack);
+
 // The same for spec text that `file` names in messages.
 std::vector<CellSpec> parseSpecs(std::istream& in, const std::string& file);
 

@@ -23,13 +23,6 @@ double parseSpiceLength(const std::string& value) {
   return it == scaleToUm.end() ? std::stod(value) * 1e6 : std::stod(value.substr(0, value.size() - 1)) * it->second;
 }
 
-// Devices on the longest series path through `n`: the share of the resistance budget it needs.
-int seriesDepth(const SwitchNet& n) {
-  int depth = 0;
-  for (const SwitchNet& k : n.kids)
-    depth = n.kind == SwitchNet::Kind::Series ? depth + seriesDepth(k) : std::max(depth, seriesDepth(k));
-  return n.kind == SwitchNet::Kind::Device ? 1 : depth;
-}
 
 }  // namespace
 
@@ -67,8 +60,9 @@ void sizeNetwork(SwitchNet& net, double targetOhm, double ronOhmUm, const Rules&
       for (SwitchNet& k : net.kids) sizeNetwork(k, targetOhm, ronOhmUm, rules);
       return;
     case SwitchNet::Kind::Series: {
-      const int depth = seriesDepth(net);
-      for (SwitchNet& k : net.kids) sizeNetwork(k, targetOhm * seriesDepth(k) / depth, ronOhmUm, rules);
+      // Each part gets the share of the resistance budget of its longest series path.
+      const int depth = logic::seriesDepth(net);
+      for (SwitchNet& k : net.kids) sizeNetwork(k, targetOhm * logic::seriesDepth(k) / depth, ronOhmUm, rules);
       return;
     }
   }

@@ -47,7 +47,8 @@ parentheses, with `!` binding tightest, then `&`, then `|`. Pin order is the ord
 Refused, with one `file:line:col: ID: message` line, a non-zero exit and no output written: syntax errors
 (LOG-0001), empty functions (LOG-0002), unknown operators (LOG-0003), malformed lines (LOG-0010), a
 function one stage cannot implement: non-inverting, non-unate, or an unused input (LOG-0015), a family
-defined twice (LOG-0017), and a cell with the function (up to pin renaming) and drive of a kit cell
+defined twice (LOG-0017), a series stack deeper than `max_series_stack` in `tech/sg13g2/tech.json`
+(LOG-0018; 4, the kit's deepest), and a cell with the function (up to pin renaming) and drive of a kit cell
 (LOG-0030; the kit's cell list and Liberty functions are read through OpenSTA,
 `scripts/sta/kit_functions.tcl`). Test-only cells (`tests/cases/*.cells`: the kit functions re-made
 at drive 1 for comparison, and the AOI21-style cell `fsg_aoi21t_1` for the swap damage tests) are never
