@@ -3,7 +3,6 @@
 #include <algorithm>
 #include <cmath>
 #include <fstream>
-#include <functional>
 #include <numeric>
 #include <optional>
 #include <map>
@@ -129,6 +128,12 @@ struct Attempt {
 
   Rect contact(int64_t x, int64_t y) const { return {x - t.cont / 2, y - t.cont / 2, x + t.cont / 2, y + t.cont / 2}; }
 
+  // A diffusion contact under Metal1 that passes it by M1.c1 on the left and right.
+  void diffusionContact(const std::string& net, int64_t x, int64_t y) {
+    add("Cont", net, contact(x, y));
+    add("Metal1", net, {x - t.cont / 2 - t.m1Endcap, y - t.cont / 2, x + t.cont / 2 + t.m1Endcap, y + t.cont / 2});
+  }
+
   int64_t fingerWidth(int r, size_t k) const {
     if (pl.columns[k].finger[r]) return nm(pl.columns[k].finger[r]->width_um);
     for (size_t q = k; q-- > 0;)  // plain diffusion: as wide as the finger before it
@@ -196,9 +201,7 @@ struct Attempt {
         rows = {net == output ? rows.back() : rows.front()};
         for (size_t i = 0; i < rows.size(); i += 2) {
           const int j = rows[i];
-          add("Cont", net, contact(xs[k], ys[j]));
-          add("Metal1", net, {xs[k] - t.cont / 2 - t.m1Endcap, ys[j] - t.cont / 2, xs[k] + t.cont / 2 + t.m1Endcap,
-                              ys[j] + t.cont / 2});
+          diffusionContact(net, xs[k], ys[j]);
           strap.push_back({static_cast<int>(k), j});
         }
         std::sort(strap.begin(), strap.end());
@@ -255,10 +258,7 @@ void contactsWhereRouted(Attempt& a, const route::Result& r) {
   for (const auto& [net, nodes] : r.chosen)
     for (const Node& n : nodes) {
       if (n.k < 0) continue;
-      const int64_t x = a.xs[n.k], y = a.ys[n.j];
-      a.add("Cont", net, a.contact(x, y));
-      a.add("Metal1", net, {x - a.t.cont / 2 - a.t.m1Endcap, y - a.t.cont / 2, x + a.t.cont / 2 + a.t.m1Endcap,
-                            y + a.t.cont / 2});
+      a.diffusionContact(net, a.xs[n.k], a.ys[n.j]);
     }
 }
 
