@@ -126,11 +126,12 @@ checks: check-unit check-ron check-bad-specs check-determinism check-kit-duplica
         $(foreach d,$(ALL_CELL_DIRS),$(foreach k,$(SIM_CORNERS),check-spice-$(k)/$(d))) \
         $(foreach k,$(SIM_CORNERS),damage-swap-spice-$(k)) damage-swap-verilog damage-ron \
         $(foreach c,$(LAYOUT_CELLS),check-drc/$(c) check-lvs/$(c) check-xor/$(c)) damage-drc-m1-spacing \
-        damage-lvs-contact damage-lvs-swap damage-xor-copy check-abutment damage-abutment-unmirrored
+        damage-lvs-contact damage-lvs-swap damage-xor-copy check-abutment damage-abutment-unmirrored \
+        damage-determinism
 
 .PHONY: check-unit check-ron check-bad-specs check-determinism check-kit-duplicates damage-swap-verilog damage-ron \
         damage-drc-m1-spacing damage-lvs-contact damage-lvs-swap damage-xor-copy check-abutment \
-        damage-abutment-unmirrored
+        damage-abutment-unmirrored damage-determinism
 check-unit:
 	@$(CHECK) 1-unit all -- bash -c 'cd $(BUILD)/tool && ctest --output-on-failure'
 
@@ -147,6 +148,13 @@ check-kit-duplicates: $(KIT_FUNCTIONS)
 check-determinism:
 	@$(CHECK) 2-spec deterministic-views -- scripts/test/determinism.sh $(TOOL) $(KIT_FUNCTIONS) $(W)/determinism $(CELLS_DIR) \
 	  "$(LIB_LAYOUT_CELLS)" $(LIB_SPECS)
+
+# Damage: a per-cell build with one CDL width changed must differ from the regenerated views.
+damage-determinism:
+	@rm -rf $(W)/damage-determinism && mkdir -p $(W)/damage-determinism && cp -r $(CELLS_DIR) $(W)/damage-determinism/cells
+	@sed -i '0,/w=0.74u/s//w=0.75u/' $(W)/damage-determinism/cells/fsg_a211oi_1/fsg_a211oi_1.cdl
+	@$(CHECK) --expect-fail differ 5-damage determinism-changed-cdl -- scripts/test/determinism.sh $(TOOL) $(KIT_FUNCTIONS) \
+	  $(W)/damage-determinism/run $(W)/damage-determinism/cells "" $(LIB_SPECS)
 
 check-verilog/%: %/$$(notdir $$*).cdl
 	@$(CHECK) 3-verilog $(notdir $*) -- scripts/test/sim_check.py verilog $* $(W)/verilog/$(notdir $*)

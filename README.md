@@ -80,7 +80,7 @@ equal to a kit cell; byte-identical views over repeated and per-cell runs; per c
 equal to the spec over all vectors (Icarus, with `-gspecify`); per cell at tt and ss, ngspice on the CDL
 (kit models, DC operating point per vector) equal to the Verilog model. Damage tests must be caught:
 A and C swapped in the AOI21-style cell's CDL (ngspice, tt and ss) and Verilog model, and a changed
-R_on value. Per laid-out cell: the kit's `run_drc.py --no_density` with zero violations (read from its
+R_on value, and a per-cell build with one CDL width changed (determinism check). Per laid-out cell: the kit's `run_drc.py --no_density` with zero violations (read from its
 report database), the kit's `run_lvs.py` against the sizing stage's CDL (verdict read from the .lvsdb and
 the log, since it exits 0 on a mismatch), and a KLayout XOR of Activ, GatPoly and Metal1 against every
 kit cell of the same width; and an abutment array of every laid-out cell beside every other and the
