@@ -335,6 +335,10 @@ std::optional<CellLayout> tryPlacement(const logic::Netlist& n, const Template& 
   for (const GateGroup& g : groups) combinations = std::min<size_t>(combinations * g.slots.size(), 1u << 30);
   size_t stride = combinations <= maxTries ? 1 : 7919;
   while (std::gcd(stride, combinations) != 1) ++stride;
+  // Diffusion, gates and straps do not depend on the pins: built once, copied for each try.
+  Attempt base(pl, t);
+  base.diffusionAndGates();
+  base.straps(n.output);
   std::vector<size_t> choice(groups.size(), 0);
   for (size_t tries = 0; tries < std::min(maxTries, combinations); ++tries) {
     for (size_t g = 0, index = tries * stride % combinations; g < groups.size(); ++g) {
@@ -345,9 +349,7 @@ std::optional<CellLayout> tryPlacement(const logic::Netlist& n, const Template& 
     bool distinct = true;
     for (size_t g = 0; g < groups.size(); ++g) distinct &= used.insert(groups[g].slots[choice[g]]).second;
     if (!distinct) continue;
-    Attempt a(pl, t);
-    a.diffusionAndGates();
-    a.straps(n.output);
+    Attempt a = base;
     for (size_t g = 0; g < groups.size(); ++g)
       a.pin(groups[g].input, groups[g].first, groups[g].last, groups[g].slots[choice[g]]);
     const route::Result r = route::route(a.problem);
