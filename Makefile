@@ -39,7 +39,7 @@ TEST_CELLS ?=
 .SECONDEXPANSION:
 # Generated cells are results, not intermediates: keep them.
 .SECONDARY:
-.PHONY: all help deps tool library test unit ron checks golden clean area-report
+.PHONY: all help deps tool library test unit ron checks golden clean area-report layout-report
 all: library ## build the tool and generate the library into build/cells/
 
 help: ## list the targets
@@ -78,16 +78,19 @@ $(TEST_CELLS_DIR)/%.cdl: $(TOOL) $(TEST_SPECS) $(TECH)/tech.json $(TECH)/ron.jso
 	@$(TOOL) generate --tech $(TECH) $(addprefix --spec ,$(TEST_SPECS)) --cell $(notdir $*) --out $(TEST_CELLS_DIR)
 
 # Layout: the tool places and routes (NAME.geom.json, with the cell's other views); KLayout writes GDS.
+# The place-and-route time goes beside the geometry for `make layout-report`.
 $(CELLS_DIR)/%.geom.json: $(TOOL) $(LIB_SPECS) $(KIT_FUNCTIONS) $(TECH)/tech.json $(TECH)/row.json $(TECH)/ron.json
 	@start=$$(date +%s.%N); \
 	$(TOOL) generate --tech $(TECH) $(addprefix --spec ,$(LIB_SPECS)) --kit-functions $(KIT_FUNCTIONS) \
 	  --cell $(notdir $*) --layout --out $(CELLS_DIR) && \
-	printf 'layout   %-16s %5.2f s\n' $(notdir $*) $$(echo "$$(date +%s.%N) - $$start" | bc)
+	echo "$$(date +%s.%N) - $$start" | bc > $(@:.geom.json=.layout-seconds) && \
+	printf 'layout   %-16s %5.2f s\n' $(notdir $*) $$(cat $(@:.geom.json=.layout-seconds))
 
 $(LAYOUT_DIR)/%.geom.json: $(TOOL) $(TEST_SPECS) $(TECH)/tech.json $(TECH)/row.json $(TECH)/ron.json
 	@start=$$(date +%s.%N); \
 	$(TOOL) generate --tech $(TECH) $(addprefix --spec ,$(TEST_SPECS)) --cell $(notdir $*) --layout --out $(LAYOUT_DIR) && \
-	printf 'layout   %-16s %5.2f s\n' $(notdir $*) $$(echo "$$(date +%s.%N) - $$start" | bc)
+	echo "$$(date +%s.%N) - $$start" | bc > $(@:.geom.json=.layout-seconds) && \
+	printf 'layout   %-16s %5.2f s\n' $(notdir $*) $$(cat $(@:.geom.json=.layout-seconds))
 
 %.gds: %.geom.json scripts/klayout/write_gds.py
 	@$(KLAYOUT_PY) scripts/klayout/write_gds.py $< $@
@@ -252,6 +255,10 @@ area-report: library $(foreach c,$(TEST_LAYOUT_CELLS),$(call gds_of,$(c))) ## wr
 	@$(TOOL) list $(addprefix --spec ,$(TEST_SPECS)) --kit-functions $(KIT_FUNCTIONS) --kit-match >> $(BUILD)/kit/match.txt
 	@scripts/report/area_report.py reports/area.md $(BUILD)/kit/match.txt $(foreach c,$(LAYOUT_CELLS),$(dir $(call gds_of,$(c))))
 	@echo "area-report: wrote reports/area.md"
+
+layout-report: ## write reports/layout.md (Metal2 use; place-and-route, DRC and LVS time per cell) from the last `make test`
+	@scripts/report/layout_report.py reports/layout.md $(RESULTS) $(foreach c,$(LAYOUT_CELLS),$(dir $(call gds_of,$(c))))
+	@echo "layout-report: wrote reports/layout.md"
 
 golden: ron ## regenerate committed data (the R_on table) on purpose
 

@@ -1,6 +1,6 @@
 """Writes a cell's GDS from the geometry the tool generated (NAME.geom.json) through klayout.db.
-Metal1 of each net is closed (grown and shrunk by half the Metal1 spacing) so that pieces of one net
-closer than the spacing rule merge instead of leaving a notch; pin nets get their Metal1 on the pin
+Metal1 and Metal2 of each net are closed (grown and shrunk by half the layer's spacing) so that pieces
+of one net closer than the spacing rule merge instead of leaving a notch; pin nets get their Metal1 on the pin
 layer and a label on the text layer, as the kit's cells do.
 usage: python3 write_gds.py NAME.geom.json NAME.gds"""
 import json
@@ -11,26 +11,26 @@ import klayout.db as db
 
 geom_path, gds_path = sys.argv[1], sys.argv[2]
 g = json.load(open(geom_path))
-m1_space = g["metal1_space"]
+space = {"Metal1": g["metal1_space"], "Metal2": g["metal2_space"]}
 layout = db.Layout()
 layout.dbu = 0.001
 cell = layout.create_cell(g["cell"])
 index = {name: layout.layer(ld[0], ld[1]) for name, ld in g["layers"].items()}
 
-metal1 = {}
+metal = {}  # (layer, net) -> Region
 for layer, net, x1, y1, x2, y2 in g["shapes"]:
     box = db.Box(x1, y1, x2, y2)
-    if layer == "Metal1":
-        metal1.setdefault(net, db.Region()).insert(box)
+    if layer in space:
+        metal.setdefault((layer, net), db.Region()).insert(box)
     else:
         cell.shapes(index[layer]).insert(box)
 
 labels = {text for text, _, _ in g["labels"]}
-half = m1_space // 2
-for net in sorted(metal1):
-    region = metal1[net].merged().sized(half, 5).sized(-half, 5)
-    cell.shapes(index["Metal1"]).insert(region)
-    if net in labels:
+for layer, net in sorted(metal):
+    half = space[layer] // 2
+    region = metal[(layer, net)].merged().sized(half, 5).sized(-half, 5)
+    cell.shapes(index[layer]).insert(region)
+    if layer == "Metal1" and net in labels:
         cell.shapes(index["Metal1.pin"]).insert(region)
 for text, x, y in g["labels"]:
     cell.shapes(index["Metal1.text"]).insert(db.Text(text, db.Trans(x, y)))

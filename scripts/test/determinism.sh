@@ -8,9 +8,9 @@ specs=$(printf -- '--spec %s ' "$@")
 rm -rf "$work"
 for run in a b; do
   "$tool" generate $specs --kit-functions "$kit" --out "$work/$run"
-  for cell in $layout_cells; do
-    "$tool" generate $specs --kit-functions "$kit" --cell "$cell" --layout --out "$work/$run"
-  done
+  # Cells in parallel, as `make` builds them.
+  printf '%s\n' $layout_cells | xargs -r -P "$(nproc)" -I{} \
+    "$tool" generate $specs --kit-functions "$kit" --cell {} --layout --out "$work/$run"
 done
 diff -r "$work/a" "$work/b"
 count=0

@@ -57,6 +57,10 @@ Tech loadTech(const std::string& dir) {
     const nlohmann::json table = readJson(rulePath);  // named: items() must not outlive it
     for (const auto& [id, value] : table.at("drc_rules").items())
       if (value.is_number()) t.rules[id] = value.get<double>();
+    for (const auto& [id, value] : j.at("rules_in_deck_only").items()) {
+      if (t.rules.count(id)) throw Error("TEC-0005", id + " is in the kit's rule table now: drop it from rules_in_deck_only");
+      t.rules[id] = value.get<double>();
+    }
     t.gridUm = t.rule(j.at("rules").at("grid"));
     t.gateLengthUm = t.rule(j.at("rules").at("gate_length"));
     t.minWidthUm = t.rule(j.at("rules").at("min_width"));

@@ -21,7 +21,8 @@ using route::Node;
 using route::Rect;
 
 constexpr size_t kMaxPlacements = 12;  // placer candidates tried, best first
-constexpr size_t kMaxPinChoices = 96;  // pin-slot combinations tried per placement
+constexpr size_t kMaxPinChoices = 96;  // pin-slot combinations tried per placement ...
+constexpr size_t kMaxMetal1PinChoices = 32;  // ... and in Metal1 alone, before Metal2 is allowed
 constexpr size_t kMaxWiderPlacements = 3;   // placements retried a pitch wider ...
 constexpr size_t kMaxWiderPinChoices = 24;  // ... with this many pin-slot combinations per empty column
 
@@ -34,6 +35,7 @@ struct Template {
       activMargin, routeYFirst, routeYLast;
   int64_t gateL, endcap, cont, contEncActiv, contEncPoly, contToGate, contToActiv, m1Width, m1Space, m1Endcap,
       m1WideSpace, m1MinArea;
+  route::Metal2Rules m2;
   // Derived: contacted gate pitch, Metal1 row pitch, first slot's x, Activ beyond a slot's centre,
   // half a poly contact pad.
   int64_t slotPitch, rowPitch, x0, activExt, padHalf;
@@ -76,6 +78,18 @@ struct Template {
     m1Endcap = nm(t.rule("M1_c1"));
     m1WideSpace = nm(t.rule("M1_e"));
     m1MinArea = std::llround(t.rule("M1_d") * 1e6);  // um2 -> nm2
+    m2.halfWidth = nm(t.rule("Mn_a")) / 2;
+    m2.spacing = nm(t.rule("Mn_b"));
+    m2.viaHalf = nm(t.rule("V1_a")) / 2;
+    m2.viaSpacing = nm(t.rule("V1_b"));
+    // Pads with endcaps left and right (V1.c1, M2.c1) and the side enclosures above and below (V1.c,
+    // M2.c); the Metal1 pad is as tall as its minimum area (M1.d) needs, as a via may land on a
+    // contact's own small piece of Metal1.
+    m2.m1Pad[0] = m2.viaHalf + nm(t.rule("V1_c1"));
+    const int64_t padHeight = ((m1MinArea + 2 * m2.m1Pad[0] - 1) / (2 * m2.m1Pad[0]) + 9) / 10 * 10;
+    m2.m1Pad[1] = std::max(m2.viaHalf + nm(t.rule("V1_c")), padHeight / 2);
+    m2.m2Pad[0] = m2.viaHalf + nm(t.rule("M2_c1"));
+    m2.m2Pad[1] = std::max(m2.viaHalf + nm(t.rule("Mn_c")), m2.halfWidth);
     slotPitch = gateL + 2 * contToGate + cont;
     rowPitch = std::max(cont + nm(t.rule("Cnt_b")), m1Width + m1Space) / 2;
     activExt = contEncActiv + cont / 2;
@@ -112,6 +126,7 @@ struct Attempt {
     problem.ys = ys;
     problem.halfWidth = t.m1Width / 2;
     problem.spacing = t.m1Space;
+    problem.m2 = t.m2;
     // The rails are wide lines (M1.e): grown by the extra spacing that wide metal needs, the router's
     // one spacing rule keeps wires far enough from them.
     const int64_t grow = t.m1WideSpace - t.m1Space, right = xs.back() + t.activExt + t.activMargin;
@@ -316,8 +331,12 @@ CellLayout finish(const logic::Netlist& n, const Template& t, const Attempt& a, 
   l.sites = static_cast<int>((right + t.site - 1) / t.site);
   l.width = l.sites * t.site;
   l.shapes = a.shapes;
-  for (const auto& [net, rects] : r.wires)
-    for (const Rect& w : rects) l.shapes.push_back({"Metal1", net, w.x1, w.y1, w.x2, w.y2});
+  static const char* const layerName[] = {"Metal1", "Metal2", "Via1"};
+  for (const auto& [net, pieces] : r.wires)
+    for (const route::Piece& p : pieces) {
+      l.shapes.push_back({layerName[p.layer], net, p.r.x1, p.r.y1, p.r.x2, p.r.y2});
+      if (p.layer == route::kMetal2 && (l.metal2Nets.empty() || l.metal2Nets.back() != net)) l.metal2Nets.push_back(net);
+    }
   for (const auto& [net, node] : a.labelAt)  // pins only: inner nets carry no label
     if (net == n.output || std::count(n.inputs.begin(), n.inputs.end(), net))
       l.labels.push_back({net, a.xs[node.k], a.ys[node.j]});
@@ -327,7 +346,8 @@ CellLayout finish(const logic::Netlist& n, const Template& t, const Attempt& a, 
 
 // Routes `pl` with each pin-slot combination in turn; the layout of the first that routes.
 std::optional<CellLayout> tryPlacement(const logic::Netlist& n, const Template& t, const place::Placement& pl,
-                                       const std::string& placer, size_t maxTries, std::set<std::string>& unrouted) {
+                                       const std::string& placer, size_t maxTries, bool metal2,
+                                       std::set<std::string>& unrouted) {
   const std::vector<GateGroup> groups = gateGroups(pl);
   // Pin-slot combinations, numbered in mixed radix; where there are more than we try, a stride
   // coprime to their count spreads the tries over all of them rather than varying the first pins only.
@@ -337,6 +357,7 @@ std::optional<CellLayout> tryPlacement(const logic::Netlist& n, const Template& 
   while (std::gcd(stride, combinations) != 1) ++stride;
   // Diffusion, gates and straps do not depend on the pins: built once, copied for each try.
   Attempt base(pl, t);
+  base.problem.metal2 = metal2;
   base.diffusionAndGates();
   base.straps(n.output);
   std::vector<size_t> choice(groups.size(), 0);
@@ -368,14 +389,19 @@ CellLayout build(const logic::Netlist& n, const Tech& tech, const place::Placer&
   const Template t(tech);
   const std::vector<place::Placement> candidates = placer.place(n);
   std::set<std::string> unrouted;
-  for (size_t c = 0; c < candidates.size() && c < kMaxPlacements; ++c)
-    if (auto l = tryPlacement(n, t, candidates[c], placer.name(), kMaxPinChoices, unrouted)) return *l;
-  // None routes: retry one contacted pitch wider, with an empty column at each place in turn.
-  for (size_t c = 0; c < candidates.size() && c < kMaxWiderPlacements; ++c)
-    for (size_t at = 1; at < candidates[c].columns.size(); ++at)
-      if (auto l = tryPlacement(n, t, place::withEmptyColumn(candidates[c], at), placer.name(), kMaxWiderPinChoices,
-                                unrouted))
+  // The narrowest placements first, in Metal1 alone and then with Metal2 where Metal1 cannot wire
+  // them; only then one contacted pitch wider, with an empty column at each place in turn.
+  for (const bool metal2 : {false, true})
+    for (size_t c = 0; c < candidates.size() && c < kMaxPlacements; ++c)
+      if (auto l = tryPlacement(n, t, candidates[c], placer.name(), metal2 ? kMaxPinChoices : kMaxMetal1PinChoices,
+                                metal2, unrouted))
         return *l;
+  for (const bool metal2 : {false, true})
+    for (size_t c = 0; c < candidates.size() && c < kMaxWiderPlacements; ++c)
+      for (size_t at = 1; at < candidates[c].columns.size(); ++at)
+        if (auto l = tryPlacement(n, t, place::withEmptyColumn(candidates[c], at), placer.name(),
+                                  kMaxWiderPinChoices, metal2, unrouted))
+          return *l;
   std::string nets;
   for (const std::string& u : unrouted) nets += (nets.empty() ? "" : ", ") + u;
   throw Error("LAY-0001", n.cell + ": no placement routes, nor one a pitch wider; unrouted nets: " +
@@ -391,8 +417,11 @@ std::string toJson(const CellLayout& l, const Tech& tech) {
   j["height"] = l.height;
   j["sites"] = l.sites;
   j["placer"] = l.placer;
+  j["metal2_nets"] = l.metal2Nets;
   j["layers"] = row.at("layers");
-  j["metal1_space"] = std::llround(tech.rule("M1_b") * 1000);  // pieces of one net closer than this merge
+  // Pieces of one net closer than the spacing merge.
+  j["metal1_space"] = std::llround(tech.rule("M1_b") * 1000);
+  j["metal2_space"] = std::llround(tech.rule("Mn_b") * 1000);
   j["shapes"] = nlohmann::json::array();
   for (const Shape& s : l.shapes) j["shapes"].push_back({s.layer, s.net, s.x1, s.y1, s.x2, s.y2});
   j["labels"] = nlohmann::json::array();

@@ -28,6 +28,7 @@ struct CellLayout {
   int64_t width = 0, height = 0;
   int sites = 0;
   std::string placer;
+  std::vector<std::string> metal2Nets;  // nets the router had to take over Metal2
   std::vector<Shape> shapes;
   std::vector<Label> labels;  // pin names on Metal1.text
 };

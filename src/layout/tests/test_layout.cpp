@@ -1,5 +1,6 @@
 #include <catch2/catch_test_macros.hpp>
 #include <cmath>
+#include <map>
 #include <set>
 #include <sstream>
 
@@ -53,4 +54,19 @@ TEST_CASE("the geometry stays inside the cell's boundary, wells and implants asi
     CHECK(s.x1 >= 0);
     CHECK(s.x2 <= b.cell.width);
   }
+}
+
+TEST_CASE("a cell Metal1 cannot wire takes Metal2: spaced by Mn.b and V1.b, and its nets reported") {
+  const Built b("o22ai drives 1 : Y = !((A1 | A2) & (B1 | B2))");
+  REQUIRE_FALSE(b.cell.metal2Nets.empty());
+  const std::map<std::string, int64_t> space{{"Metal2", std::llround(b.tech.rule("Mn_b") * 1000)},
+                                             {"Via1", std::llround(b.tech.rule("V1_b") * 1000)}};
+  std::set<std::string> onMetal2;
+  for (const auto& x : b.cell.shapes) {
+    if (x.layer == "Metal2") onMetal2.insert(x.net);
+    for (const auto& y : b.cell.shapes)
+      if (x.layer == y.layer && space.count(x.layer) && x.net < y.net)
+        REQUIRE_FALSE(route::tooClose(rect(x), rect(y), space.at(x.layer)));
+  }
+  CHECK(onMetal2 == std::set<std::string>(b.cell.metal2Nets.begin(), b.cell.metal2Nets.end()));
 }

@@ -23,7 +23,9 @@ void fix(Problem& p, const std::string& net, std::vector<Node> nodes) {
 // Every routed shape keeps the spacing from every shape of another net.
 void requireSpaced(const Problem& p, const Result& r) {
   std::map<std::string, std::vector<Rect>> all = p.fixed;
-  for (const auto& [net, w] : r.wires) all[net].insert(all[net].end(), w.begin(), w.end());
+  for (const auto& [net, pieces] : r.wires)
+    for (const Piece& q : pieces)
+      if (q.layer == kMetal1) all[net].push_back(q.r);
   for (const auto& [a, ra] : all)
     for (const auto& [b, rb] : all)
       if (a < b)
@@ -66,4 +68,33 @@ TEST_CASE("a choose-one terminal is reached at one of its places, and that place
   CHECK(picked.k == 2);
   CHECK(picked.j >= 3);
   requireSpaced(p, r);
+}
+
+TEST_CASE("with Metal2 allowed, a net walled in on Metal1 goes over the wall through Via1") {
+  Problem p = grid(3, 5);
+  fix(p, "A", {{0, 2}});
+  fix(p, "A", {{2, 2}});
+  fix(p, "B", {{1, 0}, {1, 1}, {1, 2}, {1, 3}, {1, 4}});
+  p.metal2 = true;
+  p.m2 = {100, 210, 95, 220, {145, 160}, {145, 100}};
+  const Result r = route(p);
+  REQUIRE(r.failed.empty());
+  int vias = 0, metal2 = 0;
+  for (const Piece& q : r.wires.at("A")) {
+    vias += q.layer == kVia1;
+    metal2 += q.layer == kMetal2;
+    if (q.layer == kMetal2) CHECK(q.r.y2 - q.r.y1 == 200);  // horizontal only, as wide as the rule
+  }
+  CHECK(vias == 2);
+  CHECK(metal2 >= 1);
+  requireSpaced(p, r);  // the vias' Metal1 pads keep M1 spacing from the wall
+}
+
+TEST_CASE("Metal2 stays off unless allowed") {
+  Problem p = grid(3, 5);
+  fix(p, "A", {{0, 2}});
+  fix(p, "A", {{2, 2}});
+  fix(p, "B", {{1, 0}, {1, 1}, {1, 2}, {1, 3}, {1, 4}});
+  p.m2 = {100, 210, 95, 220, {145, 160}, {145, 100}};
+  CHECK(route(p).failed == std::vector<std::string>{"A"});
 }

@@ -18,8 +18,11 @@ What it does now, per cell of `cells/`:
 4. **place** – gate columns from Euler trails through each network's finger graph, the NMOS and PMOS
    rows aligned by dynamic programming so that an input's devices share a poly column where they can
    (`src/place`, behind a `Placer` interface).
-5. **route** – our own Metal1 grid router (A* with rip-up and reroute, legality checked geometrically
-   against the spacing rule); it also picks where each inner node's contact goes.
+5. **route** – our own grid router (A* with rip-up and reroute, legality checked geometrically against
+   each layer's spacing rule); it also picks where each inner node's contact goes. It wires in Metal1
+   alone where it can; for a cell it cannot, it may also run horizontal Metal2 over the cell through
+   Via1, and the nets that took Metal2 are reported per cell (`metal2_nets` in `NAME.geom.json`,
+   `reports/layout.md`).
 6. **layout** – the row template of `tech/sg13g2/row.json` (measured on the kit's cells) with rule values
    read by rule ID from the kit's table; geometry is written as `NAME.geom.json` and turned into GDS by
    `scripts/klayout/write_gds.py` (klayout.db).
@@ -60,7 +63,8 @@ part of the library; `tests/cases/bad/` holds the refused specs, each with its e
 - `build/ron/` – the R_on bench runs; `build/kit/functions.txt` – kit functions from OpenSTA.
 - `build/test/results/STAGE/ITEM.{result,log}` – one verdict, time and log per check.
 Committed data: `tech/sg13g2/ron.json` (the R_on fit; the tests regenerate it and require equality) and
-`reports/area.md` (`make area-report`: each laid-out cell's width and transistors next to the kit's
+`reports/layout.md` (`make layout-report` after `make test`: per laid-out cell the nets on Metal2 and the
+seconds of place and route, DRC and LVS) and `reports/area.md` (`make area-report`: each laid-out cell's width and transistors next to the kit's
 same-function cell, or what Yosys and ABC build from the kit's cells).
 
 ## Layout of the source
