@@ -23,9 +23,10 @@ SIM_CORNERS := tt ss
 CHECK := scripts/test/run_check.sh
 KLAYOUT_PY := $(PYTHON_EXE)
 LAYOUT_DIR := $(BUILD)/layout
-LIB_LAYOUT_CELLS := $(shell grep -v '^\#' cells/layout.list)
-TEST_LAYOUT_CELLS := $(shell grep -v '^\#' tests/cases/layout.list)
-LAYOUT_CELLS := $(LIB_LAYOUT_CELLS) $(TEST_LAYOUT_CELLS)
+# Every cell is laid out.
+LIB_LAYOUT_CELLS = $(CELLS)
+TEST_LAYOUT_CELLS = $(TEST_CELLS)
+LAYOUT_CELLS = $(LIB_LAYOUT_CELLS) $(TEST_LAYOUT_CELLS)
 # A laid-out cell's GDS: library cells under build/cells/, test cells under build/layout/.
 gds_of = $(if $(filter $(1),$(LIB_LAYOUT_CELLS)),$(CELLS_DIR),$(LAYOUT_DIR))/$(1)/$(1).gds
 KIT_GDS = $(KIT)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
@@ -57,12 +58,12 @@ $(KIT_FUNCTIONS): $(TECH)/tech.json scripts/sta/kit_functions.tcl
 	@echo "kit: reading cell functions from $(notdir $(KIT_LIB)) with OpenSTA"
 	@KIT_LIB=$(KIT_LIB) KIT_CELLLIST=$(KIT_CELLLIST) OUT=$@ sta -no_init -no_splash -exit scripts/sta/kit_functions.tcl
 
-library: tool $(KIT_FUNCTIONS) ## generate every cell of cells/ and the GDS of those in cells/layout.list (in parallel)
+library: tool $(KIT_FUNCTIONS) ## generate every cell of cells/ with its GDS (in parallel)
 	@$(MAKE) --no-print-directory -j$(NPROC) cells \
 	  CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))"
 
 cell-%: tool $(KIT_FUNCTIONS) ## generate one cell (its GDS too if laid out), e.g. make cell-fsg_a211oi_1
-	@$(MAKE) --no-print-directory $(CELLS_DIR)/$*/$*.cdl $(if $(filter $*,$(LIB_LAYOUT_CELLS)),$(call gds_of,$*)) CELLS=$*
+	@$(MAKE) --no-print-directory $(CELLS_DIR)/$*/$*.cdl $(CELLS_DIR)/$*/$*.gds CELLS=$*
 
 .PHONY: cells
 cells: $(foreach c,$(CELLS),$(CELLS_DIR)/$(c)/$(c).cdl) $(foreach c,$(LIB_LAYOUT_CELLS),$(call gds_of,$(c)))
@@ -115,7 +116,7 @@ test: library ## run every check: unit, R_on, specs, Verilog and ngspice per cel
 	@mkdir -p $(RESULTS)
 	@$(MAKE) --no-print-directory -k -j$(NPROC) checks \
 	  CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))" \
-	  TEST_CELLS="$$($(TOOL) list $(addprefix --spec ,$(TEST_SPECS)))" || true
+	  TEST_CELLS="$$($(TOOL) list $(addprefix --spec ,$(TEST_SPECS)))" || touch $(RESULTS)/make-failed
 	@scripts/test/summary.sh $(RESULTS)
 
 unit: tool ## unit tests of every stage only (quick)
@@ -123,17 +124,21 @@ unit: tool ## unit tests of every stage only (quick)
 
 # --- checks: each writes one result under $(RESULTS) through $(CHECK) --------------------------------
 W := $(BUILD)/test/work
+DG := $(W)/damage-layout
+# The layout damage cases damage this cell.
+DAMAGE_CELL := fsg_nand2_1
 ALL_CELL_DIRS = $(foreach c,$(CELLS),$(CELLS_DIR)/$(c)) $(foreach c,$(TEST_CELLS),$(TEST_CELLS_DIR)/$(c))
 checks: check-unit check-ron check-bad-specs check-determinism check-kit-duplicates \
         $(foreach d,$(ALL_CELL_DIRS),check-verilog/$(d)) \
         $(foreach d,$(ALL_CELL_DIRS),$(foreach k,$(SIM_CORNERS),check-spice-$(k)/$(d))) \
         $(foreach k,$(SIM_CORNERS),damage-swap-spice-$(k)) damage-swap-verilog damage-ron \
-        $(foreach c,$(LAYOUT_CELLS),check-drc/$(c) check-lvs/$(c) check-xor/$(c)) damage-drc-m1-spacing \
+        $(foreach c,$(LAYOUT_CELLS),check-drc/$(c) check-lvs/$(c) check-xor/$(c) check-pins/$(c)) damage-drc-m1-spacing \
+        damage-pin-narrowed \
         damage-lvs-contact damage-lvs-swap damage-xor-copy check-abutment damage-abutment-unmirrored \
         damage-determinism
 
 .PHONY: check-unit check-ron check-bad-specs check-determinism check-kit-duplicates damage-swap-verilog damage-ron \
-        damage-drc-m1-spacing damage-lvs-contact damage-lvs-swap damage-xor-copy check-abutment \
+        damage-drc-m1-spacing damage-pin-narrowed damage-lvs-contact damage-lvs-swap damage-xor-copy check-abutment \
         damage-abutment-unmirrored damage-determinism
 check-unit:
 	@$(CHECK) 1-unit all -- bash -c 'cd $(BUILD)/tool && ctest --output-on-failure'
@@ -150,7 +155,7 @@ check-kit-duplicates: $(KIT_FUNCTIONS)
 
 check-determinism:
 	@$(CHECK) 2-spec deterministic-views -- scripts/test/determinism.sh $(TOOL) $(KIT_FUNCTIONS) $(W)/determinism $(CELLS_DIR) \
-	  "$(LIB_LAYOUT_CELLS)" $(LIB_SPECS)
+	  "$(strip $(LIB_LAYOUT_CELLS))" $(LIB_SPECS)
 
 # Damage: a per-cell build with one CDL width changed must differ from the regenerated views.
 damage-determinism:
@@ -201,15 +206,29 @@ check-abutment: $(ALL_GDS)
 	@$(CHECK) 6-drc abutment-array -- bash -c '$(KLAYOUT_PY) scripts/klayout/abut_array.py $(W)/abutment/abut_array.gds \
 	  $(KIT_GDS) $(ALL_GDS) && $(call run_drc,$(W)/abutment/abut_array.gds,abut_array,$(W)/abutment/drc)'
 
-damage-abutment-unmirrored: $(ALL_GDS)
+# (Two of our cells with the kit's four show it: the clash is in every row.)
+damage-abutment-unmirrored: $(wordlist 1,2,$(ALL_GDS))
 	@rm -rf $(DG)/abutment && mkdir -p $(DG)/abutment
 	@$(CHECK) --expect-fail 'DRC-0002: pSD' 5-damage abutment-unmirrored -- bash -c '$(KLAYOUT_PY) scripts/klayout/abut_array.py \
-	  --no-mirror $(DG)/abutment/abut_array.gds $(KIT_GDS) $(ALL_GDS) && \
+	  --no-mirror $(DG)/abutment/abut_array.gds $(KIT_GDS) $^ && \
 	  $(call run_drc,$(DG)/abutment/abut_array.gds,abut_array,$(DG)/abutment/drc)'
 
 # No cell of ours may equal a kit cell of its width on Activ, GatPoly and Metal1.
 check-xor/%: $$(call gds_of,$$*)
 	@$(CHECK) 8-xor $* -- $(KLAYOUT_PY) scripts/klayout/xor_kit.py $< $(KIT_GDS)
+
+# Every signal pin holds two Via1 access points, and no Metal1 but the rails comes within M1.b of the
+# cell's left and right edges.
+RULE_TABLE = $(KIT)/$(call tech,rule_table)
+check-pins/%: $$(call gds_of,$$*)
+	@$(CHECK) 9-pin-access $* -- $(KLAYOUT_PY) scripts/klayout/pin_access.py $< $(RULE_TABLE)
+
+# Damage: pin A of the NAND2 narrowed below a via's width with its enclosures must fail pin access.
+damage-pin-narrowed: $(call gds_of,$(DAMAGE_CELL))
+	@rm -rf $(DG)/pin && mkdir -p $(DG)/pin
+	@$(KLAYOUT_PY) scripts/klayout/damage_gds.py $< $(DG)/pin/$(DAMAGE_CELL).gds narrow-pin A
+	@$(CHECK) --expect-fail PIN-0002 5-damage pin-narrowed -- $(KLAYOUT_PY) scripts/klayout/pin_access.py \
+	  $(DG)/pin/$(DAMAGE_CELL).gds $(RULE_TABLE)
 
 # Damage: the kit's inv_1 copied under one of our names must be found equal.
 damage-xor-copy:
@@ -220,8 +239,6 @@ damage-xor-copy:
 # Damage: a Metal1 bar 0.10 um from pin A of the NAND2 must fail DRC with M1.b; its pin A without
 # the contact to its gate must fail LVS, and so must the AOI21-style cell against its CDL with A and C
 # swapped.
-DAMAGE_CELL := fsg_nand2_1
-DG := $(W)/damage-layout
 damage-drc-m1-spacing: $(call gds_of,$(DAMAGE_CELL))
 	@rm -rf $(DG)/m1 && mkdir -p $(DG)/m1
 	@$(KLAYOUT_PY) scripts/klayout/damage_gds.py $< $(DG)/m1/$(DAMAGE_CELL).gds m1-spacing A
@@ -250,13 +267,23 @@ damage-swap-spice-$(1): $$(AOI21T)/fsg_aoi21t_1.cdl
 endef
 $(foreach k,$(SIM_CORNERS),$(eval $(call spice_check,$(k))))
 
-area-report: library $(foreach c,$(TEST_LAYOUT_CELLS),$(call gds_of,$(c))) ## write reports/area.md (our widths next to the kit's)
+# The reports run in a sub-make that knows the cell names (as `test` does).
+area-report: library ## write reports/area.md (our widths next to the kit's)
+	@$(MAKE) --no-print-directory -j$(NPROC) area-report-cells CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))" \
+	  TEST_CELLS="$$($(TOOL) list $(addprefix --spec ,$(TEST_SPECS)))"
+
+layout-report: ## write reports/layout.md (Metal2 use; place-and-route, DRC and LVS time per cell) from the last `make test`
+	@$(MAKE) --no-print-directory layout-report-cells CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))" \
+	  TEST_CELLS="$$($(TOOL) list $(addprefix --spec ,$(TEST_SPECS)))"
+
+.PHONY: area-report-cells layout-report-cells
+area-report-cells: $(foreach c,$(TEST_LAYOUT_CELLS),$(call gds_of,$(c)))
 	@$(TOOL) list $(addprefix --spec ,$(LIB_SPECS)) --kit-functions $(KIT_FUNCTIONS) --kit-match > $(BUILD)/kit/match.txt
 	@$(TOOL) list $(addprefix --spec ,$(TEST_SPECS)) --kit-functions $(KIT_FUNCTIONS) --kit-match >> $(BUILD)/kit/match.txt
 	@scripts/report/area_report.py reports/area.md $(BUILD)/kit/match.txt $(foreach c,$(LAYOUT_CELLS),$(dir $(call gds_of,$(c))))
 	@echo "area-report: wrote reports/area.md"
 
-layout-report: ## write reports/layout.md (Metal2 use; place-and-route, DRC and LVS time per cell) from the last `make test`
+layout-report-cells:
 	@scripts/report/layout_report.py reports/layout.md $(RESULTS) $(foreach c,$(LAYOUT_CELLS),$(dir $(call gds_of,$(c))))
 	@echo "layout-report: wrote reports/layout.md"
 

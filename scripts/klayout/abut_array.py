@@ -1,6 +1,8 @@
 """Abutment array for DRC: every cell of ours next to every other and next to the kit's inv_1,
-nand2_1, fill_1 and decap_4 (each ordered pair once, side by side), in rows of the row height whose
-odd rows are mirrored to share rails and wells with the row below, as a placer lays them.
+nand2_1, fill_1 and decap_4 (every ordered pair side by side at least once: one walk through all
+pairs, so that each cell stands in the sequence once per possible neighbour rather than twice), in
+rows of the row height whose odd rows are mirrored to share rails and wells with the row below, as a
+placer lays them.
 With --no-mirror every row is placed upright, which the kit's cells do not allow (shared wells and
 rails need the mirror): the damage case that the DRC of the array must catch.
 usage: abut_array.py [--no-mirror] OUT.gds KIT.gds OUR.gds..."""
@@ -34,7 +36,22 @@ def width(name):
     return db.Region(layout.cell(name).begin_shapes_rec(boundary)).bbox().width()
 
 
-sequence = [n for a in names for b in names for n in (a, b) if a not in KIT_NEIGHBOURS or b not in KIT_NEIGHBOURS]
+
+
+def every_pair(names):
+    """A walk through the complete directed graph with loops on `names` that takes every edge (a, b)
+    once (Hierholzer): consecutive names in it are each ordered pair exactly once."""
+    unused = {a: list(reversed(names)) for a in names}
+    stack, walk = [names[0]], []
+    while stack:
+        if unused[stack[-1]]:
+            stack.append(unused[stack[-1]].pop())
+        else:
+            walk.append(stack.pop())
+    return walk[::-1]
+
+
+sequence = every_pair(names)
 for row_start in range(0, len(sequence), CELLS_PER_ROW):
     row = row_start // CELLS_PER_ROW
     x = 0

@@ -1,6 +1,8 @@
 """Damaged copies of a cell's GDS for the damage tests (each must be caught by the check named):
   m1-spacing NET       a Metal1 bar 0.10 um beside NET's pin shape, below M1.b (DRC)
   remove-contact NET   the Cont joining NET's pin to its gate poly removed: its only contact (LVS)
+  narrow-pin NET       NET's pin (Metal1 and its pin shape) narrowed by 25 nm a side: no room left for
+                       a Via1 with its enclosures (pin access)
 usage: python3 damage_gds.py IN.gds OUT.gds MODE NET"""
 import sys
 
@@ -29,6 +31,12 @@ elif mode == "remove-contact":
         sys.exit(f"no gate contact under {net}'s pin")
     for s in doomed:
         cell.shapes(cont).erase(s)
+elif mode == "narrow-pin":
+    for layer in (m1, layout.layer(8, 2)):
+        shapes = db.Region(cell.begin_shapes_rec(layer)).merged()
+        mine = shapes.interacting(db.Region(pin))
+        cell.shapes(layer).clear()
+        cell.shapes(layer).insert((shapes - mine) + mine.sized(-25, 0, 2))
 else:
     sys.exit(f"unknown mode {mode}")
 layout.write(dst)

@@ -55,6 +55,9 @@ int generate(const po::variables_map& vm) {
   const std::string out = vm["out"].as<std::string>();
 
   std::map<std::string, std::string> files;
+  const place::EulerPlacer euler;
+  const place::InputOrderPlacer inputOrder;
+  const std::vector<const place::Placer*> placers{&euler, &inputOrder};
   for (const logic::CellSpec& spec : specs)
     for (int drive : spec.drives) {
       const std::string name = spec.name(drive);
@@ -67,7 +70,7 @@ int generate(const po::variables_map& vm) {
       files[base + ".truth"] = views::truthTable(spec.truth);
       files[base + ".sizing"] = sizingReport(s, tech, ron, ref, drive);
       if (vm.count("layout"))
-        files[base + ".geom.json"] = layout::toJson(layout::build(s.netlist, tech, place::EulerPlacer()), tech);
+        files[base + ".geom.json"] = layout::toJson(layout::build(s.netlist, tech, placers), tech);
     }
   for (const std::string& name : wanted)
     if (!found.count(name)) throw Error("CLI-0002", "no spec defines cell " + name);

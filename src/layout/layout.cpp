@@ -20,7 +20,7 @@ using place::kP;
 using route::Node;
 using route::Rect;
 
-constexpr size_t kMaxPlacements = 12;  // placer candidates tried, best first
+constexpr size_t kMaxPlacements = 8;  // candidates of each placer tried, the narrowest of all first
 constexpr size_t kMaxPinChoices = 96;  // pin-slot combinations tried per placement ...
 constexpr size_t kMaxMetal1PinChoices = 32;  // ... and in Metal1 alone, before Metal2 is allowed
 constexpr size_t kMaxWiderPlacements = 3;   // placements retried a pitch wider ...
@@ -36,6 +36,9 @@ struct Template {
   int64_t gateL, endcap, cont, contEncActiv, contEncPoly, contToGate, contToActiv, m1Width, m1Space, m1Endcap,
       m1WideSpace, m1MinArea;
   route::Metal2Rules m2;
+  // Gate pins: wide enough for a Via1 between side enclosures, long enough for two of them with
+  // endcaps (the flow reaches pins from Metal2), and at least the minimum Metal1 area.
+  int64_t pinHalfWidth, pinLength;
   // Derived: contacted gate pitch, Metal1 row pitch, first slot's x, Activ beyond a slot's centre,
   // half a poly contact pad.
   int64_t slotPitch, rowPitch, x0, activExt, padHalf;
@@ -90,6 +93,9 @@ struct Template {
     m2.m1Pad[1] = std::max(m2.viaHalf + nm(t.rule("V1_c")), padHeight / 2);
     m2.m2Pad[0] = m2.viaHalf + nm(t.rule("M2_c1"));
     m2.m2Pad[1] = std::max(m2.viaHalf + nm(t.rule("Mn_c")), m2.halfWidth);
+    pinHalfWidth = std::max(m1Width / 2, m2.viaHalf + nm(t.rule("V1_c")));
+    pinLength = std::max(4 * m2.viaHalf + m2.viaSpacing + 2 * nm(t.rule("V1_c1")),
+                         (m1MinArea + 2 * pinHalfWidth - 1) / (2 * pinHalfWidth));
     slotPitch = gateL + 2 * contToGate + cont;
     rowPitch = std::max(cont + nm(t.rule("Cnt_b")), m1Width + m1Space) / 2;
     activExt = contEncActiv + cont / 2;
@@ -108,6 +114,7 @@ struct Attempt {
   std::vector<Shape> shapes;
   route::Problem problem;
   std::map<std::string, Node> labelAt;
+  std::map<size_t, Node> outputContacts;  // slot -> the output's strap contact there (NMOS row first)
 
   Attempt(const place::Placement& p, const Template& tt) : pl(p), t(tt) {
     for (size_t k = 0; k <= pl.columns.size(); ++k) xs.push_back(t.x0 + static_cast<int64_t>(k) * t.slotPitch);
@@ -213,7 +220,7 @@ struct Attempt {
           problem.groups[net].push_back(g);
           continue;
         }
-        rows = {net == output ? rows.back() : rows.front()};
+        rows.assign(1, net == output ? rows.back() : rows.front());
         for (size_t i = 0; i < rows.size(); i += 2) {
           const int j = rows[i];
           diffusionContact(net, xs[k], ys[j]);
@@ -229,7 +236,7 @@ struct Attempt {
         add("Metal1", net, m);
         if (rail) continue;
         problem.groups[net].push_back({strap});
-        if (!labelAt.count(net)) labelAt[net] = strap.front();
+        outputContacts.emplace(k, strap.front());
       }
   }
 
@@ -238,33 +245,48 @@ struct Attempt {
   void pin(const std::string& input, size_t first, size_t last, size_t s) {
     int64_t cx = xs[s];
     if (s == first || s == last + 1) {
+      // The contact sits as far towards the pin's slot as keeps its Metal1 spaced from a pin in the
+      // slot on the gate's other side; its poly pad runs from there across the gate.
       const bool left = s == first;
       const int64_t g = gateX(left ? first : last);
-      const int64_t inner = left ? g + t.gateL / 2 : g - t.gateL / 2;   // gate edge away from the slot
-      const int64_t outer = left ? inner - 2 * t.padHalf : inner + 2 * t.padHalf;
-      add("GatPoly", input, {std::min(inner, outer), padY - t.padHalf, std::max(inner, outer), padY + t.padHalf});
-      cx = (inner + outer) / 2;
+      const int64_t reach = t.pinHalfWidth + t.m1Space + t.cont / 2;
+      cx = left ? xs[s + 1] - reach : xs[s - 1] + reach;
+      const int64_t x1 = std::min(cx - t.padHalf, g - t.gateL / 2), x2 = std::max(cx + t.padHalf, g + t.gateL / 2);
+      add("GatPoly", input, {x1, padY - t.padHalf, x2, padY + t.padHalf});
     }
     const Rect c = contact(cx, padY);
     add("Cont", input, c);
     const Rect landing{c.x1, c.y1 - t.m1Endcap, c.x2, c.y2 + t.m1Endcap};  // M1.c1 endcaps in y
     // The pin runs over rows pinRow and pinRow + 1, lengthened a row at a time, below and above in
-    // turn, until its Metal1 has the minimum area (M1.d).
+    // turn, until it is long enough for its Via1 access points; it is as wide as a via needs.
     int lo = pinRow, hi = pinRow + 1;
-    auto area = [&] {
-      const Rect w = route::wireRect(problem, {static_cast<int>(s), lo}, {static_cast<int>(s), hi});
-      const Rect both{std::max(w.x1, landing.x1), std::max(w.y1, landing.y1), std::min(w.x2, landing.x2),
-                      std::min(w.y2, landing.y2)};
-      const int64_t overlap = both.x2 > both.x1 && both.y2 > both.y1 ? (both.x2 - both.x1) * (both.y2 - both.y1) : 0;
-      return (w.x2 - w.x1) * (w.y2 - w.y1) + (landing.x2 - landing.x1) * (landing.y2 - landing.y1) - overlap;
+    auto bar = [&] {
+      const int64_t x = xs[s];
+      return Rect{x - t.pinHalfWidth, ys[lo] - t.m1Width / 2, x + t.pinHalfWidth, ys[hi] + t.m1Width / 2};
     };
-    for (bool below = true; area() < t.m1MinArea && lo > 0; below = !below) below ? --lo : ++hi;
+    for (bool below = true; bar().y2 - bar().y1 < t.pinLength && lo > 0; below = !below) below ? --lo : ++hi;
     std::vector<Node> nodes;
     for (int j = lo; j <= hi; ++j) nodes.push_back({static_cast<int>(s), j});
     add("Metal1", input, landing);
-    add("Metal1", input, route::wireRect(problem, nodes.front(), nodes.back()));
+    add("Metal1", input, bar());
     problem.groups[input].push_back({nodes});
     if (!labelAt.count(input)) labelAt[input] = nodes[0];
+  }
+
+  // The output's pin: a bar on its strap contact in slot `s`, running towards the channel, as wide
+  // and as long as an input's pin.
+  void outputPin(const std::string& output, size_t s) {
+    const Node c = outputContacts.at(s);
+    const bool up = ys[c.j] < padY;
+    const int64_t from = up ? ys[c.j] - t.m1Width / 2 : ys[c.j] + t.m1Width / 2;
+    const int64_t to = up ? from + t.pinLength : from - t.pinLength;
+    const Rect bar{xs[s] - t.pinHalfWidth, std::min(from, to), xs[s] + t.pinHalfWidth, std::max(from, to)};
+    std::vector<Node> nodes;
+    for (int j = 0; j < static_cast<int>(ys.size()); ++j)
+      if (ys[j] - t.m1Width / 2 >= bar.y1 && ys[j] + t.m1Width / 2 <= bar.y2) nodes.push_back({static_cast<int>(s), j});
+    add("Metal1", output, bar);
+    problem.groups[output].push_back({nodes});
+    labelAt[output] = nodes.front();
   }
 };
 
@@ -277,11 +299,28 @@ void contactsWhereRouted(Attempt& a, const route::Result& r) {
     }
 }
 
+// Whether the drawn Metal1 of different nets keeps the spacing rule.
+bool fixedShapesSpaced(const route::Problem& p) {
+  for (auto a = p.fixed.begin(); a != p.fixed.end(); ++a)
+    for (auto b = std::next(a); b != p.fixed.end(); ++b)
+      for (const Rect& x : a->second)
+        for (const Rect& y : b->second)
+          if (route::tooClose(x, y, p.spacing)) return false;
+  return true;
+}
+
+// A pin to place: a gate group's (an input's run of columns), or the output's.
 struct GateGroup {
-  std::string input;
+  std::string input;  // the pin's net
+  bool output = false;
   size_t first, last;  // columns
   std::vector<size_t> slots;  // where its pin may go
 };
+
+void placePin(Attempt& a, const GateGroup& g, size_t slot) {
+  if (g.output) a.outputPin(g.input, slot);
+  else a.pin(g.input, g.first, g.last, slot);
+}
 
 std::vector<GateGroup> gateGroups(const place::Placement& pl) {
   std::vector<GateGroup> groups;
@@ -290,7 +329,7 @@ std::vector<GateGroup> gateGroups(const place::Placement& pl) {
     if (!groups.empty() && groups.back().last + 1 == k && groups.back().input == pl.columns[k].gate)
       groups.back().last = k;
     else
-      groups.push_back({pl.columns[k].gate, k, k, {}});
+      groups.push_back({pl.columns[k].gate, false, k, k, {}});
   }
   for (GateGroup& g : groups) {
     g.slots.push_back(g.first);
@@ -348,18 +387,32 @@ CellLayout finish(const logic::Netlist& n, const Template& t, const Attempt& a, 
 std::optional<CellLayout> tryPlacement(const logic::Netlist& n, const Template& t, const place::Placement& pl,
                                        const std::string& placer, size_t maxTries, bool metal2,
                                        std::set<std::string>& unrouted) {
-  const std::vector<GateGroup> groups = gateGroups(pl);
+  std::vector<GateGroup> groups = gateGroups(pl);
+  // Diffusion, gates and straps do not depend on the pins: built once, copied for each try.
+  Attempt base(pl, t);
+  base.problem.metal2 = metal2;
+  base.diffusionAndGates();
+  base.straps(n.output);
+  GateGroup output{n.output, true, 0, 0, {}};
+  for (const auto& [slot, contact] : base.outputContacts) output.slots.push_back(slot);
+  groups.push_back(output);
+  // A group's pin may go only where it keeps its spacing from the straps.
+  for (GateGroup& g : groups) {
+    std::vector<size_t> legal;
+    for (size_t s : g.slots) {
+      Attempt a = base;
+      placePin(a, g, s);
+      if (fixedShapesSpaced(a.problem)) legal.push_back(s);
+    }
+    if (legal.empty()) return std::nullopt;
+    g.slots = legal;
+  }
   // Pin-slot combinations, numbered in mixed radix; where there are more than we try, a stride
   // coprime to their count spreads the tries over all of them rather than varying the first pins only.
   size_t combinations = 1;
   for (const GateGroup& g : groups) combinations = std::min<size_t>(combinations * g.slots.size(), 1u << 30);
   size_t stride = combinations <= maxTries ? 1 : 7919;
   while (std::gcd(stride, combinations) != 1) ++stride;
-  // Diffusion, gates and straps do not depend on the pins: built once, copied for each try.
-  Attempt base(pl, t);
-  base.problem.metal2 = metal2;
-  base.diffusionAndGates();
-  base.straps(n.output);
   std::vector<size_t> choice(groups.size(), 0);
   for (size_t tries = 0; tries < std::min(maxTries, combinations); ++tries) {
     for (size_t g = 0, index = tries * stride % combinations; g < groups.size(); ++g) {
@@ -371,8 +424,8 @@ std::optional<CellLayout> tryPlacement(const logic::Netlist& n, const Template& 
     for (size_t g = 0; g < groups.size(); ++g) distinct &= used.insert(groups[g].slots[choice[g]]).second;
     if (!distinct) continue;
     Attempt a = base;
-    for (size_t g = 0; g < groups.size(); ++g)
-      a.pin(groups[g].input, groups[g].first, groups[g].last, groups[g].slots[choice[g]]);
+    for (size_t g = 0; g < groups.size(); ++g) placePin(a, groups[g], groups[g].slots[choice[g]]);
+    if (!fixedShapesSpaced(a.problem)) continue;  // two pins (or a pin and a strap) too close
     const route::Result r = route::route(a.problem);
     if (r.failed.empty()) {
       contactsWhereRouted(a, r);
@@ -385,21 +438,28 @@ std::optional<CellLayout> tryPlacement(const logic::Netlist& n, const Template& 
 
 }  // namespace
 
-CellLayout build(const logic::Netlist& n, const Tech& tech, const place::Placer& placer) {
+CellLayout build(const logic::Netlist& n, const Tech& tech, const std::vector<const place::Placer*>& placers) {
   const Template t(tech);
-  const std::vector<place::Placement> candidates = placer.place(n);
+  // The placers' best candidates merged, the narrowest first (on a tie, the earlier placer's).
+  std::vector<std::pair<place::Placement, const place::Placer*>> candidates;
+  for (const place::Placer* p : placers) {
+    std::vector<place::Placement> mine = p->place(n);
+    for (size_t c = 0; c < mine.size() && c < kMaxPlacements; ++c) candidates.push_back({std::move(mine[c]), p});
+  }
+  std::stable_sort(candidates.begin(), candidates.end(),
+                   [](const auto& a, const auto& b) { return place::rank(a.first) < place::rank(b.first); });
   std::set<std::string> unrouted;
   // The narrowest placements first, in Metal1 alone and then with Metal2 where Metal1 cannot wire
   // them; only then one contacted pitch wider, with an empty column at each place in turn.
   for (const bool metal2 : {false, true})
-    for (size_t c = 0; c < candidates.size() && c < kMaxPlacements; ++c)
-      if (auto l = tryPlacement(n, t, candidates[c], placer.name(), metal2 ? kMaxPinChoices : kMaxMetal1PinChoices,
-                                metal2, unrouted))
+    for (const auto& [pl, placer] : candidates)
+      if (auto l = tryPlacement(n, t, pl, placer->name(), metal2 ? kMaxPinChoices : kMaxMetal1PinChoices, metal2,
+                                unrouted))
         return *l;
   for (const bool metal2 : {false, true})
     for (size_t c = 0; c < candidates.size() && c < kMaxWiderPlacements; ++c)
-      for (size_t at = 1; at < candidates[c].columns.size(); ++at)
-        if (auto l = tryPlacement(n, t, place::withEmptyColumn(candidates[c], at), placer.name(),
+      for (size_t at = 1; at < candidates[c].first.columns.size(); ++at)
+        if (auto l = tryPlacement(n, t, place::withEmptyColumn(candidates[c].first, at), candidates[c].second->name(),
                                   kMaxWiderPinChoices, metal2, unrouted))
           return *l;
   std::string nets;

@@ -33,9 +33,10 @@ struct CellLayout {
   std::vector<Label> labels;  // pin names on Metal1.text
 };
 
-// Places with `placer` and routes; tries the placer's candidates and the gate pins' sides in turn and
-// throws LAY-0001 naming the nets when none routes.
-CellLayout build(const logic::Netlist& n, const Tech& tech, const place::Placer& placer);
+// Places with each of `placers` and routes the narrowest candidates of all first, so that the layout
+// kept is the narrowest that routes (in Metal1 alone before Metal2 at each width); tries the gate
+// pins' slots in turn and throws LAY-0001 naming the nets when none routes.
+CellLayout build(const logic::Netlist& n, const Tech& tech, const std::vector<const place::Placer*>& placers);
 
 std::string toJson(const CellLayout& l, const Tech& tech);
 

@@ -215,25 +215,32 @@ std::vector<Finger> fingers(const logic::Netlist& n, Row row) {
   return out;
 }
 
+std::tuple<size_t, int, int> rank(const Placement& pl) { return {pl.columns.size(), gateRuns(pl), wiringEstimate(pl)}; }
+
+std::vector<Placement> ranked(std::vector<Placement> all) {
+  std::vector<std::pair<std::tuple<size_t, int, int>, Placement>> keyed;
+  std::set<std::string> seen;
+  for (Placement& pl : all) {
+    std::string k;
+    for (const Column& c : pl.columns) k += c.gate + (c.finger[kN] ? "n" : "") + (c.finger[kP] ? "p" : "") + " ";
+    for (int r : {kN, kP})
+      for (const auto& s : pl.slot[r]) k += s + ",";
+    if (!seen.insert(k).second) continue;
+    keyed.push_back({rank(pl), std::move(pl)});
+  }
+  std::stable_sort(keyed.begin(), keyed.end(), [](const auto& x, const auto& y) { return x.first < y.first; });
+  std::vector<Placement> out;
+  for (auto& r : keyed) out.push_back(std::move(r.second));
+  return out;
+}
+
 std::vector<Placement> EulerPlacer::place(const logic::Netlist& n) const {
   const auto nSeqs = rowSequences(fingers(n, kN));
   const auto pSeqs = rowSequences(fingers(n, kP));
-  std::vector<std::pair<std::tuple<size_t, int, int>, Placement>> ranked;
-  std::set<std::string> seen;
+  std::vector<Placement> all;
   for (const Sequence& ns : nSeqs)
-    for (const Sequence& ps : pSeqs) {
-      Placement pl = fromColumns(align(ns, ps));
-      std::string k;
-      for (const Column& c : pl.columns) k += c.gate + (c.finger[kN] ? "n" : "") + (c.finger[kP] ? "p" : "") + " ";
-      for (int r : {kN, kP})
-        for (const auto& s : pl.slot[r]) k += s + ",";
-      if (!seen.insert(k).second) continue;
-      ranked.push_back({{pl.columns.size(), gateRuns(pl), wiringEstimate(pl)}, std::move(pl)});
-    }
-  std::stable_sort(ranked.begin(), ranked.end(), [](const auto& x, const auto& y) { return x.first < y.first; });
-  std::vector<Placement> out;
-  for (auto& r : ranked) out.push_back(std::move(r.second));
-  return out;
+    for (const Sequence& ps : pSeqs) all.push_back(fromColumns(align(ns, ps)));
+  return ranked(std::move(all));
 }
 
 }  // namespace fsg::place

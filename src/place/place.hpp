@@ -3,6 +3,7 @@
 // (as in LibreCell) so that algorithms can be swapped and compared.
 #pragma once
 #include <optional>
+#include <tuple>
 #include <string>
 #include <vector>
 
@@ -50,6 +51,24 @@ class EulerPlacer : public Placer {
   std::string name() const override { return "euler"; }
   std::vector<Placement> place(const logic::Netlist& n) const override;
 };
+
+// One gate run per input: the input's fingers in both rows side by side under one poly comb, the
+// inputs in every order (exhaustive up to 7 inputs, the first kMaxOrders orders beyond), fingers turned to share
+// diffusion with their neighbours, and a column added only where neither row has room for a break.
+// Wider than an Euler placement where a row's trail cannot follow the input order, but each input
+// then needs one pin and no Metal1 between its gates.
+class InputOrderPlacer : public Placer {
+ public:
+  static constexpr size_t kMaxOrders = 5040;  // 7!
+  std::string name() const override { return "input-order"; }
+  std::vector<Placement> place(const logic::Netlist& n) const override;
+};
+
+// Sort key of a placement, smaller first: columns, runs of one input's columns, estimated wiring.
+std::tuple<size_t, int, int> rank(const Placement& pl);
+
+// Placements best first by rank, each distinct placement once.
+std::vector<Placement> ranked(std::vector<Placement> all);
 
 // A placement from its columns: slot nodes and diffusion follow from the fingers (a row's diffusion
 // runs on across a column without its finger where its next finger continues the same trail).

@@ -173,7 +173,7 @@ class Router {
       }
       std::vector<std::pair<Node, int>> moves;  // neighbour, cost
       if (c.l == kMetal1) {
-        for (const auto [dk, dj] : {std::pair{1, 0}, {-1, 0}, {0, 1}, {0, -1}}) moves.push_back({{c.k + dk, c.j + dj, kMetal1}, 1});
+        for (const auto& [dk, dj] : {std::pair{1, 0}, {-1, 0}, {0, 1}, {0, -1}}) moves.push_back({{c.k + dk, c.j + dj, kMetal1}, 1});
         if (layers == 2) moves.push_back({{c.k, c.j, kMetal2}, kViaCost});
       } else {
         for (const int dk : {1, -1}) moves.push_back({{c.k + dk, c.j, kMetal2}, kMetal2StepCost});

@@ -16,14 +16,17 @@ namespace {
 struct Built {
   Tech tech = loadTech(std::string(FSG_SOURCE_DIR) + "/tech/sg13g2");
   layout::CellLayout cell;
-  explicit Built(const std::string& line) {
+  // Both placers unless `eulerOnly`.
+  explicit Built(const std::string& line, bool eulerOnly = false) {
     std::istringstream in(line);
     const logic::CellSpec c = logic::parseSpecs(in, "t.cells").at(0);
     const sizing::Rules rules[2] = {{tech.gridUm, tech.minWidthUm, tech.maxFingerUm[0]},
                                     {tech.gridUm, tech.minWidthUm, tech.maxFingerUm[1]}};
     const auto s = sizing::sizeCell(c, c.drives[0], sizing::readReferenceInverter(tech.kitCdl, tech.referenceInverter),
                                     sizing::readRonTable(tech.ronTablePath()).at("tt"), rules);
-    cell = layout::build(s.netlist, tech, place::EulerPlacer());
+    const place::EulerPlacer euler;
+    const place::InputOrderPlacer inputOrder;
+    cell = eulerOnly ? layout::build(s.netlist, tech, {&euler}) : layout::build(s.netlist, tech, {&euler, &inputOrder});
   }
 };
 
@@ -57,7 +60,8 @@ TEST_CASE("the geometry stays inside the cell's boundary, wells and implants asi
 }
 
 TEST_CASE("a cell Metal1 cannot wire takes Metal2: spaced by Mn.b and V1.b, and its nets reported") {
-  const Built b("o22ai drives 1 : Y = !((A1 | A2) & (B1 | B2))");
+  // O22AI's Euler placements do not route in Metal1 alone.
+  const Built b("o22ai drives 1 : Y = !((A1 | A2) & (B1 | B2))", true);
   REQUIRE_FALSE(b.cell.metal2Nets.empty());
   const std::map<std::string, int64_t> space{{"Metal2", std::llround(b.tech.rule("Mn_b") * 1000)},
                                              {"Via1", std::llround(b.tech.rule("V1_b") * 1000)}};
@@ -69,4 +73,12 @@ TEST_CASE("a cell Metal1 cannot wire takes Metal2: spaced by Mn.b and V1.b, and 
         REQUIRE_FALSE(route::tooClose(rect(x), rect(y), space.at(x.layer)));
   }
   CHECK(onMetal2 == std::set<std::string>(b.cell.metal2Nets.begin(), b.cell.metal2Nets.end()));
+}
+
+TEST_CASE("the second placer's one-run-per-input placement is kept where it is the narrowest that routes") {
+  const Built both("o22ai drives 1 : Y = !((A1 | A2) & (B1 | B2))");
+  const Built euler("o22ai drives 1 : Y = !((A1 | A2) & (B1 | B2))", true);
+  CHECK(both.cell.placer == "input-order");
+  CHECK(both.cell.metal2Nets.size() < euler.cell.metal2Nets.size());
+  CHECK(both.cell.sites <= euler.cell.sites);
 }

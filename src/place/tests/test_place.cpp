@@ -34,6 +34,9 @@ void requireLegal(const logic::Netlist& n, const Placement& pl) {
       CHECK(pl.slot[r][k + 1] == f->right);
       CHECK(pl.diffusion[r][k]);
     }
+    // Diffusion without a gate joins only equal nodes.
+    for (size_t k = 0; k < pl.columns.size(); ++k)
+      if (!pl.columns[k].finger[r] && pl.diffusion[r][k]) CHECK(pl.slot[r][k] == pl.slot[r][k + 1]);
     CHECK(got == want);
   }
 }
@@ -83,9 +86,26 @@ TEST_CASE("every cell of the library places legally") {
         INFO(c.family);
         logic::SwitchNet pdn = logic::pullDown(c.function, c.pos);
         const logic::Netlist n = logic::flatten(c.name(1), c.truth.inputs, c.output, pdn, logic::dual(pdn));
-        const auto pls = EulerPlacer().place(n);
-        REQUIRE(!pls.empty());
-        requireLegal(n, pls[0]);
+        for (const auto& pls : {EulerPlacer().place(n), InputOrderPlacer().place(n)}) {
+          REQUIRE(!pls.empty());
+          requireLegal(n, pls[0]);
+        }
       }
     }
+}
+
+TEST_CASE("input order: one gate run per input, every order tried, breaks only where nodes differ") {
+  // a22oi with 2-finger NMOS: each input's fingers side by side; the narrowest order first.
+  const logic::Netlist n = netlist("a22oi drives 1 : Y = !((A1 & A2) | (B1 & B2))", 2, 1);
+  const auto pls = InputOrderPlacer().place(n);
+  REQUIRE(pls.size() > 1);
+  for (const Placement& pl : pls) {
+    requireLegal(n, pl);
+    std::map<std::string, int> runs;
+    for (size_t k = 0; k < pl.columns.size(); ++k)
+      if (!pl.columns[k].gate.empty() && (k == 0 || pl.columns[k - 1].gate != pl.columns[k].gate)) ++runs[pl.columns[k].gate];
+    for (const auto& [input, count] : runs) CHECK(count == 1);
+    CHECK(std::get<0>(rank(pls.front())) <= pl.columns.size());
+  }
+  CHECK(pls.front().columns.size() <= 9);  // 4 blocks of 2 columns and at most one added
 }

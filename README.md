@@ -15,9 +15,12 @@ What it does now, per cell of `cells/`:
 3. **views** – CDL in the kit's style (devices wider than the row's diffusion folded into `ng` fingers),
    Verilog with a specify block (the style of `sg13g2_stdcell.v`), the spec's truth table and a sizing
    report.
-4. **place** – gate columns from Euler trails through each network's finger graph, the NMOS and PMOS
-   rows aligned by dynamic programming so that an input's devices share a poly column where they can
-   (`src/place`, behind a `Placer` interface).
+4. **place** – two placers behind a `Placer` interface (`src/place`): `euler` takes gate columns from
+   Euler trails through each network's finger graph, the NMOS and PMOS rows aligned by dynamic
+   programming so that an input's devices share a poly column where they can; `input-order` puts each
+   input's fingers of both rows under one poly comb and tries every order of the inputs. The layout
+   stage routes the narrowest candidates of both first and keeps the first that routes (the placer is
+   named in `NAME.geom.json`).
 5. **route** – our own grid router (A* with rip-up and reroute, legality checked geometrically against
    each layer's spacing rule); it also picks where each inner node's contact goes. It wires in Metal1
    alone where it can; for a cell it cannot, it may also run horizontal Metal2 over the cell through
@@ -27,10 +30,10 @@ What it does now, per cell of `cells/`:
    read by rule ID from the kit's table; geometry is written as `NAME.geom.json` and turned into GDS by
    `scripts/klayout/write_gds.py` (klayout.db).
 
-The router does not yet complete every cell: `cells/layout.list` and `tests/cases/layout.list` name the
-cells whose layout is generated and proven so far (the lists grow until they hold every cell). A cell
-that does not route fails with LAY-0001 naming its unrouted nets. Extraction, Liberty, LEF and the
-routed-block proof are the open issues that follow.
+Every cell is laid out: `make` places and routes each one, and `make test` proves each alone (DRC,
+LVS, XOR against the kit) and all of them abutted. A cell that does not route fails with LAY-0001
+naming its unrouted nets and writes nothing. Extraction, Liberty, LEF and the routed-block proof are
+the open issues that follow.
 
 ## The two commands
     make          # installs missing Debian packages, builds the tool, generates the library into build/cells/
@@ -87,11 +90,12 @@ A and C swapped in the AOI21-style cell's CDL (ngspice, tt and ss) and Verilog m
 R_on value, and a per-cell build with one CDL width changed (determinism check). Per laid-out cell: the kit's `run_drc.py --no_density` with zero violations (read from its
 report database), the kit's `run_lvs.py` against the sizing stage's CDL (verdict read from the .lvsdb and
 the log, since it exits 0 on a mismatch), and a KLayout XOR of Activ, GatPoly and Metal1 against every
-kit cell of the same width; and an abutment array of every laid-out cell beside every other and the
-kit's inv_1, nand2_1, fill_1 and decap_4, odd rows mirrored, clean in DRC. Layout damage caught: a
+kit cell of the same width, and pin access (every signal pin's Metal1 holds two Via1 points with their
+enclosures, V1.b apart, and no Metal1 but the rails comes within M1.b of the left and right edges); and an abutment array in which every ordered pair of cells (ours and the
+kit's inv_1, nand2_1, fill_1 and decap_4) stands side by side once, odd rows mirrored, clean in DRC. Layout damage caught: a
 Metal1 bar 0.10 um from a pin (DRC, M1.b), the only contact of a gate pin removed (LVS), the AOI21-style
-cell's CDL with A and C swapped (LVS), the kit's inv_1 copied under our name (XOR), and the array with
-no row mirrored (DRC).
+cell's CDL with A and C swapped (LVS), a pin narrowed by 25 nm a side (pin access), the kit's inv_1 copied under our name (XOR), and an array (two of
+our cells with the kit's four) with no row mirrored (DRC).
 
 ## Packages
 Debian: cmake, g++, libboost-program-options-dev, libboost-graph-dev, nlohmann-json3-dev,
