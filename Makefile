@@ -62,7 +62,7 @@ library: tool $(KIT_FUNCTIONS) ## generate every cell of cells/ with its GDS (in
 	@$(MAKE) --no-print-directory -j$(NPROC) cells \
 	  CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))"
 
-cell-%: tool $(KIT_FUNCTIONS) ## generate one cell (its GDS too if laid out), e.g. make cell-fsg_a211oi_1
+cell-%: tool $(KIT_FUNCTIONS) ## generate one cell with its GDS, e.g. make cell-fsg_a211oi_1
 	@$(MAKE) --no-print-directory $(CELLS_DIR)/$*/$*.cdl $(CELLS_DIR)/$*/$*.gds CELLS=$*
 
 .PHONY: cells
@@ -111,7 +111,7 @@ ron: tool $(BUILD)/ron/ron.json ## measure R_on at every corner into tech/sg13g2
 	@cp $(BUILD)/ron/ron.json $(TECH)/ron.json
 	@echo "ron: wrote $(TECH)/ron.json"
 
-test: library ## run every check: unit, R_on, specs, Verilog and ngspice per cell, DRC, LVS, XOR, abutment, damage cases
+test: library ## run every check: unit, R_on, specs, Verilog and ngspice, DRC, LVS, XOR, pin access per cell, abutment, damage cases
 	@rm -rf $(RESULTS) $(BUILD)/test/work
 	@mkdir -p $(RESULTS)
 	@$(MAKE) --no-print-directory -k -j$(NPROC) checks \
