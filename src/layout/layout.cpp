@@ -206,7 +206,6 @@ struct Attempt {
         if (k < pl.columns.size() && pl.diffusion[r][k]) w = std::min(w, fingerWidth(r, k));
         const int64_t lo = (r == kN ? t.nBottom : t.pTop - w) + t.activExt;
         const int64_t hi = (r == kN ? t.nBottom + w : t.pTop) - t.activExt;
-        std::vector<Node> strap;
         // A rail takes the contact nearest the rail and the output the one nearest the channel, so
         // that wires between other slots can pass above the rail's and below the output's.
         std::vector<int> rows;
@@ -220,23 +219,15 @@ struct Attempt {
           problem.groups[net].push_back(g);
           continue;
         }
-        rows.assign(1, net == output ? rows.back() : rows.front());
-        for (size_t i = 0; i < rows.size(); i += 2) {
-          const int j = rows[i];
-          diffusionContact(net, xs[k], ys[j]);
-          strap.push_back({static_cast<int>(k), j});
-        }
-        std::sort(strap.begin(), strap.end());
-        const int first = strap.front().j, last = strap.back().j;
-        strap.clear();
-        for (int j = first; j <= last; ++j) strap.push_back({static_cast<int>(k), j});
-        Rect m = route::wireRect(problem, strap.front(), strap.back());
+        const Node at{static_cast<int>(k), net == output ? rows.back() : rows.front()};
+        diffusionContact(net, xs[k], ys[at.j]);
+        Rect m = route::nodeRect(problem, at);
         if (net == "VSS") m.y1 = t.vssRail[1] - t.m1Width;
         if (net == "VDD") m.y2 = t.vddRail[0] + t.m1Width;
         add("Metal1", net, m);
         if (rail) continue;
-        problem.groups[net].push_back({strap});
-        outputContacts.emplace(k, strap.front());
+        problem.groups[net].push_back({{at}});
+        outputContacts.emplace(k, at);
       }
   }
 

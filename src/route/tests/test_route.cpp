@@ -20,6 +20,18 @@ void fix(Problem& p, const std::string& net, std::vector<Node> nodes) {
   p.fixed[net].push_back(wireRect(p, nodes.front(), nodes.back()));
 }
 
+// Net A's two terminals on either side of net B's wall across every row; Metal2 rules are set, and
+// Metal2 is allowed only with `metal2`.
+Problem walledIn(bool metal2) {
+  Problem p = grid(3, 5);
+  fix(p, "A", {{0, 2}});
+  fix(p, "A", {{2, 2}});
+  fix(p, "B", {{1, 0}, {1, 1}, {1, 2}, {1, 3}, {1, 4}});
+  p.m2 = {100, 210, 95, 220, {145, 160}, {145, 100}};
+  p.metal2 = metal2;
+  return p;
+}
+
 // Every routed shape keeps the spacing from every shape of another net.
 void requireSpaced(const Problem& p, const Result& r) {
   std::map<std::string, std::vector<Rect>> all = p.fixed;
@@ -47,12 +59,8 @@ TEST_CASE("a net routes around another net's fixed shapes, keeping the spacing")
   requireSpaced(p, r);
 }
 
-TEST_CASE("a net walled in by another net's fixed shapes fails and is named") {
-  Problem p = grid(3, 5);
-  fix(p, "A", {{0, 2}});
-  fix(p, "A", {{2, 2}});
-  fix(p, "B", {{1, 0}, {1, 1}, {1, 2}, {1, 3}, {1, 4}});
-  const Result r = route(p);
+TEST_CASE("a net walled in by another net's fixed shapes fails and is named; Metal2 stays off unless allowed") {
+  const Result r = route(walledIn(false));
   REQUIRE(r.failed == std::vector<std::string>{"A"});
 }
 
@@ -71,12 +79,7 @@ TEST_CASE("a choose-one terminal is reached at one of its places, and that place
 }
 
 TEST_CASE("with Metal2 allowed, a net walled in on Metal1 goes over the wall through Via1") {
-  Problem p = grid(3, 5);
-  fix(p, "A", {{0, 2}});
-  fix(p, "A", {{2, 2}});
-  fix(p, "B", {{1, 0}, {1, 1}, {1, 2}, {1, 3}, {1, 4}});
-  p.metal2 = true;
-  p.m2 = {100, 210, 95, 220, {145, 160}, {145, 100}};
+  const Problem p = walledIn(true);
   const Result r = route(p);
   REQUIRE(r.failed.empty());
   int vias = 0, metal2 = 0;
@@ -88,13 +91,4 @@ TEST_CASE("with Metal2 allowed, a net walled in on Metal1 goes over the wall thr
   CHECK(vias == 2);
   CHECK(metal2 >= 1);
   requireSpaced(p, r);  // the vias' Metal1 pads keep M1 spacing from the wall
-}
-
-TEST_CASE("Metal2 stays off unless allowed") {
-  Problem p = grid(3, 5);
-  fix(p, "A", {{0, 2}});
-  fix(p, "A", {{2, 2}});
-  fix(p, "B", {{1, 0}, {1, 1}, {1, 2}, {1, 3}, {1, 4}});
-  p.m2 = {100, 210, 95, 220, {145, 160}, {145, 100}};
-  CHECK(route(p).failed == std::vector<std::string>{"A"});
 }
