@@ -29,6 +29,9 @@ TEST_LAYOUT_CELLS = $(TEST_CELLS)
 LAYOUT_CELLS = $(LIB_LAYOUT_CELLS) $(TEST_LAYOUT_CELLS)
 # A laid-out cell's GDS: library cells under build/cells/, test cells under build/layout/.
 gds_of = $(if $(filter $(1),$(LIB_LAYOUT_CELLS)),$(CELLS_DIR),$(LAYOUT_DIR))/$(1)/$(1).gds
+# Its extracted netlists, beside the GDS.
+kpex_of = $(patsubst %.gds,%.kpex.spice,$(call gds_of,$(1)))
+magic_of = $(patsubst %.gds,%.magic.spice,$(call gds_of,$(1)))
 KIT_GDS = $(KIT)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 DRC := $(KIT)/libs.tech/klayout/tech/drc/run_drc.py
 LVS := $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py
@@ -58,15 +61,17 @@ $(KIT_FUNCTIONS): $(TECH)/tech.json scripts/sta/kit_functions.tcl
 	@echo "kit: reading cell functions from $(notdir $(KIT_LIB)) with OpenSTA"
 	@KIT_LIB=$(KIT_LIB) KIT_CELLLIST=$(KIT_CELLLIST) OUT=$@ sta -no_init -no_splash -exit scripts/sta/kit_functions.tcl
 
-library: tool $(KIT_FUNCTIONS) ## generate every cell of cells/ with its GDS (in parallel)
+library: tool $(KIT_FUNCTIONS) ## generate every cell of cells/ with its GDS and extracted netlists (in parallel)
 	@$(MAKE) --no-print-directory -j$(NPROC) cells \
 	  CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))"
 
-cell-%: tool $(KIT_FUNCTIONS) ## generate one cell with its GDS, e.g. make cell-fsg_a211oi_1
-	@$(MAKE) --no-print-directory $(CELLS_DIR)/$*/$*.cdl $(CELLS_DIR)/$*/$*.gds CELLS=$*
+cell-%: tool $(KIT_FUNCTIONS) ## generate one cell with its GDS and extracted netlists, e.g. make cell-fsg_a211oi_1
+	@$(MAKE) --no-print-directory $(CELLS_DIR)/$*/$*.cdl $(CELLS_DIR)/$*/$*.gds $(CELLS_DIR)/$*/$*.kpex.spice \
+	  $(CELLS_DIR)/$*/$*.magic.spice CELLS=$*
 
 .PHONY: cells
-cells: $(foreach c,$(CELLS),$(CELLS_DIR)/$(c)/$(c).cdl) $(foreach c,$(LIB_LAYOUT_CELLS),$(call gds_of,$(c)))
+cells: $(foreach c,$(CELLS),$(CELLS_DIR)/$(c)/$(c).cdl) \
+       $(foreach c,$(LIB_LAYOUT_CELLS),$(call gds_of,$(c)) $(call kpex_of,$(c)) $(call magic_of,$(c)))
 
 # One tool run writes a cell's CDL, Verilog, truth table and sizing report together (or none of them).
 $(CELLS_DIR)/%.cdl: $(TOOL) $(LIB_SPECS) $(KIT_FUNCTIONS) $(TECH)/tech.json $(TECH)/ron.json
@@ -95,6 +100,15 @@ $(LAYOUT_DIR)/%.geom.json: $(TOOL) $(TEST_SPECS) $(TECH)/tech.json $(TECH)/row.j
 
 %.gds: %.geom.json scripts/klayout/write_gds.py
 	@$(KLAYOUT_PY) scripts/klayout/write_gds.py $< $@
+
+# Extraction with parasitics: klayout-pex (2.5D, RC) is the main route, Magic (RC) the cross-check.
+export KPEX_VENV := $(CURDIR)/$(BUILD)/venv/kpex
+%.kpex.spice: %.gds scripts/pex/extract.py
+	@start=$$(date +%s.%N); scripts/pex/extract.py kpex $< $(notdir $*) $@ && \
+	printf 'extract  %-16s %5.2f s (klayout-pex)\n' $(notdir $*) $$(echo "$$(date +%s.%N) - $$start" | bc)
+
+%.magic.spice: %.gds scripts/pex/extract.py scripts/magic/extract.tcl
+	@scripts/pex/extract.py magic $< $(notdir $*) $@
 
 # R_on fit: one batched ngspice run per corner (both devices, both points).
 $(BUILD)/ron/%/points.txt: scripts/spice/ron.cir $(TECH)/corners/%.spice
@@ -135,7 +149,9 @@ checks: check-unit check-ron check-bad-specs check-determinism check-kit-duplica
         $(foreach c,$(LAYOUT_CELLS),check-drc/$(c) check-lvs/$(c) check-xor/$(c) check-pins/$(c)) damage-drc-m1-spacing \
         damage-pin-narrowed \
         damage-lvs-contact damage-lvs-swap damage-xor-copy check-abutment damage-abutment-unmirrored \
-        damage-determinism
+        damage-determinism \
+        $(foreach c,$(LAYOUT_CELLS),$(foreach k,$(SIM_CORNERS),check-pex-$(k)/$(c))) \
+        $(foreach k,$(SIM_CORNERS),damage-pex-swap-$(k) damage-pex-cut-$(k))
 
 .PHONY: check-unit check-ron check-bad-specs check-determinism check-kit-duplicates damage-swap-verilog damage-ron \
         damage-drc-m1-spacing damage-pin-narrowed damage-lvs-contact damage-lvs-swap damage-xor-copy check-abutment \
@@ -267,16 +283,55 @@ damage-swap-spice-$(1): $$(AOI21T)/fsg_aoi21t_1.cdl
 endef
 $(foreach k,$(SIM_CORNERS),$(eval $(call spice_check,$(k))))
 
+# After extraction: ngspice on the klayout-pex netlist applies every vector in sequence (each after one
+# with the opposite output) at tt and ss; the levels, in order, must equal the Verilog model's under
+# Icarus. The AOI21-style cell with its A and C labels swapped, and with an inner node's wire cut, must
+# fail it.
+define pex_check
+check-pex-$(1)/%: $$$$(call kpex_of,$$$$*)
+	@$$(CHECK) 10-pex-$(1) $$* -- scripts/test/sim_check.py extracted $$(dir $$<) $(1) $$(W)/pex-$(1)/$$* --netlist $$<
+
+damage-pex-swap-$(1): $$(DG)/pex/swap/fsg_aoi21t_1.kpex.spice
+	@$$(CHECK) --expect-fail SIM-0001 5-damage pex-swap-A-C-$(1) -- scripts/test/sim_check.py extracted \
+	  $$(LAYOUT_DIR)/fsg_aoi21t_1 $(1) $$(W)/damage-pex-swap-$(1) --netlist $$<
+
+damage-pex-cut-$(1): $$(DG)/pex/cut/fsg_aoi21t_1.kpex.spice
+	@$$(CHECK) --expect-fail SIM-0001 5-damage pex-inner-node-cut-$(1) -- scripts/test/sim_check.py extracted \
+	  $$(LAYOUT_DIR)/fsg_aoi21t_1 $(1) $$(W)/damage-pex-cut-$(1) --netlist $$<
+endef
+$(foreach k,$(SIM_CORNERS),$(eval $(call pex_check,$(k))))
+
+$(DG)/pex/swap/fsg_aoi21t_1.gds: $(call gds_of,fsg_aoi21t_1) scripts/klayout/damage_gds.py
+	@mkdir -p $(@D) && $(KLAYOUT_PY) scripts/klayout/damage_gds.py $< $@ swap-labels A:C
+
+$(DG)/pex/cut/fsg_aoi21t_1.gds: $(call gds_of,fsg_aoi21t_1) scripts/klayout/damage_gds.py
+	@mkdir -p $(@D) && $(KLAYOUT_PY) scripts/klayout/damage_gds.py $< $@ cut-inner -
+
+# Magic against klayout-pex, per cell: port-net capacitances and one arc per input (reports/extraction.md).
+XCHECK := $(BUILD)/xcheck
+$(XCHECK)/%.json: $$(call kpex_of,$$*) $$(call magic_of,$$*) scripts/pex/xcheck.py
+	@mkdir -p $(@D)
+	@scripts/pex/xcheck.py $(dir $<) $(call kpex_of,$*) $(call magic_of,$*) $(XCHECK)/$* $@ > $(XCHECK)/$*.log || \
+	  { cat $(XCHECK)/$*.log; rm -f $@; false; }
+
 # The reports run in a sub-make that knows the cell names (as `test` does).
 area-report: library ## write reports/area.md (our widths next to the kit's)
 	@$(MAKE) --no-print-directory -j$(NPROC) area-report-cells CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))" \
+	  TEST_CELLS="$$($(TOOL) list $(addprefix --spec ,$(TEST_SPECS)))"
+
+extraction-report: library ## write reports/extraction.md (Magic against klayout-pex per cell: delays and port capacitances)
+	@$(MAKE) --no-print-directory -j$(NPROC) extraction-report-cells CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))" \
 	  TEST_CELLS="$$($(TOOL) list $(addprefix --spec ,$(TEST_SPECS)))"
 
 layout-report: ## write reports/layout.md (Metal2 use; place-and-route, DRC and LVS time per cell) from the last `make test`
 	@$(MAKE) --no-print-directory layout-report-cells CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))" \
 	  TEST_CELLS="$$($(TOOL) list $(addprefix --spec ,$(TEST_SPECS)))"
 
-.PHONY: area-report-cells layout-report-cells
+.PHONY: area-report-cells layout-report-cells extraction-report-cells extraction-report
+extraction-report-cells: $(foreach c,$(LAYOUT_CELLS),$(XCHECK)/$(c).json)
+	@scripts/report/extraction_report.py reports/extraction.md $^
+	@echo "extraction-report: wrote reports/extraction.md"
+
 area-report-cells: $(foreach c,$(TEST_LAYOUT_CELLS),$(call gds_of,$(c)))
 	@$(TOOL) list $(addprefix --spec ,$(LIB_SPECS)) --kit-functions $(KIT_FUNCTIONS) --kit-match > $(BUILD)/kit/match.txt
 	@$(TOOL) list $(addprefix --spec ,$(TEST_SPECS)) --kit-functions $(KIT_FUNCTIONS) --kit-match >> $(BUILD)/kit/match.txt

@@ -14,8 +14,23 @@ if [ ${#missing[@]} -gt 0 ]; then
   $SUDO apt-get update -qq
   DEBIAN_FRONTEND=noninteractive $SUDO apt-get install -y -qq "${missing[@]}"
 fi
-for tool in ngspice iverilog vvp sta; do
+for tool in ngspice iverilog vvp sta magic; do
   command -v "$tool" >/dev/null || { echo "deps: DEP-0001: required tool '$tool' is not on PATH" >&2; exit 1; }
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/ihp-sg13g2" ] ||
   { echo "deps: DEP-0002: the IHP SG13G2 kit is not at \$PDK_ROOT/ihp-sg13g2 (PDK_ROOT='${PDK_ROOT:-}')" >&2; exit 1; }
+
+# klayout-pex, the main extractor, needs Python 3.12 (pyenv's on this machine's image): a venv of the
+# project's own under build/, with the version pinned so that extraction is repeatable.
+KPEX_VERSION=0.6.12
+venv=build/venv/kpex
+if ! [ -x $venv/bin/kpex ] || ! $venv/bin/kpex --version 2>/dev/null | grep -qx "kpex $KPEX_VERSION"; then
+  py=$(command -v python3.12 || true)
+  [ -n "$py" ] || py=$(ls "$(pyenv root 2>/dev/null || echo /root/.pyenv)"/versions/3.12*/bin/python 2>/dev/null | head -1)
+  [ -n "$py" ] || { echo "deps: DEP-0003: klayout-pex needs Python 3.12, and none was found" >&2; exit 1; }
+  echo "deps: installing klayout-pex $KPEX_VERSION into $venv"
+  rm -rf $venv
+  "$py" -m venv $venv
+  $venv/bin/pip install -q "klayout-pex==$KPEX_VERSION" ||
+    { rm -rf $venv; echo "deps: DEP-0004: pip could not install klayout-pex $KPEX_VERSION" >&2; exit 1; }
+fi

@@ -3,6 +3,12 @@
   remove-contact NET   the Cont joining NET's pin to its gate poly removed: its only contact (LVS)
   narrow-pin NET       NET's pin (Metal1 and its pin shape) narrowed by 25 nm a side: no room left for
                        a Via1 with its enclosures (pin access)
+  swap-labels NET:OTHER  the two pins' labels exchanged: the layout computes the function with the
+                       two inputs swapped (extraction and simulation)
+  cut-inner -          the largest Metal1 wire of an inner node (one carrying no label) in the PMOS
+                       half removed: the node falls apart into its diffusion pieces (extraction and
+                       simulation). The PMOS half, since a wire between NMOS stack fingers often
+                       only parallels diffusion they share.
 usage: python3 damage_gds.py IN.gds OUT.gds MODE NET"""
 import sys
 
@@ -16,14 +22,39 @@ m1 = layout.layer(8, 0)
 text = layout.layer(8, 25)
 cont = layout.layer(6, 0)
 poly = layout.layer(5, 0)
-label = next(s.text for s in cell.shapes(text).each() if s.is_text() and s.text.string == net)
-at = db.Point(label.x, label.y)
-pin = next(p for p in db.Region(cell.begin_shapes_rec(m1)).merged().each() if p.inside(at) or p.bbox().contains(at))
-box = pin.bbox()
-if mode == "m1-spacing":
+labels = [s for s in cell.shapes(text).each() if s.is_text()]
+
+
+def pin_of(name):
+    label = next(s.text for s in labels if s.text.string == name)
+    at = db.Point(label.x, label.y)
+    return next(p for p in db.Region(cell.begin_shapes_rec(m1)).merged().each()
+                if p.inside(at) or p.bbox().contains(at))
+
+
+if mode == "swap-labels":
+    a, b = net.split(":")
+    for s in labels:
+        t = s.text
+        if t.string in (a, b):
+            t.string = b if t.string == a else a
+            s.text = t
+elif mode == "cut-inner":
+    points = [db.Point(s.text.x, s.text.y) for s in labels]
+    half = cell.bbox().center().y
+    inner = [p for p in db.Region(cell.begin_shapes_rec(m1)).merged().each()
+             if not any(p.inside(at) for at in points) and p.bbox().center().y > half]
+    if not inner:
+        sys.exit("no inner node has Metal1 in the PMOS half")
+    remaining = db.Region(cell.begin_shapes_rec(m1)) - db.Region(max(inner, key=lambda p: p.area()))
+    cell.shapes(m1).clear()
+    cell.shapes(m1).insert(remaining)
+elif mode == "m1-spacing":
+    box = pin_of(net).bbox()
     gap = 100  # nm, below the 180 nm of M1.b
     cell.shapes(m1).insert(db.Box(box.right + gap, box.bottom, box.right + gap + 160, box.top))
 elif mode == "remove-contact":
+    pin = pin_of(net)
     gate = db.Region(cell.begin_shapes_rec(poly))
     doomed = [s for s in cell.shapes(cont).each()
               if db.Region(pin).interacting(db.Region(s.box)).count() and gate.interacting(db.Region(s.box)).count()]
@@ -32,6 +63,7 @@ elif mode == "remove-contact":
     for s in doomed:
         cell.shapes(cont).erase(s)
 elif mode == "narrow-pin":
+    pin = pin_of(net)
     for layer in (m1, layout.layer(8, 2)):
         shapes = db.Region(cell.begin_shapes_rec(layer)).merged()
         mine = shapes.interacting(db.Region(pin))

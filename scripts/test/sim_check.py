@@ -7,17 +7,22 @@
   sim_check.py spice CELLDIR CORNER WORKDIR [--cdl FILE]
       ngspice solves the CDL (M lines turned into X lines for the kit's subcircuit models) at the
       corner's DC operating point for every vector; the output levels must equal the Verilog model's.
+  sim_check.py extracted CELLDIR CORNER WORKDIR --netlist FILE
+      ngspice runs a transient over the extracted netlist (klayout-pex or Magic) with the vectors
+      applied one after another, each preceded by one with the opposite output; Icarus runs the
+      Verilog model over the same sequence, and the output level at the end of each step must equal
+      the model's, in order, so a node that only holds its charge from the step before is caught.
 Exit 0 when equal, 1 with the differing vectors otherwise.
 """
 import argparse
-import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
+from spice import deck_setup, num, run_ngspice  # noqa: E402
+
 LOGIC_HIGH, LOGIC_LOW = 0.9, 0.1  # fractions of VDD that count as a clean 1 or 0
 
 
@@ -29,61 +34,105 @@ def read_truth(cell_dir: Path):
     return name, inputs, table
 
 
-def verilog_table(cell_dir: Path, work: Path):
-    name, inputs, truth = read_truth(cell_dir)
+def bits_of(k, n):
+    return "".join(str(k >> i & 1) for i in range(n))
+
+
+def all_vectors(n):
+    return [bits_of(k, n) for k in range(1 << n)]
+
+
+def toggled_sequence(truth, n):
+    """Every vector, each one preceded by a vector with the opposite output, so that an output (or an
+    inner node) that only keeps its charge from the vector before shows the wrong level. The vector
+    before is one input toggle away where the function allows: the single-input toggles that flip the
+    output are then all applied."""
+    seq = []
+    for v in all_vectors(n):
+        opposite = [u for u in all_vectors(n) if truth[u] != truth[v]]
+        seq += [min(opposite, key=lambda u: (sum(a != b for a, b in zip(u, v)), u)), v]
+    return seq
+
+
+def verilog_run(cell_dir: Path, work: Path, sequence):
+    """The cell's Verilog model (with its specify block) under Icarus over SEQUENCE: the output per step,
+    keyed 'step vector'."""
+    name, inputs, _ = read_truth(cell_dir)
     n = len(inputs)
     work.mkdir(parents=True, exist_ok=True)
     fmt = "%b" * n
+    steps = "".join(f"    vec = {n}'b{v[::-1]}; #1 $display(\"VEC {i} {fmt} %b\", "
+                    f"{', '.join(f'vec[{j}]' for j in range(n))}, Y);\n" for i, v in enumerate(sequence))
     tb = work / "tb.v"
     tb.write_text(
-        f"module tb;\n  reg [{n - 1}:0] vec;\n  wire Y;\n  integer k;\n"
+        f"module tb;\n  reg [{n - 1}:0] vec;\n  wire Y;\n"
         f"  {name} dut(.Y(Y), {', '.join(f'.{p}(vec[{i}])' for i, p in enumerate(inputs))});\n"
-        f"  initial begin\n    for (k = 0; k < {1 << n}; k = k + 1) begin\n"
-        f"      vec = k; #1 $display(\"VEC {fmt} %b\", {', '.join(f'vec[{i}]' for i in range(n))}, Y);\n"
-        f"    end\n  end\nendmodule\n")
+        f"  initial begin\n{steps}  end\nendmodule\n")
     sim = work / "tb.vvp"
     subprocess.run(["iverilog", "-gspecify", "-o", str(sim), str(tb), str(cell_dir / f"{name}.v")],
                    check=True, capture_output=True, text=True)
     out = subprocess.run(["vvp", "-n", str(sim)], check=True, capture_output=True, text=True).stdout
-    return name, inputs, truth, dict(l.split()[1:] for l in out.splitlines() if l.startswith("VEC "))
+    return {f"{int(f[1]):03d} {f[2]}": f[3] for f in (l.split() for l in out.splitlines() if l.startswith("VEC "))}
+
+
+def verilog_table(cell_dir: Path, work: Path):
+    """The Verilog model over every vector once, keyed by vector."""
+    name, inputs, truth = read_truth(cell_dir)
+    run = verilog_run(cell_dir, work, all_vectors(len(inputs)))
+    return name, inputs, truth, {k.split()[1]: v for k, v in run.items()}
+
+
+def levels_of(values, vdd, expected, work):
+    levels = {key: "1" if v > LOGIC_HIGH * vdd else "0" if v < LOGIC_LOW * vdd else f"X({v:.3f} V)"
+              for key, v in values}
+    if len(levels) != expected:
+        sys.exit(f"SIM-0002: ngspice gave {len(levels)} of {expected} vectors; see the .log beside the deck in {work}")
+    return levels
 
 
 def spice_table(name, inputs, cdl: Path, corner: str, work: Path):
-    work.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    shutil.copy(kit / "libs.tech/ngspice/.spiceinit", work / ".spiceinit")
-    corner_file = ROOT / "tech/sg13g2/corners" / f"{corner}.spice"
-    shutil.copy(corner_file, work / "corner.spice")
-    vdd = float(re.search(r"\.param\s+vdd\s*=\s*([0-9.]+)", corner_file.read_text()).group(1))
-    # The kit's devices are subcircuits: an M line must become an X line for ngspice.
-    sub = "".join(("X" + l[1:]) if l[:1] in "Mm" else l for l in cdl.read_text().splitlines(True))
-    (work / "cell.spice").write_text(sub)
-    ports = re.search(rf"^\.SUBCKT\s+{re.escape(name)}\s+(.*)$", sub, re.M | re.I).group(1).split()
-    node = {p: p.lower() for p in ports}
-    node["VSS"] = "0"
+    vdd, ports, node = deck_setup(name, cdl, corner, work)
     deck = [f"* {name} at {corner}: DC output level for every input vector",
             ".include corner.spice", ".include cell.spice", f"VDD vdd 0 {vdd}"]
     deck += [f"V{p} {node[p]} 0 0" for p in inputs]
     deck.append(f"XDUT {' '.join(node[p] for p in ports)} {name}")
     deck.append(".control")
     for k in range(1 << len(inputs)):
-        bits = "".join(str(k >> i & 1) for i in range(len(inputs)))
+        bits = bits_of(k, len(inputs))
         deck += [f"alter V{p} dc = {vdd if b == '1' else 0}" for p, b in zip(inputs, bits)]
         deck += ["op", f"let vout = v({node[ports[0]]})", f'echo "VEC {bits} $&vout"']
     deck += [".endc", ".end", ""]
-    (work / "vectors.cir").write_text("\n".join(deck))
-    run = subprocess.run(["ngspice", "-b", "vectors.cir"], cwd=work, capture_output=True, text=True,
-                         env={**os.environ, "PDK": "ihp-sg13g2"})
-    (work / "ngspice.log").write_text(run.stdout + run.stderr)
-    levels = {}
-    for line in run.stdout.splitlines():
-        if line.startswith("VEC "):
-            _, bits, v = line.split()
-            v = float(v)
-            levels[bits] = "1" if v > LOGIC_HIGH * vdd else "0" if v < LOGIC_LOW * vdd else f"X({v:.3f} V)"
-    if len(levels) != 1 << len(inputs):
-        sys.exit(f"SIM-0002: ngspice gave {len(levels)} of {1 << len(inputs)} vectors; see {work}/ngspice.log")
-    return levels
+    out = run_ngspice(work, deck)
+    values = [(l.split()[1], float(l.split()[2])) for l in out.splitlines() if l.startswith("VEC ")]
+    return levels_of(values, vdd, 1 << len(inputs), work)
+
+
+# One vector per period, edges of EDGE: several times the slowest unloaded output transition at ss.
+# The time step is left to ngspice up to a tenth of a period: the levels sampled at the period's end
+# moved by under 6 mV against a 20 ps cap, at half the run time.
+PERIOD, EDGE = 0.5e-9, 20e-12
+
+
+def transient_table(name, inputs, netlist: Path, corner: str, work: Path, sequence):
+    """The output level at the end of each step of SEQUENCE, keyed 'step vector'."""
+    vdd, ports, node = deck_setup(name, netlist, corner, work)
+    deck = [f"* {name} at {corner}: the vectors in sequence, output level at the end of each period",
+            ".include corner.spice", ".include cell.spice", f"VDD vdd 0 {vdd}"]
+    for i, p in enumerate(inputs):
+        pwl, level = [], 0.0
+        for k, v in enumerate(sequence):
+            new = vdd if v[i] == "1" else 0.0
+            pwl += [f"{num(k * PERIOD)} {num(level)}", f"{num(k * PERIOD + EDGE)} {num(new)}"]
+            level = new
+        deck.append(f"V{p} {node[p]} 0 PWL({' '.join(pwl)})")
+    deck.append(f"XDUT {' '.join(node[p] for p in ports)} {name}")
+    deck += [f".meas tran step{k} find v({node['Y']}) at={num((k + 1) * PERIOD - EDGE)}"
+             for k in range(len(sequence))]
+    deck += [f".tran 10p {num(len(sequence) * PERIOD)} 0 {num(PERIOD / 10)}", ".end", ""]
+    text = run_ngspice(work, deck)
+    values = [(f"{int(m.group(1)):03d} {sequence[int(m.group(1))]}", float(m.group(2)))
+              for m in re.finditer(r"^step(\d+)\s*=\s*(\S+)", text, re.M)]
+    return levels_of(values, vdd, len(sequence), work)
 
 
 def compare(what, expected, got):
@@ -98,15 +147,24 @@ def compare(what, expected, got):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("mode", choices=["verilog", "spice"])
+    ap.add_argument("mode", choices=["verilog", "spice", "extracted"])
     ap.add_argument("cell_dir", type=Path)
     ap.add_argument("rest", nargs="+")
     ap.add_argument("--cdl", type=Path)
+    ap.add_argument("--netlist", type=Path)
     a = ap.parse_args()
     if a.mode == "verilog":
         name, _, truth, model = verilog_table(a.cell_dir, Path(a.rest[0]))
         return compare(f"{name} Verilog model vs spec", truth, model)
     corner, work = a.rest[0], Path(a.rest[1])
+    if a.mode == "extracted":
+        if not a.netlist:
+            sys.exit("SIM-0003: the extracted mode needs --netlist")
+        name, inputs, truth = read_truth(a.cell_dir)
+        sequence = toggled_sequence(truth, len(inputs))
+        model = verilog_run(a.cell_dir, work / "verilog", sequence)
+        return compare(f"{name} ngspice {corner} transient ({a.netlist.name}) vs Verilog, in order", model,
+                       transient_table(name, inputs, a.netlist, corner, work, sequence))
     name, inputs, _, model = verilog_table(a.cell_dir, work / "verilog")
     cdl = a.cdl or a.cell_dir / f"{name}.cdl"
     return compare(f"{name} ngspice {corner} ({cdl.name}) vs Verilog", model,

@@ -29,11 +29,16 @@ What it does now, per cell of `cells/`:
 6. **layout** – the row template of `tech/sg13g2/row.json` (measured on the kit's cells) with rule values
    read by rule ID from the kit's table; geometry is written as `NAME.geom.json` and turned into GDS by
    `scripts/klayout/write_gds.py` (klayout.db).
+7. **extraction** – every GDS is extracted with parasitics by klayout-pex (2.5D engine, RC; the main
+   route: `NAME.kpex.spice`) and by Magic (RC with `extresist`; the cross-check: `NAME.magic.spice`),
+   through `scripts/pex/extract.py`. klayout-pex is given no schematic, so what it extracts is the layout
+   alone (the LVS check proves the layout against the CDL). A failed extraction names its log
+   (EXT-000x) and leaves no netlist. `make extraction-report` compares the two per cell.
 
-Every cell is laid out: `make` places and routes each one, and `make test` proves each alone (DRC,
-LVS, XOR against the kit) and all of them abutted. A cell that does not route fails with LAY-0001
-naming its unrouted nets and writes nothing. Extraction, Liberty, LEF and the routed-block proof are
-the open issues that follow.
+Every cell is laid out and extracted: `make` places, routes and extracts each one, and `make test`
+proves each alone (DRC, LVS, XOR against the kit, function after extraction) and all of them abutted. A
+cell that does not route fails with LAY-0001 naming its unrouted nets and writes nothing. Liberty, LEF and
+the routed-block proof are the open issues that follow.
 
 ## The two commands
     make          # installs missing Debian packages, builds the tool, generates the library into build/cells/
@@ -41,7 +46,7 @@ the open issues that follow.
 
 `.ci/run` calls `make test`. Quick targets: `make unit` (unit tests of every stage), `make cell-NAME`
 (one cell, e.g. `make cell-fsg_a211oi_1`), `make ron` (re-measure R_on into `tech/sg13g2/ron.json`;
-`make golden` does the same on purpose), `make area-report`, `make help`.
+`make golden` does the same on purpose), `make area-report`, `make extraction-report`, `make help`.
 
 ## Cell specs (`cells/*.cells`)
 One cell family per line, `#` starts a comment:
@@ -62,12 +67,15 @@ part of the library; `tests/cases/bad/` holds the refused specs, each with its e
 
 ## Outputs (all under build/, never committed)
 - `build/cells/NAME/NAME.cdl|.v|.truth|.sizing` – library cells, with `NAME.geom.json` and `NAME.gds`
-  for the laid-out ones; `build/test-cells/` – test-only cells; `build/layout/` – laid-out test cells.
+  for the laid-out ones, and their extracted netlists `NAME.kpex.spice` and `NAME.magic.spice` (with
+  the extractors' logs); `build/test-cells/` – test-only cells; `build/layout/` – laid-out test cells.
+- `build/venv/kpex/` – the klayout-pex venv; `build/xcheck/` – the extraction cross-check runs.
 - `build/ron/` – the R_on bench runs; `build/kit/functions.txt` – kit functions from OpenSTA.
 - `build/test/results/STAGE/ITEM.{result,log}` – one verdict, time and log per check.
 Committed data: `tech/sg13g2/ron.json` (the R_on fit; the tests regenerate it and require equality) and
 `reports/layout.md` (`make layout-report` after `make test`: per laid-out cell the nets on Metal2 and the
-seconds of place and route, DRC and LVS) and `reports/area.md` (`make area-report`: each laid-out cell's width and transistors next to the kit's
+seconds of place and route, DRC and LVS), `reports/extraction.md` (`make extraction-report`: Magic
+against klayout-pex per cell, one arc per input and the output net's capacitance) and `reports/area.md` (`make area-report`: each laid-out cell's width and transistors next to the kit's
 same-function cell, or what Yosys and ABC build from the kit's cells).
 
 ## Layout of the source
@@ -79,7 +87,9 @@ same-function cell, or what Yosys and ABC build from the kit's cells).
   (`corners/*.spice`) and the R_on fit.
 - `scripts/spice/ron.cir` – the R_on bench; `scripts/test/` – the check runner, the function checks
   (Icarus Verilog and ngspice over every vector) and the damage helpers; `scripts/klayout/` – GDS
-  writer, DRC and LVS verdicts, XOR against the kit, abutment array, layout damage.
+  writer, DRC and LVS verdicts, XOR against the kit, abutment array, layout damage; `scripts/pex/` –
+  extraction and the Magic cross-check, `scripts/magic/extract.tcl` – Magic's extraction script;
+  `scripts/lib/spice.py` – the ngspice bench set-up every check shares.
 
 ## Checks in `make test`
 Ordered by level: unit tests; R_on regenerated equal to the committed file; bad specs refused; no cell
@@ -96,10 +106,18 @@ kit's inv_1, nand2_1, fill_1 and decap_4) stands side by side once, odd rows mir
 Metal1 bar 0.10 um from a pin (DRC, M1.b), the only contact of a gate pin removed (LVS), the AOI21-style
 cell's CDL with A and C swapped (LVS), a pin narrowed by 25 nm a side (pin access), the kit's inv_1 copied under our name (XOR), and an array (two of
 our cells with the kit's four) with no row mirrored (DRC).
+After extraction, per laid-out cell at tt and ss: ngspice runs a transient over the klayout-pex netlist
+in which every input vector is applied, each one after a vector with the opposite output (one input
+toggle away where the function allows); Icarus runs the Verilog model over the same sequence, and the
+output level at the end of every step must equal the model's, in order. Caught: the AOI21-style cell
+with its A and C labels swapped in the GDS, and with the Metal1 wire of an inner node cut (both at tt and
+ss, after extraction).
 
 ## Packages
 Debian: cmake, g++, libboost-program-options-dev, libboost-graph-dev, nlohmann-json3-dev,
 libeigen3-dev (nodal analysis for the worst-case resistance), catch2 – installed by `make` when missing
 (`scripts/deps.sh`). From the machine: ngspice with the kit's OSDI models, Icarus Verilog, OpenSTA
 (`sta`), KLayout's Python module through `$PYTHON_EXE` (GDS, the kit's DRC and LVS decks), Yosys with ABC
-(area report), and the kit under `$PDK_ROOT/ihp-sg13g2`.
+(area report), Magic, and the kit under `$PDK_ROOT/ihp-sg13g2`. From PyPI: klayout-pex 0.6.12, into a
+venv of Python 3.12 (pyenv's, as the machine's image ships it) under `build/venv/kpex`, installed by
+`make` when missing.
