@@ -25,9 +25,12 @@ done
 KPEX_VERSION=0.6.12
 venv=build/venv/kpex
 if ! [ -x $venv/bin/kpex ] || ! $venv/bin/kpex --version 2>/dev/null | grep -qx "kpex $KPEX_VERSION"; then
-  py=$(command -v python3.12 || true)
-  [ -n "$py" ] || py=$(ls "$(pyenv root 2>/dev/null || echo /root/.pyenv)"/versions/3.12*/bin/python 2>/dev/null | head -1)
-  [ -n "$py" ] || { echo "deps: DEP-0003: klayout-pex needs Python 3.12, and none was found" >&2; exit 1; }
+  # A pyenv shim named python3.12 may exist without running: take the first candidate that runs.
+  py=""
+  for c in "$(pyenv root 2>/dev/null || echo "$HOME/.pyenv")"/versions/3.12*/bin/python "$(command -v python3.12)"; do
+    [ -x "$c" ] && "$c" -c 'import sys; assert sys.version_info[:2] == (3, 12)' 2>/dev/null && { py=$c; break; }
+  done
+  [ -n "$py" ] || { echo "deps: DEP-0003: klayout-pex needs Python 3.12, and none runs here" >&2; exit 1; }
   echo "deps: installing klayout-pex $KPEX_VERSION into $venv"
   rm -rf $venv
   "$py" -m venv $venv
