@@ -17,6 +17,8 @@ KIT_FUNCTIONS := $(BUILD)/kit/functions.txt
 LIB_SPECS := $(sort $(wildcard cells/*.cells))
 TEST_SPECS := $(sort $(wildcard tests/cases/*.cells))
 CELLS_DIR := $(BUILD)/cells
+# The resize loop's choices (width factors per cell), once `make resize` has made them.
+RESIZE := $(wildcard cells/resize.json)
 TEST_CELLS_DIR := $(BUILD)/test-cells
 CORNERS := tt ss ff
 SIM_CORNERS := tt ss
@@ -36,6 +38,14 @@ KIT_GDS = $(KIT)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 DRC := $(KIT)/libs.tech/klayout/tech/drc/run_drc.py
 LVS := $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py
 RESULTS := $(BUILD)/test/results
+# Characterization (build/char/) into one committed Liberty file per corner, named like the kit's.
+CHAR := $(BUILD)/char
+LIB_CORNERS := tt ss ff
+LIBERTY_DIR := liberty
+corner_name = $(shell sed -n '1s/^\* corner $(1): //p' $(TECH)/corners/$(1).spice)
+liberty_of = $(LIBERTY_DIR)/fitsize_sg13g2_$(call corner_name,$(1)).lib
+# The corners whose Liberty file is committed: the tests check those.
+LIBERTY_CORNERS = $(strip $(foreach k,$(LIB_CORNERS),$(if $(wildcard $(call liberty_of,$(k))),$(k))))
 # Cell names come from the specs through the tool, once it exists (see the recursive calls below).
 CELLS ?=
 TEST_CELLS ?=
@@ -74,9 +84,9 @@ cells: $(foreach c,$(CELLS),$(CELLS_DIR)/$(c)/$(c).cdl) \
        $(foreach c,$(LIB_LAYOUT_CELLS),$(call gds_of,$(c)) $(call kpex_of,$(c)) $(call magic_of,$(c)))
 
 # One tool run writes a cell's CDL, Verilog, truth table and sizing report together (or none of them).
-$(CELLS_DIR)/%.cdl: $(TOOL) $(LIB_SPECS) $(KIT_FUNCTIONS) $(TECH)/tech.json $(TECH)/ron.json
+$(CELLS_DIR)/%.cdl: $(TOOL) $(LIB_SPECS) $(KIT_FUNCTIONS) $(TECH)/tech.json $(TECH)/ron.json $(RESIZE)
 	@start=$$(date +%s.%N); \
-	$(TOOL) generate --tech $(TECH) $(addprefix --spec ,$(LIB_SPECS)) --kit-functions $(KIT_FUNCTIONS) \
+	$(TOOL) generate --tech $(TECH) $(addprefix --spec ,$(LIB_SPECS)) --kit-functions $(KIT_FUNCTIONS) $(addprefix --resize ,$(RESIZE)) \
 	  --cell $(notdir $*) --out $(CELLS_DIR) && \
 	printf 'generate %-16s %5.2f s\n' $(notdir $*) $$(echo "$$(date +%s.%N) - $$start" | bc)
 
@@ -85,9 +95,9 @@ $(TEST_CELLS_DIR)/%.cdl: $(TOOL) $(TEST_SPECS) $(TECH)/tech.json $(TECH)/ron.jso
 
 # Layout: the tool places and routes (NAME.geom.json, with the cell's other views); KLayout writes GDS.
 # The place-and-route time goes beside the geometry for `make layout-report`.
-$(CELLS_DIR)/%.geom.json: $(TOOL) $(LIB_SPECS) $(KIT_FUNCTIONS) $(TECH)/tech.json $(TECH)/row.json $(TECH)/ron.json
+$(CELLS_DIR)/%.geom.json: $(TOOL) $(LIB_SPECS) $(KIT_FUNCTIONS) $(TECH)/tech.json $(TECH)/row.json $(TECH)/ron.json $(RESIZE)
 	@start=$$(date +%s.%N); \
-	$(TOOL) generate --tech $(TECH) $(addprefix --spec ,$(LIB_SPECS)) --kit-functions $(KIT_FUNCTIONS) \
+	$(TOOL) generate --tech $(TECH) $(addprefix --spec ,$(LIB_SPECS)) --kit-functions $(KIT_FUNCTIONS) $(addprefix --resize ,$(RESIZE)) \
 	  --cell $(notdir $*) --layout --out $(CELLS_DIR) && \
 	echo "$$(date +%s.%N) - $$start" | bc > $(@:.geom.json=.layout-seconds) && \
 	printf 'layout   %-16s %5.2f s\n' $(notdir $*) $$(cat $(@:.geom.json=.layout-seconds))
@@ -125,7 +135,7 @@ ron: tool $(BUILD)/ron/ron.json ## measure R_on at every corner into tech/sg13g2
 	@cp $(BUILD)/ron/ron.json $(TECH)/ron.json
 	@echo "ron: wrote $(TECH)/ron.json"
 
-test: library ## run every check: unit, R_on, specs, Verilog and ngspice, DRC, LVS, XOR, pin access per cell, abutment, damage cases
+test: library ## run every check: unit, R_on, specs, Verilog and ngspice, DRC, LVS, XOR, pin access, extraction, Liberty, damage cases
 	@rm -rf $(RESULTS) $(BUILD)/test/work
 	@mkdir -p $(RESULTS)
 	@$(MAKE) --no-print-directory -k -j$(NPROC) checks \
@@ -151,8 +161,11 @@ checks: check-unit check-ron check-bad-specs check-determinism check-kit-duplica
         damage-lvs-contact damage-lvs-swap damage-xor-copy check-abutment damage-abutment-unmirrored \
         damage-determinism \
         $(foreach c,$(LAYOUT_CELLS),$(foreach k,$(SIM_CORNERS),check-pex-$(k)/$(c))) \
-        $(foreach k,$(SIM_CORNERS),damage-pex-swap-$(k) damage-pex-cut-$(k))
+        $(foreach k,$(SIM_CORNERS),damage-pex-swap-$(k) damage-pex-cut-$(k)) \
+        $(foreach k,$(LIBERTY_CORNERS),check-liberty-read/$(k) $(foreach c,$(CELLS),check-liberty/$(k)/$(c))) \
+        $(if $(LIBERTY_CORNERS),damage-liberty-halved damage-liberty-truncated)
 
+.PHONY: damage-liberty-halved damage-liberty-truncated
 .PHONY: check-unit check-ron check-bad-specs check-determinism check-kit-duplicates damage-swap-verilog damage-ron \
         damage-drc-m1-spacing damage-pin-narrowed damage-lvs-contact damage-lvs-swap damage-xor-copy check-abutment \
         damage-abutment-unmirrored damage-determinism
@@ -170,14 +183,14 @@ check-kit-duplicates: $(KIT_FUNCTIONS)
 	@$(CHECK) 2-spec no-kit-duplicate -- $(TOOL) list $(addprefix --spec ,$(LIB_SPECS)) --kit-functions $<
 
 check-determinism:
-	@$(CHECK) 2-spec deterministic-views -- scripts/test/determinism.sh $(TOOL) $(KIT_FUNCTIONS) $(W)/determinism $(CELLS_DIR) \
+	@$(CHECK) 2-spec deterministic-views -- env RESIZE="$(RESIZE)" scripts/test/determinism.sh $(TOOL) $(KIT_FUNCTIONS) $(W)/determinism $(CELLS_DIR) \
 	  "$(strip $(LIB_LAYOUT_CELLS))" $(LIB_SPECS)
 
 # Damage: a per-cell build with one CDL width changed must differ from the regenerated views.
 damage-determinism:
 	@rm -rf $(W)/damage-determinism && mkdir -p $(W)/damage-determinism && cp -r $(CELLS_DIR) $(W)/damage-determinism/cells
 	@sed -i '0,/w=0.74u/s//w=0.75u/' $(W)/damage-determinism/cells/fsg_a211oi_1/fsg_a211oi_1.cdl
-	@$(CHECK) --expect-fail differ 5-damage determinism-changed-cdl -- scripts/test/determinism.sh $(TOOL) $(KIT_FUNCTIONS) \
+	@$(CHECK) --expect-fail differ 5-damage determinism-changed-cdl -- env RESIZE="$(RESIZE)" scripts/test/determinism.sh $(TOOL) $(KIT_FUNCTIONS) \
 	  $(W)/damage-determinism/run $(W)/damage-determinism/cells "" $(LIB_SPECS)
 
 check-verilog/%: %/$$(notdir $$*).cdl
@@ -307,6 +320,31 @@ $(DG)/pex/swap/fsg_aoi21t_1.gds: $(call gds_of,fsg_aoi21t_1) scripts/klayout/dam
 $(DG)/pex/cut/fsg_aoi21t_1.gds: $(call gds_of,fsg_aoi21t_1) scripts/klayout/damage_gds.py
 	@mkdir -p $(@D) && $(KLAYOUT_PY) scripts/klayout/damage_gds.py $< $@ cut-inner -
 
+# The committed Liberty files (those of the corners characterized so far): OpenSTA reads each without a
+# warning and finds exactly the library's cells; per cell one arc is re-simulated (scripts/char/verify.py):
+# two index points equal the committed values, a point between index values lands within 10 %.
+check-liberty-read/%:
+	@$(CHECK) 12-liberty read-$* -- scripts/char/liberty_read.sh $(call liberty_of,$*) "$(CELLS)"
+
+check-liberty/%: $$(call kpex_of,$$(notdir $$*))
+	@$(CHECK) 12-liberty $(subst /,-,$*) -- scripts/char/verify.py $(CELLS_DIR)/$(notdir $*) $< $(patsubst %/,%,$(dir $*)) \
+	  $(call liberty_of,$(patsubst %/,%,$(dir $*))) $(W)/liberty/$*
+
+# Damage: the re-simulation must catch a Liberty copy with one cell's fall delays halved, and the read
+# check a Liberty file cut short.
+LIBERTY_DAMAGE_CORNER = $(firstword $(LIBERTY_CORNERS))
+damage-liberty-halved: $(call kpex_of,fsg_a211oi_1)
+	@mkdir -p $(W)/damage-liberty
+	@scripts/char/damage_liberty.py $(call liberty_of,$(LIBERTY_DAMAGE_CORNER)) fsg_a211oi_1 $(W)/damage-liberty/halved.lib
+	@$(CHECK) --expect-fail CHR-0010 5-damage liberty-delay-halved -- scripts/char/verify.py $(CELLS_DIR)/fsg_a211oi_1 $< \
+	  $(LIBERTY_DAMAGE_CORNER) $(W)/damage-liberty/halved.lib $(W)/damage-liberty/halved
+
+damage-liberty-truncated:
+	@mkdir -p $(W)/damage-liberty
+	@head -c 20000 $(call liberty_of,$(LIBERTY_DAMAGE_CORNER)) > $(W)/damage-liberty/truncated.lib
+	@$(CHECK) --expect-fail LIB-0010 5-damage liberty-truncated -- scripts/char/liberty_read.sh \
+	  $(W)/damage-liberty/truncated.lib "$(CELLS)"
+
 # Magic against klayout-pex, per cell: port-net capacitances and one arc per input (reports/extraction.md).
 XCHECK := $(BUILD)/xcheck
 $(XCHECK)/%.json: $$(call kpex_of,$$*) $$(call magic_of,$$*) scripts/pex/xcheck.py
@@ -322,6 +360,17 @@ area-report: library ## write reports/area.md (our widths next to the kit's)
 extraction-report: library ## write reports/extraction.md (Magic against klayout-pex per cell: delays and port capacitances)
 	@$(MAKE) --no-print-directory -j$(NPROC) extraction-report-cells CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))" \
 	  TEST_CELLS="$$($(TOOL) list $(addprefix --spec ,$(TEST_SPECS)))"
+
+# The kit functions re-made at drive 1 (tests/cases/kit_remade.cells) beside the kit's cells.
+KIT_PAIRS := inv_1 nand2_1 nor2_1 nand4_1 nor4_1 a21oi_1 a22oi_1 o21ai_1
+kit-compare: library ## write reports/kit-comparison.md (benches on kit cells vs the kit's Liberty; re-made cells vs the kit's)
+	@$(MAKE) --no-print-directory -j$(NPROC) kit-compare-cells TEST_CELLS="$$($(TOOL) list $(addprefix --spec ,$(TEST_SPECS)))"
+
+.PHONY: kit-compare kit-compare-cells
+kit-compare-cells: $(foreach p,$(KIT_PAIRS),$(call kpex_of,fsg_$(p)))
+	@scripts/report/kit_compare.py reports/kit-comparison.md $(BUILD)/kit-compare $(KIT_GDS) \
+	  $(foreach p,$(KIT_PAIRS),sg13g2_$(p):$(LAYOUT_DIR)/fsg_$(p))
+	@echo "kit-compare: wrote reports/kit-comparison.md"
 
 layout-report: ## write reports/layout.md (Metal2 use; place-and-route, DRC and LVS time per cell) from the last `make test`
 	@$(MAKE) --no-print-directory layout-report-cells CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))" \
@@ -341,6 +390,60 @@ area-report-cells: $(foreach c,$(TEST_LAYOUT_CELLS),$(call gds_of,$(c)))
 layout-report-cells:
 	@scripts/report/layout_report.py reports/layout.md $(RESULTS) $(foreach c,$(LAYOUT_CELLS),$(dir $(call gds_of,$(c))))
 	@echo "layout-report: wrote reports/layout.md"
+
+# --- characterization and Liberty (explicit: hours of ngspice; the tests re-simulate samples) ---------
+# Each arc (an input in one sensitizing state) is one job over the 7x7 index; a cell's job adds its input
+# capacitances and leakage and gathers its arcs; the tool writes one Liberty file per corner from them.
+arcs_of = $(shell scripts/char/characterize.py arcs $(CELLS_DIR)/$(1))
+
+$(CHAR)/%.arc.json: $$(call kpex_of,$$(word 2,$$(subst /, ,$$*))) scripts/char/characterize.py scripts/lib/spice.py
+	@mkdir -p $(@D)
+	@set -- $(subst /, ,$*); start=$$(date +%s.%N); \
+	scripts/char/characterize.py arc $(CELLS_DIR)/$$2 $< $$1 $$3 $@ && \
+	printf 'char     %-16s %-3s %-12s %6.1f s\n' $$2 $$1 $$3 $$(echo "$$(date +%s.%N) - $$start" | bc)
+
+$(CHAR)/%.cell.json: $$(foreach a,$$(call arcs_of,$$(notdir $$*)),$(CHAR)/$$*/$$(a).arc.json)
+	@scripts/char/characterize.py cell $(CELLS_DIR)/$(notdir $*) $(call kpex_of,$(notdir $*)) $(patsubst %/,%,$(dir $*)) $@ $^
+
+liberty: library ## characterize every cell at tt, ss and ff into liberty/ (long: every arc's 7x7 in ngspice)
+	@$(MAKE) --no-print-directory -j$(NPROC) liberty-files CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))"
+
+liberty-%: library ## characterize one corner only, e.g. make liberty-tt
+	@$(MAKE) --no-print-directory -j$(NPROC) $(call liberty_of,$*) CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))"
+
+.PHONY: liberty liberty-files
+liberty-files: $(foreach k,$(LIB_CORNERS),$(call liberty_of,$(k)))
+
+$(LIBERTY_DIR)/fitsize_sg13g2_%.lib: $$(foreach c,$$(CELLS),$(CHAR)/$$(CORNER_OF_$$*)/$$(c).cell.json) $(TOOL)
+	@mkdir -p $(@D)
+	@$(TOOL) liberty --tech $(TECH) $(addprefix --spec ,$(LIB_SPECS)) --corner $(CORNER_OF_$*) \
+	  --library fitsize_sg13g2_$* --layout-dir $(CELLS_DIR) --out $@ $(filter %.cell.json,$^)
+	@echo "liberty: wrote $@"
+$(foreach k,$(LIB_CORNERS),$(eval CORNER_OF_$(call corner_name,$(k)) := $(k)))
+
+# --- the resize loop (explicit: each candidate is laid out, extracted and measured) ------------------
+# Per cell: reports/resize/NAME.md (every candidate) and its choice; cells/resize.json gathers the
+# choices, and `make` then builds every cell with them.
+resize: tool $(KIT_FUNCTIONS) ## run the resize loop of every library cell into cells/resize.json and reports/resize/ (long)
+	@$(MAKE) --no-print-directory -j$(NPROC) resize-all CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))"
+
+resize-%: tool $(KIT_FUNCTIONS) ## the resize loop of one cell, e.g. make resize-fsg_a211oi_1 (then make resize-gather)
+	@$(MAKE) --no-print-directory $(BUILD)/resize/$*.json
+
+.PHONY: resize resize-all resize-gather
+resize-all: $(foreach c,$(CELLS),$(BUILD)/resize/$(c).json)
+	@$(MAKE) --no-print-directory resize-gather
+
+resize-gather: ## gather the resize choices in build/resize/ into cells/resize.json
+	@scripts/opt/gather.py cells/resize.json reports/resize $(BUILD)/resize
+	@echo "resize: wrote cells/resize.json and reports/resize/"
+
+# Sizes from scratch (the switch model) on every run, whatever cells/resize.json holds.
+$(BUILD)/resize/%.json: $(TOOL) $(LIB_SPECS) scripts/opt/evaluate.py scripts/char/characterize.py
+	@mkdir -p $(@D)
+	@start=$$(date +%s.%N); JOBS=1 $(TOOL) resize --cell $* --out $(@D) --evaluator "scripts/opt/evaluate.py --tool $(TOOL) \
+	  --kit-functions $(KIT_FUNCTIONS) --work $(BUILD)/resize/$* $(addprefix --spec ,$(LIB_SPECS)) $*" 2> $(BUILD)/resize/$*.log && \
+	printf 'resize   %-16s %6.1f s, %d candidates\n' $* $$(echo "$$(date +%s.%N) - $$start" | bc) $$(grep -c '^resize ' $(BUILD)/resize/$*.log)
 
 golden: ron ## regenerate committed data (the R_on table) on purpose
 

@@ -13,7 +13,9 @@ def deck_setup(name, netlist: Path, corner: str, work: Path):
     subcircuit's ports in their order, and the bench node of each port (VSS is ground)."""
     work.mkdir(parents=True, exist_ok=True)
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    shutil.copy(kit / "libs.tech/ngspice/.spiceinit", work / ".spiceinit")
+    # ngspice's second OpenMP thread only doubled the CPU time of these small circuits (same results,
+    # same wall time): one thread leaves the other core to the next cell.
+    (work / ".spiceinit").write_text((kit / "libs.tech/ngspice/.spiceinit").read_text() + "set num_threads=1\n")
     corner_file = ROOT / "tech/sg13g2/corners" / f"{corner}.spice"
     shutil.copy(corner_file, work / "corner.spice")
     vdd = float(re.search(r"\.param\s+vdd\s*=\s*([0-9.]+)", corner_file.read_text()).group(1))

@@ -143,18 +143,18 @@ Expr negationNormalForm(const Expr& e, bool negate) {
   return e;
 }
 
-std::string toString(const Expr& e) {
+std::string toString(const Expr& e, const ExprSyntax& syntax) {
   switch (e.kind) {
     case Expr::Kind::Var:
       return e.name;
     case Expr::Kind::Not:
-      return "!" + toString(e.kids[0]);
+      return syntax.notOp + toString(e.kids[0], syntax);
     case Expr::Kind::And:
     case Expr::Kind::Or: {
       std::string s = "(";
       for (size_t i = 0; i < e.kids.size(); ++i) {
-        if (i) s += e.kind == Expr::Kind::And ? " & " : " | ";
-        s += toString(e.kids[i]);
+        if (i) s += e.kind == Expr::Kind::And ? syntax.andOp : syntax.orOp;
+        s += toString(e.kids[i], syntax);
       }
       return s + ")";
     }

@@ -27,6 +27,17 @@ bool evaluate(const Expr& e, const std::vector<std::string>& vars, unsigned vect
 // Negation normal form: negations pushed onto variables by De Morgan.
 Expr negationNormalForm(const Expr& e, bool negate = false);
 
-std::string toString(const Expr& e);
+// How an expression is written: the spec's own syntax, Verilog's or Liberty's.
+struct ExprSyntax {
+  const char* notOp;
+  const char* andOp;
+  const char* orOp;
+};
+inline constexpr ExprSyntax kSpecSyntax{"!", " & ", " | "};
+inline constexpr ExprSyntax kVerilogSyntax{"~", " & ", " | "};
+inline constexpr ExprSyntax kLibertySyntax{"!", "*", "+"};
+
+// Fully parenthesized, in `syntax`.
+std::string toString(const Expr& e, const ExprSyntax& syntax = kSpecSyntax);
 
 }  // namespace fsg::logic

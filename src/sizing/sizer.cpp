@@ -101,10 +101,10 @@ double worstCaseResistance(const logic::Netlist& n, Channel channel, double ronO
 }
 
 SizedCell sizeCell(const logic::CellSpec& spec, int drive, const ReferenceInverter& ref, const RonFit& ron,
-                   const Rules (&rules)[2]) {
+                   const Rules (&rules)[2], const Resize& resize) {
   SizedCell s{};
-  s.targetNOhm = ron.nmosOhmUm / (ref.nmosWidthUm * drive);
-  s.targetPOhm = ron.pmosOhmUm / (ref.pmosWidthUm * drive);
+  s.targetNOhm = ron.nmosOhmUm / (ref.nmosWidthUm * drive * resize.n);
+  s.targetPOhm = ron.pmosOhmUm / (ref.pmosWidthUm * drive * resize.p);
   SwitchNet pdn = logic::pullDown(spec.function, spec.pos);
   SwitchNet pun = logic::dual(pdn);
   sizeNetwork(pdn, s.targetNOhm, ron.nmosOhmUm, rules[0]);

@@ -40,8 +40,15 @@ struct SizedCell {
   double worstNOhm, worstPOhm;        // of the sized networks, after snapping
 };
 
+// Width factors on the switch-model sizes of each network, as the resize loop (src/opt) chose them:
+// the target resistance of that network is divided by the factor.
+struct Resize {
+  double n = 1.0;
+  double p = 1.0;
+};
+
 // `rules[0]` for the NMOS, `rules[1]` for the PMOS network.
 SizedCell sizeCell(const logic::CellSpec& spec, int drive, const ReferenceInverter& ref, const RonFit& ron,
-                   const Rules (&rules)[2]);
+                   const Rules (&rules)[2], const Resize& resize = {});
 
 }  // namespace fsg::sizing

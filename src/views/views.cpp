@@ -15,23 +15,6 @@ std::string microns(double um) {
   return s + "u";
 }
 
-std::string verilogExpr(const logic::Expr& e) {
-  using K = logic::Expr::Kind;
-  switch (e.kind) {
-    case K::Var:
-      return e.name;
-    case K::Not:
-      return "~" + verilogExpr(e.kids[0]);
-    case K::And:
-    case K::Or: {
-      std::string s = "(";
-      for (size_t i = 0; i < e.kids.size(); ++i) s += (i ? (e.kind == K::And ? " & " : " | ") : "") + verilogExpr(e.kids[i]);
-      return s + ")";
-    }
-  }
-  return "";
-}
-
 std::string join(const std::vector<std::string>& items, const std::string& sep) {
   std::string s;
   for (size_t i = 0; i < items.size(); ++i) s += (i ? sep : "") + items[i];
@@ -66,7 +49,7 @@ std::string verilog(const std::string& cell, const logic::CellSpec& spec) {
   o << "`timescale 1ns/10ps\n`celldefine\n";
   o << "module " << cell << " (" << spec.output << ", " << join(t.inputs, ", ") << ");\n\n";
   o << "\toutput " << spec.output << ";\n\tinput " << join(t.inputs, ", ") << ";\n\n";
-  o << "\t// Function\n\tassign " << spec.output << " = " << verilogExpr(spec.function) << ";\n\n";
+  o << "\t// Function\n\tassign " << spec.output << " = " << logic::toString(spec.function, logic::kVerilogSyntax) << ";\n\n";
   o << "\t// Timing\n\tspecify\n";
   for (size_t i = 0; i < n; ++i) {
     const std::string& in = t.inputs[i];

@@ -1,0 +1,267 @@
+#!/usr/bin/env python3
+"""Characterization of one cell on its extracted netlist with ngspice, for the Liberty view.
+
+  characterize.py arcs CELLDIR
+      prints one arc per line, 'PIN_STATE': every input with every state of the other inputs in which
+      it flips the output (STATE gives every input's bit in pin order; the pin's own bit is 0).
+  characterize.py arc CELLDIR NETLIST CORNER PIN_STATE OUT.json [--points SLEW,LOAD ...]
+      the arc's NLDM tables over the kit's 7x7 index (or at the given points, ns and pF): cell_rise,
+      cell_fall, rise_transition, fall_transition and the internal energy of the output's rise and
+      fall. All cells are negative-unate: the input rising makes the output fall.
+  characterize.py cell CELLDIR NETLIST CORNER OUT.json ARC.json...
+      input capacitance per pin (rise and fall), leakage per input state, and the arcs' tables: the
+      cell's whole measurement for one corner.
+
+The index, the thresholds (delay 50 %, slew 20-80 %) and the load index of each drive are read from
+the kit's Liberty (sg13g2_inv_<drive> gives the load index of drive <drive>); the corner's supply and
+temperature from tech/sg13g2/corners/<corner>.spice. One ngspice process measures a whole arc: a 2x2
+probe of the table's corners first (wide windows), then every point with its window and time step
+scaled to the probe's interpolated delay and transition.
+"""
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
+from spice import ROOT, deck_setup, num, run_ngspice  # noqa: E402
+
+KIT_LIB = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+STEPS_PER_WINDOW = 100  # time steps per measured edge: delays within 1.7 % of a 0.6 ps-step run
+PROBE_WINDOW = 20e-9
+
+
+def fail(msg):
+    sys.exit(f"char: {msg}")
+
+
+def kit_index(drive: int):
+    """Slew index (ns), load index of this drive (pF) and thresholds from the kit's Liberty."""
+    text = KIT_LIB.read_text()
+    template = re.search(r"lu_table_template \(TIMING_DELAY_7x7ds1\) \{(.*?)\}", text, re.S).group(1)
+    slews = [float(x) for x in re.search(r'index_1 \("([^"]*)"\)', template).group(1).split(",")]
+    cell = re.search(rf"cell \(sg13g2_inv_{drive}\) \{{(.*?)cell \(", text, re.S)
+    if not cell:
+        fail(f"CHR-0001: the kit has no sg13g2_inv_{drive} to take the load index of drive {drive} from")
+    loads = [float(x) for x in re.search(r'index_2 \("([^"]*)"\)', cell.group(1)).group(1).split(",")]
+    thresholds = {f"{k}_{edge}": float(re.search(rf"^\s*{k}_{edge} : ([0-9.]+);", text, re.M).group(1)) / 100
+                  for k in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct",
+                            "slew_upper_threshold_pct") for edge in ("rise", "fall")}
+    return slews, loads, thresholds
+
+
+def read_cell(cell_dir: Path):
+    name = cell_dir.name
+    lines = (cell_dir / f"{name}.truth").read_text().splitlines()
+    inputs = lines[0].lstrip("# ").split(" -> ")[0].split()
+    truth = dict(line.split() for line in lines[1:])
+    drive = int(name.rsplit("_", 1)[1])
+    return name, inputs, truth, drive
+
+
+def sensitizing(inputs, truth):
+    n = len(inputs)
+    for i, pin in enumerate(inputs):
+        for k in range(1 << n):
+            if k >> i & 1:
+                continue
+            low = "".join(str(k >> j & 1) for j in range(n))
+            high = low[:i] + "1" + low[i + 1:]
+            if truth[low] != truth[high]:
+                if truth[low] != "1":
+                    fail(f"CHR-0002: {pin} is not negative-unate in state {low}")
+                yield pin, low
+
+
+def full_ramp(slew, thresholds):
+    """The 0-100 % time of a linear ramp whose lower-to-upper threshold time is SLEW."""
+    return slew / (thresholds["slew_upper_threshold_pct_rise"] - thresholds["slew_lower_threshold_pct_rise"])
+
+
+class Bench:
+    """An ngspice deck around one cell: a ramp on the arc's input, the side inputs held, a load."""
+
+    def __init__(self, name, netlist, corner, work, inputs, pin, state):
+        self.vdd, ports, self.node = deck_setup(name, netlist, corner, work)
+        self.work, self.pin = work, pin
+        self.deck = [f"* {name} at {corner}: arc {pin} in state {state}", ".include corner.spice",
+                     ".include cell.spice", f"VDD vdd 0 {self.vdd}", f"VIN {self.node[pin]} 0 PWL(0 0 1 0)",
+                     f"CLOAD {self.node['Y']} 0 1f"]
+        for i, p in enumerate(inputs):
+            if p != pin:
+                self.deck.append(f"V{p} {self.node[p]} 0 {self.vdd if state[i] == '1' else 0}")
+        self.deck.append(f"XDUT {' '.join(self.node[p] for p in ports)} {name}")
+        self.control = []
+
+    def point(self, tag, slew, load, window, thresholds):
+        """Input rises at t1 and falls at t2, each edge followed by WINDOW; the 20-80 % slew is SLEW."""
+        vdd, y, a = self.vdd, f"v({self.node['Y']})", f"v({self.node[self.pin]})"
+        ramp = full_ramp(slew, thresholds)
+        t1 = 10e-12
+        t2 = t1 + ramp + window
+        stop = t2 + ramp + window
+        mid, lo, hi = (vdd * thresholds["input_threshold_pct_rise"], vdd * thresholds["slew_lower_threshold_pct_rise"],
+                       vdd * thresholds["slew_upper_threshold_pct_rise"])
+        self.control += [
+            f"alter CLOAD = {num(load)}",
+            f"alter @VIN[pwl] = [ 0 0 {num(t1)} 0 {num(t1 + ramp)} {vdd} {num(t2)} {vdd} {num(t2 + ramp)} 0 ]",
+            f"tran {num(stop / (2 * STEPS_PER_WINDOW))} {num(stop)}",
+            f"meas tran cf trig {a} val={mid} rise=1 targ {y} val={mid} fall=1",
+            f"meas tran tf trig {y} val={hi} fall=1 targ {y} val={lo} fall=1",
+            f"meas tran cr trig {a} val={mid} fall=1 targ {y} val={mid} rise=1",
+            f"meas tran tr trig {y} val={lo} rise=1 targ {y} val={hi} rise=1",
+            f"meas tran qf integ i(VDD) from={num(t1)} to={num(t2)}",
+            f"meas tran qr integ i(VDD) from={num(t2)} to={num(stop)}",
+            f"meas tran qinr integ i(VIN) from={num(t1)} to={num(t2)}",
+            f"meas tran qinf integ i(VIN) from={num(t2)} to={num(stop)}",
+            f'echo "PT {tag} $&cf $&tf $&cr $&tr $&qf $&qr $&qinr $&qinf"',
+            "destroy all"]
+
+    def run(self, name):
+        text = run_ngspice(self.work, self.deck + [".control"] + self.control + [".endc", ".end", ""], name)
+        self.control = []
+        found = {}
+        for line in text.splitlines():
+            f = line.split()
+            if f[:1] == ["PT"] and len(f) == 10:
+                try:
+                    found[f[1]] = [float(x) for x in f[2:]]
+                except ValueError:
+                    pass  # a measurement that failed (window too short) prints no number
+        return found
+
+
+def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None):
+    """The arc's tables over the index; POINTS, if given, are (slew ns, load pF) pairs measured instead
+    (keyed 'slew_load'), with the windows the full table would give them."""
+    name, inputs, truth, drive = read_cell(cell_dir)
+    slews, loads, th = kit_index(drive)
+    if points is None:
+        grid = [(f"{i}_{j}", slews[i], loads[j]) for i in range(len(slews)) for j in range(len(loads))]
+    else:
+        grid = [(f"{s}_{c}", s, c) for s, c in points]
+    bench = Bench(name, netlist, corner, work, inputs, pin, state)
+    # Probe: the table's four corners with a wide window give each edge's delay plus transition.
+    corners = {"lo_lo": (slews[0], loads[0]), "lo_hi": (slews[0], loads[-1]),
+               "hi_lo": (slews[-1], loads[0]), "hi_hi": (slews[-1], loads[-1])}
+    for tag, (sl, ld) in corners.items():
+        bench.point(tag, sl * 1e-9, ld * 1e-12, PROBE_WINDOW, th)
+    probe = bench.run("probe.cir")
+    if len(probe) != 4:
+        fail(f"CHR-0003: {name} {pin} {state}: the probe measured {len(probe)} of 4 corners; see {work}/probe.cir.log")
+    v = {k: max(m[0] + m[1], m[2] + m[3]) for k, m in probe.items()}
+
+    def span(slew, load):  # bilinear in slew and load over the probe's delay + transition, larger edge
+        s = (slew - slews[0]) / (slews[-1] - slews[0])
+        c = (load - loads[0]) / (loads[-1] - loads[0])
+        return ((1 - s) * (1 - c) * v["lo_lo"] + (1 - s) * c * v["lo_hi"] + s * (1 - c) * v["hi_lo"]
+                + s * c * v["hi_hi"])
+
+    result, scale = {}, 3.0
+    for attempt in range(3):
+        todo = [g for g in grid if g[0] not in result]
+        if not todo:
+            break
+        for tag, sl, ld in todo:
+            ramp = full_ramp(sl * 1e-9, th)
+            bench.point(tag, sl * 1e-9, ld * 1e-12, ramp + scale * span(sl, ld) + 20e-12, th)
+        result.update(bench.run(f"points{attempt}.cir"))
+        scale *= 3
+    missing = [g[0] for g in grid if g[0] not in result]
+    if missing:
+        fail(f"CHR-0004: {name} {pin} {state}: no measurement at {missing}; see {work}/points*.cir.log")
+    vdd = bench.vdd
+    table = {}
+    for tag, _, ld in grid:
+        cf, tf, cr, tr, qf, qr, _, _ = result[tag]
+        c = ld * 1e-12
+        # Energy from VDD per output edge (i(VDD) is negative while the supply delivers), less the
+        # load's own share on the rise: what remains is the cell's internal energy.
+        e_fall = -qf * vdd
+        e_rise = -qr * vdd - c * vdd * vdd
+        table[tag] = {"cell_fall": cf * 1e9, "fall_transition": tf * 1e9, "cell_rise": cr * 1e9,
+                      "rise_transition": tr * 1e9, "fall_energy": e_fall * 1e12, "rise_energy": e_rise * 1e12}
+    return {"cell": name, "corner": corner, "pin": pin, "state": state, "slews": slews, "loads": loads,
+            "points": table}
+
+
+def measure_cell(cell_dir, netlist, corner, work):
+    """Input capacitance per pin from the charge the input source delivers on each edge (first
+    sensitizing state, the smallest load, the middle slew), and leakage per input state."""
+    name, inputs, truth, drive = read_cell(cell_dir)
+    slews, loads, th = kit_index(drive)
+    first = {}
+    for pin, state in sensitizing(inputs, truth):
+        first.setdefault(pin, state)
+    caps = {}
+    mid = len(slews) // 2
+    for pin, state in first.items():
+        bench = Bench(name, netlist, corner, work / pin, inputs, pin, state)
+        bench.point("c", slews[mid] * 1e-9, loads[0] * 1e-12, PROBE_WINDOW / 4, th)
+        m = bench.run("cap.cir").get("c")
+        if not m:
+            fail(f"CHR-0005: {name}: no input charge measured on {pin}; see {bench.work}/cap.cir.log")
+        caps[pin] = {"rise_capacitance": abs(m[6]) / bench.vdd * 1e12, "fall_capacitance": abs(m[7]) / bench.vdd * 1e12}
+    # Leakage: DC operating point per input vector.
+    vdd, ports, node = deck_setup(name, netlist, corner, work / "leak")
+    deck = [f"* {name} at {corner}: leakage per input state", ".include corner.spice", ".include cell.spice",
+            f"VDD vdd 0 {vdd}"] + [f"V{p} {node[p]} 0 0" for p in inputs]
+    deck.append(f"XDUT {' '.join(node[p] for p in ports)} {name}")
+    deck.append(".control")
+    n = len(inputs)
+    for k in range(1 << n):
+        bits = "".join(str(k >> i & 1) for i in range(n))
+        deck += [f"alter V{p} dc = {vdd if b == '1' else 0}" for p, b in zip(inputs, bits)]
+        deck += ["op", f'echo "LEAK {bits} $&i(VDD)"']
+    deck += [".endc", ".end", ""]
+    text = run_ngspice(work / "leak", deck, "leak.cir")
+    leak = {m.group(1): -float(m.group(2)) * vdd * 1e12 for m in re.finditer(r"^LEAK (\S+) (\S+)", text, re.M)}
+    if len(leak) != 1 << n:
+        fail(f"CHR-0006: {name}: leakage of {len(leak)} of {1 << n} states; see {work}/leak/leak.cir.log")
+    return {"cell": name, "corner": corner, "vdd": vdd, "drive": drive, "inputs": inputs,
+            "thresholds": th, "pins": caps, "leakage_pw": leak}
+
+
+def write_json(path: Path, data):
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    os.replace(tmp, path)
+
+
+def main():
+    if len(sys.argv) < 3:
+        sys.exit(__doc__)
+    mode, cell_dir = sys.argv[1], Path(sys.argv[2])
+    if mode == "arcs":
+        _, inputs, truth, _ = read_cell(cell_dir)
+        for pin, state in sensitizing(inputs, truth):
+            print(f"{pin}_{state}")
+        return
+    netlist, corner = Path(sys.argv[3]), sys.argv[4]
+    if not netlist.exists():
+        fail(f"CHR-0007: no extracted netlist {netlist}")
+    if mode == "arc":
+        pin, state = sys.argv[5].split("_")
+        out = Path(sys.argv[6])
+        points = None
+        if "--points" in sys.argv:
+            points = [tuple(float(x) for x in p.split(",")) for p in sys.argv[sys.argv.index("--points") + 1:]]
+        work = out.with_suffix(".work")
+        write_json(out, measure_arc(cell_dir, netlist, corner, pin, state, work, points))
+    elif mode == "cell":
+        out, arcs = Path(sys.argv[5]), [Path(a) for a in sys.argv[6:]]
+        data = measure_cell(cell_dir, netlist, corner, out.with_suffix(".work"))
+        data["arcs"] = [json.loads(a.read_text()) for a in arcs]
+        for a in data["arcs"]:
+            if a["cell"] != data["cell"] or a["corner"] != corner:
+                fail(f"CHR-0008: arc file of {a['cell']} at {a['corner']} given for {data['cell']} at {corner}")
+        write_json(out, data)
+    else:
+        sys.exit(__doc__)
+
+
+if __name__ == "__main__":
+    main()

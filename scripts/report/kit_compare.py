@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+"""Kit comparison at tt (reports/kit-comparison.md):
+  1. the characterization benches run on kit cells (extracted from the kit's GDS by klayout-pex, as ours
+     are) against the kit's own Liberty: how close our measurement comes to the kit's;
+  2. the test-only re-made kit functions against the kit's cells of the same function and drive:
+     area, delay at three loads, internal energy, input capacitance and leakage.
+usage: kit_compare.py OUT.md WORK KIT_GDS PAIR...   PAIR = KITCELL:OURCELLDIR (our cell's truth table and
+       pin names are the kit cell's; OURCELLDIR holds NAME.kpex.spice and NAME.geom.json)"""
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "char"))
+from characterize import KIT_LIB, measure_arc, measure_cell, read_cell, sensitizing  # noqa: E402
+from verify import sta_lookup  # noqa: E402
+
+KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CORNER = "tt"
+
+
+def arcs_of(cell_dir: Path, netlist: Path, work: Path, pool):
+    _, inputs, truth, _ = read_cell(cell_dir)
+    jobs = {(pin, state): pool.submit(measure_arc, cell_dir, netlist, CORNER, pin, state, work / f"{pin}_{state}")
+            for pin, state in sensitizing(inputs, truth)}
+    return {k: f.result() for k, f in jobs.items()}
+
+
+def kit_tables(kit_cell, inputs, arcs, work: Path):
+    """The kit's Liberty values at every index point of each arc, through OpenSTA."""
+    out = {}
+    for (pin, state), arc in arcs.items():
+        points = [(s, c) for s in arc["slews"] for c in arc["loads"]]
+        values = sta_lookup(kit_cell, inputs, pin, state, KIT_LIB, points, work / f"sta_{pin}_{state}")
+        out[(pin, state)] = {f"{i}_{j}": values[i * len(arc["loads"]) + j]
+                             for i in range(len(arc["slews"])) for j in range(len(arc["loads"]))}
+    return out
+
+
+def kit_cell_data(kit_cell):
+    text = KIT_LIB.read_text()
+    body = re.search(rf"cell \({kit_cell}\) \{{(.*?)\n  cell \(", text, re.S).group(1)
+    area = float(re.search(r"area : ([0-9.]+);", body).group(1))
+    leak = float(re.search(r"cell_leakage_power : ([0-9.]+);", body).group(1))
+    caps = dict(re.findall(r"pin \((\w+)\) \{[^{}]*?\n\s*capacitance : ([0-9.]+);", body))
+    return area, leak, {k: float(v) for k, v in caps.items()}
+
+
+def rel(a, b):
+    return a / b - 1
+
+
+def main():
+    out, work, kit_gds = Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3])
+    pairs = [p.split(":") for p in sys.argv[4:]]
+    work.mkdir(parents=True, exist_ok=True)
+    part1, part2 = [], []
+    with ProcessPoolExecutor(int(os.environ.get("JOBS", os.cpu_count()))) as pool:
+        for kit_cell, ours in pairs:
+            ours = Path(ours)
+            # The kit cell gets a folder of its own with our cell's truth table (same pins, same order).
+            kdir = work / kit_cell
+            kdir.mkdir(exist_ok=True)
+            shutil.copy(ours / f"{ours.name}.truth", kdir / f"{kit_cell}.truth")
+            knet = kdir / f"{kit_cell}.kpex.spice"
+            if not knet.exists():
+                subprocess.run([str(HERE.parent / "pex/extract.py"), "kpex", str(kit_gds), kit_cell, str(knet)],
+                               check=True)
+            _, inputs, _, _ = read_cell(ours)
+            k_arcs = arcs_of(kdir, knet, work / "char" / kit_cell, pool)
+            o_arcs = arcs_of(ours, ours / f"{ours.name}.kpex.spice", work / "char" / ours.name, pool)
+            k_cell = measure_cell(kdir, knet, CORNER, work / "char" / kit_cell / "cell")
+            o_cell = measure_cell(ours, ours / f"{ours.name}.kpex.spice", CORNER, work / "char" / ours.name / "cell")
+            lib = kit_tables(kit_cell, inputs, k_arcs, work / "lookup" / kit_cell)
+            area, leak, caps = kit_cell_data(kit_cell)
+            # 1. Our bench on the kit's cell against the kit's Liberty, over every point of every arc.
+            diffs = {k: [] for k in KEYS}
+            for key_arc, arc in k_arcs.items():
+                for point, measured in arc["points"].items():
+                    for k in KEYS:
+                        diffs[k].append(rel(measured[k], lib[key_arc][point][k]))
+            kcap = {p: (c["rise_capacitance"] + c["fall_capacitance"]) / 2 for p, c in k_cell["pins"].items()}
+            kleak = sum(k_cell["leakage_pw"].values()) / len(k_cell["leakage_pw"])
+            part1.append(f"| {kit_cell} | {len(k_arcs)} | "
+                         + " | ".join(f"{sum(diffs[k]) / len(diffs[k]):+.1%} / {max(diffs[k], key=abs):+.1%}" for k in KEYS)
+                         + f" | {max((rel(kcap[p], caps[p]) for p in inputs), key=abs):+.1%} | {rel(kleak, leak):+.1%} |")
+            # 2. Our re-made cell against the kit's: worst state at the middle slew, three loads.
+            geom = json.load(open(ours / f"{ours.name}.geom.json"))
+            o_area = geom["width"] * geom["height"] * 1e-6
+            o_leak = sum(o_cell["leakage_pw"].values()) / len(o_cell["leakage_pw"])
+            o_cap = max((c["rise_capacitance"] + c["fall_capacitance"]) / 2 for c in o_cell["pins"].values())
+            slew_i = 2
+            cols = []
+            for load_i in (1, 3, 5):
+                p = f"{slew_i}_{load_i}"
+                worst = lambda arcs, tables: max(max(tables[a][p]["cell_rise"], tables[a][p]["cell_fall"]) for a in arcs)
+                o = worst(o_arcs, {a: v["points"] for a, v in o_arcs.items()})
+                k = worst(lib, lib)
+                cols.append(f"{o * 1e3:.0f} / {k * 1e3:.0f}")
+            p = f"{slew_i}_3"
+            o_e = sum(v["points"][p]["rise_energy"] + v["points"][p]["fall_energy"] for v in o_arcs.values()) / len(o_arcs)
+            k_e = sum(v["points"][p]["rise_energy"] + v["points"][p]["fall_energy"] for v in k_arcs.values()) / len(k_arcs)
+            part2.append(f"| {ours.name} / {kit_cell} | {o_area:.2f} / {area:.2f} | " + " | ".join(cols)
+                         + f" | {o_e * 1e3:.2f} / {k_e * 1e3:.2f} | {o_cap * 1e3:.2f} / {max(caps.values()) * 1e3:.2f}"
+                         + f" | {o_leak:.0f} / {leak:.0f} |")
+    any_arc = next(iter(k_arcs.values()))
+    s, loads = any_arc["slews"][2], [any_arc["loads"][i] for i in (1, 3, 5)]
+    text = [
+        "# Kit comparison (tt: 1.2 V, 25 C)", "",
+        "Generated by `make kit-compare`. Both parts use the benches of `scripts/char/characterize.py` on "
+        "klayout-pex (2.5D, RC) netlists; the kit's values are read from its Liberty "
+        "(sg13g2_stdcell_typ_1p20V_25C.lib) by OpenSTA, per `when` group under case analysis.", "",
+        "## 1. The benches on kit cells against the kit's Liberty", "",
+        "Every index point (7x7) of every arc (each sensitizing state): the mean and the largest relative "
+        "difference of our measurement from the kit's table; input capacitance (largest difference over "
+        "the pins) and the mean leakage over all input states.", "",
+        "| kit cell | arcs | cell_rise mean / max | cell_fall mean / max | rise_transition mean / max | "
+        "fall_transition mean / max | input cap | leakage |", "|---|---|---|---|---|---|---|---|", *part1, "",
+        "## 2. Re-made kit functions against the kit's cells", "",
+        f"Ours / the kit's. Delay: the slowest arc and edge at {s} ns input slew and loads of "
+        f"{', '.join(f'{c} pF' for c in loads)}, in ps. Internal energy: mean over arcs of the rise and fall "
+        "energies at the middle load, fJ. Input capacitance: the largest pin's, fF. Leakage: mean over input "
+        "states, pW.", "",
+        "| cells | area um2 | " + " | ".join(f"delay @ {c} pF" for c in loads)
+        + " | internal energy fJ | input cap fF | leakage pW |", "|---|---|---|---|---|---|---|---|", *part2, ""]
+    out.write_text("\n".join(text))
+
+
+if __name__ == "__main__":
+    main()

@@ -34,6 +34,27 @@ What it does now, per cell of `cells/`:
    through `scripts/pex/extract.py`. klayout-pex is given no schematic, so what it extracts is the layout
    alone (the LVS check proves the layout against the CDL). A failed extraction names its log
    (EXT-000x) and leaves no netlist. `make extraction-report` compares the two per cell.
+8. **characterization** – `scripts/char/characterize.py` measures, on the klayout-pex netlist with
+   ngspice, every arc (each input in each state of the other inputs that lets it flip the output) over
+   the kit's 7x7 index (slews 0.0186-2.5074 ns; loads of `sg13g2_inv_<drive>`, both read from the kit's
+   Liberty, as are the thresholds: delays at 50 %, slews 20-80 %): cell_rise, cell_fall, both
+   transitions and the internal energy of each output edge; per cell also the input capacitance of
+   each pin (charge on its rise and fall) and the leakage of every input state. One ngspice process
+   measures an arc: a probe of the table's four corners first, then every point with a window and
+   time step scaled to it. `fitsize-gates liberty` (`src/views/liberty.*`) writes the Liberty file of
+   a corner in the kit's style: one timing group per sensitizing state (when, and sdf_cond equal to
+   the Verilog model's specify conditions) and a default group, the element-wise worst of the states.
+   `make liberty` (or `make liberty-tt`, `-ss`, `-ff`) runs it: about an hour of 6 cores per corner,
+   so it is an explicit step, like `make golden`, and its output `liberty/*.lib` is committed.
+9. **opt** – the resize loop (`src/opt`, `fitsize-gates resize`): from the switch-model sizes it
+   scales the pull-down's and the pull-up's widths by factors of 1.25 (from each best: N, P or both up
+   or down one step, and N or P two steps, past plateaus where the width in sites does not change), and an evaluator (`scripts/opt/evaluate.py`) rebuilds each candidate from its
+   spec, lays it out, extracts it and measures every arc at tt at one point (middle slew, middle load).
+   A move is kept only where the slowest arc's delay times the area falls and the internal energy does
+   not rise; the loop ends when no move is kept. `make resize` runs it for every cell (long) and writes
+   `reports/resize/NAME.md` (every candidate, with the switch model's 0.69 R C prediction beside the
+   extracted delay) and the choices into `cells/resize.json`, which `make` then builds the cells with.
+   The Liberty files must be made again after a resize.
 
 Every cell is laid out and extracted: `make` places, routes and extracts each one, and `make test`
 proves each alone (DRC, LVS, XOR against the kit, function after extraction) and all of them abutted. A
@@ -46,7 +67,9 @@ the routed-block proof are the open issues that follow.
 
 `.ci/run` calls `make test`. Quick targets: `make unit` (unit tests of every stage), `make cell-NAME`
 (one cell, e.g. `make cell-fsg_a211oi_1`), `make ron` (re-measure R_on into `tech/sg13g2/ron.json`;
-`make golden` does the same on purpose), `make area-report`, `make extraction-report`, `make help`.
+`make golden` does the same on purpose), `make liberty` (characterize every cell at tt, ss and ff into
+`liberty/`), `make resize` (the resize loop of every cell), `make kit-compare`, `make area-report`,
+`make extraction-report`, `make help`.
 
 ## Cell specs (`cells/*.cells`)
 One cell family per line, `#` starts a comment:
@@ -69,27 +92,32 @@ part of the library; `tests/cases/bad/` holds the refused specs, each with its e
 - `build/cells/NAME/NAME.cdl|.v|.truth|.sizing` – library cells, with `NAME.geom.json` and `NAME.gds`
   for the laid-out ones, and their extracted netlists `NAME.kpex.spice` and `NAME.magic.spice` (with
   the extractors' logs); `build/test-cells/` – test-only cells; `build/layout/` – laid-out test cells.
-- `build/venv/kpex/` – the klayout-pex venv; `build/xcheck/` – the extraction cross-check runs.
+- `build/venv/kpex/` – the klayout-pex venv; `build/xcheck/` – the extraction cross-check runs;
+  `build/char/CORNER/CELL/PIN_STATE.arc.json` and `build/char/CORNER/CELL.cell.json` – measurements.
 - `build/ron/` – the R_on bench runs; `build/kit/functions.txt` – kit functions from OpenSTA.
 - `build/test/results/STAGE/ITEM.{result,log}` – one verdict, time and log per check.
-Committed data: `tech/sg13g2/ron.json` (the R_on fit; the tests regenerate it and require equality) and
+Committed data: `liberty/fitsize_sg13g2_<corner>.lib` (from `make liberty`; corners named like the
+kit's: typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C), `tech/sg13g2/ron.json` (the R_on fit; the tests regenerate it and require equality) and
 `reports/layout.md` (`make layout-report` after `make test`: per laid-out cell the nets on Metal2 and the
 seconds of place and route, DRC and LVS), `reports/extraction.md` (`make extraction-report`: Magic
-against klayout-pex per cell, one arc per input and the output net's capacitance) and `reports/area.md` (`make area-report`: each laid-out cell's width and transistors next to the kit's
+against klayout-pex per cell, one arc per input and the output net's capacitance),
+`reports/kit-comparison.md` (`make kit-compare`: the benches on kit cells against the kit's Liberty, and
+the re-made kit functions beside the kit's cells) and `reports/area.md` (`make area-report`: each laid-out cell's width and transistors next to the kit's
 same-function cell, or what Yosys and ABC build from the kit's cells).
 
 ## Layout of the source
-- `src/logic`, `src/sizing`, `src/views`, `src/place`, `src/route`, `src/layout` – one library per
+- `src/logic`, `src/sizing`, `src/views`, `src/place`, `src/route`, `src/layout`, `src/opt` – one library per
   stage, each with unit tests in `tests/`
   (Catch2); `src/common` – errors with numbered IDs, tech data, all-or-nothing file writing;
-  `src/cli` – the thin `fitsize-gates` command (`generate`, `list`, `ron-fit`).
+  `src/cli` – the thin `fitsize-gates` command (`generate`, `list`, `ron-fit`, `liberty`, `resize`).
 - `tech/sg13g2/` – kit paths, device names, rule IDs (values read from the kit's rule table), corners
   (`corners/*.spice`) and the R_on fit.
 - `scripts/spice/ron.cir` – the R_on bench; `scripts/test/` – the check runner, the function checks
   (Icarus Verilog and ngspice over every vector) and the damage helpers; `scripts/klayout/` – GDS
   writer, DRC and LVS verdicts, XOR against the kit, abutment array, layout damage; `scripts/pex/` –
   extraction and the Magic cross-check, `scripts/magic/extract.tcl` – Magic's extraction script;
-  `scripts/lib/spice.py` – the ngspice bench set-up every check shares.
+  `scripts/lib/spice.py` – the ngspice bench set-up every check shares; `scripts/char/` –
+  characterization, the Liberty checks and their damage helper; `scripts/sta/read_liberty.tcl`.
 
 ## Checks in `make test`
 Ordered by level: unit tests; R_on regenerated equal to the committed file; bad specs refused; no cell
@@ -112,6 +140,13 @@ toggle away where the function allows); Icarus runs the Verilog model over the s
 output level at the end of every step must equal the model's, in order. Caught: the AOI21-style cell
 with its A and C labels swapped in the GDS, and with the Metal1 wire of an inner node cut (both at tt and
 ss, after extraction).
+Per committed Liberty file: OpenSTA reads it without a warning and finds exactly the library's cells;
+per cell, one arc (the input with the most sensitizing states, in its last state, so that OpenSTA must
+pick the right `when` group under case analysis) is simulated again: at two index points the values
+must equal the committed ones (the full regeneration takes `make liberty`'s hour per corner, beyond the
+CI budget: these samples are what the tests regenerate), and at a point between index values the
+simulation must land within 10 % of OpenSTA's interpolation of the table. Caught: a copy with one
+cell's fall delays halved, and a Liberty file cut short.
 
 ## Packages
 Debian: cmake, g++, libboost-program-options-dev, libboost-graph-dev, nlohmann-json3-dev,
