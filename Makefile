@@ -324,7 +324,7 @@ $(DG)/pex/cut/fsg_aoi21t_1.gds: $(call gds_of,fsg_aoi21t_1) scripts/klayout/dama
 # warning and finds exactly the library's cells; per cell one arc is re-simulated (scripts/char/verify.py):
 # two index points equal the committed values, a point between index values lands within 10 %.
 check-liberty-read/%:
-	@$(CHECK) 12-liberty read-$* -- scripts/char/liberty_read.sh $(call liberty_of,$*) "$(CELLS)"
+	@$(CHECK) 12-liberty read-$* -- scripts/char/liberty_read.sh $(call liberty_of,$*) "$(strip $(CELLS))"
 
 check-liberty/%: $$(call kpex_of,$$(notdir $$*))
 	@$(CHECK) 12-liberty $(subst /,-,$*) -- scripts/char/verify.py $(CELLS_DIR)/$(notdir $*) $< $(patsubst %/,%,$(dir $*)) \
@@ -343,7 +343,7 @@ damage-liberty-truncated:
 	@mkdir -p $(W)/damage-liberty
 	@head -c 20000 $(call liberty_of,$(LIBERTY_DAMAGE_CORNER)) > $(W)/damage-liberty/truncated.lib
 	@$(CHECK) --expect-fail LIB-0010 5-damage liberty-truncated -- scripts/char/liberty_read.sh \
-	  $(W)/damage-liberty/truncated.lib "$(CELLS)"
+	  $(W)/damage-liberty/truncated.lib "$(strip $(CELLS))"
 
 # Magic against klayout-pex, per cell: port-net capacitances and one arc per input (reports/extraction.md).
 XCHECK := $(BUILD)/xcheck
