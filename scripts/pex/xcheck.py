@@ -19,6 +19,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
 from spice import deck_setup, num, run_ngspice  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "char"))
+from characterize import read_cell, sensitizing  # noqa: E402
+
 LOAD, RAMP, SEGMENT = 10e-15, 50e-12, 2e-9
 
 
@@ -39,20 +42,6 @@ def port_caps(netlist: Path, ports):
             for n in nets & set(ports):
                 total[n] += unit(f[3])
     return {p: total[p] for p in ports}
-
-
-def arcs(truth, inputs):
-    """For each input, the first state of the other inputs in which toggling it flips the output."""
-    n = len(inputs)
-    result = {}
-    for i, pin in enumerate(inputs):
-        for k in range(1 << n):
-            low = "".join("0" if j == i else str(k >> j & 1) for j in range(n))
-            high = low[:i] + "1" + low[i + 1:]
-            if truth[low] != truth[high]:
-                result[pin] = low
-                break
-    return result
 
 
 def delays(name, inputs, states, netlist: Path, work: Path):
@@ -89,11 +78,10 @@ def delays(name, inputs, states, netlist: Path, work: Path):
 
 def main():
     cell_dir, kpex, magic, work, out = (Path(a) for a in sys.argv[1:6])
-    name = cell_dir.name
-    lines = (cell_dir / f"{name}.truth").read_text().splitlines()
-    inputs = lines[0].lstrip("# ").split(" -> ")[0].split()
-    truth = dict(line.split() for line in lines[1:])
-    states = arcs(truth, inputs)
+    name, inputs, truth, _ = read_cell(cell_dir)
+    states = {}  # each input's first sensitizing state
+    for pin, state in sensitizing(inputs, truth):
+        states.setdefault(pin, state)
     d_kpex, ports = delays(name, inputs, states, kpex, work / "kpex")
     d_magic, _ = delays(name, inputs, states, magic, work / "magic")
     c_kpex, c_magic = port_caps(kpex, ports), port_caps(magic, ports)
