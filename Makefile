@@ -213,7 +213,10 @@ damage-ron: $(BUILD)/ron/ron.json
 
 # The kit's DRC (never --disable_extra_rules) and LVS against the sizing stage's CDL, per cell; the
 # verdicts are read from the report database and the .lvsdb and log, not from the exit codes.
-run_drc = $(KLAYOUT_PY) $(DRC) --path=$(1) --topcell=$(2) --run_dir=$(3) --no_density > /dev/null; \
+# One KLayout thread per run (run_drc.py's --density_thr sets every deck's threads): make -j already
+# fills the cores, and threaded deep mode crashed once in CI with signal 11 on the abutment array
+# (KLayout issue 1907 reports the same random crashes on this kit's deck).
+run_drc = $(KLAYOUT_PY) $(DRC) --path=$(1) --topcell=$(2) --run_dir=$(3) --no_density --density_thr=1 > /dev/null; \
 	$(KLAYOUT_PY) scripts/klayout/drc_verdict.py $(3)
 run_lvs = $(KLAYOUT_PY) $(LVS) --layout=$(1) --netlist=$(2) --topcell=$(3) --run_dir=$(4) > /dev/null; \
 	$(KLAYOUT_PY) scripts/klayout/lvs_verdict.py $(4)
