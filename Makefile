@@ -113,9 +113,14 @@ $(LAYOUT_DIR)/%.geom.json: $(TOOL) $(TEST_SPECS) $(TECH)/tech.json $(TECH)/row.j
 
 # Extraction with parasitics: klayout-pex (2.5D, RC) is the main route, Magic (RC) the cross-check.
 export KPEX_VENV := $(CURDIR)/$(BUILD)/venv/kpex
-%.kpex.spice: %.gds scripts/pex/extract.py
-	@start=$$(date +%s.%N); scripts/pex/extract.py kpex $< $(notdir $*) $@ && \
+# extract.py leaves an unchanged netlist untouched, and the stamp records the run: a cell laid out
+# again to the same GDS is not characterized again (hours), as the arcs depend on the netlist's date.
+%.kpex.stamp: %.gds scripts/pex/extract.py
+	@start=$$(date +%s.%N); scripts/pex/extract.py kpex $< $(notdir $*) $*.kpex.spice && touch $@ && \
 	printf 'extract  %-16s %5.2f s (klayout-pex)\n' $(notdir $*) $$(echo "$$(date +%s.%N) - $$start" | bc)
+
+%.kpex.spice: %.kpex.stamp
+	@test -f $@ || { rm -f $<; echo "EXT-0006: $@ is missing: run make again"; false; }
 
 %.magic.spice: %.gds scripts/pex/extract.py scripts/magic/extract.tcl
 	@scripts/pex/extract.py magic $< $(notdir $*) $@

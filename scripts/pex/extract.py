@@ -74,9 +74,11 @@ def main():
     text = "".join(l for l in netlist.read_text().splitlines(True) if not l.startswith("***     Date:"))
     if not re.search(rf"^\.subckt\s+{re.escape(cell)}\s", text, re.I | re.M):
         fail(f"EXT-0005: {netlist} holds no subcircuit {cell}")
-    tmp = out.with_suffix(".tmp")
-    tmp.write_text(text)
-    os.replace(tmp, out)
+    # An unchanged netlist keeps its date, so that what depends on it is not made again.
+    if not (out.exists() and out.read_text() == text):
+        tmp = out.with_suffix(".tmp")
+        tmp.write_text(text)
+        os.replace(tmp, out)
     shutil.rmtree(work)
 
 

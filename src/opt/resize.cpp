@@ -27,6 +27,8 @@ std::vector<Step> descend(const Evaluator& evaluate, const Options& options) {
   steps.back().kept = true;
   // Widths change the area in whole sites only: the double steps reach past a plateau of equal area.
   const Key moves[] = {{1, 0}, {-1, 0}, {0, 1}, {0, -1}, {1, 1}, {-1, -1}, {2, 0}, {-2, 0}, {0, 2}, {0, -2}};
+  // The start's delay at the drive's load is what the drive name promises: no change may slow it.
+  const double driveDelay = steps.front().measure.delayNs;
   while (true) {
     const Measure current = steps[seen.at(best)].measure;
     Key next = best;
@@ -35,8 +37,10 @@ std::vector<Step> descend(const Evaluator& evaluate, const Options& options) {
       const Key k{best.first + m.first, best.second + m.second};
       const Step* s = visit(k);
       if (!s) continue;
-      // Power no worse than the current best's; a tie in the objective keeps the current size.
-      if (s->measure.energyPj <= current.energyPj && objective(s->measure) < bestObjective) {
+      // Power no worse than the current best's, delay no worse than the start's; a tie in the objective
+      // keeps the current size.
+      if (s->measure.energyPj <= current.energyPj && s->measure.delayNs <= driveDelay &&
+          objective(s->measure) < bestObjective) {
         bestObjective = objective(s->measure);
         next = k;
       }
@@ -59,8 +63,9 @@ std::string report(const std::string& cell, const std::vector<Step>& steps) {
   std::string r = "# " + cell + ": resize loop\n\n";
   r += "Each row is one candidate, rebuilt, laid out, extracted (klayout-pex) and measured at tt; `kept` marks "
        "each new best (the last is the choice). Objective: the slowest arc's delay times the area, with the "
-       "internal energy no higher than the best so far. The switch model's prediction (0.69 R_worst C_load) "
-       "stands next to the extracted delay.\n\n";
+       "internal energy no higher than the best so far and the delay no higher than step 0's (the drive "
+       "strength the name promises). The switch model's prediction (0.69 R_worst C_load) stands next to the "
+       "extracted delay.\n\n";
   r += "| step | N factor | P factor | sites | area um2 | delay ps | switch model ps | energy fJ | delay x area | kept |\n";
   r += "|---|---|---|---|---|---|---|---|---|---|\n";
   char buf[256];

@@ -1,7 +1,8 @@
 // The resize loop: starting from the switch-model sizes, scale the widths of the pull-down and the
 // pull-up network, rebuild and measure the cell after extraction (an Evaluator does that), and keep a
-// change only where it lowers the worst arc's delay times the area without raising the internal energy,
-// until no change does.
+// change only where it lowers the worst arc's delay times the area without raising the internal energy
+// or the worst delay above the start's (a drive-2 cell must not shrink into a drive-1 cell), until no
+// change does.
 #pragma once
 #include <functional>
 #include <string>

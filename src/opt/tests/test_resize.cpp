@@ -29,8 +29,10 @@ TEST_CASE("Resize: the descent ends where no move improves, each candidate measu
     for (double fp : {1.25, 0.8}) {
       const sizing::Resize n{c.n * fn, c.p};
       const sizing::Resize p{c.n, c.p * fp};
-      CHECK((opt::objective(bowl(n)) >= best || std::abs(std::log(n.n) / std::log(1.25)) > 3.0001));
-      CHECK((opt::objective(bowl(p)) >= best || bowl(p).energyPj > bowl(c).energyPj ||
+      const double start = bowl({1, 1}).delayNs;
+      CHECK((opt::objective(bowl(n)) >= best || bowl(n).delayNs > start ||
+             std::abs(std::log(n.n) / std::log(1.25)) > 3.0001));
+      CHECK((opt::objective(bowl(p)) >= best || bowl(p).energyPj > bowl(c).energyPj || bowl(p).delayNs > start ||
              std::abs(std::log(p.p) / std::log(1.25)) > 3.0001));
     }
   CHECK(steps.front().kept);
@@ -47,6 +49,19 @@ TEST_CASE("Resize: a change that costs energy is not kept, however fast") {
   });
   CHECK(opt::choice(steps).n == 1.0);
   CHECK(opt::choice(steps).p == 1.0);
+}
+
+TEST_CASE("Resize: a change that slows the cell below its drive is not kept, however small") {
+  const auto steps = opt::descend([](const sizing::Resize& s) {
+    opt::Measure m;
+    m.areaUm2 = s.n * s.p;
+    m.delayNs = 1 / std::sqrt(s.n * s.p);  // shrinking lowers delay x area, and the energy
+    m.energyPj = s.n * s.p;
+    return m;
+  });
+  CHECK(opt::choice(steps).n == 1.0);
+  CHECK(opt::choice(steps).p == 1.0);
+  CHECK(steps.size() > 1);  // the shrinking moves were measured, and refused
 }
 
 TEST_CASE("Resize: the report lists every candidate and the choice") {

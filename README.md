@@ -50,8 +50,9 @@ What it does now, per cell of `cells/`:
    scales the pull-down's and the pull-up's widths by factors of 1.25 (from each best: N, P or both up
    or down one step, and N or P two steps, past plateaus where the width in sites does not change), and an evaluator (`scripts/opt/evaluate.py`) rebuilds each candidate from its
    spec, lays it out, extracts it and measures every arc at tt at one point (middle slew, middle load).
-   A move is kept only where the slowest arc's delay times the area falls and the internal energy does
-   not rise; the loop ends when no move is kept. `make resize` runs it for every cell (long) and writes
+   A move is kept only where the slowest arc's delay times the area falls, the internal energy does
+   not rise and the slowest delay stays no higher than the switch-model start's (the drive the name
+   promises: without this, a211oi_2 shrank to 20 sites and 420 ps, a drive-1 cell in all but name); the loop ends when no move is kept. `make resize` runs it for every cell (long) and writes
    `reports/resize/NAME.md` (every candidate, with the switch model's 0.69 R C prediction beside the
    extracted delay) and the choices into `cells/resize.json`, which `make` then builds the cells with.
    The Liberty files must be made again after a resize.
@@ -94,6 +95,8 @@ part of the library; `tests/cases/bad/` holds the refused specs, each with its e
   the extractors' logs); `build/test-cells/` – test-only cells; `build/layout/` – laid-out test cells.
 - `build/venv/kpex/` – the klayout-pex venv; `build/xcheck/` – the extraction cross-check runs;
   `build/char/CORNER/CELL/PIN_STATE.arc.json` and `build/char/CORNER/CELL.cell.json` – measurements.
+  An extraction that gives the same netlist leaves the file's date alone (`NAME.kpex.stamp` records
+  the run), so a cell laid out again to the same geometry is not characterized again.
 - `build/ron/` – the R_on bench runs; `build/kit/functions.txt` – kit functions from OpenSTA.
 - `build/test/results/STAGE/ITEM.{result,log}` – one verdict, time and log per check.
 Committed data: `liberty/fitsize_sg13g2_<corner>.lib` (from `make liberty`; corners named like the
