@@ -34,14 +34,14 @@ struct Template {
       tapContX0, tapContPitch, implantOverhang, nwell[2], nwellOverhang, pmosPsd[2], nBottom, pTop, maxFinger[2],
       activMargin, routeYFirst, routeYLast;
   int64_t gateL, endcap, cont, contEncActiv, contEncPoly, contToGate, contToActiv, m1Width, m1Space, m1Endcap,
-      m1WideSpace, m1MinArea;
+      m1WideSpace, m1MinArea, sdExtension, polyToActiv;
   route::Metal2Rules m2;
   // Gate pins: wide enough for a Via1 between side enclosures, long enough for two of them with
   // endcaps (the flow reaches pins from Metal2), and at least the minimum Metal1 area.
   int64_t pinHalfWidth, pinLength;
   // Derived: contacted gate pitch, Metal1 row pitch, first slot's x, Activ beyond a slot's centre,
-  // half a poly contact pad.
-  int64_t slotPitch, rowPitch, x0, activExt, padHalf;
+  // half a poly contact pad, a wider finger's Activ beyond a slot shared with a narrower one.
+  int64_t slotPitch, rowPitch, x0, activExt, padHalf, stepPastSlot;
 
   explicit Template(const Tech& t) {
     std::ifstream in(t.rowPath);
@@ -80,6 +80,8 @@ struct Template {
     m1Space = nm(t.rule("M1_b"));
     m1Endcap = nm(t.rule("M1_c1"));
     m1WideSpace = nm(t.rule("M1_e"));
+    sdExtension = nm(t.rule("Act_c"));
+    polyToActiv = nm(t.rule("Gat_d"));
     m1MinArea = std::llround(t.rule("M1_d") * 1e6);  // um2 -> nm2
     m2.halfWidth = nm(t.rule("Mn_a")) / 2;
     m2.spacing = nm(t.rule("Mn_b"));
@@ -101,6 +103,10 @@ struct Template {
     activExt = contEncActiv + cont / 2;
     x0 = activMargin + activExt;
     padHalf = cont / 2 + contEncPoly;
+    const int64_t gateToSlot = (slotPitch - gateL) / 2;
+    stepPastSlot = std::max<int64_t>(0, sdExtension - gateToSlot);
+    if (stepPastSlot > gateToSlot - polyToActiv)
+      throw Error("LAY-0003", "no place for a diffusion width step between two gates (Act.c and Gat.d)");
   }
 };
 
@@ -169,7 +175,15 @@ struct Attempt {
         if (!pl.diffusion[r][k]) continue;
         const int64_t w = fingerWidth(r, k);
         const int64_t y1 = r == kN ? t.nBottom : t.pTop - w, y2 = r == kN ? t.nBottom + w : t.pTop;
-        add("Activ", "", {xs[k] - t.activExt, y1, xs[k + 1] + t.activExt, y2});
+        // Where a wider finger shares a slot with a narrower one, the width step goes where it keeps
+        // the wider finger's drain/source extension (Act.c) and its distance to the narrower finger's
+        // gate (Gat.d); the narrower finger's Activ encloses the slot's contact.
+        auto ext = [&](size_t nb) {
+          return pl.diffusion[r][nb] && fingerWidth(r, nb) < w ? t.stepPastSlot : t.activExt;
+        };
+        const int64_t left = k > 0 ? ext(k - 1) : t.activExt;
+        const int64_t right = k + 1 < pl.columns.size() ? ext(k + 1) : t.activExt;
+        add("Activ", "", {xs[k] - left, y1, xs[k + 1] + right, y2});
       }
     for (size_t k = 0; k < pl.columns.size(); ++k) {
       const place::Column& c = pl.columns[k];

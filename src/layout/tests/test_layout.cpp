@@ -17,13 +17,13 @@ struct Built {
   Tech tech = loadTech(std::string(FSG_SOURCE_DIR) + "/tech/sg13g2");
   layout::CellLayout cell;
   // Both placers unless `eulerOnly`.
-  explicit Built(const std::string& line, bool eulerOnly = false) {
+  explicit Built(const std::string& line, bool eulerOnly = false, const sizing::Resize& resize = {}) {
     std::istringstream in(line);
     const logic::CellSpec c = logic::parseSpecs(in, "t.cells").at(0);
     const sizing::Rules rules[2] = {{tech.gridUm, tech.minWidthUm, tech.maxFingerUm[0]},
                                     {tech.gridUm, tech.minWidthUm, tech.maxFingerUm[1]}};
     const auto s = sizing::sizeCell(c, c.drives[0], sizing::readReferenceInverter(tech.kitCdl, tech.referenceInverter),
-                                    sizing::readRonTable(tech.ronTablePath()).at("tt"), rules);
+                                    sizing::readRonTable(tech.ronTablePath()).at("tt"), rules, resize);
     const place::EulerPlacer euler;
     const place::InputOrderPlacer inputOrder;
     cell = eulerOnly ? layout::build(s.netlist, tech, {&euler}) : layout::build(s.netlist, tech, {&euler, &inputOrder});
@@ -81,4 +81,30 @@ TEST_CASE("the second placer's one-run-per-input placement is kept where it is t
   CHECK(both.cell.placer == "input-order");
   CHECK(both.cell.metal2Nets.size() < euler.cell.metal2Nets.size());
   CHECK(both.cell.sites <= euler.cell.sites);
+}
+
+TEST_CASE("a width step between fingers of unequal width keeps Act.c and Gat.d") {
+  // A31OI_2 at the resize loop's N x0.8: the A stack's fingers are wider than B1's, beside them.
+  const Built b("a31oi drives 2 : Y = !((A1 & A2 & A3) | B1)", false, {0.8, 1.0});
+  const int64_t sdExtension = std::llround(b.tech.rule("Act_c") * 1000);
+  const int64_t polyToActiv = std::llround(b.tech.rule("Gat_d") * 1000);
+  int steps = 0;
+  for (const auto& wide : b.cell.shapes)
+    for (const auto& narrow : b.cell.shapes) {
+      if (wide.layer != "Activ" || narrow.layer != "Activ" || wide.y2 - wide.y1 <= narrow.y2 - narrow.y1) continue;
+      const bool sameRow = narrow.y1 >= wide.y1 && narrow.y2 <= wide.y2;
+      if (!sameRow || narrow.x1 >= wide.x2 || narrow.x2 <= wide.x1) continue;
+      const bool stepOnRight = narrow.x2 > wide.x2;
+      const int64_t stepX = stepOnRight ? wide.x2 : wide.x1;
+      ++steps;
+      for (const auto& g : b.cell.shapes) {
+        if (g.layer != "GatPoly" || g.y1 > wide.y1 || g.y2 < wide.y2) continue;  // gates across the row only
+        INFO("step at x " << stepX << ", gate " << g.x1 << ".." << g.x2);
+        if (g.x2 <= stepX && stepOnRight && g.x1 >= wide.x1) CHECK(stepX - g.x2 >= sdExtension);
+        if (g.x1 >= stepX && !stepOnRight && g.x2 <= wide.x2) CHECK(g.x1 - stepX >= sdExtension);
+        if (g.x1 >= stepX && stepOnRight) CHECK(g.x1 - stepX >= polyToActiv);
+        if (g.x2 <= stepX && !stepOnRight) CHECK(stepX - g.x2 >= polyToActiv);
+      }
+    }
+  CHECK(steps > 0);
 }
