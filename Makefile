@@ -419,7 +419,7 @@ liberty: library ## characterize every cell at tt, ss and ff into liberty/ (long
 liberty-%: library ## characterize one corner only, e.g. make liberty-tt
 	@$(MAKE) --no-print-directory -j$(NPROC) $(call liberty_of,$*) CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))"
 
-.PHONY: liberty liberty-files
+.PHONY: liberty liberty-files char-time-report
 liberty-files: $(foreach k,$(LIB_CORNERS),$(call liberty_of,$(k)))
 
 $(LIBERTY_DIR)/fitsize_sg13g2_%.lib: $$(foreach c,$$(CELLS),$(CHAR)/$$(CORNER_OF_$$*)/$$(c).cell.json) $(TOOL)
@@ -428,6 +428,11 @@ $(LIBERTY_DIR)/fitsize_sg13g2_%.lib: $$(foreach c,$$(CELLS),$(CHAR)/$$(CORNER_OF
 	  --library fitsize_sg13g2_$* --layout-dir $(CELLS_DIR) --out $@ $(filter %.cell.json,$^)
 	@echo "liberty: wrote $@"
 $(foreach k,$(LIB_CORNERS),$(eval CORNER_OF_$(call corner_name,$(k)) := $(k)))
+
+char-time-report: ## write reports/characterization-time.md (CPU seconds per cell and corner) after `make liberty`
+	@scripts/report/char_time.py reports/characterization-time.md $(CHAR) $(LIB_CORNERS) -- \
+	  $$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))
+	@echo "char-time-report: wrote reports/characterization-time.md"
 
 # --- the resize loop (explicit: each candidate is laid out, extracted and measured) ------------------
 # Per cell: reports/resize/NAME.md (every candidate) and its choice; cells/resize.json gathers the
@@ -446,10 +451,11 @@ resize-gather: ## gather the resize choices in build/resize/ into cells/resize.j
 	@scripts/opt/gather.py cells/resize.json reports/resize $(BUILD)/resize
 	@echo "resize: wrote cells/resize.json and reports/resize/"
 
-# Sizes from scratch (the switch model) on every run, whatever cells/resize.json holds.
+# Sizes from scratch (the switch model) on every run, whatever cells/resize.json holds. Two arcs at a
+# time per cell: the cells with most arcs, which finish last, then use two cores.
 $(BUILD)/resize/%.json: $(TOOL) $(LIB_SPECS) scripts/opt/evaluate.py scripts/char/characterize.py
 	@mkdir -p $(@D)
-	@start=$$(date +%s.%N); JOBS=1 $(TOOL) resize --cell $* --out $(@D) --evaluator "scripts/opt/evaluate.py --tool $(TOOL) \
+	@start=$$(date +%s.%N); JOBS=2 $(TOOL) resize --cell $* --out $(@D) --evaluator "scripts/opt/evaluate.py --tool $(TOOL) \
 	  --kit-functions $(KIT_FUNCTIONS) --work $(BUILD)/resize/$* $(addprefix --spec ,$(LIB_SPECS)) $*" 2> $(BUILD)/resize/$*.log && \
 	printf 'resize   %-16s %6.1f s, %d candidates\n' $* $$(echo "$$(date +%s.%N) - $$start" | bc) $$(grep -c '^resize ' $(BUILD)/resize/$*.log)
 

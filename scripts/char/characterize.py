@@ -15,13 +15,17 @@
 The index, the thresholds (delay 50 %, slew 20-80 %) and the load index of each drive are read from
 the kit's Liberty (sg13g2_inv_<drive> gives the load index of drive <drive>); the corner's supply and
 temperature from tech/sg13g2/corners/<corner>.spice. One ngspice process measures a whole arc: a 2x2
-probe of the table's corners first (wide windows), then every point with its window and time step
-scaled to the probe's interpolated delay and transition.
+probe of the table's corners first (wide windows), then every point with its window and largest time
+step scaled to the probe's interpolated delay and output edge. A point is kept only when its time step
+was at most 1/STEPS_PER_EDGE of the output edge it measured; otherwise it is run again with the step
+taken from that measurement. (ngspice bounds no step by the kit's OSDI transistors' charges, so the
+step must be bounded by hand: 100 steps over a whole window left the slowest input's delays 6 % off.)
 """
 import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -30,8 +34,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
 from spice import ROOT, deck_setup, num, run_ngspice  # noqa: E402
 
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-STEPS_PER_WINDOW = 100  # time steps per measured edge: delays within 1.7 % of a 0.6 ps-step run
+STEPS_PER_EDGE = 12  # largest time step = output's 0-100 % edge / this
 PROBE_WINDOW = 20e-9
+PROBE_STEPS = 400
 
 
 def fail(msg):
@@ -88,7 +93,7 @@ class Bench:
         self.vdd, ports, self.node = deck_setup(name, netlist, corner, work)
         self.work, self.pin = work, pin
         self.deck = [f"* {name} at {corner}: arc {pin} in state {state}", ".include corner.spice",
-                     ".include cell.spice", f"VDD vdd 0 {self.vdd}", f"VIN {self.node[pin]} 0 PWL(0 0 1 0)",
+                     ".include cell.spice", ".option klu", f"VDD vdd 0 {self.vdd}", f"VIN {self.node[pin]} 0 PWL(0 0 1 0)",
                      f"CLOAD {self.node['Y']} 0 1f"]
         for i, p in enumerate(inputs):
             if p != pin:
@@ -96,8 +101,9 @@ class Bench:
         self.deck.append(f"XDUT {' '.join(self.node[p] for p in ports)} {name}")
         self.control = []
 
-    def point(self, tag, slew, load, window, thresholds):
-        """Input rises at t1 and falls at t2, each edge followed by WINDOW; the 20-80 % slew is SLEW."""
+    def point(self, tag, slew, load, window, step, thresholds):
+        """Input rises at t1 and falls at t2, each edge followed by WINDOW; the 20-80 % slew is SLEW;
+        STEP is the largest time step."""
         vdd, y, a = self.vdd, f"v({self.node['Y']})", f"v({self.node[self.pin]})"
         ramp = full_ramp(slew, thresholds)
         t1 = 10e-12
@@ -108,7 +114,7 @@ class Bench:
         self.control += [
             f"alter CLOAD = {num(load)}",
             f"alter @VIN[pwl] = [ 0 0 {num(t1)} 0 {num(t1 + ramp)} {vdd} {num(t2)} {vdd} {num(t2 + ramp)} 0 ]",
-            f"tran {num(stop / (2 * STEPS_PER_WINDOW))} {num(stop)}",
+            f"tran {num(step)} {num(stop)} 0 {num(step)}",
             f"meas tran cf trig {a} val={mid} rise=1 targ {y} val={mid} fall=1",
             f"meas tran tf trig {y} val={hi} fall=1 targ {y} val={lo} fall=1",
             f"meas tran cr trig {a} val={mid} fall=1 targ {y} val={mid} rise=1",
@@ -134,9 +140,11 @@ class Bench:
         return found
 
 
-def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None):
+def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_points=False):
     """The arc's tables over the index; POINTS, if given, are (slew ns, load pF) pairs measured instead
-    (keyed 'slew_load'), with the windows the full table would give them."""
+    (keyed 'slew_load'), with the windows and steps the full table would give them, or, with
+    PROBE_POINTS, probed at the points themselves (quicker for a point or two; not equal to the table's
+    values in the last digits)."""
     name, inputs, truth, drive = read_cell(cell_dir)
     slews, loads, th = kit_index(drive)
     if points is None:
@@ -144,35 +152,53 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None):
     else:
         grid = [(f"{s}_{c}", s, c) for s, c in points]
     bench = Bench(name, netlist, corner, work, inputs, pin, state)
-    # Probe: the table's four corners with a wide window give each edge's delay plus transition.
+    # Probe: the table's four corners with a wide window give each edge's delay and transition.
     corners = {"lo_lo": (slews[0], loads[0]), "lo_hi": (slews[0], loads[-1]),
                "hi_lo": (slews[-1], loads[0]), "hi_hi": (slews[-1], loads[-1])}
+    if probe_points:
+        corners = {tag: (sl, ld) for tag, sl, ld in grid}
     for tag, (sl, ld) in corners.items():
-        bench.point(tag, sl * 1e-9, ld * 1e-12, PROBE_WINDOW, th)
+        bench.point(tag, sl * 1e-9, ld * 1e-12, PROBE_WINDOW, 2 * PROBE_WINDOW / PROBE_STEPS, th)
     probe = bench.run("probe.cir")
-    if len(probe) != 4:
-        fail(f"CHR-0003: {name} {pin} {state}: the probe measured {len(probe)} of 4 corners; see {work}/probe.cir.log")
-    v = {k: max(m[0] + m[1], m[2] + m[3]) for k, m in probe.items()}
+    if len(probe) != len(corners):
+        fail(f"CHR-0003: {name} {pin} {state}: the probe measured {len(probe)} of {len(corners)} points; "
+             f"see {work}/probe.cir.log")
+    swing = th["slew_upper_threshold_pct_rise"] - th["slew_lower_threshold_pct_rise"]
 
-    def span(slew, load):  # bilinear in slew and load over the probe's delay + transition, larger edge
+    def estimate(slew, load):  # bilinear in slew and load over the probe's cell_fall, fall_transition, ...
         s = (slew - slews[0]) / (slews[-1] - slews[0])
         c = (load - loads[0]) / (loads[-1] - loads[0])
-        return ((1 - s) * (1 - c) * v["lo_lo"] + (1 - s) * c * v["lo_hi"] + s * (1 - c) * v["hi_lo"]
-                + s * c * v["hi_hi"])
+        w = {"lo_lo": (1 - s) * (1 - c), "lo_hi": (1 - s) * c, "hi_lo": s * (1 - c), "hi_hi": s * c}
+        return [sum(w[k] * probe[k][i] for k in w) for i in range(4)]
 
-    result, scale = {}, 3.0
-    for attempt in range(3):
+    def edge(m):  # the faster output edge, 0-100 %
+        return min(m[1], m[3]) / swing
+
+    # Each point starts from the probe's estimate; a missing measurement (window too short) triples
+    # the window, a too coarse step is retaken from the measured edge.
+    result, plan = {}, {}
+    for tag, sl, ld in grid:
+        m = probe[tag] if probe_points else estimate(sl, ld)
+        plan[tag] = [2.0 * max(m[0] + m[1] / swing, m[2] + m[3] / swing), edge(m) / STEPS_PER_EDGE / 1.5]
+    for attempt in range(4):
         todo = [g for g in grid if g[0] not in result]
         if not todo:
             break
         for tag, sl, ld in todo:
-            ramp = full_ramp(sl * 1e-9, th)
-            bench.point(tag, sl * 1e-9, ld * 1e-12, ramp + scale * span(sl, ld) + 20e-12, th)
-        result.update(bench.run(f"points{attempt}.cir"))
-        scale *= 3
+            window, step = plan[tag]
+            bench.point(tag, sl * 1e-9, ld * 1e-12, full_ramp(sl * 1e-9, th) + window + 20e-12, step, th)
+        found = bench.run(f"points{attempt}.cir")
+        for tag, _, _ in todo:
+            if tag not in found:
+                plan[tag][0] *= 3
+            elif plan[tag][1] > edge(found[tag]) / STEPS_PER_EDGE:
+                plan[tag][1] = edge(found[tag]) / STEPS_PER_EDGE / 1.2
+            else:
+                result[tag] = found[tag]
     missing = [g[0] for g in grid if g[0] not in result]
     if missing:
-        fail(f"CHR-0004: {name} {pin} {state}: no measurement at {missing}; see {work}/points*.cir.log")
+        fail(f"CHR-0004: {name} {pin} {state}: no measurement, or none at a fine enough step, at {missing}; "
+             f"see {work}/points*.cir.log")
     vdd = bench.vdd
     table = {}
     for tag, _, ld in grid:
@@ -200,7 +226,10 @@ def measure_cell(cell_dir, netlist, corner, work):
     mid = len(slews) // 2
     for pin, state in first.items():
         bench = Bench(name, netlist, corner, work / pin, inputs, pin, state)
-        bench.point("c", slews[mid] * 1e-9, loads[0] * 1e-12, PROBE_WINDOW / 4, th)
+        # The input's charge is taken while its ramp runs: a step of 1/30 of the ramp puts it within 0.2 %
+        # of a 0.5 ps-step run (50 ps steps lost 1.5-3 %).
+        ramp = full_ramp(slews[mid] * 1e-9, th)
+        bench.point("c", slews[mid] * 1e-9, loads[0] * 1e-12, PROBE_WINDOW / 4, ramp / 30, th)
         m = bench.run("cap.cir").get("c")
         if not m:
             fail(f"CHR-0005: {name}: no input charge measured on {pin}; see {bench.work}/cap.cir.log")
@@ -231,6 +260,14 @@ def write_json(path: Path, data):
     os.replace(tmp, path)
 
 
+def write_cpu_seconds(out: Path):
+    """OUT.cpu: the CPU seconds of this job and its ngspice runs (what a core spends, whatever else the
+    machine was doing), for the characterization time report."""
+    s = resource.getrusage(resource.RUSAGE_SELF)
+    c = resource.getrusage(resource.RUSAGE_CHILDREN)
+    out.with_suffix(".cpu").write_text(f"{s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime:.2f}\n")
+
+
 def main():
     if len(sys.argv) < 3:
         sys.exit(__doc__)
@@ -251,6 +288,7 @@ def main():
             points = [tuple(float(x) for x in p.split(",")) for p in sys.argv[sys.argv.index("--points") + 1:]]
         work = out.with_suffix(".work")
         write_json(out, measure_arc(cell_dir, netlist, corner, pin, state, work, points))
+        write_cpu_seconds(out)
     elif mode == "cell":
         out, arcs = Path(sys.argv[5]), [Path(a) for a in sys.argv[6:]]
         data = measure_cell(cell_dir, netlist, corner, out.with_suffix(".work"))
@@ -259,6 +297,7 @@ def main():
             if a["cell"] != data["cell"] or a["corner"] != corner:
                 fail(f"CHR-0008: arc file of {a['cell']} at {a['corner']} given for {data['cell']} at {corner}")
         write_json(out, data)
+        write_cpu_seconds(out)
     else:
         sys.exit(__doc__)
 

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """The resize loop's evaluator: one candidate of one cell rebuilt from its spec with width factors N and
 P, laid out, written to GDS, extracted by klayout-pex, and every arc measured at tt at one point (the
-middle slew of the index, the middle load of the drive's index). Prints the Measure as JSON.
+middle slew of the index, the middle load of the drive's index), probed at that point alone. Prints the
+Measure as JSON.
 
 usage: evaluate.py --tool TOOL --kit-functions FILE --work DIR [--spec FILE]... CELL N P
 Progress and the tools' logs go to DIR/<candidate>/; stdout carries only the JSON.
@@ -58,7 +59,8 @@ def main():
     point = [(slews[SLEW_INDEX], loads[LOAD_INDEX])]
     tag = f"{point[0][0]}_{point[0][1]}"
     with ProcessPoolExecutor(int(os.environ.get("JOBS", os.cpu_count()))) as pool:
-        jobs = [pool.submit(measure_arc, cell_dir, netlist, "tt", pin, state, out / "arcs" / f"{pin}_{state}", point)
+        jobs = [pool.submit(measure_arc, cell_dir, netlist, "tt", pin, state, out / "arcs" / f"{pin}_{state}", point,
+                            True)
                 for pin, state in sensitizing(inputs, truth)]
         values = [j.result()["points"][tag] for j in jobs]
     geom = json.load(open(cell_dir / f"{a.cell}.geom.json"))

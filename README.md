@@ -41,15 +41,20 @@ What it does now, per cell of `cells/`:
    transitions and the internal energy of each output edge; per cell also the input capacitance of
    each pin (charge on its rise and fall) and the leakage of every input state. One ngspice process
    measures an arc: a probe of the table's four corners first, then every point with a window and
-   time step scaled to it. `fitsize-gates liberty` (`src/views/liberty.*`) writes the Liberty file of
+   largest time step scaled to the probe's estimate of it. ngspice bounds no step by the OSDI
+   transistors' charges, so the step is bounded by hand: a point is kept only if its step was at most
+   1/12 of the output edge it measured, else it is run again (delays within 0.8 % of a run at 1/150;
+   the earlier rule, 100 steps per window, left the slowest input's delays 6 % off). `fitsize-gates liberty` (`src/views/liberty.*`) writes the Liberty file of
    a corner in the kit's style: one timing group per sensitizing state (when, and sdf_cond equal to
    the Verilog model's specify conditions) and a default group, the element-wise worst of the states.
-   `make liberty` (or `make liberty-tt`, `-ss`, `-ff`) runs it: about an hour of 6 cores per corner,
-   so it is an explicit step, like `make golden`, and its output `liberty/*.lib` is committed.
+   `make liberty` (or `make liberty-tt`, `-ss`, `-ff`) runs it: hours of CPU per corner (see
+   `reports/characterization-time.md`, from `make char-time-report`), so it is an explicit step, like
+   `make golden`, and its output `liberty/*.lib` is committed.
 9. **opt** – the resize loop (`src/opt`, `fitsize-gates resize`): from the switch-model sizes it
    scales the pull-down's and the pull-up's widths by factors of 1.25 (from each best: N, P or both up
    or down one step, and N or P two steps, past plateaus where the width in sites does not change), and an evaluator (`scripts/opt/evaluate.py`) rebuilds each candidate from its
-   spec, lays it out, extracts it and measures every arc at tt at one point (middle slew, middle load).
+   spec, lays it out, extracts it and measures every arc at tt at one point (middle slew, middle load;
+   the window and step come from a probe of that point alone, not from the table's four corners).
    A move is kept only where the slowest arc's delay times the area falls, the internal energy does
    not rise and the slowest delay stays no higher than the switch-model start's (the drive the name
    promises: without this, a211oi_2 shrank to 20 sites and 420 ps, a drive-1 cell in all but name); the loop ends when no move is kept. `make resize` runs it for every cell (long) and writes
@@ -94,9 +99,10 @@ part of the library; `tests/cases/bad/` holds the refused specs, each with its e
   for the laid-out ones, and their extracted netlists `NAME.kpex.spice` and `NAME.magic.spice` (with
   the extractors' logs); `build/test-cells/` – test-only cells; `build/layout/` – laid-out test cells.
 - `build/venv/kpex/` – the klayout-pex venv; `build/xcheck/` – the extraction cross-check runs;
-  `build/char/CORNER/CELL/PIN_STATE.arc.json` and `build/char/CORNER/CELL.cell.json` – measurements.
-  An extraction that gives the same netlist leaves the file's date alone (`NAME.kpex.stamp` records
-  the run), so a cell laid out again to the same geometry is not characterized again.
+  `build/char/CORNER/CELL/PIN_STATE.arc.json` and `build/char/CORNER/CELL.cell.json` – measurements,
+  each with its CPU seconds beside it (`.cpu`). An extraction that gives the same netlist leaves the
+  file's date alone (`NAME.kpex.stamp` records the run), so a cell laid out again to the same
+  geometry is not characterized again.
 - `build/ron/` – the R_on bench runs; `build/kit/functions.txt` – kit functions from OpenSTA.
 - `build/test/results/STAGE/ITEM.{result,log}` – one verdict, time and log per check.
 Committed data: `liberty/fitsize_sg13g2_<corner>.lib` (from `make liberty`; corners named like the
@@ -105,7 +111,9 @@ kit's: typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C), `tech/sg13g2/ron.json` 
 seconds of place and route, DRC and LVS), `reports/extraction.md` (`make extraction-report`: Magic
 against klayout-pex per cell, one arc per input and the output net's capacitance),
 `reports/kit-comparison.md` (`make kit-compare`: the benches on kit cells against the kit's Liberty, and
-the re-made kit functions beside the kit's cells) and `reports/area.md` (`make area-report`: each laid-out cell's width and transistors next to the kit's
+the re-made kit functions beside the kit's cells), `reports/characterization-time.md` (`make
+char-time-report` after `make liberty`: CPU seconds per cell and corner), `reports/resize/NAME.md` and
+`cells/resize.json` (`make resize`) and `reports/area.md` (`make area-report`: each laid-out cell's width and transistors next to the kit's
 same-function cell, or what Yosys and ABC build from the kit's cells).
 
 ## Layout of the source
