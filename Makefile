@@ -38,6 +38,9 @@ KIT_GDS = $(KIT)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 DRC := $(KIT)/libs.tech/klayout/tech/drc/run_drc.py
 LVS := $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py
 RESULTS := $(BUILD)/test/results
+# The library LEF: regenerated under build/, committed in lef/ (make lef).
+LEF_LIB := $(BUILD)/lef/fitsize_sg13g2.lef
+LEF_COMMITTED := lef/fitsize_sg13g2.lef
 # Characterization (build/char/) into one committed Liberty file per corner, named like the kit's.
 CHAR := $(BUILD)/char
 LIB_CORNERS := tt ss ff
@@ -79,9 +82,20 @@ cell-%: tool $(KIT_FUNCTIONS) ## generate one cell with its GDS and extracted ne
 	@$(MAKE) --no-print-directory $(CELLS_DIR)/$*/$*.cdl $(CELLS_DIR)/$*/$*.gds $(CELLS_DIR)/$*/$*.kpex.spice \
 	  $(CELLS_DIR)/$*/$*.magic.spice CELLS=$*
 
-.PHONY: cells
+.PHONY: cells lef
 cells: $(foreach c,$(CELLS),$(CELLS_DIR)/$(c)/$(c).cdl) \
-       $(foreach c,$(LIB_LAYOUT_CELLS),$(call gds_of,$(c)) $(call kpex_of,$(c)) $(call magic_of,$(c)))
+       $(foreach c,$(LIB_LAYOUT_CELLS),$(call gds_of,$(c)) $(call kpex_of,$(c)) $(call magic_of,$(c))) $(LEF_LIB)
+
+# The library's LEF from the macros `generate --layout` writes beside each cell's geometry; `make lef`
+# commits it (lef/), and the tests require the regenerated file to equal the committed one.
+$(LEF_LIB): $$(foreach c,$$(LIB_LAYOUT_CELLS),$(CELLS_DIR)/$$(c)/$$(c).geom.json) $(TOOL)
+	@mkdir -p $(@D)
+	@$(TOOL) lef --out $@ $(foreach c,$(sort $(LIB_LAYOUT_CELLS)),$(CELLS_DIR)/$(c)/$(c).lef)
+	@echo "lef: wrote $@"
+
+lef: library ## copy the regenerated library LEF into lef/ (committed)
+	@mkdir -p $(dir $(LEF_COMMITTED)) && cp $(LEF_LIB) $(LEF_COMMITTED)
+	@echo "lef: wrote $(LEF_COMMITTED)"
 
 # One tool run writes a cell's CDL, Verilog, truth table and sizing report together (or none of them).
 $(CELLS_DIR)/%.cdl: $(TOOL) $(LIB_SPECS) $(KIT_FUNCTIONS) $(TECH)/tech.json $(TECH)/ron.json $(RESIZE)
@@ -165,6 +179,7 @@ checks: check-unit check-ron check-bad-specs check-determinism check-kit-duplica
         damage-pin-narrowed \
         damage-lvs-contact damage-lvs-swap damage-xor-copy check-abutment damage-abutment-unmirrored \
         damage-determinism \
+        check-lef-equal damage-lef-changed $(foreach c,$(LIB_LAYOUT_CELLS),check-lef-pins/$(c)) damage-lef-pin-moved \
         $(foreach c,$(LAYOUT_CELLS),$(foreach k,$(SIM_CORNERS),check-pex-$(k)/$(c))) \
         $(foreach k,$(SIM_CORNERS),damage-pex-swap-$(k) damage-pex-cut-$(k)) \
         $(foreach k,$(LIBERTY_CORNERS),check-liberty-read/$(k) $(foreach c,$(CELLS),check-liberty/$(k)/$(c))) \
@@ -266,6 +281,27 @@ damage-pin-narrowed: $(call gds_of,$(DAMAGE_CELL))
 	@$(KLAYOUT_PY) scripts/klayout/damage_gds.py $< $(DG)/pin/$(DAMAGE_CELL).gds narrow-pin A
 	@$(CHECK) --expect-fail PIN-0002 5-damage pin-narrowed -- $(KLAYOUT_PY) scripts/klayout/pin_access.py \
 	  $(DG)/pin/$(DAMAGE_CELL).gds $(RULE_TABLE)
+
+# The LEF: regenerated equal to the committed file, and every cell's pins exactly its GDS pin shapes.
+# Damage: a committed LEF with one value changed must differ; a copy with one pin moved off its shape
+# must fail the pin check.
+.PHONY: check-lef-equal damage-lef-changed damage-lef-pin-moved
+check-lef-equal: $(LEF_LIB)
+	@$(CHECK) 11-lef regenerated-equals-committed -- diff -u $(LEF_COMMITTED) $<
+
+damage-lef-changed: $(LEF_LIB)
+	@mkdir -p $(W)/damage-lef
+	@sed '0,/ANTENNAGATEAREA [0-9]/s//&1/' $(LEF_COMMITTED) > $(W)/damage-lef/changed.lef
+	@$(CHECK) --expect-fail ANTENNAGATEAREA 5-damage lef-value-changed -- diff -u $(W)/damage-lef/changed.lef $<
+
+check-lef-pins/%: $$(call gds_of,$$*) $(LEF_LIB)
+	@$(CHECK) 11-lef pins-$* -- $(KLAYOUT_PY) scripts/klayout/lef_pins.py $(LEF_LIB) $< $(TECH)/row.json
+
+damage-lef-pin-moved: $(call gds_of,fsg_a211oi_1) $(LEF_LIB)
+	@mkdir -p $(W)/damage-lef
+	@scripts/test/damage_lef.py $(LEF_LIB) $(W)/damage-lef/moved.lef fsg_a211oi_1 A1 0.48
+	@$(CHECK) --expect-fail LEF-0005 5-damage lef-pin-moved -- $(KLAYOUT_PY) scripts/klayout/lef_pins.py \
+	  $(W)/damage-lef/moved.lef $< $(TECH)/row.json
 
 # Damage: the kit's inv_1 copied under one of our names must be found equal.
 damage-xor-copy:

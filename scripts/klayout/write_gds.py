@@ -1,7 +1,7 @@
 """Writes a cell's GDS from the geometry the tool generated (NAME.geom.json) through klayout.db.
-Metal1 and Metal2 of each net are closed (grown and shrunk by half the layer's spacing) so that pieces
-of one net closer than the spacing rule merge instead of leaving a notch; pin nets get their Metal1 on the pin
-layer and a label on the text layer, as the kit's cells do.
+Metal1 and Metal2 of each net are written merged (the tool has closed each net's metal, and the LEF
+holds the same shapes); pin nets get their Metal1 on the pin layer and a label on the text layer, as the
+kit's cells do.
 usage: python3 write_gds.py NAME.geom.json NAME.gds"""
 import json
 import os
@@ -11,7 +11,6 @@ import klayout.db as db
 
 geom_path, gds_path = sys.argv[1], sys.argv[2]
 g = json.load(open(geom_path))
-space = {"Metal1": g["metal1_space"], "Metal2": g["metal2_space"]}
 layout = db.Layout()
 layout.dbu = 0.001
 cell = layout.create_cell(g["cell"])
@@ -20,15 +19,14 @@ index = {name: layout.layer(ld[0], ld[1]) for name, ld in g["layers"].items()}
 metal = {}  # (layer, net) -> Region
 for layer, net, x1, y1, x2, y2 in g["shapes"]:
     box = db.Box(x1, y1, x2, y2)
-    if layer in space:
+    if layer in ("Metal1", "Metal2"):
         metal.setdefault((layer, net), db.Region()).insert(box)
     else:
         cell.shapes(index[layer]).insert(box)
 
 labels = {text for text, _, _ in g["labels"]}
 for layer, net in sorted(metal):
-    half = space[layer] // 2
-    region = metal[(layer, net)].merged().sized(half, 5).sized(-half, 5)
+    region = metal[(layer, net)].merged()
     cell.shapes(index[layer]).insert(region)
     if layer == "Metal1" and net in labels:
         cell.shapes(index["Metal1.pin"]).insert(region)

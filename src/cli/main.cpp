@@ -17,6 +17,7 @@
 #include "logic/spec.hpp"
 #include "opt/resize.hpp"
 #include "sizing/sizer.hpp"
+#include "views/lef.hpp"
 #include "views/liberty.hpp"
 #include "views/views.hpp"
 
@@ -102,8 +103,11 @@ int generate(const po::variables_map& vm) {
       files[base + ".v"] = views::verilog(name, spec);
       files[base + ".truth"] = views::truthTable(spec.truth);
       files[base + ".sizing"] = sizingReport(s, tech, ron, ref, drive, factors);
-      if (vm.count("layout"))
-        files[base + ".geom.json"] = layout::toJson(layout::build(s.netlist, tech, placers), tech);
+      if (vm.count("layout")) {
+        const layout::CellLayout l = layout::build(s.netlist, tech, placers);
+        files[base + ".geom.json"] = layout::toJson(l, tech);
+        files[base + ".lef"] = views::lefMacro(l, s.netlist, tech.gateLengthUm);
+      }
     }
   for (const std::string& name : wanted)
     if (!found.count(name)) throw Error("CLI-0002", "no spec defines cell " + name);
@@ -143,7 +147,7 @@ int liberty(const po::variables_map& vm) {
   const auto specs = logic::readSpecs(vm["spec"].as<std::vector<std::string>>());
   const std::string corner = vm["corner"].as<std::string>(), layoutDir = vm["layout-dir"].as<std::string>();
   std::vector<views::LibertyCell> cells;
-  for (const std::string& path : vm["measured"].as<std::vector<std::string>>()) {
+  for (const std::string& path : vm["files"].as<std::vector<std::string>>()) {
     views::MeasuredCell m = views::readMeasuredCell(path);
     const logic::CellSpec* spec = nullptr;
     for (const logic::CellSpec& s : specs)
@@ -193,6 +197,19 @@ int resize(const po::variables_map& vm) {
   return 0;
 }
 
+int lef(const po::variables_map& vm) {
+  std::vector<std::string> macros;
+  for (const std::string& path : vm["files"].as<std::vector<std::string>>()) {
+    std::ifstream in(path);
+    if (!in) throw Error("CLI-0004", "cannot read " + path);
+    std::stringstream text;
+    text << in.rdbuf();
+    macros.push_back(text.str());
+  }
+  writeAll({{vm["out"].as<std::string>(), views::lefLibrary(macros)}});
+  return 0;
+}
+
 int ronFit(const po::variables_map& vm) {
   const Tech tech = loadTech(vm["tech"].as<std::string>());
   sizing::RonTable table;
@@ -214,10 +231,11 @@ int main(int argc, char** argv) {
       "usage: fitsize-gates COMMAND [options]\n"
       "commands:\n"
       "  generate  size every cell of the specs and write CDL, Verilog, truth table and sizing report\n"
-      "            (with --layout also its placed and routed geometry)\n"
+      "            (with --layout also its placed and routed geometry and its LEF macro)\n"
       "  list      print the cell names the specs define (checked against the kit with --kit-functions)\n"
       "  ron-fit   fit R_on (eq. 4.3) from the bench's DC points and write the R_on table\n"
       "  liberty   write one corner's Liberty file from the cells' measurements (scripts/char)\n"
+      "  lef       write the library's LEF from the cells' macros (generate --layout writes NAME.lef)\n"
       "  resize    the resize loop of one cell: descend over the networks' width factors with an evaluator\n"
       "options");
   opts.add_options()("help,h", "this help")                                          //
@@ -225,7 +243,7 @@ int main(int argc, char** argv) {
       ("spec", po::value<std::vector<std::string>>(), "cell spec file (repeatable)")            //
       ("kit-functions", po::value<std::string>(), "kit function list; cells equal to a kit cell are rejected")  //
       ("cell", po::value<std::vector<std::string>>(), "generate only this cell (repeatable)")  //
-      ("layout", "also place and route the cell and write its geometry (NAME.geom.json)")      //
+      ("layout", "also place and route the cell and write its geometry (NAME.geom.json) and LEF macro")      //
       ("kit-match", "list: after each cell, the kit cells of the same function at any drive")  //
       ("points", po::value<std::vector<std::string>>(), "CORNER=FILE of R_on bench output (repeatable)")  //
       ("resize", po::value<std::string>(), "generate: the resize loop's width factors per cell (JSON)")  //
@@ -235,14 +253,15 @@ int main(int argc, char** argv) {
       ("corner", po::value<std::string>(), "liberty: the corner measured (tt, ss, ff)")  //
       ("library", po::value<std::string>(), "liberty: the library's name")  //
       ("layout-dir", po::value<std::string>(), "liberty: folder of the cells' NAME/NAME.geom.json (areas)")  //
-      ("measured", po::value<std::vector<std::string>>(), "liberty: a cell's measurement (positional, repeatable)")  //
+      ("files", po::value<std::vector<std::string>>(),
+       "liberty: a cell's measurement; lef: a cell's macro, NAME.lef (positional, repeatable)")  //
       ("out", po::value<std::string>(), "output folder (generate) or file (ron-fit, liberty)");
   po::options_description hidden;
   hidden.add_options()("command", po::value<std::string>());
   po::options_description all;
   all.add(opts).add(hidden);
   po::positional_options_description positional;
-  positional.add("command", 1).add("measured", -1);
+  positional.add("command", 1).add("files", -1);
   try {
     po::variables_map vm;
     po::store(po::command_line_parser(argc, argv).options(all).positional(positional).run(), vm);
@@ -260,7 +279,8 @@ int main(int argc, char** argv) {
     if (cmd == "list") return require({"spec"}), list(vm);
     if (cmd == "ron-fit") return require({"points", "out"}), ronFit(vm);
     if (cmd == "resize") return require({"cell", "evaluator", "out"}), resize(vm);
-    if (cmd == "liberty") return require({"spec", "corner", "library", "layout-dir", "measured", "out"}), liberty(vm);
+    if (cmd == "liberty") return require({"spec", "corner", "library", "layout-dir", "files", "out"}), liberty(vm);
+    if (cmd == "lef") return require({"files", "out"}), lef(vm);
     throw Error("CLI-0005", "unknown command " + cmd);
   } catch (const Error& e) {
     std::cerr << "error: " << e.what() << "\n";

@@ -1,6 +1,7 @@
 #include "layout/layout.hpp"
 
 #include <algorithm>
+#include <boost/polygon/polygon.hpp>
 #include <cmath>
 #include <fstream>
 #include <numeric>
@@ -27,6 +28,38 @@ constexpr size_t kMaxWiderPlacements = 3;   // placements retried a pitch wider 
 constexpr size_t kMaxWiderPinChoices = 24;  // ... with this many pin-slot combinations per empty column
 
 int64_t nm(double um) { return std::llround(um * 1000); }
+
+namespace gtl = boost::polygon;
+using Region = gtl::polygon_90_set_data<int64_t>;
+using namespace gtl::operators;
+
+Region regionOf(const std::vector<Shape>& shapes, const std::string& layer, const std::string* net = nullptr) {
+  Region r;
+  for (const Shape& s : shapes)
+    if (s.layer == layer && (!net || s.net == *net)) r.insert(gtl::rectangle_data<int64_t>(s.x1, s.y1, s.x2, s.y2));
+  return r;
+}
+
+// Each net's metal closed (grown and shrunk by half the layer's spacing): pieces of one net closer than
+// the spacing rule merge instead of leaving a notch. The GDS and the LEF are written from these shapes.
+void closeMetal(std::vector<Shape>& shapes, const std::map<std::string, int64_t>& spaceByLayer) {
+  std::map<std::pair<std::string, std::string>, Region> byNet;
+  std::vector<Shape> others;
+  for (const Shape& s : shapes) {
+    if (spaceByLayer.count(s.layer)) byNet[{s.layer, s.net}].insert(gtl::rectangle_data<int64_t>(s.x1, s.y1, s.x2, s.y2));
+    else others.push_back(s);
+  }
+  for (auto& [key, region] : byNet) {
+    const int64_t half = spaceByLayer.at(key.first) / 2;
+    gtl::bloat(region, half);
+    gtl::shrink(region, half);
+    std::vector<gtl::rectangle_data<int64_t>> rects;
+    region.get_rectangles(rects);
+    for (const auto& r : rects)
+      others.push_back({key.first, key.second, gtl::xl(r), gtl::yl(r), gtl::xh(r), gtl::yh(r)});
+  }
+  shapes = std::move(others);
+}
 
 // The row template in nm, with the rule values that shape a cell.
 struct Template {
@@ -385,6 +418,21 @@ CellLayout finish(const logic::Netlist& n, const Template& t, const Attempt& a, 
     if (net == n.output || std::count(n.inputs.begin(), n.inputs.end(), net))
       l.labels.push_back({net, a.xs[node.k], a.ys[node.j]});
   rowTemplate(l, t);
+  closeMetal(l.shapes, {{"Metal1", t.m1Space}, {"Metal2", t.m2.spacing}});
+  // Source and drain areas per net: the pieces of device diffusion outside the gates, each named by
+  // the node of a slot it holds.
+  Region sd = regionOf(a.shapes, "Activ") - regionOf(a.shapes, "GatPoly");
+  std::vector<gtl::polygon_90_data<int64_t>> pieces;
+  sd.get_polygons(pieces);
+  auto nodeOf = [&](const gtl::polygon_90_data<int64_t>& piece) -> std::string {
+    for (int r : {kN, kP}) {
+      const int64_t y = r == kN ? t.nBottom + t.activExt : t.pTop - t.activExt;
+      for (size_t k = 0; k < a.pl.slot[r].size(); ++k)
+        if (!a.pl.slot[r][k].empty() && gtl::contains(piece, gtl::point_data<int64_t>(a.xs[k], y))) return a.pl.slot[r][k];
+    }
+    return "";
+  };
+  for (const auto& piece : pieces) l.diffusionArea[nodeOf(piece)] += gtl::area(piece);
   return l;
 }
 
@@ -484,9 +532,6 @@ std::string toJson(const CellLayout& l, const Tech& tech) {
   j["placer"] = l.placer;
   j["metal2_nets"] = l.metal2Nets;
   j["layers"] = row.at("layers");
-  // Pieces of one net closer than the spacing merge.
-  j["metal1_space"] = std::llround(tech.rule("M1_b") * 1000);
-  j["metal2_space"] = std::llround(tech.rule("Mn_b") * 1000);
   j["shapes"] = nlohmann::json::array();
   for (const Shape& s : l.shapes) j["shapes"].push_back({s.layer, s.net, s.x1, s.y1, s.x2, s.y2});
   j["labels"] = nlohmann::json::array();

@@ -3,6 +3,7 @@
 // router's wires. Written as JSON of rectangles and labels for scripts/klayout/write_gds.py.
 #pragma once
 #include <cstdint>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -31,6 +32,7 @@ struct CellLayout {
   std::vector<std::string> metal2Nets;  // nets the router had to take over Metal2
   std::vector<Shape> shapes;
   std::vector<Label> labels;  // pin names on Metal1.text
+  std::map<std::string, int64_t> diffusionArea;  // nm2 of source and drain diffusion per net
 };
 
 // Places with each of `placers` and routes the narrowest candidates of all first, so that the layout

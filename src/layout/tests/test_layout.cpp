@@ -1,3 +1,5 @@
+#include <algorithm>
+#include <boost/polygon/polygon.hpp>
 #include <catch2/catch_test_macros.hpp>
 #include <cmath>
 #include <map>
@@ -107,4 +109,34 @@ TEST_CASE("a width step between fingers of unequal width keeps Act.c and Gat.d")
       }
     }
   CHECK(steps > 0);
+}
+
+TEST_CASE("each net's metal is closed: no gap between two of its shapes is narrower than the spacing rule") {
+  const Built b("a211oi drives 1 : Y = !((A1 & A2) | B1 | C1)");
+  const int64_t space = std::llround(b.tech.rule("M1_b") * 1000);
+  for (const auto& x : b.cell.shapes)
+    for (const auto& y : b.cell.shapes) {
+      if (x.layer != "Metal1" || y.layer != "Metal1" || x.net != y.net) continue;
+      const int64_t dx = std::max({int64_t{0}, y.x1 - x.x2, x.x1 - y.x2});
+      const int64_t dy = std::max({int64_t{0}, y.y1 - x.y2, x.y1 - y.y2});
+      INFO(x.net);
+      if (dx > 0 || dy > 0) CHECK((dx >= space || dy >= space));
+    }
+}
+
+TEST_CASE("source and drain diffusion is assigned to its nodes, all of it") {
+  const Built b("nand2 drives 1 : Y = !(A & B)");
+  std::set<std::string> nodes;
+  int64_t assigned = 0;
+  for (const auto& [net, area] : b.cell.diffusionArea) nodes.insert(net), assigned += area;
+  CHECK(nodes == std::set<std::string>{"VDD", "VSS", "Y", "net1"});
+  // All device diffusion (the taps are not devices) less the gates.
+  namespace gtl = boost::polygon;
+  using namespace gtl::operators;
+  gtl::polygon_90_set_data<int64_t> activ, gates;
+  for (const auto& s : b.cell.shapes) {
+    if (s.layer == "Activ" && s.net.empty()) activ.insert(gtl::rectangle_data<int64_t>(s.x1, s.y1, s.x2, s.y2));
+    if (s.layer == "GatPoly") gates.insert(gtl::rectangle_data<int64_t>(s.x1, s.y1, s.x2, s.y2));
+  }
+  CHECK(assigned == static_cast<int64_t>(gtl::area(activ - gates)));
 }

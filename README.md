@@ -27,8 +27,15 @@ What it does now, per cell of `cells/`:
    Via1, and the nets that took Metal2 are reported per cell (`metal2_nets` in `NAME.geom.json`,
    `reports/layout.md`).
 6. **layout** – the row template of `tech/sg13g2/row.json` (measured on the kit's cells) with rule values
-   read by rule ID from the kit's table; geometry is written as `NAME.geom.json` and turned into GDS by
-   `scripts/klayout/write_gds.py` (klayout.db).
+   read by rule ID from the kit's table; each net's metal is closed (grown and shrunk by half the
+   spacing rule, with Boost.Polygon) so that pieces of one net closer than the rule merge; geometry is
+   written as `NAME.geom.json` and turned into GDS by `scripts/klayout/write_gds.py` (klayout.db). From
+   the same shapes the tool writes the cell's LEF macro (`src/views/lef.*`, in the kit's style): SIZE in
+   sites, SITE CoreSite, SYMMETRY X Y, each pin's Metal1 exactly as the GDS draws it, VDD/VSS as
+   POWER/GROUND with SHAPE ABUTMENT, inner nets' Metal1 and any Metal2 as OBS, ANTENNAGATEAREA (the width
+   times the length of every gate an input drives) and ANTENNADIFFAREA (the output's source and drain
+   diffusion in the layout). `fitsize-gates lef` gathers the macros into `build/lef/fitsize_sg13g2.lef`;
+   `make lef` commits it as `lef/fitsize_sg13g2.lef` (it defines no SITE: CoreSite is the kit's LEF's).
 7. **extraction** – every GDS is extracted with parasitics by klayout-pex (2.5D engine, RC; the main
    route: `NAME.kpex.spice`) and by Magic (RC with `extresist`; the cross-check: `NAME.magic.spice`),
    through `scripts/pex/extract.py`. klayout-pex is given no schematic, so what it extracts is the layout
@@ -64,8 +71,8 @@ What it does now, per cell of `cells/`:
 
 Every cell is laid out and extracted: `make` places, routes and extracts each one, and `make test`
 proves each alone (DRC, LVS, XOR against the kit, function after extraction) and all of them abutted. A
-cell that does not route fails with LAY-0001 naming its unrouted nets and writes nothing. Liberty, LEF and
-the routed-block proof are the open issues that follow.
+cell that does not route fails with LAY-0001 naming its unrouted nets and writes nothing. The routed-block
+proof is the open issue that follows.
 
 ## The two commands
     make          # installs missing Debian packages, builds the tool, generates the library into build/cells/
@@ -73,7 +80,7 @@ the routed-block proof are the open issues that follow.
 
 `.ci/run` calls `make test`. Quick targets: `make unit` (unit tests of every stage), `make cell-NAME`
 (one cell, e.g. `make cell-fsg_a211oi_1`), `make ron` (re-measure R_on into `tech/sg13g2/ron.json`;
-`make golden` does the same on purpose), `make liberty` (characterize every cell at tt, ss and ff into
+`make golden` does the same on purpose), `make lef` (the regenerated library LEF into `lef/`), `make liberty` (characterize every cell at tt, ss and ff into
 `liberty/`), `make resize` (the resize loop of every cell), `make kit-compare`, `make area-report`,
 `make extraction-report`, `make help`.
 
@@ -106,7 +113,8 @@ part of the library; `tests/cases/bad/` holds the refused specs, each with its e
 - `build/ron/` – the R_on bench runs; `build/kit/functions.txt` – kit functions from OpenSTA.
 - `build/test/results/STAGE/ITEM.{result,log}` – one verdict, time and log per check.
 Committed data: `liberty/fitsize_sg13g2_<corner>.lib` (from `make liberty`; corners named like the
-kit's: typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C), `tech/sg13g2/ron.json` (the R_on fit; the tests regenerate it and require equality) and
+kit's: typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C), `tech/sg13g2/ron.json` (the R_on fit; the tests regenerate it and require equality),
+`lef/fitsize_sg13g2.lef` (from `make lef`; the tests regenerate it and require equality) and
 `reports/layout.md` (`make layout-report` after `make test`: per laid-out cell the nets on Metal2 and the
 seconds of place and route, DRC and LVS), `reports/extraction.md` (`make extraction-report`: Magic
 against klayout-pex per cell, one arc per input and the output net's capacitance),
@@ -120,12 +128,13 @@ same-function cell, or what Yosys and ABC build from the kit's cells).
 - `src/logic`, `src/sizing`, `src/views`, `src/place`, `src/route`, `src/layout`, `src/opt` – one library per
   stage, each with unit tests in `tests/`
   (Catch2); `src/common` – errors with numbered IDs, tech data, all-or-nothing file writing;
-  `src/cli` – the thin `fitsize-gates` command (`generate`, `list`, `ron-fit`, `liberty`, `resize`).
+  `src/cli` – the thin `fitsize-gates` command (`generate`, `list`, `ron-fit`, `liberty`, `lef`, `resize`).
 - `tech/sg13g2/` – kit paths, device names, rule IDs (values read from the kit's rule table), corners
   (`corners/*.spice`) and the R_on fit.
 - `scripts/spice/ron.cir` – the R_on bench; `scripts/test/` – the check runner, the function checks
   (Icarus Verilog and ngspice over every vector) and the damage helpers; `scripts/klayout/` – GDS
-  writer, DRC and LVS verdicts, XOR against the kit, abutment array, layout damage; `scripts/pex/` –
+  writer, DRC and LVS verdicts, XOR against the kit, abutment array, LEF pins against the GDS, layout
+  damage; `scripts/pex/` –
   extraction and the Magic cross-check, `scripts/magic/extract.tcl` – Magic's extraction script;
   `scripts/lib/spice.py` – the ngspice bench set-up every check shares; `scripts/char/` –
   characterization, the Liberty checks and their damage helper; `scripts/sta/read_liberty.tcl`.
@@ -145,6 +154,11 @@ kit's inv_1, nand2_1, fill_1 and decap_4) stands side by side once, odd rows mir
 Metal1 bar 0.10 um from a pin (DRC, M1.b), the only contact of a gate pin removed (LVS), the AOI21-style
 cell's CDL with A and C swapped (LVS), a pin narrowed by 25 nm a side (pin access), the kit's inv_1 copied under our name (XOR), and an array (two of
 our cells with the kit's four) with no row mirrored (DRC).
+The LEF: regenerated equal to the committed file; per library cell (`scripts/klayout/lef_pins.py`) the
+macro's SIZE is the GDS boundary, every PIN is exactly the GDS pin shapes it covers (whole) and holds
+its label, the PINs together are all the GDS pin shapes and the Metal1 OBS is the rest of the cell's
+Metal1. Caught: a committed LEF with one antenna value changed (equality) and a copy with one pin moved
+by a site (LEF-0005).
 After extraction, per laid-out cell at tt and ss: ngspice runs a transient over the klayout-pex netlist
 in which every input vector is applied, each one after a vector with the opposite output (one input
 toggle away where the function allows); Icarus runs the Verilog model over the same sequence, and the
