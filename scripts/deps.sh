@@ -2,7 +2,7 @@
 # Installs what the build needs from Debian's packages, only where missing, and checks that the EDA
 # tools the machine ships are on PATH. Idempotent: a second run installs nothing.
 set -euo pipefail
-packages=(cmake g++ make python3 libboost-program-options-dev libboost-graph-dev nlohmann-json3-dev
+packages=(cmake g++ make python3 libboost-dev libboost-program-options-dev libboost-graph-dev nlohmann-json3-dev
           libeigen3-dev catch2)
 missing=()
 for p in "${packages[@]}"; do

@@ -174,7 +174,8 @@ simulation must land within 10 % of OpenSTA's interpolation of the table. Caught
 cell's fall delays halved, and a Liberty file cut short.
 
 ## Packages
-Debian: cmake, g++, libboost-program-options-dev, libboost-graph-dev, nlohmann-json3-dev,
+Debian: cmake, g++, libboost-dev (Boost.Polygon, header-only: the
+layout closes each net's metal with it), libboost-program-options-dev, libboost-graph-dev, nlohmann-json3-dev,
 libeigen3-dev (nodal analysis for the worst-case resistance), catch2 – installed by `make` when missing
 (`scripts/deps.sh`). From the machine: ngspice with the kit's OSDI models, Icarus Verilog, OpenSTA
 (`sta`), KLayout's Python module through `$PYTHON_EXE` (GDS, the kit's DRC and LVS decks), Yosys with ABC
