@@ -51,7 +51,10 @@ What it does now, per cell of `cells/`:
    largest time step scaled to the probe's estimate of it. ngspice bounds no step by the OSDI
    transistors' charges, so the step is bounded by hand: a point is kept only if its step was at most
    1/12 of the output edge it measured, else it is run again (delays within 0.8 % of a run at 1/150;
-   the earlier rule, 100 steps per window, left the slowest input's delays 6 % off). `fitsize-gates liberty` (`src/views/liberty.*`) writes the Liberty file of
+   the earlier rule, 100 steps per window, left the slowest input's delays 6 % off). Most of a time
+   step goes to the extracted RC network (the CDL alone runs 5 times faster), so the benches solve with
+   KLU (`.option klu`): the same values to the last printed digit on a 49-point arc, 1.5 times faster.
+   `fitsize-gates liberty` (`src/views/liberty.*`) writes the Liberty file of
    a corner in the kit's style: one timing group per sensitizing state (when, and sdf_cond equal to
    the Verilog model's specify conditions) and a default group, the element-wise worst of the states.
    `make liberty` (or `make liberty-tt`, `-ss`, `-ff`) runs it: hours of CPU per corner (see
