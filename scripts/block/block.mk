@@ -1,0 +1,122 @@
+# The routed block (issue 5, part 2): every library cell at least once in a block placed and routed by
+# OpenROAD-flow-scripts (platform ihp-sg13g2) with our LEF, Liberty and GDS, then the kit's DRC
+# (--no_density) and LVS (deep) on the merged GDS and OpenSTA on the routed netlist.
+# Include it in the main Makefile (`include scripts/block/block.mk`, after its variables) or run
+# `make -f Makefile -f scripts/block/block.mk TARGET`. Targets:
+#   block      the flow to the final merged GDS (build/block/flow/results/ihp-sg13g2/fsg_block/base/)
+#   block-drc  the kit's run_drc.py --no_density on it, verdict from drc_verdict.py
+#   block-lvs  the kit's run_lvs.py --run_mode=deep against the routed netlist's CDL (OpenROAD's
+#              write_cdl with the kit's CDL and our cells'), verdict from lvs_verdict.py
+#   block-sta  OpenSTA: the kit's Liberty and ours, the routed netlist, SDC and SPEF; worst slack
+#   block-test the three checks (after block)
+# Each check writes its verdict through $(CHECK) under $(RESULTS)/8-block/.
+ifeq ($(BLOCK_MK_LOADED),)
+BLOCK_MK_LOADED := 1
+BLOCK_MK := $(lastword $(MAKEFILE_LIST))
+# Recursive calls read the same makefiles (this one included once, see the guard above).
+BLOCK_SUBMAKE = $(MAKE) --no-print-directory $(foreach f,$(filter-out $(BLOCK_MK),$(MAKEFILE_LIST)) $(BLOCK_MK),-f $(f))
+
+# Cores for the flow and the kit's decks (the CI machine's budget), and the CPUs they are pinned to.
+BLOCK_CORES ?= 2
+BLOCK_CPUS ?= 0-$(shell echo $$(($(BLOCK_CORES) - 1)))
+BLOCK_TASKSET := taskset -c $(BLOCK_CPUS)
+BLOCK := $(BUILD)/block
+BLOCK_TOP := fsg_block
+BLOCK_V := $(BLOCK)/$(BLOCK_TOP).v
+BLOCK_CELLS := $(BLOCK)/cells.txt
+BLOCK_LIBRARY := $(BLOCK)/library.txt
+# Diagnosis only: cells left out of the block (e.g. BLOCK_EXCLUDE="fsg_o21ai_2"), so that the rest
+# of the library can be routed and checked; block-cells then fails, as the block no longer holds
+# every library cell.
+BLOCK_EXCLUDE ?=
+BLOCK_SDC := scripts/block/$(BLOCK_TOP).sdc
+BLOCK_CONFIG := tests/cases/block/config.mk
+BLOCK_WORK := $(CURDIR)/$(BLOCK)/flow
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/$(BLOCK_TOP)/base
+BLOCK_GDS_FINAL := $(BLOCK_RESULTS)/6_final.gds
+BLOCK_CDL := $(BLOCK)/$(BLOCK_TOP).cdl
+# Our Liberty: every committed corner (typ always; slow and fast when they exist).
+BLOCK_TYP_LIB := $(wildcard $(LIBERTY_DIR)/fitsize_sg13g2_typ_*.lib)
+BLOCK_SLOW_LIB := $(wildcard $(LIBERTY_DIR)/fitsize_sg13g2_slow_*.lib)
+BLOCK_FAST_LIB := $(wildcard $(LIBERTY_DIR)/fitsize_sg13g2_fast_*.lib)
+KIT_CDL := $(KIT)/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
+BLOCK_CELL_GDS = $(foreach c,$(sort $(CELLS)),$(CURDIR)/$(CELLS_DIR)/$(c)/$(c).gds)
+BLOCK_CELL_CDL = $(foreach c,$(sort $(CELLS)),$(CELLS_DIR)/$(c)/$(c).cdl)
+list_cells = $$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))
+
+# The flow in its own environment: nothing of this make's command line or jobserver leaks into it.
+BLOCK_FLOW = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL PDK=ihp-sg13g2 TMPDIR=/tmp \
+	BLOCK_VERILOG=$(CURDIR)/$(BLOCK_V) BLOCK_SDC=$(CURDIR)/$(BLOCK_SDC) BLOCK_LEF=$(CURDIR)/$(LEF_LIB) \
+	BLOCK_TYP_LIB="$(abspath $(BLOCK_TYP_LIB))" BLOCK_SLOW_LIB="$(abspath $(BLOCK_SLOW_LIB))" \
+	BLOCK_FAST_LIB="$(abspath $(BLOCK_FAST_LIB))" BLOCK_GDS="$(BLOCK_CELL_GDS)" \
+	BLOCK_SCRIPTS=$(CURDIR)/scripts/block \
+	$(BLOCK_TASKSET) $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/$(BLOCK_CONFIG) WORK_HOME=$(BLOCK_WORK) NUM_CORES=$(BLOCK_CORES)
+
+.PHONY: block block-flow block-drc block-lvs block-sta block-cells block-test block-clean FORCE
+block: tool $(KIT_FUNCTIONS) ## place and route the block of every library cell (ORFS) to its final GDS
+	@$(BLOCK_SUBMAKE) -j$(BLOCK_CORES) block-inputs CELLS="$(list_cells)"
+	@$(BLOCK_SUBMAKE) block-flow CELLS="$(list_cells)"
+
+.PHONY: block-inputs
+block-inputs: $(LEF_LIB) $$(foreach c,$$(CELLS),$(CELLS_DIR)/$$(c)/$$(c).gds $(CELLS_DIR)/$$(c)/$$(c).cdl)
+
+# The netlist is written again when the exclusion list changes (its value is kept beside it).
+$(BLOCK)/exclude.txt: FORCE
+	@mkdir -p $(BLOCK)
+	@echo "$(strip $(BLOCK_EXCLUDE))" | cmp -s - $@ || echo "$(strip $(BLOCK_EXCLUDE))" > $@
+
+$(BLOCK_V) $(BLOCK_CELLS) $(BLOCK_LIBRARY) &: $(LEF_LIB) scripts/block/gen_block.py $(BLOCK)/exclude.txt
+	@python3 scripts/block/gen_block.py --lef $(LEF_LIB) --top $(BLOCK_TOP) --out $(BLOCK_V) \
+	  --cells-out $(BLOCK_CELLS) --library-out $(BLOCK_LIBRARY) --exclude "$$(cat $(BLOCK)/exclude.txt)"
+
+# The flow runs while any input is newer than the final GDS (its own Makefile then decides what to
+# redo); the seconds go to build/block/flow.seconds.
+block-flow: $(BLOCK_V) $(BLOCK_CELLS) $(BLOCK_LIBRARY)
+	@test -n "$(BLOCK_TYP_LIB)" || { echo "BLK-0020: no typical Liberty in $(LIBERTY_DIR)/"; false; }
+	@start=$$(date +%s.%N); \
+	$(BLOCK_FLOW) > $(BLOCK)/flow.log 2>&1 || { tail -n 30 $(BLOCK)/flow.log; echo "BLK-0021: the flow failed, see $(BLOCK)/flow.log"; exit 1; }; \
+	echo "$$(date +%s.%N) - $$start" | bc > $(BLOCK)/flow.seconds; \
+	printf 'block    flow to %s: %.0f s\n' $(BLOCK_GDS_FINAL) $$(cat $(BLOCK)/flow.seconds)
+
+block-clean: ## remove the block's flow results
+	rm -rf $(BLOCK)
+
+# The routed netlist's CDL: write_cdl over the final database (it reads the masters' pin order from
+# the kit's CDL and ours but writes the top subcircuit alone), followed by the masters' subcircuits, as
+# the flow's own `make lvs` does (6_final_concat.cdl).
+$(BLOCK_CDL): $(BLOCK_RESULTS)/6_final.odb $$(BLOCK_CELL_CDL) scripts/block/write_cdl.tcl
+	@ODB=$(BLOCK_RESULTS)/6_final.odb MASTERS="$(KIT_CDL) $(BLOCK_CELL_CDL)" OUT=$(BLOCK)/top.cdl \
+	  openroad -no_init -no_splash -exit scripts/block/write_cdl.tcl > $(BLOCK)/write_cdl.log 2>&1 || \
+	  { cat $(BLOCK)/write_cdl.log; false; }
+	@cat $(BLOCK)/top.cdl $(KIT_CDL) $(BLOCK_CELL_CDL) > $@
+
+# The kit's DRC on the merged GDS, every rule but density (never --disable_extra_rules); verdict from
+# the report database.
+block-drc: ## the kit's DRC (--no_density) of the block's final GDS
+	@rm -rf $(BLOCK)/drc
+	@$(CHECK) 8-block drc -- bash -c '$(BLOCK_TASKSET) $(KLAYOUT_PY) $(DRC) --path=$(BLOCK_GDS_FINAL) --topcell=$(BLOCK_TOP) \
+	  --run_dir=$(BLOCK)/drc --no_density --mp=$(BLOCK_CORES) --density_thr=$(BLOCK_CORES) > /dev/null; \
+	  $(KLAYOUT_PY) scripts/klayout/drc_verdict.py $(BLOCK)/drc'
+
+# The kit's LVS (deep: the hierarchy of cells kept) of the merged GDS against the routed netlist.
+block-lvs: ## the kit's LVS (deep) of the block's final GDS against its routed netlist
+	@$(BLOCK_SUBMAKE) $(BLOCK_CDL) CELLS="$(list_cells)"
+	@rm -rf $(BLOCK)/lvs
+	@$(CHECK) 8-block lvs -- bash -c '$(BLOCK_TASKSET) $(KLAYOUT_PY) $(LVS) --layout=$(BLOCK_GDS_FINAL) --netlist=$(BLOCK_CDL) \
+	  --topcell=$(BLOCK_TOP) --run_dir=$(BLOCK)/lvs --run_mode=deep > /dev/null; \
+	  $(KLAYOUT_PY) scripts/klayout/lvs_verdict.py $(BLOCK)/lvs'
+
+# OpenSTA: the kit's typical Liberty and ours, the routed netlist, its SDC and SPEF.
+block-sta: ## OpenSTA timing of the routed block with our Liberty (fails on an unresolved cell)
+	@$(CHECK) 8-block sta -- env KIT_LIB=$(KIT_LIB) FSG_LIBS="$(BLOCK_TYP_LIB)" NETLIST=$(BLOCK_RESULTS)/6_final.v \
+	  SDC=$(BLOCK_RESULTS)/6_final.sdc SPEF=$(wildcard $(BLOCK_RESULTS)/6_final.spef) CELLS=$(BLOCK_CELLS) TOP=$(BLOCK_TOP) \
+	  sta -no_init -no_splash -exit scripts/block/sta.tcl
+
+# Every library cell of the LEF stands in the routed netlist, as our cell and not swapped.
+block-cells: ## every library cell is in the routed block
+	@$(CHECK) 8-block every-cell -- env KIT_LIB=$(KIT_LIB) FSG_LIBS="$(BLOCK_TYP_LIB)" NETLIST=$(BLOCK_RESULTS)/6_final.v \
+	  CELLS=$(BLOCK_LIBRARY) TOP=$(BLOCK_TOP) sta -no_init -no_splash -exit scripts/block/sta.tcl
+
+block-test: block-cells block-drc block-lvs block-sta ## the block's checks (run make block first)
+endif
