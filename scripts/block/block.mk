@@ -118,5 +118,44 @@ block-cells: ## every library cell is in the routed block
 	@$(CHECK) 8-block every-cell -- env KIT_LIB=$(KIT_LIB) FSG_LIBS="$(BLOCK_TYP_LIB)" NETLIST=$(BLOCK_RESULTS)/6_final.v \
 	  CELLS=$(BLOCK_LIBRARY) TOP=$(BLOCK_TOP) sta -no_init -no_splash -exit scripts/block/sta.tcl
 
-block-test: block-cells block-drc block-lvs block-sta ## the block's checks (run make block first)
+# Diagnosis of DRT-0073 (no access point): signal pins on which no Via1 clears the cell's own Metal2.
+.PHONY: block-via-access
+block-via-access: ## list the library pins no Via1 can reach (the cell's Metal2 over them)
+	@$(BLOCK_SUBMAKE) $(LEF_LIB) CELLS="$(list_cells)"
+	@$(KLAYOUT_PY) scripts/block/via_access.py $(RULE_TABLE) $(LEF_LIB)
+
+# Damage: the block's checks must catch these.
+# - the routed netlist's CDL with the first two input nets of our first instance swapped (LVS);
+# - OpenSTA without our Liberty;
+# - OpenSTA with our Liberty in which one cell is renamed (its instance unresolved, a black box);
+# - OpenSTA asked for a library cell the block does not hold (a name added to the cell list).
+.PHONY: block-damage-lvs-swap block-damage-sta-no-liberty block-damage-sta-unresolved block-damage-cells-missing
+block-damage-lvs-swap:
+	@$(BLOCK_SUBMAKE) $(BLOCK_CDL) CELLS="$(list_cells)"
+	@rm -rf $(BLOCK)/damage-lvs && mkdir -p $(BLOCK)/damage-lvs
+	@awk '!done && /^Xu_c/ { t = $$3; $$3 = $$4; $$4 = t; done = 1 } { print }' $(BLOCK_CDL) > $(BLOCK)/damage-lvs/swapped.cdl
+	@$(CHECK) --expect-fail LVS-0002 8-block damage-lvs-swap -- bash -c '$(BLOCK_TASKSET) $(KLAYOUT_PY) $(LVS) \
+	  --layout=$(BLOCK_GDS_FINAL) --netlist=$(BLOCK)/damage-lvs/swapped.cdl --topcell=$(BLOCK_TOP) \
+	  --run_dir=$(BLOCK)/damage-lvs/run --run_mode=deep > /dev/null; $(KLAYOUT_PY) scripts/klayout/lvs_verdict.py $(BLOCK)/damage-lvs/run'
+
+block-damage-sta-no-liberty:
+	@$(CHECK) --expect-fail BLK-0011 8-block damage-sta-no-liberty -- env KIT_LIB=$(KIT_LIB) FSG_LIBS="" \
+	  NETLIST=$(BLOCK_RESULTS)/6_final.v SDC=$(BLOCK_RESULTS)/6_final.sdc CELLS=$(BLOCK_CELLS) TOP=$(BLOCK_TOP) \
+	  sta -no_init -no_splash -exit scripts/block/sta.tcl
+
+block-damage-sta-unresolved:
+	@mkdir -p $(BLOCK)/damage-sta
+	@sed '0,/cell (fsg_[a-z0-9_]*)/s//cell (fsg_renamed_1)/' $(firstword $(BLOCK_TYP_LIB)) > $(BLOCK)/damage-sta/renamed.lib
+	@$(CHECK) --expect-fail BLK-0013 8-block damage-sta-unresolved -- env KIT_LIB=$(KIT_LIB) FSG_LIBS=$(BLOCK)/damage-sta/renamed.lib \
+	  NETLIST=$(BLOCK_RESULTS)/6_final.v SDC=$(BLOCK_RESULTS)/6_final.sdc CELLS=$(BLOCK_CELLS) TOP=$(BLOCK_TOP) \
+	  sta -no_init -no_splash -exit scripts/block/sta.tcl
+
+block-damage-cells-missing:
+	@mkdir -p $(BLOCK)/damage-cells && { cat $(BLOCK_CELLS); echo fsg_not_placed_1; } > $(BLOCK)/damage-cells/cells.txt
+	@$(CHECK) --expect-fail BLK-0015 8-block damage-cells-missing -- env KIT_LIB=$(KIT_LIB) FSG_LIBS="$(BLOCK_TYP_LIB)" \
+	  NETLIST=$(BLOCK_RESULTS)/6_final.v CELLS=$(BLOCK)/damage-cells/cells.txt TOP=$(BLOCK_TOP) \
+	  sta -no_init -no_splash -exit scripts/block/sta.tcl
+
+block-test: block-cells block-drc block-lvs block-sta block-damage-lvs-swap block-damage-sta-no-liberty \
+            block-damage-sta-unresolved block-damage-cells-missing ## the block's checks and damage cases (run make block first)
 endif
