@@ -25,6 +25,7 @@ BLOCK_TOP := fsg_block
 BLOCK_V := $(BLOCK)/$(BLOCK_TOP).v
 BLOCK_CELLS := $(BLOCK)/cells.txt
 BLOCK_LIBRARY := $(BLOCK)/library.txt
+BLOCK_INSTANCES := $(BLOCK)/instances.txt
 # Diagnosis only: cells left out of the block (e.g. BLOCK_EXCLUDE="fsg_o21ai_2"), so that the rest
 # of the library can be routed and checked; block-cells then fails, as the block no longer holds
 # every library cell.
@@ -66,13 +67,14 @@ $(BLOCK)/exclude.txt: FORCE
 	@mkdir -p $(BLOCK)
 	@echo "$(strip $(BLOCK_EXCLUDE))" | cmp -s - $@ || echo "$(strip $(BLOCK_EXCLUDE))" > $@
 
-$(BLOCK_V) $(BLOCK_CELLS) $(BLOCK_LIBRARY) &: $(LEF_LIB) scripts/block/gen_block.py $(BLOCK)/exclude.txt
+$(BLOCK_V) $(BLOCK_CELLS) $(BLOCK_LIBRARY) $(BLOCK_INSTANCES) &: $(LEF_LIB) scripts/block/gen_block.py $(BLOCK)/exclude.txt
 	@python3 scripts/block/gen_block.py --lef $(LEF_LIB) --top $(BLOCK_TOP) --out $(BLOCK_V) \
-	  --cells-out $(BLOCK_CELLS) --library-out $(BLOCK_LIBRARY) --exclude "$$(cat $(BLOCK)/exclude.txt)"
+	  --cells-out $(BLOCK_CELLS) --library-out $(BLOCK_LIBRARY) --instances-out $(BLOCK_INSTANCES) \
+	  --exclude "$$(cat $(BLOCK)/exclude.txt)"
 
 # The flow runs while any input is newer than the final GDS (its own Makefile then decides what to
 # redo); the seconds go to build/block/flow.seconds.
-block-flow: $(BLOCK_V) $(BLOCK_CELLS) $(BLOCK_LIBRARY)
+block-flow: $(BLOCK_V) $(BLOCK_CELLS) $(BLOCK_LIBRARY) $(BLOCK_INSTANCES)
 	@test -n "$(BLOCK_TYP_LIB)" || { echo "BLK-0020: no typical Liberty in $(LIBERTY_DIR)/"; false; }
 	@start=$$(date +%s.%N); \
 	$(BLOCK_FLOW) > $(BLOCK)/flow.log 2>&1 || { tail -n 30 $(BLOCK)/flow.log; echo "BLK-0021: the flow failed, see $(BLOCK)/flow.log"; exit 1; }; \
@@ -110,13 +112,14 @@ block-lvs: ## the kit's LVS (deep) of the block's final GDS against its routed n
 # OpenSTA: the kit's typical Liberty and ours, the routed netlist, its SDC and SPEF.
 block-sta: ## OpenSTA timing of the routed block with our Liberty (fails on an unresolved cell)
 	@$(CHECK) 8-block sta -- env KIT_LIB=$(KIT_LIB) FSG_LIBS="$(BLOCK_TYP_LIB)" NETLIST=$(BLOCK_RESULTS)/6_final.v \
-	  SDC=$(BLOCK_RESULTS)/6_final.sdc SPEF=$(wildcard $(BLOCK_RESULTS)/6_final.spef) CELLS=$(BLOCK_CELLS) TOP=$(BLOCK_TOP) \
+	  SDC=$(BLOCK_RESULTS)/6_final.sdc SPEF=$(wildcard $(BLOCK_RESULTS)/6_final.spef) CELLS=$(BLOCK_CELLS) INSTANCES=$(BLOCK_INSTANCES) TOP=$(BLOCK_TOP) \
 	  sta -no_init -no_splash -exit scripts/block/sta.tcl
 
-# Every library cell of the LEF stands in the routed netlist, as our cell and not swapped.
+# Every library cell of the LEF stands in the routed netlist, and every generated instance of ours
+# keeps its cell (the flow neither removed nor resized one).
 block-cells: ## every library cell is in the routed block
 	@$(CHECK) 8-block every-cell -- env KIT_LIB=$(KIT_LIB) FSG_LIBS="$(BLOCK_TYP_LIB)" NETLIST=$(BLOCK_RESULTS)/6_final.v \
-	  CELLS=$(BLOCK_LIBRARY) TOP=$(BLOCK_TOP) sta -no_init -no_splash -exit scripts/block/sta.tcl
+	  CELLS=$(BLOCK_LIBRARY) INSTANCES=$(BLOCK_INSTANCES) TOP=$(BLOCK_TOP) sta -no_init -no_splash -exit scripts/block/sta.tcl
 
 # Diagnosis of DRT-0073 (no access point): signal pins on which no Via1 clears the cell's own Metal2.
 .PHONY: block-via-access
@@ -128,8 +131,10 @@ block-via-access: ## list the library pins no Via1 can reach (the cell's Metal2 
 # - the routed netlist's CDL with the first two input nets of our first instance swapped (LVS);
 # - OpenSTA without our Liberty;
 # - OpenSTA with our Liberty in which one cell is renamed (its instance unresolved, a black box);
-# - OpenSTA asked for a library cell the block does not hold (a name added to the cell list).
-.PHONY: block-damage-lvs-swap block-damage-sta-no-liberty block-damage-sta-unresolved block-damage-cells-missing
+# - OpenSTA asked for a library cell the block does not hold (a name added to the cell list);
+# - an instance of ours listed with another cell than the routed netlist's (as if resized).
+.PHONY: block-damage-lvs-swap block-damage-sta-no-liberty block-damage-sta-unresolved block-damage-cells-missing \
+        block-damage-instance-changed
 block-damage-lvs-swap:
 	@$(BLOCK_SUBMAKE) $(BLOCK_CDL) CELLS="$(list_cells)"
 	@rm -rf $(BLOCK)/damage-lvs && mkdir -p $(BLOCK)/damage-lvs
@@ -156,6 +161,12 @@ block-damage-cells-missing:
 	  NETLIST=$(BLOCK_RESULTS)/6_final.v CELLS=$(BLOCK)/damage-cells/cells.txt TOP=$(BLOCK_TOP) \
 	  sta -no_init -no_splash -exit scripts/block/sta.tcl
 
+block-damage-instance-changed:
+	@mkdir -p $(BLOCK)/damage-cells && sed '1s/_[0-9]*$$/_9/' $(BLOCK_INSTANCES) > $(BLOCK)/damage-cells/instances.txt
+	@$(CHECK) --expect-fail BLK-0017 8-block damage-instance-changed -- env KIT_LIB=$(KIT_LIB) FSG_LIBS="$(BLOCK_TYP_LIB)" \
+	  NETLIST=$(BLOCK_RESULTS)/6_final.v CELLS=$(BLOCK_CELLS) INSTANCES=$(BLOCK)/damage-cells/instances.txt TOP=$(BLOCK_TOP) \
+	  sta -no_init -no_splash -exit scripts/block/sta.tcl
+
 block-test: block-cells block-drc block-lvs block-sta block-damage-lvs-swap block-damage-sta-no-liberty \
-            block-damage-sta-unresolved block-damage-cells-missing ## the block's checks and damage cases (run make block first)
+            block-damage-sta-unresolved block-damage-cells-missing block-damage-instance-changed ## the block's checks and damage cases (run make block first)
 endif

@@ -62,6 +62,7 @@ def main():
     ap.add_argument("--out", required=True)
     ap.add_argument("--cells-out")
     ap.add_argument("--library-out", help="every fsg_* macro of the LEF, one per line")
+    ap.add_argument("--instances-out", help="each instance of a library cell and its cell, one per line")
     ap.add_argument("--exclude", default="", help="cells left out (a diagnosis run only: the block's"
                     " every-cell check then fails)")
     ap.add_argument("--top", default="fsg_block")
@@ -104,6 +105,7 @@ def main():
     for i in range(a.regs):
         body.append(f"  {FLOP} in_reg_{i} (.D(din[{i}]), .CLK(clk), .RESET_B(rst_n), .Q(q[{i}]));")
     nxt = 0  # round-robin register index
+    instances = []
 
     def reg():
         nonlocal nxt
@@ -119,6 +121,7 @@ def main():
             v.append(f"  wire {out};")
             conns = [f".{ins[0]}({prev})"] + [f".{p}({reg()})" for p in ins[1:]] + [f".{outs[0]}({out})"]
             body.append(f"  {c} u_c{k}_{j} ({', '.join(conns)});")
+            instances.append(f"u_c{k}_{j} {c}")
             prev = out
         body.append(f"  {FLOP} out_reg_{k} (.D({prev}), .CLK(clk), .RESET_B(rst_n), .Q(dout[{k}]));")
     v += body
@@ -128,6 +131,9 @@ def main():
     if a.library_out:
         with open(a.library_out, "w") as f:
             f.write("\n".join(library) + "\n")
+    if a.instances_out:
+        with open(a.instances_out, "w") as f:
+            f.write("\n".join(instances) + "\n")
     if a.cells_out:
         with open(a.cells_out, "w") as f:
             f.write("\n".join(cells) + "\n")

@@ -3,7 +3,8 @@
 # Liberty cell (unresolved or black box) or when a library cell of CELLS is missing from the netlist.
 # Run: KIT_LIB=... FSG_LIBS="..." NETLIST=6_final.v SDC=6_final.sdc SPEF=6_final.spef CELLS=cells.txt
 #      TOP=fsg_block sta -no_init -no_splash -exit sta.tcl
-# Without SDC it checks the cells only (CELLS=library.txt: every library cell in the block).
+# Without SDC it checks the cells only (CELLS=library.txt: every library cell in the block). With
+# INSTANCES (instances.txt from gen_block.py), each generated instance must keep its cell.
 proc fail { msg } {
   puts "$msg"
   exit 1
@@ -46,6 +47,24 @@ foreach cell [split [string trim [read $fh]] "\n"] {
 }
 close $fh
 if { $missing } { fail "BLK-0015: $missing library cell(s) missing" }
+# Each generated instance of ours is still there, of the same cell (not resized or removed).
+if { [info exists env(INSTANCES)] } {
+  set fh [open $env(INSTANCES)]
+  set changed 0
+  foreach line [split [string trim [read $fh]] "\n"] {
+    lassign $line name ref
+    set inst [get_cells -quiet $name]
+    if { [llength $inst] == 0 } {
+      puts "BLK-0017: instance $name ($ref) is not in the routed netlist"
+      incr changed
+    } elseif { [get_property $inst ref_name] ne $ref } {
+      puts "BLK-0017: instance $name is [get_property $inst ref_name], generated as $ref"
+      incr changed
+    }
+  }
+  close $fh
+  if { $changed } { fail "BLK-0017: $changed instance(s) of ours removed or changed" }
+}
 puts "block: [array size count] library cells, [llength [get_cells *]] instances, all resolved"
 foreach ref [lsort [array names count]] { puts "  $ref $count($ref)" }
 # Without SDC, the cell checks alone (block-cells).

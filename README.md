@@ -71,8 +71,8 @@ What it does now, per cell of `cells/`:
 
 Every cell is laid out and extracted: `make` places, routes and extracts each one, and `make test`
 proves each alone (DRC, LVS, XOR against the kit, function after extraction) and all of them abutted. A
-cell that does not route fails with LAY-0001 naming its unrouted nets and writes nothing. The routed-block
-proof is the open issue that follows.
+cell that does not route fails with LAY-0001 naming its unrouted nets and writes nothing. The routed
+block (below) is the proof of all of them together in the flow.
 
 ## The two commands
     make          # installs missing Debian packages, builds the tool, generates the library into build/cells/
@@ -83,6 +83,31 @@ proof is the open issue that follows.
 `make golden` does the same on purpose), `make lef` (the regenerated library LEF into `lef/`), `make liberty` (characterize every cell at tt, ss and ff into
 `liberty/`), `make resize` (the resize loop of every cell), `make kit-compare`, `make area-report`,
 `make extraction-report`, `make help`.
+
+## The routed block (`scripts/block/`, issue 5)
+Every library cell placed and routed in one block by OpenROAD-flow-scripts (`$FLOW_HOME`, platform
+ihp-sg13g2), then checked with the kit's decks. `scripts/block/block.mk` is a fragment of this Makefile
+(`make -f Makefile -f scripts/block/block.mk TARGET`, or `include` it):
+- `make block` – `scripts/block/gen_block.py` writes a mapped netlist from the library LEF
+  (`build/block/fsg_block.v`): every fsg_* cell once, in six chains between kit registers
+  (sg13g2_dfrbpq_1; each register drives at most three of our inputs, under the kit's fanout limit of 8),
+  so that every input is driven and every cell lies on a register-to-register path. The flow
+  (`tests/cases/block/config.mk`, `scripts/block/fsg_block.sdc`, 5 ns clock) takes it as it is
+  (SYNTH_NETLIST_FILES: Yosys does not run, so nothing is removed or remapped), with our LEF, Liberty
+  (typ, and slow/fast when committed) and cell GDS, fill cells only (sg13g2_fill_1/2: the decaps break
+  M1.b), a 100 um core; `scripts/block/dont_touch.tcl` makes our instances dont_touch before the
+  resizer runs (it swaps cells of one footprint, ours and the kit's alike), after their VDD/VSS
+  connections (global_connect skips dont_touch instances). Results in
+  `build/block/flow/results/ihp-sg13g2/fsg_block/base/`, 2 cores (`BLOCK_CORES`).
+- `make block-test` – `block-cells` (every library cell in the routed netlist, every generated
+  instance of ours with its cell), `block-drc` (the kit's run_drc.py --no_density on the merged GDS),
+  `block-lvs` (the kit's run_lvs.py --run_mode=deep against OpenROAD's write_cdl of the routed design
+  followed by the kit's CDL and ours), `block-sta` (OpenSTA: the kit's Liberty and ours, the routed
+  netlist, SDC and SPEF; fails when our Liberty is not read or an instance is unresolved), and their
+  damage cases (two nets swapped in the CDL, our Liberty missing or with a cell renamed, a cell missing).
+- `make block-via-access` – the library pins on which no Via1 can clear the cell's own Metal2 (the
+  router's DRT-0073); `BLOCK_EXCLUDE="CELL ..."` leaves cells out to route the rest (diagnosis only:
+  `block-cells` then fails).
 
 ## Cell specs (`cells/*.cells`)
 One cell family per line, `#` starts a comment:
