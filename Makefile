@@ -499,3 +499,6 @@ golden: ron ## regenerate committed data (the R_on table) on purpose
 
 clean: ## remove build/
 	rm -rf $(BUILD)
+
+# The routed block of every library cell (issue 5): not yet part of `make test`, see README.
+include scripts/block/block.mk

@@ -9,7 +9,7 @@
 #              write_cdl with the kit's CDL and our cells'), verdict from lvs_verdict.py
 #   block-sta  OpenSTA: the kit's Liberty and ours, the routed netlist, SDC and SPEF; worst slack
 #   block-test the three checks (after block)
-# Each check writes its verdict through $(CHECK) under $(RESULTS)/8-block/.
+# Each check writes its verdict through $(CHECK) under $(RESULTS)/13-block/.
 ifeq ($(BLOCK_MK_LOADED),)
 BLOCK_MK_LOADED := 1
 BLOCK_MK := $(lastword $(MAKEFILE_LIST))
@@ -97,7 +97,7 @@ $(BLOCK_CDL): $(BLOCK_RESULTS)/6_final.odb $$(BLOCK_CELL_CDL) scripts/block/writ
 # the report database.
 block-drc: ## the kit's DRC (--no_density) of the block's final GDS
 	@rm -rf $(BLOCK)/drc
-	@$(CHECK) 8-block drc -- bash -c '$(BLOCK_TASKSET) $(KLAYOUT_PY) $(DRC) --path=$(BLOCK_GDS_FINAL) --topcell=$(BLOCK_TOP) \
+	@$(CHECK) 13-block drc -- bash -c '$(BLOCK_TASKSET) $(KLAYOUT_PY) $(DRC) --path=$(BLOCK_GDS_FINAL) --topcell=$(BLOCK_TOP) \
 	  --run_dir=$(BLOCK)/drc --no_density --mp=$(BLOCK_CORES) --density_thr=$(BLOCK_CORES) > /dev/null; \
 	  $(KLAYOUT_PY) scripts/klayout/drc_verdict.py $(BLOCK)/drc'
 
@@ -105,20 +105,20 @@ block-drc: ## the kit's DRC (--no_density) of the block's final GDS
 block-lvs: ## the kit's LVS (deep) of the block's final GDS against its routed netlist
 	@$(BLOCK_SUBMAKE) $(BLOCK_CDL) CELLS="$(list_cells)"
 	@rm -rf $(BLOCK)/lvs
-	@$(CHECK) 8-block lvs -- bash -c '$(BLOCK_TASKSET) $(KLAYOUT_PY) $(LVS) --layout=$(BLOCK_GDS_FINAL) --netlist=$(BLOCK_CDL) \
+	@$(CHECK) 13-block lvs -- bash -c '$(BLOCK_TASKSET) $(KLAYOUT_PY) $(LVS) --layout=$(BLOCK_GDS_FINAL) --netlist=$(BLOCK_CDL) \
 	  --topcell=$(BLOCK_TOP) --run_dir=$(BLOCK)/lvs --run_mode=deep > /dev/null; \
 	  $(KLAYOUT_PY) scripts/klayout/lvs_verdict.py $(BLOCK)/lvs'
 
 # OpenSTA: the kit's typical Liberty and ours, the routed netlist, its SDC and SPEF.
 block-sta: ## OpenSTA timing of the routed block with our Liberty (fails on an unresolved cell)
-	@$(CHECK) 8-block sta -- env KIT_LIB=$(KIT_LIB) FSG_LIBS="$(BLOCK_TYP_LIB)" NETLIST=$(BLOCK_RESULTS)/6_final.v \
+	@$(CHECK) 13-block sta -- env KIT_LIB=$(KIT_LIB) FSG_LIBS="$(BLOCK_TYP_LIB)" NETLIST=$(BLOCK_RESULTS)/6_final.v \
 	  SDC=$(BLOCK_RESULTS)/6_final.sdc SPEF=$(wildcard $(BLOCK_RESULTS)/6_final.spef) CELLS=$(BLOCK_CELLS) INSTANCES=$(BLOCK_INSTANCES) TOP=$(BLOCK_TOP) \
 	  sta -no_init -no_splash -exit scripts/block/sta.tcl
 
 # Every library cell of the LEF stands in the routed netlist, and every generated instance of ours
 # keeps its cell (the flow neither removed nor resized one).
 block-cells: ## every library cell is in the routed block
-	@$(CHECK) 8-block every-cell -- env KIT_LIB=$(KIT_LIB) FSG_LIBS="$(BLOCK_TYP_LIB)" NETLIST=$(BLOCK_RESULTS)/6_final.v \
+	@$(CHECK) 13-block every-cell -- env KIT_LIB=$(KIT_LIB) FSG_LIBS="$(BLOCK_TYP_LIB)" NETLIST=$(BLOCK_RESULTS)/6_final.v \
 	  CELLS=$(BLOCK_LIBRARY) INSTANCES=$(BLOCK_INSTANCES) TOP=$(BLOCK_TOP) sta -no_init -no_splash -exit scripts/block/sta.tcl
 
 # Diagnosis of DRT-0073 (no access point): signal pins on which no Via1 clears the cell's own Metal2.
@@ -139,31 +139,31 @@ block-damage-lvs-swap:
 	@$(BLOCK_SUBMAKE) $(BLOCK_CDL) CELLS="$(list_cells)"
 	@rm -rf $(BLOCK)/damage-lvs && mkdir -p $(BLOCK)/damage-lvs
 	@awk '!done && /^Xu_c/ { t = $$3; $$3 = $$4; $$4 = t; done = 1 } { print }' $(BLOCK_CDL) > $(BLOCK)/damage-lvs/swapped.cdl
-	@$(CHECK) --expect-fail LVS-0002 8-block damage-lvs-swap -- bash -c '$(BLOCK_TASKSET) $(KLAYOUT_PY) $(LVS) \
+	@$(CHECK) --expect-fail LVS-0002 13-block damage-lvs-swap -- bash -c '$(BLOCK_TASKSET) $(KLAYOUT_PY) $(LVS) \
 	  --layout=$(BLOCK_GDS_FINAL) --netlist=$(BLOCK)/damage-lvs/swapped.cdl --topcell=$(BLOCK_TOP) \
 	  --run_dir=$(BLOCK)/damage-lvs/run --run_mode=deep > /dev/null; $(KLAYOUT_PY) scripts/klayout/lvs_verdict.py $(BLOCK)/damage-lvs/run'
 
 block-damage-sta-no-liberty:
-	@$(CHECK) --expect-fail BLK-0011 8-block damage-sta-no-liberty -- env KIT_LIB=$(KIT_LIB) FSG_LIBS="" \
+	@$(CHECK) --expect-fail BLK-0011 13-block damage-sta-no-liberty -- env KIT_LIB=$(KIT_LIB) FSG_LIBS="" \
 	  NETLIST=$(BLOCK_RESULTS)/6_final.v SDC=$(BLOCK_RESULTS)/6_final.sdc CELLS=$(BLOCK_CELLS) TOP=$(BLOCK_TOP) \
 	  sta -no_init -no_splash -exit scripts/block/sta.tcl
 
 block-damage-sta-unresolved:
 	@mkdir -p $(BLOCK)/damage-sta
 	@sed '0,/cell (fsg_[a-z0-9_]*)/s//cell (fsg_renamed_1)/' $(firstword $(BLOCK_TYP_LIB)) > $(BLOCK)/damage-sta/renamed.lib
-	@$(CHECK) --expect-fail BLK-0013 8-block damage-sta-unresolved -- env KIT_LIB=$(KIT_LIB) FSG_LIBS=$(BLOCK)/damage-sta/renamed.lib \
+	@$(CHECK) --expect-fail BLK-0013 13-block damage-sta-unresolved -- env KIT_LIB=$(KIT_LIB) FSG_LIBS=$(BLOCK)/damage-sta/renamed.lib \
 	  NETLIST=$(BLOCK_RESULTS)/6_final.v SDC=$(BLOCK_RESULTS)/6_final.sdc CELLS=$(BLOCK_CELLS) TOP=$(BLOCK_TOP) \
 	  sta -no_init -no_splash -exit scripts/block/sta.tcl
 
 block-damage-cells-missing:
 	@mkdir -p $(BLOCK)/damage-cells && { cat $(BLOCK_CELLS); echo fsg_not_placed_1; } > $(BLOCK)/damage-cells/cells.txt
-	@$(CHECK) --expect-fail BLK-0015 8-block damage-cells-missing -- env KIT_LIB=$(KIT_LIB) FSG_LIBS="$(BLOCK_TYP_LIB)" \
+	@$(CHECK) --expect-fail BLK-0015 13-block damage-cells-missing -- env KIT_LIB=$(KIT_LIB) FSG_LIBS="$(BLOCK_TYP_LIB)" \
 	  NETLIST=$(BLOCK_RESULTS)/6_final.v CELLS=$(BLOCK)/damage-cells/cells.txt TOP=$(BLOCK_TOP) \
 	  sta -no_init -no_splash -exit scripts/block/sta.tcl
 
 block-damage-instance-changed:
 	@mkdir -p $(BLOCK)/damage-cells && sed '1s/_[0-9]*$$/_9/' $(BLOCK_INSTANCES) > $(BLOCK)/damage-cells/instances.txt
-	@$(CHECK) --expect-fail BLK-0017 8-block damage-instance-changed -- env KIT_LIB=$(KIT_LIB) FSG_LIBS="$(BLOCK_TYP_LIB)" \
+	@$(CHECK) --expect-fail BLK-0017 13-block damage-instance-changed -- env KIT_LIB=$(KIT_LIB) FSG_LIBS="$(BLOCK_TYP_LIB)" \
 	  NETLIST=$(BLOCK_RESULTS)/6_final.v CELLS=$(BLOCK_CELLS) INSTANCES=$(BLOCK)/damage-cells/instances.txt TOP=$(BLOCK_TOP) \
 	  sta -no_init -no_splash -exit scripts/block/sta.tcl
 

@@ -89,8 +89,11 @@ block (below) is the proof of all of them together in the flow.
 
 ## The routed block (`scripts/block/`, issue 5)
 Every library cell placed and routed in one block by OpenROAD-flow-scripts (`$FLOW_HOME`, platform
-ihp-sg13g2), then checked with the kit's decks. `scripts/block/block.mk` is a fragment of this Makefile
-(`make -f Makefile -f scripts/block/block.mk TARGET`, or `include` it):
+ihp-sg13g2), then checked with the kit's decks (`scripts/block/block.mk`, included by the Makefile).
+Not yet part of `make test`: seven cells run their own Metal2 over input pins so that no Via1 can reach
+them (`make block-via-access`; the block router stops with DRT-0073), and the cells' own pin-access
+check does not yet look at their Metal2. The block joins `make test` once the cell router keeps Metal2
+off the pins.
 - `make block` – `scripts/block/gen_block.py` writes a mapped netlist from the library LEF
   (`build/block/fsg_block.v`): every fsg_* cell once, in six chains between kit registers
   (sg13g2_dfrbpq_1; each register drives at most three of our inputs, under the kit's fanout limit of 8),
