@@ -27,8 +27,15 @@ What it does now, per cell of `cells/`:
    Via1, and the nets that took Metal2 are reported per cell (`metal2_nets` in `NAME.geom.json`,
    `reports/layout.md`).
 6. **layout** – the row template of `tech/sg13g2/row.json` (measured on the kit's cells) with rule values
-   read by rule ID from the kit's table; geometry is written as `NAME.geom.json` and turned into GDS by
-   `scripts/klayout/write_gds.py` (klayout.db).
+   read by rule ID from the kit's table; each net's metal is closed (grown and shrunk by half the
+   spacing rule, with Boost.Polygon) so that pieces of one net closer than the rule merge; geometry is
+   written as `NAME.geom.json` and turned into GDS by `scripts/klayout/write_gds.py` (klayout.db). From
+   the same shapes the tool writes the cell's LEF macro (`src/views/lef.*`, in the kit's style): SIZE in
+   sites, SITE CoreSite, SYMMETRY X Y, each pin's Metal1 exactly as the GDS draws it, VDD/VSS as
+   POWER/GROUND with SHAPE ABUTMENT, inner nets' Metal1 and any Metal2 as OBS, ANTENNAGATEAREA (the width
+   times the length of every gate an input drives) and ANTENNADIFFAREA (the output's source and drain
+   diffusion in the layout). `fitsize-gates lef` gathers the macros into `build/lef/fitsize_sg13g2.lef`;
+   `make lef` commits it as `lef/fitsize_sg13g2.lef` (it defines no SITE: CoreSite is the kit's LEF's).
 7. **extraction** – every GDS is extracted with parasitics by klayout-pex (2.5D engine, RC; the main
    route: `NAME.kpex.spice`) and by Magic (RC with `extresist`; the cross-check: `NAME.magic.spice`),
    through `scripts/pex/extract.py`. klayout-pex is given no schematic, so what it extracts is the layout
@@ -44,7 +51,10 @@ What it does now, per cell of `cells/`:
    largest time step scaled to the probe's estimate of it. ngspice bounds no step by the OSDI
    transistors' charges, so the step is bounded by hand: a point is kept only if its step was at most
    1/12 of the output edge it measured, else it is run again (delays within 0.8 % of a run at 1/150;
-   the earlier rule, 100 steps per window, left the slowest input's delays 6 % off). `fitsize-gates liberty` (`src/views/liberty.*`) writes the Liberty file of
+   the earlier rule, 100 steps per window, left the slowest input's delays 6 % off). Most of a time
+   step goes to the extracted RC network (the CDL alone runs 5 times faster), so the benches solve with
+   KLU (`.option klu`): the same values to the last printed digit on a 49-point arc, 1.5 times faster.
+   `fitsize-gates liberty` (`src/views/liberty.*`) writes the Liberty file of
    a corner in the kit's style: one timing group per sensitizing state (when, and sdf_cond equal to
    the Verilog model's specify conditions) and a default group, the element-wise worst of the states.
    `make liberty` (or `make liberty-tt`, `-ss`, `-ff`) runs it: hours of CPU per corner (see
@@ -64,8 +74,8 @@ What it does now, per cell of `cells/`:
 
 Every cell is laid out and extracted: `make` places, routes and extracts each one, and `make test`
 proves each alone (DRC, LVS, XOR against the kit, function after extraction) and all of them abutted. A
-cell that does not route fails with LAY-0001 naming its unrouted nets and writes nothing. Liberty, LEF and
-the routed-block proof are the open issues that follow.
+cell that does not route fails with LAY-0001 naming its unrouted nets and writes nothing. The routed
+block (below) is the proof of all of them together in the flow.
 
 ## The two commands
     make          # installs missing Debian packages, builds the tool, generates the library into build/cells/
@@ -73,9 +83,37 @@ the routed-block proof are the open issues that follow.
 
 `.ci/run` calls `make test`. Quick targets: `make unit` (unit tests of every stage), `make cell-NAME`
 (one cell, e.g. `make cell-fsg_a211oi_1`), `make ron` (re-measure R_on into `tech/sg13g2/ron.json`;
-`make golden` does the same on purpose), `make liberty` (characterize every cell at tt, ss and ff into
+`make golden` does the same on purpose), `make lef` (the regenerated library LEF into `lef/`), `make liberty` (characterize every cell at tt, ss and ff into
 `liberty/`), `make resize` (the resize loop of every cell), `make kit-compare`, `make area-report`,
 `make extraction-report`, `make help`.
+
+## The routed block (`scripts/block/`, issue 5)
+Every library cell placed and routed in one block by OpenROAD-flow-scripts (`$FLOW_HOME`, platform
+ihp-sg13g2), then checked with the kit's decks (`scripts/block/block.mk`, included by the Makefile).
+Not yet part of `make test`: seven cells run their own Metal2 over input pins so that no Via1 can reach
+them (`make block-via-access`; the block router stops with DRT-0073), and the cells' own pin-access
+check does not yet look at their Metal2. The block joins `make test` once the cell router keeps Metal2
+off the pins.
+- `make block` – `scripts/block/gen_block.py` writes a mapped netlist from the library LEF
+  (`build/block/fsg_block.v`): every fsg_* cell once, in six chains between kit registers
+  (sg13g2_dfrbpq_1; each register drives at most three of our inputs, under the kit's fanout limit of 8),
+  so that every input is driven and every cell lies on a register-to-register path. The flow
+  (`tests/cases/block/config.mk`, `scripts/block/fsg_block.sdc`, 5 ns clock) takes it as it is
+  (SYNTH_NETLIST_FILES: Yosys does not run, so nothing is removed or remapped), with our LEF, Liberty
+  (typ, and slow/fast when committed) and cell GDS, fill cells only (sg13g2_fill_1/2: the decaps break
+  M1.b), a 100 um core; `scripts/block/dont_touch.tcl` makes our instances dont_touch before the
+  resizer runs (it swaps cells of one footprint, ours and the kit's alike), after their VDD/VSS
+  connections (global_connect skips dont_touch instances). Results in
+  `build/block/flow/results/ihp-sg13g2/fsg_block/base/`, 2 cores (`BLOCK_CORES`).
+- `make block-test` – `block-cells` (every library cell in the routed netlist, every generated
+  instance of ours with its cell), `block-drc` (the kit's run_drc.py --no_density on the merged GDS),
+  `block-lvs` (the kit's run_lvs.py --run_mode=deep against OpenROAD's write_cdl of the routed design
+  followed by the kit's CDL and ours), `block-sta` (OpenSTA: the kit's Liberty and ours, the routed
+  netlist, SDC and SPEF; fails when our Liberty is not read or an instance is unresolved), and their
+  damage cases (two nets swapped in the CDL, our Liberty missing or with a cell renamed, a cell missing).
+- `make block-via-access` – the library pins on which no Via1 can clear the cell's own Metal2 (the
+  router's DRT-0073); `BLOCK_EXCLUDE="CELL ..."` leaves cells out to route the rest (diagnosis only:
+  `block-cells` then fails).
 
 ## Cell specs (`cells/*.cells`)
 One cell family per line, `#` starts a comment:
@@ -106,7 +144,8 @@ part of the library; `tests/cases/bad/` holds the refused specs, each with its e
 - `build/ron/` – the R_on bench runs; `build/kit/functions.txt` – kit functions from OpenSTA.
 - `build/test/results/STAGE/ITEM.{result,log}` – one verdict, time and log per check.
 Committed data: `liberty/fitsize_sg13g2_<corner>.lib` (from `make liberty`; corners named like the
-kit's: typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C), `tech/sg13g2/ron.json` (the R_on fit; the tests regenerate it and require equality) and
+kit's: typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C), `tech/sg13g2/ron.json` (the R_on fit; the tests regenerate it and require equality),
+`lef/fitsize_sg13g2.lef` (from `make lef`; the tests regenerate it and require equality) and
 `reports/layout.md` (`make layout-report` after `make test`: per laid-out cell the nets on Metal2 and the
 seconds of place and route, DRC and LVS), `reports/extraction.md` (`make extraction-report`: Magic
 against klayout-pex per cell, one arc per input and the output net's capacitance),
@@ -120,12 +159,13 @@ same-function cell, or what Yosys and ABC build from the kit's cells).
 - `src/logic`, `src/sizing`, `src/views`, `src/place`, `src/route`, `src/layout`, `src/opt` – one library per
   stage, each with unit tests in `tests/`
   (Catch2); `src/common` – errors with numbered IDs, tech data, all-or-nothing file writing;
-  `src/cli` – the thin `fitsize-gates` command (`generate`, `list`, `ron-fit`, `liberty`, `resize`).
+  `src/cli` – the thin `fitsize-gates` command (`generate`, `list`, `ron-fit`, `liberty`, `lef`, `resize`).
 - `tech/sg13g2/` – kit paths, device names, rule IDs (values read from the kit's rule table), corners
   (`corners/*.spice`) and the R_on fit.
 - `scripts/spice/ron.cir` – the R_on bench; `scripts/test/` – the check runner, the function checks
   (Icarus Verilog and ngspice over every vector) and the damage helpers; `scripts/klayout/` – GDS
-  writer, DRC and LVS verdicts, XOR against the kit, abutment array, layout damage; `scripts/pex/` –
+  writer, DRC and LVS verdicts, XOR against the kit, abutment array, LEF pins against the GDS, layout
+  damage; `scripts/pex/` –
   extraction and the Magic cross-check, `scripts/magic/extract.tcl` – Magic's extraction script;
   `scripts/lib/spice.py` – the ngspice bench set-up every check shares; `scripts/char/` –
   characterization, the Liberty checks and their damage helper; `scripts/sta/read_liberty.tcl`.
@@ -145,6 +185,11 @@ kit's inv_1, nand2_1, fill_1 and decap_4) stands side by side once, odd rows mir
 Metal1 bar 0.10 um from a pin (DRC, M1.b), the only contact of a gate pin removed (LVS), the AOI21-style
 cell's CDL with A and C swapped (LVS), a pin narrowed by 25 nm a side (pin access), the kit's inv_1 copied under our name (XOR), and an array (two of
 our cells with the kit's four) with no row mirrored (DRC).
+The LEF: regenerated equal to the committed file; per library cell (`scripts/klayout/lef_pins.py`) the
+macro's SIZE is the GDS boundary, every PIN is exactly the GDS pin shapes it covers (whole) and holds
+its label, the PINs together are all the GDS pin shapes and the Metal1 OBS is the rest of the cell's
+Metal1. Caught: a committed LEF with one antenna value changed (equality) and a copy with one pin moved
+by a site (LEF-0005).
 After extraction, per laid-out cell at tt and ss: ngspice runs a transient over the klayout-pex netlist
 in which every input vector is applied, each one after a vector with the opposite output (one input
 toggle away where the function allows); Icarus runs the Verilog model over the same sequence, and the
@@ -160,7 +205,8 @@ simulation must land within 10 % of OpenSTA's interpolation of the table. Caught
 cell's fall delays halved, and a Liberty file cut short.
 
 ## Packages
-Debian: cmake, g++, libboost-program-options-dev, libboost-graph-dev, nlohmann-json3-dev,
+Debian: cmake, g++, libboost-dev (Boost.Polygon, header-only: the
+layout closes each net's metal with it), libboost-program-options-dev, libboost-graph-dev, nlohmann-json3-dev,
 libeigen3-dev (nodal analysis for the worst-case resistance), catch2 – installed by `make` when missing
 (`scripts/deps.sh`). From the machine: ngspice with the kit's OSDI models, Icarus Verilog, OpenSTA
 (`sta`), KLayout's Python module through `$PYTHON_EXE` (GDS, the kit's DRC and LVS decks), Yosys with ABC
