@@ -57,9 +57,10 @@ What it does now, per cell of `cells/`:
    `fitsize-gates liberty` (`src/views/liberty.*`) writes the Liberty file of
    a corner in the kit's style: one timing group per sensitizing state (when, and sdf_cond equal to
    the Verilog model's specify conditions) and a default group, the element-wise worst of the states.
-   `make liberty` (or `make liberty-tt`, `-ss`, `-ff`) runs it: hours of CPU per corner (see
-   `reports/characterization-time.md`, from `make char-time-report`), so it is an explicit step, like
-   `make golden`, and its output `liberty/*.lib` is committed.
+   `make liberty` (or `make liberty-tt`, `-ss`, `-ff`) runs it: about 4.4 CPU hours per corner,
+   over two hours per corner on two cores (`reports/characterization-time.md`, from `make
+   char-time-report`), so it is an explicit step, like `make golden`, and its output `liberty/*.lib` is
+   committed.
 9. **opt** – the resize loop (`src/opt`, `fitsize-gates resize`): from the switch-model sizes it
    scales the pull-down's and the pull-up's widths by factors of 1.25 (from each best: N, P or both up
    or down one step, and N or P two steps, past plateaus where the width in sites does not change), and an evaluator (`scripts/opt/evaluate.py`) rebuilds each candidate from its
@@ -199,8 +200,8 @@ ss, after extraction).
 Per committed Liberty file: OpenSTA reads it without a warning and finds exactly the library's cells;
 per cell, one arc (the input with the most sensitizing states, in its last state, so that OpenSTA must
 pick the right `when` group under case analysis) is simulated again: at two index points the values
-must equal the committed ones (the full regeneration takes `make liberty`'s hour per corner, beyond the
-CI budget: these samples are what the tests regenerate), and at a point between index values the
+must equal the committed ones (the full regeneration takes `make liberty`'s 47,000 CPU seconds for the three
+corners, over six hours on CI's two cores: these samples are what the tests regenerate), and at a point between index values the
 simulation must land within 10 % of OpenSTA's interpolation of the table. Caught: a copy with one
 cell's fall delays halved, and a Liberty file cut short.
 
