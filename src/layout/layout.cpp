@@ -33,10 +33,10 @@ namespace gtl = boost::polygon;
 using Region = gtl::polygon_90_set_data<int64_t>;
 using namespace gtl::operators;
 
-Region regionOf(const std::vector<Shape>& shapes, const std::string& layer, const std::string* net = nullptr) {
+Region regionOf(const std::vector<Shape>& shapes, const std::string& layer) {
   Region r;
   for (const Shape& s : shapes)
-    if (s.layer == layer && (!net || s.net == *net)) r.insert(gtl::rectangle_data<int64_t>(s.x1, s.y1, s.x2, s.y2));
+    if (s.layer == layer) r.insert(gtl::rectangle_data<int64_t>(s.x1, s.y1, s.x2, s.y2));
   return r;
 }
 
