@@ -33,10 +33,12 @@ namespace gtl = boost::polygon;
 using Region = gtl::polygon_90_set_data<int64_t>;
 using namespace gtl::operators;
 
+gtl::rectangle_data<int64_t> box(const Shape& s) { return {s.x1, s.y1, s.x2, s.y2}; }
+
 Region regionOf(const std::vector<Shape>& shapes, const std::string& layer) {
   Region r;
   for (const Shape& s : shapes)
-    if (s.layer == layer) r.insert(gtl::rectangle_data<int64_t>(s.x1, s.y1, s.x2, s.y2));
+    if (s.layer == layer) r.insert(box(s));
   return r;
 }
 
@@ -46,7 +48,7 @@ void closeMetal(std::vector<Shape>& shapes, const std::map<std::string, int64_t>
   std::map<std::pair<std::string, std::string>, Region> byNet;
   std::vector<Shape> others;
   for (const Shape& s : shapes) {
-    if (spaceByLayer.count(s.layer)) byNet[{s.layer, s.net}].insert(gtl::rectangle_data<int64_t>(s.x1, s.y1, s.x2, s.y2));
+    if (spaceByLayer.count(s.layer)) byNet[{s.layer, s.net}].insert(box(s));
     else others.push_back(s);
   }
   for (auto& [key, region] : byNet) {
