@@ -47,8 +47,8 @@ LIB_CORNERS := tt ss ff
 LIBERTY_DIR := liberty
 corner_name = $(shell sed -n '1s/^\* corner $(1): //p' $(TECH)/corners/$(1).spice)
 liberty_of = $(LIBERTY_DIR)/fitsize_sg13g2_$(call corner_name,$(1)).lib
-# The corners whose Liberty file is committed: the tests check those.
-LIBERTY_CORNERS = $(strip $(foreach k,$(LIB_CORNERS),$(if $(wildcard $(call liberty_of,$(k))),$(k))))
+# Every corner's Liberty file is committed, and the tests check each (a missing one fails them).
+LIBERTY_CORNERS = $(LIB_CORNERS)
 # Cell names come from the specs through the tool, once it exists (see the recursive calls below).
 CELLS ?=
 TEST_CELLS ?=
@@ -83,7 +83,7 @@ cell-%: tool $(KIT_FUNCTIONS) ## generate one cell with its GDS and extracted ne
 	  $(CELLS_DIR)/$*/$*.magic.spice CELLS=$*
 
 .PHONY: cells lef
-cells: $(foreach c,$(CELLS),$(CELLS_DIR)/$(c)/$(c).cdl) \
+cells: $(GOVERNOR) $(foreach c,$(CELLS),$(CELLS_DIR)/$(c)/$(c).cdl) \
        $(foreach c,$(LIB_LAYOUT_CELLS),$(call gds_of,$(c)) $(call kpex_of,$(c)) $(call magic_of,$(c))) $(LEF_LIB)
 
 # The library's LEF from the macros `generate --layout` writes beside each cell's geometry; `make lef`
@@ -139,6 +139,13 @@ export KPEX_VENV := $(CURDIR)/$(BUILD)/venv/kpex
 %.magic.spice: %.gds scripts/pex/extract.py scripts/magic/extract.tcl
 	@scripts/pex/extract.py magic $< $(notdir $*) $@
 
+# The characterization's step governor, a Verilog-A device compiled by OpenVAF for ngspice.
+GOVERNOR := $(BUILD)/osdi/fsg_stepgov.osdi
+$(GOVERNOR): scripts/spice/fsg_stepgov.va
+	@mkdir -p $(@D)
+	@openvaf $< -o $@.tmp > $(@D)/openvaf.log 2>&1 || { cat $(@D)/openvaf.log; rm -f $@.tmp; false; }
+	@mv $@.tmp $@
+
 # R_on fit: one batched ngspice run per corner (both devices, both points).
 $(BUILD)/ron/%/points.txt: scripts/spice/ron.cir $(TECH)/corners/%.spice
 	@mkdir -p $(@D)
@@ -171,7 +178,7 @@ DG := $(W)/damage-layout
 # The layout damage cases damage this cell.
 DAMAGE_CELL := fsg_nand2_1
 ALL_CELL_DIRS = $(foreach c,$(CELLS),$(CELLS_DIR)/$(c)) $(foreach c,$(TEST_CELLS),$(TEST_CELLS_DIR)/$(c))
-checks: check-unit check-ron check-bad-specs check-determinism check-kit-duplicates \
+CHECK_TARGETS = check-unit check-ron check-bad-specs check-determinism check-kit-duplicates \
         $(foreach d,$(ALL_CELL_DIRS),check-verilog/$(d)) \
         $(foreach d,$(ALL_CELL_DIRS),$(foreach k,$(SIM_CORNERS),check-spice-$(k)/$(d))) \
         $(foreach k,$(SIM_CORNERS),damage-swap-spice-$(k)) damage-swap-verilog damage-ron \
@@ -183,10 +190,63 @@ checks: check-unit check-ron check-bad-specs check-determinism check-kit-duplica
         $(foreach c,$(LAYOUT_CELLS),$(foreach k,$(SIM_CORNERS),check-pex-$(k)/$(c))) \
         $(foreach k,$(SIM_CORNERS),damage-pex-swap-$(k) damage-pex-cut-$(k)) \
         $(foreach k,$(LIBERTY_CORNERS),check-liberty-read/$(k) $(foreach c,$(CELLS),check-liberty/$(k)/$(c))) \
-        $(if $(LIBERTY_CORNERS),damage-liberty-halved damage-liberty-truncated)
+        damage-liberty-halved damage-liberty-truncated
+# Nothing may be left out of `make test` but what NOT_YET_MET.md lists.
+# The step governor bounds the steps inside its windows and per volt as characterize.py relies on; a copy
+# that bounds every step by its coarse value must fail.
+check-stepgov: $(GOVERNOR)
+	@$(CHECK) 12-liberty step-governor -- scripts/char/stepgov_check.py $< $(W)/stepgov
+
+damage-stepgov-coarse: scripts/spice/fsg_stepgov.va
+	@rm -rf $(W)/damage-stepgov && mkdir -p $(W)/damage-stepgov
+	@sed 's/\$$bound_step(h);/$$bound_step(hcoarse);/' $< > $(W)/damage-stepgov/coarse.va
+	@openvaf $(W)/damage-stepgov/coarse.va -o $(W)/damage-stepgov/coarse.osdi > $(W)/damage-stepgov/openvaf.log 2>&1
+	@$(CHECK) --expect-fail CHR-0030 5-damage step-governor-coarse -- scripts/char/stepgov_check.py \
+	  $(W)/damage-stepgov/coarse.osdi $(W)/damage-stepgov/run
+
+# The benchmark's comparison (scripts/char/bench.py) on a fixture of one arc in three equal copies: the new
+# mode's value moved just inside each bound must pass, just past it must fail, on each side of every
+# entry type (delays and transitions 1 %: 0.8 % and 1.2 %; energies 3 %: 2.5 % and 3.5 %).
+BENCH_CASE := tests/cases/char-bench
+bench_shift = $(if $(findstring energy,$(1)),$(if $(filter past,$(2)),0.035,0.025),$(if $(filter past,$(2)),0.012,0.008))
+define bench_bound_check
+check-bench-bound/$(1)/$(2)/$(3):
+	@scripts/char/bench.py shift $$(BENCH_CASE)/edge $$(W)/bench-bound/$(1)-$(2)-$(3)/edge $(1) $(if $(filter low,$(3)),-)$$(call bench_shift,$(1),$(2))
+	@$$(CHECK) $(if $(filter past,$(2)),--expect-fail CHR-0020 5-damage,13-char-bench) bench-$(1)-$(2)-$(3) -- scripts/char/bench.py compare \
+	  $$(W)/bench-bound/$(1)-$(2)-$(3)/report.md $$(BENCH_CASE)/fine $$(BENCH_CASE)/uniform $$(W)/bench-bound/$(1)-$(2)-$(3)/edge
+endef
+BENCH_ENTRIES := cell_rise cell_fall rise_transition fall_transition rise_energy fall_energy
+$(foreach e,$(BENCH_ENTRIES),$(foreach b,inside past,$(foreach d,high low,$(eval $(call bench_bound_check,$(e),$(b),$(d))))))
+
+# Damage: `make release` must refuse while the list holds a row (a copy with one row, so that the
+# check never tags).
+damage-release-with-row:
+	@mkdir -p $(W)/damage-release && sed -n '1,/^|---/p' NOT_YET_MET.md > $(W)/damage-release/list.md
+	@echo '| a figure | 1 | 2 | 13 |' >> $(W)/damage-release/list.md
+	@$(CHECK) --expect-fail REL-0002 5-damage release-with-a-row -- $(MAKE) --no-print-directory release VERSION=check \
+	  NOT_YET_MET=$(W)/damage-release/list.md
+
+CHECK_TARGETS += damage-no-skips-check-left-out damage-no-skips-hidden-unit-test damage-release-with-row \
+        check-stepgov damage-stepgov-coarse \
+        $(foreach e,$(BENCH_ENTRIES),$(foreach b,inside past,$(foreach d,high low,check-bench-bound/$(e)/$(b)/$(d))))
+checks: $(CHECK_TARGETS) check-no-skips
+
+NO_SKIPS = scripts/test/no_skips.py $(1) NOT_YET_MET.md Makefile scripts/block/block.mk -- $(2) check-no-skips
+check-no-skips:
+	@$(CHECK) 0-list no-skips -- $(call NO_SKIPS,,$(CHECK_TARGETS))
+
+# Damage: a check left out of make test, and a unit test hidden with Catch2's [.] tag, must be caught.
+damage-no-skips-check-left-out:
+	@$(CHECK) --expect-fail 'TST-0001: Makefile: damage-ron' 5-damage list-check-left-out -- \
+	  $(call NO_SKIPS,,$(filter-out damage-ron,$(CHECK_TARGETS)))
+
+damage-no-skips-hidden-unit-test:
+	@rm -rf $(W)/damage-no-skips && mkdir -p $(W)/damage-no-skips && cp -r src $(W)/damage-no-skips/
+	@sed -i '0,/TEST_CASE("\([^"]*\)")/s//TEST_CASE("\1", "[.]")/' $(W)/damage-no-skips/src/sizing/tests/test_ron.cpp
+	@$(CHECK) --expect-fail TST-0002 5-damage list-hidden-unit-test -- $(call NO_SKIPS,--src $(W)/damage-no-skips/src,$(CHECK_TARGETS))
 
 .PHONY: damage-liberty-halved damage-liberty-truncated
-.PHONY: check-unit check-ron check-bad-specs check-determinism check-kit-duplicates damage-swap-verilog damage-ron \
+.PHONY: check-stepgov damage-stepgov-coarse damage-release-with-row check-no-skips damage-no-skips-check-left-out damage-no-skips-hidden-unit-test check-unit check-ron check-bad-specs check-determinism check-kit-duplicates damage-swap-verilog damage-ron \
         damage-drc-m1-spacing damage-pin-narrowed damage-lvs-contact damage-lvs-swap damage-xor-copy check-abutment \
         damage-abutment-unmirrored damage-determinism
 check-unit:
@@ -440,7 +500,7 @@ layout-report-cells:
 # capacitances and leakage and gathers its arcs; the tool writes one Liberty file per corner from them.
 arcs_of = $(shell scripts/char/characterize.py arcs $(CELLS_DIR)/$(1))
 
-$(CHAR)/%.arc.json: $$(call kpex_of,$$(word 2,$$(subst /, ,$$*))) scripts/char/characterize.py scripts/lib/spice.py
+$(CHAR)/%.arc.json: $$(call kpex_of,$$(word 2,$$(subst /, ,$$*))) scripts/char/characterize.py scripts/lib/spice.py $(GOVERNOR)
 	@mkdir -p $(@D)
 	@set -- $(subst /, ,$*); start=$$(date +%s.%N); \
 	scripts/char/characterize.py arc $(CELLS_DIR)/$$2 $< $$1 $$3 $@ && \
@@ -494,6 +554,40 @@ $(BUILD)/resize/%.json: $(TOOL) $(LIB_SPECS) scripts/opt/evaluate.py scripts/cha
 	@start=$$(date +%s.%N); JOBS=2 $(TOOL) resize --cell $* --out $(@D) --evaluator "scripts/opt/evaluate.py --tool $(TOOL) \
 	  --kit-functions $(KIT_FUNCTIONS) --work $(BUILD)/resize/$* $(addprefix --spec ,$(LIB_SPECS)) $*" 2> $(BUILD)/resize/$*.log && \
 	printf 'resize   %-16s %6.1f s, %d candidates\n' $* $$(echo "$$(date +%s.%N) - $$start" | bc) $$(grep -c '^resize ' $(BUILD)/resize/$*.log)
+
+# --- the characterization benchmark: the new mode against the reference, side by side ---------------
+# One arc per cell at every corner (scripts/char/bench.py arc), measured by both modes as separate jobs.
+BENCH := $(BUILD)/char-bench
+BENCH_MODES := fine uniform edge
+char-bench: library ## one arc per cell at every corner in the new mode, the old and a fine reference: CPU ratio and largest differences (reports/char-bench.md)
+	@$(MAKE) --no-print-directory -j$(NPROC) char-bench-report CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))"
+
+.PHONY: char-bench char-bench-report
+char-bench-report: $(foreach m,$(BENCH_MODES),$(foreach k,$(LIB_CORNERS),$(foreach c,$(CELLS),$(BENCH)/$(m)/$(k)/$(c).arc.json)))
+	@scripts/char/bench.py compare reports/char-bench.md $(BENCH)/fine $(BENCH)/uniform $(BENCH)/edge
+
+# Where an arc's time goes, on a small and a large cell (reports/characterization-profile.md).
+PROFILE_CELLS := fsg_nand2_4 fsg_o222ai_2
+char-profile: library $(GOVERNOR) ## profile one arc of a small and a large cell in both modes (reports/characterization-profile.md)
+	@rm -rf $(BUILD)/char-profile
+	@scripts/char/profile.py reports/characterization-profile.md $(BUILD)/char-profile tt $(addprefix $(CELLS_DIR)/,$(PROFILE_CELLS))
+.PHONY: char-profile
+
+# $* is MODE/CORNER/CELL.
+$(BENCH)/%.arc.json: $$(call kpex_of,$$(notdir $$*)) scripts/char/characterize.py scripts/lib/spice.py $(GOVERNOR)
+	@mkdir -p $(@D)
+	@set -- $(subst /, ,$*); start=$$(date +%s.%N); arc=$$(scripts/char/bench.py arc $(CELLS_DIR)/$$3) && \
+	scripts/char/characterize.py arc $(CELLS_DIR)/$$3 $< $$2 $$arc $@ --mode $$1 && \
+	printf 'bench    %-7s %-16s %-3s %-12s %6.1f s\n' $$1 $$3 $$2 $$arc $$(echo "$$(date +%s.%N) - $$start" | bc)
+
+# A release is tagged only when NOT_YET_MET.md holds no row.
+NOT_YET_MET ?= NOT_YET_MET.md
+release: ## tag the release VERSION (e.g. make release VERSION=0.1) once NOT_YET_MET.md is empty
+	@test -n "$(VERSION)" || { echo "REL-0001: give the version: make release VERSION=..."; false; }
+	@rows=$$(grep '^|' $(NOT_YET_MET) | grep -vcE '^\| *figure *\||^\|[-|]+\|$$'); \
+	if [ "$$rows" != 0 ]; then echo "REL-0002: $(NOT_YET_MET) still lists $$rows figures: no release"; false; fi
+	@git tag -a v$(VERSION) -m "fitsize-gates $(VERSION)" && echo "release: tagged v$(VERSION)"
+.PHONY: release
 
 golden: ron ## regenerate committed data (the R_on table) on purpose
 

@@ -14,7 +14,7 @@ if [ ${#missing[@]} -gt 0 ]; then
   $SUDO apt-get update -qq
   DEBIAN_FRONTEND=noninteractive $SUDO apt-get install -y -qq "${missing[@]}"
 fi
-for tool in ngspice iverilog vvp sta magic; do
+for tool in ngspice openvaf iverilog vvp sta magic; do
   command -v "$tool" >/dev/null || { echo "deps: DEP-0001: required tool '$tool' is not on PATH" >&2; exit 1; }
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/ihp-sg13g2" ] ||

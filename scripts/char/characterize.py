@@ -37,6 +37,21 @@ KIT_LIB = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_std
 STEPS_PER_EDGE = 12  # largest time step = output's 0-100 % edge / this
 PROBE_WINDOW = 20e-9
 PROBE_STEPS = 400
+# Modes: 'edge' (fine steps around the output's edges), 'uniform' (one largest step over a whole point:
+# the method before, whose cost `make char-bench` compares) and 'fine' (uniform at 1/FINE_FACTOR of its
+# step: the accuracy reference).
+MODES = ("edge", "uniform", "fine")
+FINE_FACTOR = 4
+# The step governor (mode 'edge'), compiled by `make` from scripts/spice/fsg_stepgov.va.
+GOVERNOR = ROOT / "build/osdi/fsg_stepgov.osdi"
+COARSE_PER_EDGE = 3  # largest step away from the output's edges = the faster edge / this
+# Fine steps from EARLY output edges (0-100 %) before the edge's estimated 50 % crossing to LATE after it:
+# over the benchmark's 12,348 edges, the measured edge began at most 0.66 edges before that estimate and
+# ended at most 1.33 after it.
+WINDOW_EARLY, WINDOW_LATE = 0.8, 1.4
+FIRST_MARGIN = 1.25  # the first try steps at 1/(STEPS_PER_EDGE * this) of the estimated edge
+PROBE_STEPS_PER_SWING = 8  # the governed probe moves the input or the output at most VDD / this a step
+PROBE_COARSE_STEPS = 40  # the governed probe's largest step: the probe window / this
 
 
 def fail(msg):
@@ -81,84 +96,138 @@ def sensitizing(inputs, truth):
                 yield pin, low
 
 
+def sample_arc(inputs, truth):
+    """The arc the checks and the benchmark re-simulate: the input with the most sensitizing states, in
+    its last state (so that its `when` must select the right tables)."""
+    arcs = list(sensitizing(inputs, truth))
+    counts = {p: sum(1 for q, _ in arcs if q == p) for p in inputs}
+    pin = max(inputs, key=lambda p: (counts[p], -inputs.index(p)))
+    return pin, [s for q, s in arcs if q == pin][-1]
+
+
 def full_ramp(slew, thresholds):
     """The 0-100 % time of a linear ramp whose lower-to-upper threshold time is SLEW."""
     return slew / (thresholds["slew_upper_threshold_pct_rise"] - thresholds["slew_lower_threshold_pct_rise"])
 
 
 class Bench:
-    """An ngspice deck around one cell: a ramp on the arc's input, the side inputs held, a load."""
+    """An ngspice deck around one cell: a ramp on the arc's input, the side inputs held, a load. With
+    GOVERNOR, the step governor (scripts/spice/fsg_stepgov.va) watches the input and the output, and
+    only the vectors the measurements read are kept."""
 
-    def __init__(self, name, netlist, corner, work, inputs, pin, state):
-        self.vdd, ports, self.node = deck_setup(name, netlist, corner, work)
+    def __init__(self, name, netlist, corner, work, inputs, pin, state, governor=False):
+        self.vdd, ports, self.node = deck_setup(name, netlist, corner, work, [GOVERNOR] if governor else [])
         self.work, self.pin = work, pin
         self.deck = [f"* {name} at {corner}: arc {pin} in state {state}", ".include corner.spice",
                      ".include cell.spice", ".option klu", f"VDD vdd 0 {self.vdd}", f"VIN {self.node[pin]} 0 PWL(0 0 1 0)",
                      f"CLOAD {self.node['Y']} 0 1f"]
+        if governor:
+            self.deck += [".model stepgov fsg_stepgov", f"Ngov {self.node[pin]} {self.node['Y']} stepgov",
+                          f".save v({self.node[pin]}) v({self.node['Y']}) i(VDD) i(VIN)"]
         for i, p in enumerate(inputs):
             if p != pin:
                 self.deck.append(f"V{p} {self.node[p]} 0 {self.vdd if state[i] == '1' else 0}")
         self.deck.append(f"XDUT {' '.join(self.node[p] for p in ports)} {name}")
         self.control = []
+        self.times = {}  # tag: the input's two edges and the end (t1, t2, stop) of its last point
 
-    def point(self, tag, slew, load, window, step, thresholds):
-        """Input rises at t1 and falls at t2, each edge followed by WINDOW; the 20-80 % slew is SLEW;
-        STEP is the largest time step."""
+    def point(self, tag, slew, load, window, step, thresholds, govern=None, t1=10e-12):
+        """Input rises at T1 and falls at t2, each edge followed by WINDOW; the 20-80 % slew is SLEW;
+        STEP is the largest time step. GOVERN, if given, sets the step governor's parameters for this
+        point (a function of t1 and t2 giving a dict)."""
         vdd, y, a = self.vdd, f"v({self.node['Y']})", f"v({self.node[self.pin]})"
         ramp = full_ramp(slew, thresholds)
-        t1 = 10e-12
         t2 = t1 + ramp + window
         stop = t2 + ramp + window
         mid, lo, hi = (vdd * thresholds["input_threshold_pct_rise"], vdd * thresholds["slew_lower_threshold_pct_rise"],
                        vdd * thresholds["slew_upper_threshold_pct_rise"])
+        self.times[tag] = (t1, t2, stop)
+        if govern:
+            self.control += [f"altermod stepgov {k} = {num(v)}" for k, v in sorted(govern(t1, t2).items())]
         self.control += [
             f"alter CLOAD = {num(load)}",
-            f"alter @VIN[pwl] = [ 0 0 {num(t1)} 0 {num(t1 + ramp)} {vdd} {num(t2)} {vdd} {num(t2 + ramp)} 0 ]",
+            f"alter @VIN[pwl] = [ {'0 0 ' if t1 > 0 else ''}{num(t1)} 0 {num(t1 + ramp)} {vdd} {num(t2)} {vdd} {num(t2 + ramp)} 0 ]",
             f"tran {num(step)} {num(stop)} 0 {num(step)}",
             f"meas tran cf trig {a} val={mid} rise=1 targ {y} val={mid} fall=1",
             f"meas tran tf trig {y} val={hi} fall=1 targ {y} val={lo} fall=1",
             f"meas tran cr trig {a} val={mid} fall=1 targ {y} val={mid} rise=1",
             f"meas tran tr trig {y} val={lo} rise=1 targ {y} val={hi} rise=1",
-            f"meas tran qf integ i(VDD) from={num(t1)} to={num(t2)}",
-            f"meas tran qr integ i(VDD) from={num(t2)} to={num(stop)}",
-            f"meas tran qinr integ i(VIN) from={num(t1)} to={num(t2)}",
-            f"meas tran qinf integ i(VIN) from={num(t2)} to={num(stop)}",
-            f'echo "PT {tag} $&cf $&tf $&cr $&tr $&qf $&qr $&qinr $&qinf"',
+            f"meas tran yf when {y}={mid} fall=1",
+            f"meas tran yr when {y}={mid} rise=1",
+            f"wrdata {tag}.wave i(VDD) i(VIN)",
+            f'echo "PT {tag} $&cf $&tf $&cr $&tr $&yf $&yr"',
             "destroy all"]
 
     def run(self, name):
-        text = run_ngspice(self.work, self.deck + [".control"] + self.control + [".endc", ".end", ""], name)
+        """Runs the points added since the last run; per point: cell_fall, fall_transition, cell_rise,
+        rise_transition, the charges from VDD and from the input source over the input's rising and its
+        falling half (qf, qr, qinr, qinf), and the output's 50 % crossings (yf, yr). The charges are the
+        trapezoidal sums over ngspice's own time points: its `meas integ` follows the alternation of the
+        currents through the extracted network's stiff nodes, by up to a fifth of a small fall energy."""
+        # CHAR_PROFILE: ngspice's own account of the run at its end (scripts/char/profile.py).
+        account = ["rusage all"] if os.environ.get("CHAR_PROFILE") else []
+        deck = self.deck + [".control", "set wr_singlescale"] + self.control + account + [".endc", ".end", ""]
+        text = run_ngspice(self.work, deck, name)
         self.control = []
         found = {}
         for line in text.splitlines():
             f = line.split()
-            if f[:1] == ["PT"] and len(f) == 10:
+            if f[:1] == ["PT"] and len(f) == 8:
                 try:
-                    found[f[1]] = [float(x) for x in f[2:]]
+                    cf, tf, cr, tr, yf, yr = [float(x) for x in f[2:]]
                 except ValueError:
-                    pass  # a measurement that failed (window too short) prints no number
+                    continue  # a measurement that failed (window too short) prints no number
+                t1, t2, stop = self.times[f[1]]
+                wave = self.work / f"{f[1]}.wave"
+                qf, qinr = charges(wave, t1, t2)
+                qr, qinf = charges(wave, t2, stop)
+                found[f[1]] = [cf, tf, cr, tr, qf, qr, qinr, qinf, yf, yr]
         return found
 
 
-def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_points=False):
+def charges(wave: Path, start: float, end: float):
+    """The charge of each current column of WAVE (time, then currents) from START to END, by the
+    trapezoidal rule over the time points (START and END are time points: input breakpoints)."""
+    rows = [[float(x) for x in line.split()] for line in wave.read_text().splitlines() if line.strip()]
+    total = [0.0] * (len(rows[0]) - 1)
+    for prev, cur in zip(rows, rows[1:]):
+        if prev[0] >= start - 1e-18 and cur[0] <= end + 1e-18:
+            for k in range(len(total)):
+                total[k] += (cur[0] - prev[0]) * (cur[k + 1] + prev[k + 1]) / 2
+    return total
+
+
+def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_points=False, mode="edge"):
     """The arc's tables over the index; POINTS, if given, are (slew ns, load pF) pairs measured instead
     (keyed 'slew_load'), with the windows and steps the full table would give them, or, with
     PROBE_POINTS, probed at the points themselves (quicker for a point or two; not equal to the table's
-    values in the last digits)."""
+    values in the last digits). MODE 'edge' takes fine steps only around the output's edges (the step
+    governor), 'uniform' one largest step over each whole point (the method before it, the reference of
+    `make char-bench`)."""
+    if mode not in MODES:
+        fail(f"CHR-0009: unknown characterization mode {mode!r} (known: {', '.join(MODES)})")
     name, inputs, truth, drive = read_cell(cell_dir)
     slews, loads, th = kit_index(drive)
     if points is None:
         grid = [(f"{i}_{j}", slews[i], loads[j]) for i in range(len(slews)) for j in range(len(loads))]
     else:
         grid = [(f"{s}_{c}", s, c) for s, c in points]
-    bench = Bench(name, netlist, corner, work, inputs, pin, state)
-    # Probe: the table's four corners with a wide window give each edge's delay and transition.
+    governed = mode == "edge"
+    steps = STEPS_PER_EDGE * (FINE_FACTOR if mode == "fine" else 1)
+    bench = Bench(name, netlist, corner, work, inputs, pin, state, governor=governed)
+    # Probe: the table's four corners with a wide window give each edge's delay and transition (the
+    # governed probe steps at most 1/PROBE_STEPS_PER_SWING of the supply at a time).
     corners = {"lo_lo": (slews[0], loads[0]), "lo_hi": (slews[0], loads[-1]),
                "hi_lo": (slews[-1], loads[0]), "hi_hi": (slews[-1], loads[-1])}
     if probe_points:
         corners = {tag: (sl, ld) for tag, sl, ld in grid}
+    probe_step = 2 * PROBE_WINDOW / PROBE_STEPS
+    probe_coarse = PROBE_WINDOW / PROBE_COARSE_STEPS
+    probe_governor = {"dv": bench.vdd / PROBE_STEPS_PER_SWING, "hcoarse": probe_coarse,
+                      "t1a": -1, "t1b": -1, "t2a": -1, "t2b": -1}
     for tag, (sl, ld) in corners.items():
-        bench.point(tag, sl * 1e-9, ld * 1e-12, PROBE_WINDOW, 2 * PROBE_WINDOW / PROBE_STEPS, th)
+        bench.point(tag, sl * 1e-9, ld * 1e-12, PROBE_WINDOW, probe_coarse if governed else probe_step, th,
+                    govern=(lambda t1, t2: probe_governor) if governed else None, t1=0 if governed else 10e-12)
     probe = bench.run("probe.cir")
     if len(probe) != len(corners):
         fail(f"CHR-0003: {name} {pin} {state}: the probe measured {len(probe)} of {len(corners)} points; "
@@ -174,25 +243,62 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
     def edge(m):  # the faster output edge, 0-100 %
         return min(m[1], m[3]) / swing
 
+    def window(m):  # each input edge is followed by twice the slower output's delay and edge
+        return 2.0 * max(m[0] + m[1] / swing, m[2] + m[3] / swing)
+
+    def governor(m, ramp, per_edge):
+        """Fine steps of 1/PER_EDGE of each output edge (0-100 %) around its estimated 50 % crossing
+        (WINDOW_EARLY edges before it to WINDOW_LATE after), coarse steps of 1/COARSE_PER_EDGE of the
+        faster edge elsewhere."""
+        fall, rise = m[1] / swing, m[3] / swing
+
+        def govern(t1, t2):
+            t_fall, t_rise = t1 + ramp / 2 + m[0], t2 + ramp / 2 + m[2]
+            return {"h1": fall / per_edge, "h2": rise / per_edge, "hcoarse": min(fall, rise) / COARSE_PER_EDGE,
+                    "t1a": max(t_fall - WINDOW_EARLY * fall, t1), "t1b": t_fall + WINDOW_LATE * fall,
+                    "t2a": max(t_rise - WINDOW_EARLY * rise, t2), "t2b": t_rise + WINDOW_LATE * rise, "dv": 0}
+        return govern
+
+    def fine_enough(plan, tag, found):
+        """Uniform: the step at most 1/steps of the faster edge measured. Edge: each measured edge
+        (0-100 %) inside its fine window, stepped at most 1/steps of it."""
+        if not governed:
+            return plan["step"] <= edge(found) / steps
+        t1, t2, _ = bench.times[tag]
+        g = plan["govern"](t1, t2)
+        fall, rise = found[1] / swing, found[3] / swing  # an edge starts no earlier than its input's
+        return (g["t1a"] <= max(found[8] - fall / 2, t1) and found[8] + fall / 2 <= g["t1b"]
+                and g["h1"] <= fall / steps
+                and g["t2a"] <= max(found[9] - rise / 2, t2) and found[9] + rise / 2 <= g["t2b"]
+                and g["h2"] <= rise / steps)
+
+    def make_plan(m, sl, margin):
+        plan = {"window": window(m), "step": edge(m) / steps / margin}
+        if governed:
+            plan["govern"] = governor(m, full_ramp(sl * 1e-9, th), steps * margin)
+            plan["step"] = edge(m) / COARSE_PER_EDGE
+        return plan
+
     # Each point starts from the probe's estimate; a missing measurement (window too short) triples
-    # the window, a too coarse step is retaken from the measured edge.
+    # the window, a too coarse step (or an edge outside its fine window) is planned again from the
+    # measurement.
     result, plan = {}, {}
     for tag, sl, ld in grid:
-        m = probe[tag] if probe_points else estimate(sl, ld)
-        plan[tag] = [2.0 * max(m[0] + m[1] / swing, m[2] + m[3] / swing), edge(m) / STEPS_PER_EDGE / 1.5]
+        plan[tag] = make_plan(probe[tag] if probe_points else estimate(sl, ld), sl, FIRST_MARGIN if governed else 1.5)
     for attempt in range(4):
         todo = [g for g in grid if g[0] not in result]
         if not todo:
             break
         for tag, sl, ld in todo:
-            window, step = plan[tag]
-            bench.point(tag, sl * 1e-9, ld * 1e-12, full_ramp(sl * 1e-9, th) + window + 20e-12, step, th)
+            p = plan[tag]
+            bench.point(tag, sl * 1e-9, ld * 1e-12, full_ramp(sl * 1e-9, th) + p["window"] + 20e-12, p["step"], th,
+                        govern=p.get("govern"), t1=0 if governed else 10e-12)
         found = bench.run(f"points{attempt}.cir")
-        for tag, _, _ in todo:
+        for tag, sl, _ in todo:
             if tag not in found:
-                plan[tag][0] *= 3
-            elif plan[tag][1] > edge(found[tag]) / STEPS_PER_EDGE:
-                plan[tag][1] = edge(found[tag]) / STEPS_PER_EDGE / 1.2
+                plan[tag]["window"] *= 3
+            elif not fine_enough(plan[tag], tag, found[tag]):
+                plan[tag] = make_plan(found[tag], sl, 1.2)
             else:
                 result[tag] = found[tag]
     missing = [g[0] for g in grid if g[0] not in result]
@@ -202,7 +308,7 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
     vdd = bench.vdd
     table = {}
     for tag, _, ld in grid:
-        cf, tf, cr, tr, qf, qr, _, _ = result[tag]
+        cf, tf, cr, tr, qf, qr = result[tag][:6]
         c = ld * 1e-12
         # Energy from VDD per output edge (i(VDD) is negative while the supply delivers), less the
         # load's own share on the rise: what remains is the cell's internal energy.
@@ -283,11 +389,14 @@ def main():
     if mode == "arc":
         pin, state = sys.argv[5].split("_")
         out = Path(sys.argv[6])
-        points = None
+        points, mode = None, "edge"
+        if "--mode" in sys.argv:
+            mode = sys.argv[sys.argv.index("--mode") + 1]
+            del sys.argv[sys.argv.index("--mode"):sys.argv.index("--mode") + 2]
         if "--points" in sys.argv:
             points = [tuple(float(x) for x in p.split(",")) for p in sys.argv[sys.argv.index("--points") + 1:]]
         work = out.with_suffix(".work")
-        write_json(out, measure_arc(cell_dir, netlist, corner, pin, state, work, points))
+        write_json(out, measure_arc(cell_dir, netlist, corner, pin, state, work, points, mode=mode))
         write_cpu_seconds(out)
     elif mode == "cell":
         out, arcs = Path(sys.argv[5]), [Path(a) for a in sys.argv[6:]]

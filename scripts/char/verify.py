@@ -20,17 +20,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from characterize import kit_index, measure_arc, read_cell, sensitizing  # noqa: E402
+from characterize import kit_index, measure_arc, read_cell, sample_arc  # noqa: E402
 
 BOUND = 0.10
 KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-
-
-def checked_arc(inputs, truth):
-    arcs = list(sensitizing(inputs, truth))
-    counts = {p: sum(1 for q, _ in arcs if q == p) for p in inputs}
-    pin = max(inputs, key=lambda p: (counts[p], -inputs.index(p)))
-    return pin, [s for q, s in arcs if q == pin][-1]
 
 
 def sta_lookup(name, inputs, pin, state, liberty: Path, points, work: Path):
@@ -84,7 +77,7 @@ def main():
                                                 Path(sys.argv[4]).resolve(), Path(sys.argv[5]))
     name, inputs, truth, drive = read_cell(cell_dir)
     slews, loads, _ = kit_index(drive)
-    pin, state = checked_arc(inputs, truth)
+    pin, state = sample_arc(inputs, truth)
     exact = [(slews[0], loads[0]), (slews[-1], loads[-1])]
     between = ((slews[3] + slews[4]) / 2, (loads[3] + loads[4]) / 2)
     points = exact + [between]

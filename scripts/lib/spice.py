@@ -8,14 +8,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 
 
-def deck_setup(name, netlist: Path, corner: str, work: Path):
-    """Copies the kit's .spiceinit, the corner and the cell's subcircuit into WORK; returns VDD, the
-    subcircuit's ports in their order, and the bench node of each port (VSS is ground)."""
+def deck_setup(name, netlist: Path, corner: str, work: Path, osdi=()):
+    """Copies the kit's .spiceinit (loading the OSDI models OSDI as well), the corner and the cell's
+    subcircuit into WORK; returns VDD, the subcircuit's ports in their order, and the bench node of each
+    port (VSS is ground)."""
     work.mkdir(parents=True, exist_ok=True)
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     # ngspice's second OpenMP thread only doubled the CPU time of these small circuits (same results,
     # same wall time): one thread leaves the other core to the next cell.
-    (work / ".spiceinit").write_text((kit / "libs.tech/ngspice/.spiceinit").read_text() + "set num_threads=1\n")
+    (work / ".spiceinit").write_text((kit / "libs.tech/ngspice/.spiceinit").read_text() + "set num_threads=1\n" +
+                                     "".join(f"osdi '{o}'\n" for o in osdi))
     corner_file = ROOT / "tech/sg13g2/corners" / f"{corner}.spice"
     shutil.copy(corner_file, work / "corner.spice")
     vdd = float(re.search(r"\.param\s+vdd\s*=\s*([0-9.]+)", corner_file.read_text()).group(1))

@@ -59,6 +59,29 @@ def magic(gds: Path, cell: str, work: Path, log: Path) -> Path:
     return out
 
 
+def canonical_order(text: str) -> str:
+    """klayout-pex writes the same elements in an order (and so with names) that varies from run to run:
+    each kind of element is sorted by what it connects and its values, and renumbered in that order."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    head, body, tail = [], [], []
+    for line in lines:
+        if line[:1].upper() in ("R", "C", "X", "M"):
+            body.append(line)
+        else:
+            (tail if body else head).append(line)
+    counters = {}
+    out = []
+    for kind, fields in sorted((line[0].upper(), line.split()[1:]) for line in body):
+        counters[kind] = counters.get(kind, 0) + 1
+        out.append(f"{kind}{counters[kind]} " + " ".join(fields))
+    return "\n".join(head + out + tail) + "\n"
+
+
 def main():
     if len(sys.argv) != 5 or sys.argv[1] not in ("kpex", "magic"):
         sys.exit(__doc__)
@@ -74,6 +97,8 @@ def main():
     text = "".join(l for l in netlist.read_text().splitlines(True) if not l.startswith("***     Date:"))
     if not re.search(rf"^\.subckt\s+{re.escape(cell)}\s", text, re.I | re.M):
         fail(f"EXT-0005: {netlist} holds no subcircuit {cell}")
+    if engine == "kpex":
+        text = canonical_order(text)
     # An unchanged netlist keeps its date, so that what depends on it is not made again.
     if not (out.exists() and out.read_text() == text):
         tmp = out.with_suffix(".tmp")

@@ -16,5 +16,9 @@ if [ -e "$results/make-failed" ]; then
   echo "failed: make: a check or what it needs could not be built (see the log above)"
   failed=$((failed + 1))
 fi
+# The one list of figures not yet met, at the end of every run.
+echo
+echo "figures not yet met (NOT_YET_MET.md):"
+grep '^|' NOT_YET_MET.md | grep -vE '^\| *figure *\||^\|[-|]+\|$' | sed 's/^/  /'
 echo "$passed passed, $failed failed"
 [ "$failed" = 0 ] && [ "$passed" -gt 0 ]

@@ -39,28 +39,47 @@ What it does now, per cell of `cells/`:
 7. **extraction** – every GDS is extracted with parasitics by klayout-pex (2.5D engine, RC; the main
    route: `NAME.kpex.spice`) and by Magic (RC with `extresist`; the cross-check: `NAME.magic.spice`),
    through `scripts/pex/extract.py`. klayout-pex is given no schematic, so what it extracts is the layout
-   alone (the LVS check proves the layout against the CDL). A failed extraction names its log
-   (EXT-000x) and leaves no netlist. `make extraction-report` compares the two per cell.
+   alone (the LVS check proves the layout against the CDL). klayout-pex writes the same elements in an
+   order (and so with names) that varies from run to run: `extract.py` sorts each kind by what it
+   connects and its values and numbers them in that order, so that the same GDS gives the same netlist.
+   A failed extraction names its log (EXT-000x) and leaves no netlist. `make extraction-report`
+   compares the two per cell.
 8. **characterization** – `scripts/char/characterize.py` measures, on the klayout-pex netlist with
    ngspice, every arc (each input in each state of the other inputs that lets it flip the output) over
    the kit's 7x7 index (slews 0.0186-2.5074 ns; loads of `sg13g2_inv_<drive>`, both read from the kit's
    Liberty, as are the thresholds: delays at 50 %, slews 20-80 %): cell_rise, cell_fall, both
    transitions and the internal energy of each output edge; per cell also the input capacitance of
    each pin (charge on its rise and fall) and the leakage of every input state. One ngspice process
-   measures an arc: a probe of the table's four corners first, then every point with a window and
-   largest time step scaled to the probe's estimate of it. ngspice bounds no step by the OSDI
-   transistors' charges, so the step is bounded by hand: a point is kept only if its step was at most
-   1/12 of the output edge it measured, else it is run again (delays within 0.8 % of a run at 1/150;
-   the earlier rule, 100 steps per window, left the slowest input's delays 6 % off). Most of a time
-   step goes to the extracted RC network (the CDL alone runs 5 times faster), so the benches solve with
-   KLU (`.option klu`): the same values to the last printed digit on a 49-point arc, 1.5 times faster.
+   measures an arc: a probe of the table's four corners first, then every point, each with its windows
+   and steps planned from the probe's estimate of it. ngspice bounds no step by the OSDI transistors'
+   charges, so the step is bounded by hand. How, is the mode:
+   - `edge` (the default, since issue 13): a sensing-only Verilog-A device of our own,
+     `scripts/spice/fsg_stepgov.va` (compiled by OpenVAF into `build/osdi/`, loaded beside the kit's
+     models; it draws no current), bounds the step through OSDI's `$bound_step`: 1/15 of each output
+     edge (0-100 %) from 0.8 of an edge before the edge's estimated 50 % crossing to 1.4 after it, a
+     third of the faster edge elsewhere. A point is kept only if each edge it measured lies inside its
+     window and was stepped at most 1/12 of it, else it is run again planned from that measurement. The
+     probe itself runs under the same device, at most VDD/8 a step on the input or the output.
+   - `uniform` (the method before): one largest step, 1/12 of the faster output edge, over each whole
+     point (delays within 0.8 % of a run at 1/150; the earlier rule, 100 steps per window, left the
+     slowest input's delays 6 % off); `fine`, the same at a quarter of that step, is the accuracy
+     reference of `make char-bench`.
+   Energies and input charges are trapezoidal sums over ngspice's own time points (`wrdata`), not its
+   `meas integ`, which follows the alternating currents of the extracted network's stiff nodes (by up
+   to a fifth of a small fall energy, and with the step it was given). Most of a time step goes to the
+   devices' model evaluations (`reports/characterization-profile.md`), so the benches solve with KLU
+   (`.option klu`) and keep only the vectors they read.
    `fitsize-gates liberty` (`src/views/liberty.*`) writes the Liberty file of
    a corner in the kit's style: one timing group per sensitizing state (when, and sdf_cond equal to
    the Verilog model's specify conditions) and a default group, the element-wise worst of the states.
-   `make liberty` (or `make liberty-tt`, `-ss`, `-ff`) runs it: about 4.4 CPU hours per corner,
-   over two hours per corner on two cores (`reports/characterization-time.md`, from `make
-   char-time-report`), so it is an explicit step, like `make golden`, and its output `liberty/*.lib` is
-   committed.
+   `make liberty` (or `make liberty-tt`, `-ss`, `-ff`) runs it (CPU seconds per cell and corner in
+   `reports/characterization-time.md`, from `make char-time-report`): an explicit step, like `make
+   golden`, and its output `liberty/*.lib` is committed. `make char-bench` measures one arc per cell at
+   every corner in the three modes and writes `reports/char-bench.md` (CPU seconds, the ratio of the
+   method before to the new, and per entry type the largest difference from the reference; it fails past
+   1 % for delays and transitions and 3 % of the point's larger energy for energies); `make
+   char-profile` writes `reports/characterization-profile.md` (where one arc's time goes, in ngspice's
+   own account, on a small and a large cell).
 9. **opt** – the resize loop (`src/opt`, `fitsize-gates resize`): from the switch-model sizes it
    scales the pull-down's and the pull-up's widths by factors of 1.25 (from each best: N, P or both up
    or down one step, and N or P two steps, past plateaus where the width in sites does not change), and an evaluator (`scripts/opt/evaluate.py`) rebuilds each candidate from its
@@ -82,11 +101,13 @@ block (below) is the proof of all of them together in the flow.
     make          # installs missing Debian packages, builds the tool, generates the library into build/cells/
     make test     # every check; ends with a per-stage timing table and 'N passed, N failed'
 
-`.ci/run` calls `make test`. Quick targets: `make unit` (unit tests of every stage), `make cell-NAME`
+`.ci/run` calls `make test`. It ends with the one list of figures not yet met (`NOT_YET_MET.md`: the
+figure, where it stands, where it must be and the issue that closes it); `make release VERSION=...`
+refuses to tag while that list holds a row. Quick targets: `make unit` (unit tests of every stage), `make cell-NAME`
 (one cell, e.g. `make cell-fsg_a211oi_1`), `make ron` (re-measure R_on into `tech/sg13g2/ron.json`;
 `make golden` does the same on purpose), `make lef` (the regenerated library LEF into `lef/`), `make liberty` (characterize every cell at tt, ss and ff into
 `liberty/`), `make resize` (the resize loop of every cell), `make kit-compare`, `make area-report`,
-`make extraction-report`, `make help`.
+`make extraction-report`, `make char-bench`, `make char-profile`, `make help`.
 
 ## The routed block (`scripts/block/`, issue 5)
 Every library cell placed and routed in one block by OpenROAD-flow-scripts (`$FLOW_HOME`, platform
@@ -142,6 +163,8 @@ part of the library; `tests/cases/bad/` holds the refused specs, each with its e
   each with its CPU seconds beside it (`.cpu`). An extraction that gives the same netlist leaves the
   file's date alone (`NAME.kpex.stamp` records the run), so a cell laid out again to the same
   geometry is not characterized again.
+- `build/osdi/fsg_stepgov.osdi` – the step governor; `build/char-bench/MODE/CORNER/CELL.arc.json` and
+  `build/char-profile/` – the benchmark's and the profile's runs.
 - `build/ron/` – the R_on bench runs; `build/kit/functions.txt` – kit functions from OpenSTA.
 - `build/test/results/STAGE/ITEM.{result,log}` – one verdict, time and log per check.
 Committed data: `liberty/fitsize_sg13g2_<corner>.lib` (from `make liberty`; corners named like the
@@ -152,7 +175,8 @@ seconds of place and route, DRC and LVS), `reports/extraction.md` (`make extract
 against klayout-pex per cell, one arc per input and the output net's capacitance),
 `reports/kit-comparison.md` (`make kit-compare`: the benches on kit cells against the kit's Liberty, and
 the re-made kit functions beside the kit's cells), `reports/characterization-time.md` (`make
-char-time-report` after `make liberty`: CPU seconds per cell and corner), `reports/resize/NAME.md` and
+char-time-report` after `make liberty`: CPU seconds per cell and corner), `reports/char-bench.md` (`make
+char-bench`), `reports/characterization-profile.md` (`make char-profile`), `reports/resize/NAME.md` and
 `cells/resize.json` (`make resize`) and `reports/area.md` (`make area-report`: each laid-out cell's width and transistors next to the kit's
 same-function cell, or what Yosys and ABC build from the kit's cells).
 
@@ -163,13 +187,15 @@ same-function cell, or what Yosys and ABC build from the kit's cells).
   `src/cli` – the thin `fitsize-gates` command (`generate`, `list`, `ron-fit`, `liberty`, `lef`, `resize`).
 - `tech/sg13g2/` – kit paths, device names, rule IDs (values read from the kit's rule table), corners
   (`corners/*.spice`) and the R_on fit.
-- `scripts/spice/ron.cir` – the R_on bench; `scripts/test/` – the check runner, the function checks
-  (Icarus Verilog and ngspice over every vector) and the damage helpers; `scripts/klayout/` – GDS
+- `scripts/spice/ron.cir` – the R_on bench; `scripts/spice/fsg_stepgov.va` – the characterization's
+  step governor; `scripts/test/` – the check runner, the function checks
+  (Icarus Verilog and ngspice over every vector), the damage helpers and `no_skips.py`; `scripts/klayout/` – GDS
   writer, DRC and LVS verdicts, XOR against the kit, abutment array, LEF pins against the GDS, layout
   damage; `scripts/pex/` –
   extraction and the Magic cross-check, `scripts/magic/extract.tcl` – Magic's extraction script;
   `scripts/lib/spice.py` – the ngspice bench set-up every check shares; `scripts/char/` –
-  characterization, the Liberty checks and their damage helper; `scripts/sta/read_liberty.tcl`.
+  characterization, the Liberty checks and their damage helper, the benchmark (`bench.py`) and the
+  profile (`profile.py`); `scripts/sta/read_liberty.tcl`.
 
 ## Checks in `make test`
 Ordered by level: unit tests; R_on regenerated equal to the committed file; bad specs refused; no cell
@@ -200,17 +226,25 @@ ss, after extraction).
 Per committed Liberty file: OpenSTA reads it without a warning and finds exactly the library's cells;
 per cell, one arc (the input with the most sensitizing states, in its last state, so that OpenSTA must
 pick the right `when` group under case analysis) is simulated again: at two index points the values
-must equal the committed ones (the full regeneration takes `make liberty`'s 47,000 CPU seconds for the three
-corners, over six hours on CI's two cores: these samples are what the tests regenerate), and at a point between index values the
+must equal the committed ones (the full regeneration, `make liberty`, does not yet fit CI's time: a row
+of `NOT_YET_MET.md`), and at a point between index values the
 simulation must land within 10 % of OpenSTA's interpolation of the table. Caught: a copy with one
 cell's fall delays halved, and a Liberty file cut short.
+The benchmark's comparison (`scripts/char/bench.py`) on a fixture of one arc (`tests/cases/char-bench/`):
+the new mode's value moved 0.8 % (energies 2.5 %) from the reference, up or down, passes; moved 1.2 %
+(3.5 %) fails, for each of the six entry types.
+Nothing is skipped: `scripts/test/no_skips.py` fails when a check or damage target of the Makefiles is
+not run by `make test` unless `NOT_YET_MET.md` names it, when a unit test is hidden or allowed to fail
+(Catch2 `[.]`, `[!mayfail]`, `[!shouldfail]`, `SKIP(`), or when a check's recipe swallows a failure.
+Caught: a check left out of `make test`, a unit test hidden with `[.]`; and `make release` refuses a
+list with one row (REL-0002).
 
 ## Packages
 Debian: cmake, g++, libboost-dev (Boost.Polygon, header-only: the
 layout closes each net's metal with it), libboost-program-options-dev, libboost-graph-dev, nlohmann-json3-dev,
 libeigen3-dev (nodal analysis for the worst-case resistance), catch2 – installed by `make` when missing
 (`scripts/deps.sh`). From the machine: ngspice with the kit's OSDI models, Icarus Verilog, OpenSTA
-(`sta`), KLayout's Python module through `$PYTHON_EXE` (GDS, the kit's DRC and LVS decks), Yosys with ABC
+(`sta`), OpenVAF (`openvaf`: compiles the characterization's step governor), KLayout's Python module through `$PYTHON_EXE` (GDS, the kit's DRC and LVS decks), Yosys with ABC
 (area report), Magic, and the kit under `$PDK_ROOT/ihp-sg13g2`. From PyPI: klayout-pex 0.6.12, into a
 venv of Python 3.12 (pyenv's, as the machine's image ships it) under `build/venv/kpex`, installed by
 `make` when missing.
