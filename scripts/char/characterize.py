@@ -26,6 +26,7 @@ import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -49,9 +50,11 @@ COARSE_PER_EDGE = 3  # largest step away from the output's edges = the faster ed
 # over the benchmark's 12,348 edges, the measured edge began at most 0.66 edges before that estimate and
 # ended at most 1.33 after it.
 WINDOW_EARLY, WINDOW_LATE = 0.8, 1.4
-FIRST_MARGIN = 1.25  # the first try steps at 1/(STEPS_PER_EDGE * this) of the estimated edge
-PROBE_STEPS_PER_SWING = 8  # the governed probe moves the input or the output at most VDD / this a step
-PROBE_COARSE_STEPS = 40  # the governed probe's largest step: the probe window / this
+FIRST_MARGIN = 2.0  # the first try steps at 1/(the steps an edge needs * this) of the estimated edge
+# A delay that is small against its output's edge (a slow input against a light load) needs finer steps:
+# the 50 % crossing moves by about 0.3 E (h/E)^2 with the step h over an edge E, so an edge takes at least
+# sqrt(DELAY_STEPS_SQ * E / delay) steps (1/4 % of the delay at that step).
+DELAY_STEPS_SQ = 120
 
 
 def fail(msg):
@@ -112,8 +115,8 @@ def full_ramp(slew, thresholds):
 
 class Bench:
     """An ngspice deck around one cell: a ramp on the arc's input, the side inputs held, a load. With
-    GOVERNOR, the step governor (scripts/spice/fsg_stepgov.va) watches the input and the output, and
-    only the vectors the measurements read are kept."""
+    GOVERNOR, the step governor (scripts/spice/fsg_stepgov.va) is in the deck, and only the vectors the
+    measurements read are kept."""
 
     def __init__(self, name, netlist, corner, work, inputs, pin, state, governor=False):
         self.vdd, ports, self.node = deck_setup(name, netlist, corner, work, [GOVERNOR] if governor else [])
@@ -122,7 +125,7 @@ class Bench:
                      ".include cell.spice", ".option klu", f"VDD vdd 0 {self.vdd}", f"VIN {self.node[pin]} 0 PWL(0 0 1 0)",
                      f"CLOAD {self.node['Y']} 0 1f"]
         if governor:
-            self.deck += [".model stepgov fsg_stepgov", f"Ngov {self.node[pin]} {self.node['Y']} stepgov",
+            self.deck += [".model stepgov fsg_stepgov", f"Ngov {self.node['Y']} stepgov",
                           f".save v({self.node[pin]}) v({self.node['Y']}) i(VDD) i(VIN)"]
         for i, p in enumerate(inputs):
             if p != pin:
@@ -154,7 +157,7 @@ class Bench:
             f"meas tran tr trig {y} val={lo} rise=1 targ {y} val={hi} rise=1",
             f"meas tran yf when {y}={mid} fall=1",
             f"meas tran yr when {y}={mid} rise=1",
-            f"wrdata {tag}.wave i(VDD) i(VIN)",
+            f"wrdata {tag}.wave i(VDD) i(VIN) {y}",
             f'echo "PT {tag} $&cf $&tf $&cr $&tr $&yf $&yr"',
             "destroy all"]
 
@@ -178,23 +181,29 @@ class Bench:
                 except ValueError:
                     continue  # a measurement that failed (window too short) prints no number
                 t1, t2, stop = self.times[f[1]]
-                wave = self.work / f"{f[1]}.wave"
+                wave = [[float(x) for x in line.split()]
+                        for line in (self.work / f"{f[1]}.wave").read_text().splitlines() if line.strip()]
                 qf, qinr = charges(wave, t1, t2)
                 qr, qinf = charges(wave, t2, stop)
-                found[f[1]] = [cf, tf, cr, tr, qf, qr, qinr, qinf, yf, yr]
+                rise = output_at(wave, stop) - output_at(wave, t2)
+                found[f[1]] = [cf, tf, cr, tr, qf, qr, qinr, qinf, yf, yr, rise]
         return found
 
 
-def charges(wave: Path, start: float, end: float):
-    """The charge of each current column of WAVE (time, then currents) from START to END, by the
-    trapezoidal rule over the time points (START and END are time points: input breakpoints)."""
-    rows = [[float(x) for x in line.split()] for line in wave.read_text().splitlines() if line.strip()]
-    total = [0.0] * (len(rows[0]) - 1)
-    for prev, cur in zip(rows, rows[1:]):
+def charges(wave, start: float, end: float):
+    """The charges of the current columns of WAVE (rows of time, i(VDD), i(VIN), the output) from START
+    to END, by the trapezoidal rule over the time points (START and END are time points: breakpoints)."""
+    total = [0.0, 0.0]
+    for prev, cur in zip(wave, wave[1:]):
         if prev[0] >= start - 1e-18 and cur[0] <= end + 1e-18:
-            for k in range(len(total)):
+            for k in range(2):
                 total[k] += (cur[0] - prev[0]) * (cur[k + 1] + prev[k + 1]) / 2
     return total
+
+
+def output_at(wave, t: float):
+    """The output's voltage at the time point T of WAVE."""
+    return min(wave, key=lambda row: abs(row[0] - t))[3]
 
 
 def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_points=False, mode="edge"):
@@ -212,22 +221,22 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
         grid = [(f"{i}_{j}", slews[i], loads[j]) for i in range(len(slews)) for j in range(len(loads))]
     else:
         grid = [(f"{s}_{c}", s, c) for s, c in points]
+    shutil.rmtree(work, ignore_errors=True)  # no run of an earlier measurement left beside this one's
     governed = mode == "edge"
     steps = STEPS_PER_EDGE * (FINE_FACTOR if mode == "fine" else 1)
     bench = Bench(name, netlist, corner, work, inputs, pin, state, governor=governed)
-    # Probe: the table's four corners with a wide window give each edge's delay and transition (the
-    # governed probe steps at most 1/PROBE_STEPS_PER_SWING of the supply at a time).
+    # Probe: the table's four corners with a wide window give each edge's delay and transition. Every
+    # mode probes alike: a point's windows follow from it, and an edge's delay depends on how long the
+    # cell rested before it (a stack's inner nodes settle slowly), so the modes must rest alike.
     corners = {"lo_lo": (slews[0], loads[0]), "lo_hi": (slews[0], loads[-1]),
                "hi_lo": (slews[-1], loads[0]), "hi_hi": (slews[-1], loads[-1])}
     if probe_points:
         corners = {tag: (sl, ld) for tag, sl, ld in grid}
     probe_step = 2 * PROBE_WINDOW / PROBE_STEPS
-    probe_coarse = PROBE_WINDOW / PROBE_COARSE_STEPS
-    probe_governor = {"dv": bench.vdd / PROBE_STEPS_PER_SWING, "hcoarse": probe_coarse,
-                      "t1a": -1, "t1b": -1, "t2a": -1, "t2b": -1}
+    idle = {"h1": 1, "h2": 1, "hcoarse": 1, "t1a": -1, "t1b": -1, "t2a": -1, "t2b": -1}
     for tag, (sl, ld) in corners.items():
-        bench.point(tag, sl * 1e-9, ld * 1e-12, PROBE_WINDOW, probe_coarse if governed else probe_step, th,
-                    govern=(lambda t1, t2: probe_governor) if governed else None, t1=0 if governed else 10e-12)
+        bench.point(tag, sl * 1e-9, ld * 1e-12, PROBE_WINDOW, probe_step, th,
+                    govern=(lambda t1, t2: idle) if governed else None)
     probe = bench.run("probe.cir")
     if len(probe) != len(corners):
         fail(f"CHR-0003: {name} {pin} {state}: the probe measured {len(probe)} of {len(corners)} points; "
@@ -246,17 +255,23 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
     def window(m):  # each input edge is followed by twice the slower output's delay and edge
         return 2.0 * max(m[0] + m[1] / swing, m[2] + m[3] / swing)
 
-    def governor(m, ramp, per_edge):
-        """Fine steps of 1/PER_EDGE of each output edge (0-100 %) around its estimated 50 % crossing
-        (WINDOW_EARLY edges before it to WINDOW_LATE after), coarse steps of 1/COARSE_PER_EDGE of the
-        faster edge elsewhere."""
+    def edge_steps(delay, edge_0_100):
+        """The steps an output edge needs (its delay and its 0-100 % edge in s)."""
+        return max(steps, math.sqrt(DELAY_STEPS_SQ * edge_0_100 / max(abs(delay), 1e-15)))
+
+    def governor(m, ramp, margin):
+        """Fine steps (1/margin of what each output edge needs) around its estimated 50 % crossing
+        (WINDOW_EARLY edges before it to WINDOW_LATE after, and from the end of its input's ramp at the
+        latest: the stack's inner nodes move before the output does), coarse steps of 1/COARSE_PER_EDGE
+        of the faster edge elsewhere."""
         fall, rise = m[1] / swing, m[3] / swing
 
         def govern(t1, t2):
             t_fall, t_rise = t1 + ramp / 2 + m[0], t2 + ramp / 2 + m[2]
-            return {"h1": fall / per_edge, "h2": rise / per_edge, "hcoarse": min(fall, rise) / COARSE_PER_EDGE,
-                    "t1a": max(t_fall - WINDOW_EARLY * fall, t1), "t1b": t_fall + WINDOW_LATE * fall,
-                    "t2a": max(t_rise - WINDOW_EARLY * rise, t2), "t2b": t_rise + WINDOW_LATE * rise, "dv": 0}
+            return {"h1": fall / edge_steps(m[0], fall) / margin, "h2": rise / edge_steps(m[2], rise) / margin,
+                    "hcoarse": min(fall, rise) / COARSE_PER_EDGE,
+                    "t1a": min(max(t_fall - WINDOW_EARLY * fall, t1), t1 + ramp), "t1b": t_fall + WINDOW_LATE * fall,
+                    "t2a": min(max(t_rise - WINDOW_EARLY * rise, t2), t2 + ramp), "t2b": t_rise + WINDOW_LATE * rise}
         return govern
 
     def fine_enough(plan, tag, found):
@@ -268,14 +283,14 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
         g = plan["govern"](t1, t2)
         fall, rise = found[1] / swing, found[3] / swing  # an edge starts no earlier than its input's
         return (g["t1a"] <= max(found[8] - fall / 2, t1) and found[8] + fall / 2 <= g["t1b"]
-                and g["h1"] <= fall / steps
+                and g["h1"] <= fall / edge_steps(found[0], fall)
                 and g["t2a"] <= max(found[9] - rise / 2, t2) and found[9] + rise / 2 <= g["t2b"]
-                and g["h2"] <= rise / steps)
+                and g["h2"] <= rise / edge_steps(found[2], rise))
 
     def make_plan(m, sl, margin):
         plan = {"window": window(m), "step": edge(m) / steps / margin}
         if governed:
-            plan["govern"] = governor(m, full_ramp(sl * 1e-9, th), steps * margin)
+            plan["govern"] = governor(m, full_ramp(sl * 1e-9, th), margin)
             plan["step"] = edge(m) / COARSE_PER_EDGE
         return plan
 
@@ -310,10 +325,12 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
     for tag, _, ld in grid:
         cf, tf, cr, tr, qf, qr = result[tag][:6]
         c = ld * 1e-12
-        # Energy from VDD per output edge (i(VDD) is negative while the supply delivers), less the
-        # load's own share on the rise: what remains is the cell's internal energy.
+        # Energy from VDD per output edge (i(VDD) is negative while the supply delivers), less, on the
+        # rise, what charging the load took from it: VDD times the load's charge over the swing the output
+        # made (C VDD^2 for a whole swing; the output's last millivolts of settling from the fall are
+        # the load's, not the cell's, and with a picofarad load they are a tenth of its internal energy).
         e_fall = -qf * vdd
-        e_rise = -qr * vdd - c * vdd * vdd
+        e_rise = -qr * vdd - c * vdd * result[tag][10]
         table[tag] = {"cell_fall": cf * 1e9, "fall_transition": tf * 1e9, "cell_rise": cr * 1e9,
                       "rise_transition": tr * 1e9, "fall_energy": e_fall * 1e12, "rise_energy": e_rise * 1e12}
     return {"cell": name, "corner": corner, "pin": pin, "state": state, "slews": slews, "loads": loads,

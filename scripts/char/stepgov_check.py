@@ -3,10 +3,9 @@
 
   stepgov_check.py OSDI WORKDIR
 
-Two transients of a ramp source watched by the governor, every accepted time point read back:
-  - windows: inside [T1A, T1B] no step is longer than H1 (and some step is longer than H1 outside it,
-    so that the bound is the window's, not the run's);
-  - volts per step: while the input ramps, no step moves it by more than DV.
+A transient of a ramp source beside the governor, every accepted time point read back: inside the window
+[T1A, T1B] no step is longer than H1, inside [T2A, T2B] none longer than H2, and some step elsewhere is
+longer than both (so that the bounds are the windows', not the run's).
 Fails with CHR-0030 naming the first step past its bound.
 """
 import os
@@ -15,16 +14,16 @@ import sys
 from pathlib import Path
 
 H1, HCOARSE, T1A, T1B = 10e-12, 200e-12, 1e-9, 2e-9
-DV, RAMP, VDD = 0.05, 1e-9, 1.2
+H2, T2A, T2B, VDD = 40e-12, 3e-9, 4e-9, 1.2
 SLACK = 1.0001  # ngspice lands on a bound to the last digit or so
 
 
 def steps(osdi: Path, work: Path, name: str, params: dict):
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text(f"osdi '{osdi.resolve()}'\n")
-    deck = [f"* step governor check: {name}", f"VA a 0 PWL(0 0 {T1A} 0 {T1A + RAMP} {VDD})", "RA a 0 1k",
-            "VY y 0 0", ".model stepgov fsg_stepgov " + " ".join(f"{k}={v}" for k, v in params.items()),
-            "Ngov a y stepgov", ".control", f"tran {HCOARSE} 5n 0 {HCOARSE}", f"wrdata {name}.txt v(a)",
+    deck = [f"* step governor check: {name}", f"VA a 0 PWL(0 0 {T2A} 0 {T2B} {VDD})", "RA a 0 1k",
+            ".model stepgov fsg_stepgov " + " ".join(f"{k}={v}" for k, v in params.items()),
+            "Ngov a stepgov", ".control", f"tran {HCOARSE} 5n 0 {HCOARSE}", f"wrdata {name}.txt v(a)",
             ".endc", ".end", ""]
     (work / f"{name}.cir").write_text("\n".join(deck))
     run = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=work, capture_output=True, text=True)
@@ -37,23 +36,18 @@ def steps(osdi: Path, work: Path, name: str, params: dict):
 
 def main():
     osdi, work = Path(sys.argv[1]), Path(sys.argv[2])
-    pairs = steps(osdi, work, "windows", {"h1": H1, "hcoarse": HCOARSE, "t1a": T1A, "t1b": T1B,
-                                           "t2a": -1, "t2b": -1, "dv": 0})
-    inside = [(a[0], b[0]) for a, b in pairs if b[0] > T1A and a[0] < T1B]
-    past = [(a, b) for a, b in inside if b - a > H1 * SLACK]
-    if past:
-        sys.exit(f"CHR-0030: a step of {past[0][1] - past[0][0]:.3g} s at {past[0][0]:.4g} s inside the window "
-                 f"[{T1A}, {T1B}], past its bound {H1}")
-    if not any(b[0] - a[0] > 2 * H1 for a, b in pairs):
-        sys.exit("CHR-0030: no step outside the window is longer than the window's bound")
-    print(f"windows: {len(inside)} steps inside [{T1A}, {T1B}], none past {H1}; {len(pairs)} in all")
-    pairs = steps(osdi, work, "volts", {"h1": H1, "hcoarse": HCOARSE, "t1a": -1, "t1b": -1, "t2a": -1,
-                                        "t2b": -1, "dv": DV})
-    past = [(a, b) for a, b in pairs if abs(b[1] - a[1]) > DV * SLACK]
-    if past:
-        a, b = past[0]
-        sys.exit(f"CHR-0030: a step moved the input by {abs(b[1] - a[1]):.3g} V at {a[0]:.4g} s, past {DV} V")
-    print(f"volts: {len(pairs)} steps, none moving the input by more than {DV} V")
+    pairs = steps(osdi, work, "windows", {"h1": H1, "h2": H2, "hcoarse": HCOARSE, "t1a": T1A, "t1b": T1B,
+                                           "t2a": T2A, "t2b": T2B})
+    for lo, hi, bound, what in ((T1A, T1B, H1, "first"), (T2A, T2B, H2, "second")):
+        inside = [(a[0], b[0]) for a, b in pairs if b[0] > lo and a[0] < hi]
+        past = [(a, b) for a, b in inside if b - a > bound * SLACK]
+        if past:
+            sys.exit(f"CHR-0030: a step of {past[0][1] - past[0][0]:.3g} s at {past[0][0]:.4g} s inside the {what} "
+                     f"window [{lo}, {hi}], past its bound {bound}")
+        print(f"{what} window [{lo}, {hi}]: {len(inside)} steps, none past {bound}")
+    if not any(b[0] - a[0] > 2 * H2 for a, b in pairs):
+        sys.exit("CHR-0030: no step outside the windows is longer than their bounds")
+    print(f"{len(pairs)} steps in all, the longest {max(b[0] - a[0] for a, b in pairs):.3g} s")
 
 
 if __name__ == "__main__":
