@@ -4,10 +4,10 @@
   characterize.py arcs CELLDIR
       prints one arc per line, 'PIN_STATE': every input with every state of the other inputs in which
       it flips the output (STATE gives every input's bit in pin order; the pin's own bit is 0).
-  characterize.py arc CELLDIR NETLIST CORNER PIN_STATE OUT.json [--points SLEW,LOAD ...]
+  characterize.py arc CELLDIR NETLIST CORNER PIN_STATE OUT.json [--mode MODE] [--points SLEW,LOAD ...]
       the arc's NLDM tables over the kit's 7x7 index (or at the given points, ns and pF): cell_rise,
       cell_fall, rise_transition, fall_transition and the internal energy of the output's rise and
-      fall. All cells are negative-unate: the input rising makes the output fall.
+      fall. All cells are negative-unate: the input rising makes the output fall. MODE: see MODES.
   characterize.py cell CELLDIR NETLIST CORNER OUT.json ARC.json...
       input capacitance per pin (rise and fall), leakage per input state, and the arcs' tables: the
       cell's whole measurement for one corner.
@@ -15,11 +15,13 @@
 The index, the thresholds (delay 50 %, slew 20-80 %) and the load index of each drive are read from
 the kit's Liberty (sg13g2_inv_<drive> gives the load index of drive <drive>); the corner's supply and
 temperature from tech/sg13g2/corners/<corner>.spice. One ngspice process measures a whole arc: a 2x2
-probe of the table's corners first (wide windows), then every point with its window and largest time
-step scaled to the probe's interpolated delay and output edge. A point is kept only when its time step
-was at most 1/STEPS_PER_EDGE of the output edge it measured; otherwise it is run again with the step
-taken from that measurement. (ngspice bounds no step by the kit's OSDI transistors' charges, so the
-step must be bounded by hand: 100 steps over a whole window left the slowest input's delays 6 % off.)
+probe of the table's corners first (wide windows), then every point with its windows and time steps
+planned from the probe's interpolated delays and output edges. ngspice bounds no step by the kit's
+OSDI transistors' charges, so the step is bounded by hand (100 steps over a whole window left the
+slowest input's delays 6 % off): in mode 'edge' finely only around the output's edges, by the step
+governor (scripts/spice/fsg_stepgov.va); in modes 'uniform' and 'fine' by one largest step over the
+whole point. A point is kept only when its edges were stepped finely enough (and, in mode 'edge', lay
+inside their windows); otherwise it is run again planned from that measurement.
 """
 import json
 import math
@@ -30,6 +32,7 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
 from spice import ROOT, deck_setup, num, run_ngspice  # noqa: E402
@@ -99,6 +102,23 @@ def sensitizing(inputs, truth):
                 yield pin, low
 
 
+class Measured(NamedTuple):
+    """One point as a bench measures it (s, C, V): the delays and transitions of the output's fall and
+    rise, the charges from VDD and from the input source over the input's rising and falling half, the
+    output's 50 % crossings, and the swing the output made over its rising half."""
+    cell_fall: float
+    fall_transition: float
+    cell_rise: float
+    rise_transition: float
+    q_vdd_fall: float
+    q_vdd_rise: float
+    q_in_rise: float
+    q_in_fall: float
+    t_fall: float
+    t_rise: float
+    rise_swing: float
+
+
 def sample_arc(inputs, truth):
     """The arc the checks and the benchmark re-simulate: the input with the most sensitizing states, in
     its last state (so that its `when` must select the right tables)."""
@@ -162,9 +182,7 @@ class Bench:
             "destroy all"]
 
     def run(self, name):
-        """Runs the points added since the last run; per point: cell_fall, fall_transition, cell_rise,
-        rise_transition, the charges from VDD and from the input source over the input's rising and its
-        falling half (qf, qr, qinr, qinf), and the output's 50 % crossings (yf, yr). The charges are the
+        """Runs the points added since the last run: a Measured per point. The charges are the
         trapezoidal sums over ngspice's own time points: its `meas integ` follows the alternation of the
         currents through the extracted network's stiff nodes, by up to a fifth of a small fall energy."""
         # CHAR_PROFILE: ngspice's own account of the run at its end (scripts/char/profile.py).
@@ -186,7 +204,7 @@ class Bench:
                 qf, qinr = charges(wave, t1, t2)
                 qr, qinf = charges(wave, t2, stop)
                 rise = output_at(wave, stop) - output_at(wave, t2)
-                found[f[1]] = [cf, tf, cr, tr, qf, qr, qinr, qinf, yf, yr, rise]
+                found[f[1]] = Measured(cf, tf, cr, tr, qf, qr, qinr, qinf, yf, yr, rise)
         return found
 
 
@@ -247,13 +265,14 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
         s = (slew - slews[0]) / (slews[-1] - slews[0])
         c = (load - loads[0]) / (loads[-1] - loads[0])
         w = {"lo_lo": (1 - s) * (1 - c), "lo_hi": (1 - s) * c, "hi_lo": s * (1 - c), "hi_hi": s * c}
-        return [sum(w[k] * probe[k][i] for k in w) for i in range(4)]
+        # The delays and transitions, interpolated; nothing else is estimated.
+        return Measured(*(sum(w[k] * probe[k][i] for k in w) for i in range(4)), *[0.0] * 7)
 
     def edge(m):  # the faster output edge, 0-100 %
-        return min(m[1], m[3]) / swing
+        return min(m.fall_transition, m.rise_transition) / swing
 
     def window(m):  # each input edge is followed by twice the slower output's delay and edge
-        return 2.0 * max(m[0] + m[1] / swing, m[2] + m[3] / swing)
+        return 2.0 * max(m.cell_fall + m.fall_transition / swing, m.cell_rise + m.rise_transition / swing)
 
     def edge_steps(delay, edge_0_100):
         """The steps an output edge needs (its delay and its 0-100 % edge in s)."""
@@ -264,11 +283,12 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
         (WINDOW_EARLY edges before it to WINDOW_LATE after, and from the end of its input's ramp at the
         latest: the stack's inner nodes move before the output does), coarse steps of 1/COARSE_PER_EDGE
         of the faster edge elsewhere."""
-        fall, rise = m[1] / swing, m[3] / swing
+        fall, rise = m.fall_transition / swing, m.rise_transition / swing
 
         def govern(t1, t2):
-            t_fall, t_rise = t1 + ramp / 2 + m[0], t2 + ramp / 2 + m[2]
-            return {"h1": fall / edge_steps(m[0], fall) / margin, "h2": rise / edge_steps(m[2], rise) / margin,
+            t_fall, t_rise = t1 + ramp / 2 + m.cell_fall, t2 + ramp / 2 + m.cell_rise
+            return {"h1": fall / edge_steps(m.cell_fall, fall) / margin,
+                    "h2": rise / edge_steps(m.cell_rise, rise) / margin,
                     "hcoarse": min(fall, rise) / COARSE_PER_EDGE,
                     "t1a": min(max(t_fall - WINDOW_EARLY * fall, t1), t1 + ramp), "t1b": t_fall + WINDOW_LATE * fall,
                     "t2a": min(max(t_rise - WINDOW_EARLY * rise, t2), t2 + ramp), "t2b": t_rise + WINDOW_LATE * rise}
@@ -281,11 +301,12 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
             return plan["step"] <= edge(found) / steps
         t1, t2, _ = bench.times[tag]
         g = plan["govern"](t1, t2)
-        fall, rise = found[1] / swing, found[3] / swing  # an edge starts no earlier than its input's
-        return (g["t1a"] <= max(found[8] - fall / 2, t1) and found[8] + fall / 2 <= g["t1b"]
-                and g["h1"] <= fall / edge_steps(found[0], fall)
-                and g["t2a"] <= max(found[9] - rise / 2, t2) and found[9] + rise / 2 <= g["t2b"]
-                and g["h2"] <= rise / edge_steps(found[2], rise))
+        fall, rise = found.fall_transition / swing, found.rise_transition / swing
+        # An edge starts no earlier than its input's.
+        return (g["t1a"] <= max(found.t_fall - fall / 2, t1) and found.t_fall + fall / 2 <= g["t1b"]
+                and g["h1"] <= fall / edge_steps(found.cell_fall, fall)
+                and g["t2a"] <= max(found.t_rise - rise / 2, t2) and found.t_rise + rise / 2 <= g["t2b"]
+                and g["h2"] <= rise / edge_steps(found.cell_rise, rise))
 
     def make_plan(m, sl, margin):
         plan = {"window": window(m), "step": edge(m) / steps / margin}
@@ -323,16 +344,16 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
     vdd = bench.vdd
     table = {}
     for tag, _, ld in grid:
-        cf, tf, cr, tr, qf, qr = result[tag][:6]
-        c = ld * 1e-12
+        m, c = result[tag], ld * 1e-12
         # Energy from VDD per output edge (i(VDD) is negative while the supply delivers), less, on the
         # rise, what charging the load took from it: VDD times the load's charge over the swing the output
         # made (C VDD^2 for a whole swing; the output's last millivolts of settling from the fall are
         # the load's, not the cell's, and with a picofarad load they are a tenth of its internal energy).
-        e_fall = -qf * vdd
-        e_rise = -qr * vdd - c * vdd * result[tag][10]
-        table[tag] = {"cell_fall": cf * 1e9, "fall_transition": tf * 1e9, "cell_rise": cr * 1e9,
-                      "rise_transition": tr * 1e9, "fall_energy": e_fall * 1e12, "rise_energy": e_rise * 1e12}
+        e_fall = -m.q_vdd_fall * vdd
+        e_rise = -m.q_vdd_rise * vdd - c * vdd * m.rise_swing
+        table[tag] = {"cell_fall": m.cell_fall * 1e9, "fall_transition": m.fall_transition * 1e9,
+                      "cell_rise": m.cell_rise * 1e9, "rise_transition": m.rise_transition * 1e9,
+                      "fall_energy": e_fall * 1e12, "rise_energy": e_rise * 1e12}
     return {"cell": name, "corner": corner, "pin": pin, "state": state, "slews": slews, "loads": loads,
             "points": table}
 
@@ -356,7 +377,8 @@ def measure_cell(cell_dir, netlist, corner, work):
         m = bench.run("cap.cir").get("c")
         if not m:
             fail(f"CHR-0005: {name}: no input charge measured on {pin}; see {bench.work}/cap.cir.log")
-        caps[pin] = {"rise_capacitance": abs(m[6]) / bench.vdd * 1e12, "fall_capacitance": abs(m[7]) / bench.vdd * 1e12}
+        caps[pin] = {"rise_capacitance": abs(m.q_in_rise) / bench.vdd * 1e12,
+                     "fall_capacitance": abs(m.q_in_fall) / bench.vdd * 1e12}
     # Leakage: DC operating point per input vector.
     vdd, ports, node = deck_setup(name, netlist, corner, work / "leak")
     deck = [f"* {name} at {corner}: leakage per input state", ".include corner.spice", ".include cell.spice",

@@ -53,20 +53,28 @@ What it does now, per cell of `cells/`:
    measures an arc: a probe of the table's four corners first, then every point, each with its windows
    and steps planned from the probe's estimate of it. ngspice bounds no step by the OSDI transistors'
    charges, so the step is bounded by hand. How, is the mode:
-   - `edge` (the default, since issue 13): a sensing-only Verilog-A device of our own,
-     `scripts/spice/fsg_stepgov.va` (compiled by OpenVAF into `build/osdi/`, loaded beside the kit's
-     models; it draws no current), bounds the step through OSDI's `$bound_step`: 1/15 of each output
-     edge (0-100 %) from 0.8 of an edge before the edge's estimated 50 % crossing to 1.4 after it, a
-     third of the faster edge elsewhere. A point is kept only if each edge it measured lies inside its
-     window and was stepped at most 1/12 of it, else it is run again planned from that measurement. The
-     probe itself runs under the same device, at most VDD/8 a step on the input or the output.
+   - `edge` (the default, since issue 13): a Verilog-A device of our own, `scripts/spice/fsg_stepgov.va`
+     (compiled by OpenVAF into `build/osdi/`, loaded beside the kit's models; it contributes neither
+     current nor charge, so it moves no node and adds nothing to ngspice's own step control), bounds the
+     step through OSDI's `$bound_step`: fine around each output edge, from 0.8 of an edge (0-100 %)
+     before its estimated 50 % crossing (and from the end of the input's ramp at the latest: a stack's
+     inner nodes move before the output does) to 1.4 after it (over the benchmark's 12,348 edges the
+     measured edge began at most 0.66 edges before the estimate and ended at most 1.33 after it), and a
+     third of the faster edge elsewhere. An edge needs max(12, sqrt(120 E / d)) steps over its edge E
+     (a delay d small against its edge, a slow input against a light load, needs more: the 50 % crossing
+     moves by about 0.3 E (h/E)^2 with the step h); the first try takes twice that. A point is kept only
+     if each edge it measured lies inside its window and was stepped as finely as it needs, else it is
+     run again planned from that measurement. Every mode probes alike: the windows follow from the probe,
+     and an edge's delay depends on how long the cell rested before it (a stack's inner nodes settle
+     slowly: 1 % on nor4_4 between two probes).
    - `uniform` (the method before): one largest step, 1/12 of the faster output edge, over each whole
      point (delays within 0.8 % of a run at 1/150; the earlier rule, 100 steps per window, left the
      slowest input's delays 6 % off); `fine`, the same at a quarter of that step, is the accuracy
      reference of `make char-bench`.
    Energies and input charges are trapezoidal sums over ngspice's own time points (`wrdata`), not its
    `meas integ`, which follows the alternating currents of the extracted network's stiff nodes (by up
-   to a fifth of a small fall energy, and with the step it was given). Most of a time step goes to the
+   to a fifth of a small fall energy, and with the step it was given); the rise energy subtracts VDD
+   times the load's charge over the swing the output actually made. Most of a time step goes to the
    devices' model evaluations (`reports/characterization-profile.md`), so the benches solve with KLU
    (`.option klu`) and keep only the vectors they read.
    `fitsize-gates liberty` (`src/views/liberty.*`) writes the Liberty file of
