@@ -106,14 +106,17 @@ def profile_cell(cell_dir: Path, corner: str, work: Path):
     for net, tag in ((netlist, "extracted"), (bare, "devices only")):
         d = work / ("share-" + tag.replace(" ", "-"))
         d.mkdir(parents=True, exist_ok=True)
-        deck = (work / "uniform/points0.cir").read_text().replace(".include cell.spice", f".include {net}")
+        deck = (work / "uniform/points0.cir").read_text().replace(".include cell.spice", f".include {net.resolve()}")
         (d / "points.cir").write_text(deck)
         (d / ".spiceinit").write_text((work / "uniform/.spiceinit").read_text())
         (d / "corner.spice").write_text((work / "uniform/corner.spice").read_text())
         before = children_cpu()
-        subprocess.run(["ngspice", "-b", "points.cir"], cwd=d, capture_output=True,
-                       env={**os.environ, "PDK": "ihp-sg13g2"})
+        run = subprocess.run(["ngspice", "-b", "points.cir"], cwd=d, capture_output=True, text=True,
+                             env={**os.environ, "PDK": "ihp-sg13g2"})
         shares.append(children_cpu() - before)
+        (d / "points.cir.log").write_text(run.stdout + run.stderr)
+        if run.returncode != 0 or "No. of Data Rows" not in run.stdout:
+            sys.exit(f"CHR-0040: the {tag} run of {name} failed; see {d / 'points.cir.log'}")
     return {"name": name, "arc": f"{pin}_{state}", "size": size, "startup": startup, "rows": rows,
             "modes": per_mode, "share": shares}
 
@@ -140,13 +143,13 @@ def main():
              "| load s | factor+solve s | analysis s |", "|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|"]
     for r in results:
         text += r["rows"]
-    text += ["", "The parasitic network's share: the reference mode's first points run, CPU seconds of the "
-             "process on the extracted netlist and on its devices alone (resistors shorted, capacitors "
-             "dropped).", "", "| cell | extracted | devices only | share of the network |", "|---|---:|---:|---:|"]
+    text += ["", "The parasitic network's share: the first points run of the method before (`uniform`), CPU "
+             "seconds of the process on the extracted netlist and on its devices alone (resistors shorted, "
+             "capacitors dropped).", "", "| cell | extracted | devices only | share of the network |", "|---|---:|---:|---:|"]
     for r in results:
         full, bare = r["share"]
         text.append(f"| {r['name']} | {full:.2f} | {bare:.2f} | {1 - bare / full:.0%} |")
-    text += ["", "Mode ratio (reference CPU / new CPU) on these arcs: " +
+    text += ["", "CPU of the method before over the new mode's, on these arcs: " +
              ", ".join(f"{r['name']} {r['modes']['uniform'] / r['modes']['edge']:.2f}" for r in results)]
     out.write_text("\n".join(text) + "\n")
     print("\n".join(text))

@@ -29,7 +29,8 @@ KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 def sta_lookup(name, inputs, pin, state, liberty: Path, points, work: Path):
     """Delays and transitions OpenSTA takes from LIBERTY for the arc at each (slew, load): the side
     inputs are constants, so every timing group of the pin but the one whose `when` holds is disabled;
-    report_dcalc gives the table values of each group in the order of the timing edges."""
+    report_dcalc gives the table values of each group in the order of the timing edges (to 9 decimals: a
+    10 ps transition needs 7 for its five significant digits)."""
     work.mkdir(parents=True, exist_ok=True)
     ports = [p.lower() for p in inputs]
     (work / "top.v").write_text(
@@ -41,7 +42,7 @@ def sta_lookup(name, inputs, pin, state, liberty: Path, points, work: Path):
     tcl.append(f'foreach e {edges} {{ puts "EDGE [$e is_disabled_constant] [$e cond]" }}')
     for k, (slew, load) in enumerate(points):
         tcl += [f"set_input_transition {slew} [get_ports {pin.lower()}]", f"set_load {load} [get_ports y]",
-                f'puts "POINT {k}"', f"report_dcalc -from [get_pins u/{pin}] -to [get_pins u/Y] -digits 6"]
+                f'puts "POINT {k}"', f"report_dcalc -from [get_pins u/{pin}] -to [get_pins u/Y] -digits 9"]
     tcl.append("exit")
     (work / "lookup.tcl").write_text("\n".join(tcl) + "\n")
     run = subprocess.run(["sta", "-no_init", "-no_splash", str(work / "lookup.tcl")], capture_output=True, text=True)
