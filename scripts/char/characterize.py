@@ -250,11 +250,9 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
                "hi_lo": (slews[-1], loads[0]), "hi_hi": (slews[-1], loads[-1])}
     if probe_points:
         corners = {tag: (sl, ld) for tag, sl, ld in grid}
-    probe_step = 2 * PROBE_WINDOW / PROBE_STEPS
-    idle = {"h1": 1, "h2": 1, "hcoarse": 1, "t1a": -1, "t1b": -1, "t2a": -1, "t2b": -1}
+    # (In its own process, the governor keeps its defaults, which bound nothing.)
     for tag, (sl, ld) in corners.items():
-        bench.point(tag, sl * 1e-9, ld * 1e-12, PROBE_WINDOW, probe_step, th,
-                    govern=(lambda t1, t2: idle) if governed else None)
+        bench.point(tag, sl * 1e-9, ld * 1e-12, PROBE_WINDOW, 2 * PROBE_WINDOW / PROBE_STEPS, th)
     probe = bench.run("probe.cir")
     if len(probe) != len(corners):
         fail(f"CHR-0003: {name} {pin} {state}: the probe measured {len(probe)} of {len(corners)} points; "
@@ -296,7 +294,7 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
 
     def fine_enough(plan, tag, found):
         """Uniform: the step at most 1/steps of the faster edge measured. Edge: each measured edge
-        (0-100 %) inside its fine window, stepped at most 1/steps of it."""
+        (0-100 %) inside its fine window, stepped as finely as edge_steps says it needs."""
         if not governed:
             return plan["step"] <= edge(found) / steps
         t1, t2, _ = bench.times[tag]
@@ -309,11 +307,10 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
                 and g["h2"] <= rise / edge_steps(found.cell_rise, rise))
 
     def make_plan(m, sl, margin):
-        plan = {"window": window(m), "step": edge(m) / steps / margin}
-        if governed:
-            plan["govern"] = governor(m, full_ramp(sl * 1e-9, th), margin)
-            plan["step"] = edge(m) / COARSE_PER_EDGE
-        return plan
+        if governed:  # the governor bounds the step; ngspice's own largest step is the coarse one
+            return {"window": window(m), "step": edge(m) / COARSE_PER_EDGE,
+                    "govern": governor(m, full_ramp(sl * 1e-9, th), margin)}
+        return {"window": window(m), "step": edge(m) / steps / margin}
 
     # Each point starts from the probe's estimate; a missing measurement (window too short) triples
     # the window, a too coarse step (or an edge outside its fine window) is planned again from the
@@ -428,14 +425,14 @@ def main():
     if mode == "arc":
         pin, state = sys.argv[5].split("_")
         out = Path(sys.argv[6])
-        points, mode = None, "edge"
+        points, char_mode = None, "edge"
         if "--mode" in sys.argv:
-            mode = sys.argv[sys.argv.index("--mode") + 1]
+            char_mode = sys.argv[sys.argv.index("--mode") + 1]
             del sys.argv[sys.argv.index("--mode"):sys.argv.index("--mode") + 2]
         if "--points" in sys.argv:
             points = [tuple(float(x) for x in p.split(",")) for p in sys.argv[sys.argv.index("--points") + 1:]]
         work = out.with_suffix(".work")
-        write_json(out, measure_arc(cell_dir, netlist, corner, pin, state, work, points, mode=mode))
+        write_json(out, measure_arc(cell_dir, netlist, corner, pin, state, work, points, mode=char_mode))
         write_cpu_seconds(out)
     elif mode == "cell":
         out, arcs = Path(sys.argv[5]), [Path(a) for a in sys.argv[6:]]
