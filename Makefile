@@ -192,8 +192,8 @@ CHECK_TARGETS = check-unit check-ron check-bad-specs check-determinism check-kit
         $(foreach k,$(LIBERTY_CORNERS),check-liberty-read/$(k) $(foreach c,$(CELLS),check-liberty/$(k)/$(c))) \
         damage-liberty-halved damage-liberty-truncated
 # Nothing may be left out of `make test` but what NOT_YET_MET.md lists.
-# The step governor bounds the steps inside its windows and per volt as characterize.py relies on; a copy
-# that bounds every step by its coarse value must fail.
+# The step governor bounds the steps inside its windows as characterize.py relies on; a copy that bounds
+# every step by its coarse value, and one that lets each step run 1 % past its bound, must fail.
 check-stepgov: $(GOVERNOR)
 	@$(CHECK) 12-liberty step-governor -- scripts/char/stepgov_check.py $< $(W)/stepgov
 
@@ -203,6 +203,13 @@ damage-stepgov-coarse: scripts/spice/fsg_stepgov.va
 	@openvaf $(W)/damage-stepgov/coarse.va -o $(W)/damage-stepgov/coarse.osdi > $(W)/damage-stepgov/openvaf.log 2>&1
 	@$(CHECK) --expect-fail CHR-0030 5-damage step-governor-coarse -- scripts/char/stepgov_check.py \
 	  $(W)/damage-stepgov/coarse.osdi $(W)/damage-stepgov/run
+
+damage-stepgov-past: scripts/spice/fsg_stepgov.va
+	@rm -rf $(W)/damage-stepgov-past && mkdir -p $(W)/damage-stepgov-past
+	@sed 's/\$$bound_step(h);/$$bound_step(h * 1.01);/' $< > $(W)/damage-stepgov-past/past.va
+	@openvaf $(W)/damage-stepgov-past/past.va -o $(W)/damage-stepgov-past/past.osdi > $(W)/damage-stepgov-past/openvaf.log 2>&1
+	@$(CHECK) --expect-fail CHR-0030 5-damage step-governor-1pct-past -- scripts/char/stepgov_check.py \
+	  $(W)/damage-stepgov-past/past.osdi $(W)/damage-stepgov-past/run
 
 # The benchmark's comparison (scripts/char/bench.py) on a fixture of one arc in three equal copies: the new
 # mode's value moved just inside each bound must pass, just past it must fail, on each side of every
@@ -227,7 +234,7 @@ damage-release-with-row:
 	  NOT_YET_MET=$(W)/damage-release/list.md
 
 CHECK_TARGETS += damage-no-skips-check-left-out damage-no-skips-hidden-unit-test damage-release-with-row \
-        check-stepgov damage-stepgov-coarse \
+        check-stepgov damage-stepgov-coarse damage-stepgov-past \
         $(foreach e,$(BENCH_ENTRIES),$(foreach b,inside past,$(foreach d,high low,check-bench-bound/$(e)/$(b)/$(d))))
 checks: $(CHECK_TARGETS) check-no-skips
 
@@ -246,7 +253,7 @@ damage-no-skips-hidden-unit-test:
 	@$(CHECK) --expect-fail TST-0002 5-damage list-hidden-unit-test -- $(call NO_SKIPS,--src $(W)/damage-no-skips/src,$(CHECK_TARGETS))
 
 .PHONY: damage-liberty-halved damage-liberty-truncated
-.PHONY: check-stepgov damage-stepgov-coarse damage-release-with-row check-no-skips damage-no-skips-check-left-out damage-no-skips-hidden-unit-test check-unit check-ron check-bad-specs check-determinism check-kit-duplicates damage-swap-verilog damage-ron \
+.PHONY: check-stepgov damage-stepgov-coarse damage-stepgov-past damage-release-with-row check-no-skips damage-no-skips-check-left-out damage-no-skips-hidden-unit-test check-unit check-ron check-bad-specs check-determinism check-kit-duplicates damage-swap-verilog damage-ron \
         damage-drc-m1-spacing damage-pin-narrowed damage-lvs-contact damage-lvs-swap damage-xor-copy check-abutment \
         damage-abutment-unmirrored damage-determinism
 check-unit:

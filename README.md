@@ -238,6 +238,8 @@ must equal the committed ones (the full regeneration, `make liberty`, does not y
 of `NOT_YET_MET.md`), and at a point between index values the
 simulation must land within 10 % of OpenSTA's interpolation of the table. Caught: a copy with one
 cell's fall delays halved, and a Liberty file cut short.
+The step governor keeps every step inside its windows within their bounds (caught: a copy bounded by its
+coarse value, and one whose steps run 1 % past the bound).
 The benchmark's comparison (`scripts/char/bench.py`) on a fixture of one arc (`tests/cases/char-bench/`):
 the new mode's value moved 0.8 % (energies 2.5 %) from the reference, up or down, passes; moved 1.2 %
 (3.5 %) fails, for each of the six entry types.
