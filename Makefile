@@ -6,6 +6,8 @@ NPROC := $(shell nproc)
 # ngspice is built with OpenMP: with GOMP's default busy-waiting, two ngspice runs sharing two cores
 # took 4.3 s instead of 0.1 s each (measured under taskset -c 0,1). Passive waiting removes that.
 export OMP_WAIT_POLICY := passive
+# NumPy (the benches' charges) starts one BLAS thread per core at import: one is enough, and the cores are the jobs'.
+export OPENBLAS_NUM_THREADS := 1
 BUILD := build
 TOOL := $(BUILD)/tool/fitsize-gates
 TECH := tech/sg13g2
@@ -43,6 +45,9 @@ LEF_LIB := $(BUILD)/lef/fitsize_sg13g2.lef
 LEF_COMMITTED := lef/fitsize_sg13g2.lef
 # Characterization (build/char/) into one committed Liberty file per corner, named like the kit's.
 CHAR := $(BUILD)/char
+# What a measurement depends on besides the netlist: the benches, the Liberty reader and where the input's
+# shape comes from.
+CHAR_SOURCES = scripts/char/characterize.py scripts/lib/spice.py scripts/lib/liberty.py $(TECH)/char.json $(GOVERNOR)
 LIB_CORNERS := tt ss ff
 LIBERTY_DIR := liberty
 corner_name = $(shell sed -n '1s/^\* corner $(1): //p' $(TECH)/corners/$(1).spice)
@@ -190,7 +195,10 @@ CHECK_TARGETS = check-unit check-ron check-bad-specs check-determinism check-kit
         $(foreach c,$(LAYOUT_CELLS),$(foreach k,$(SIM_CORNERS),check-pex-$(k)/$(c))) \
         $(foreach k,$(SIM_CORNERS),damage-pex-swap-$(k) damage-pex-cut-$(k)) \
         $(foreach k,$(LIBERTY_CORNERS),check-liberty-read/$(k) $(foreach c,$(CELLS),check-liberty/$(k)/$(c))) \
-        damage-liberty-halved damage-liberty-truncated
+        damage-liberty-halved damage-liberty-truncated \
+        $(foreach k,$(LIBERTY_CORNERS),check-liberty-yosys/$(k) check-liberty-power/$(k)) damage-liberty-yosys-function \
+        damage-liberty-power-negative damage-liberty-power-when \
+        check-calibration $(foreach e,$(CAL_ENTRIES),$(foreach b,inside past,$(foreach d,high low,check-calibration-bound/$(e)/$(b)/$(d))))
 # Nothing may be left out of `make test` but what NOT_YET_MET.md lists.
 # The step governor bounds the steps inside its windows as characterize.py relies on; a copy that bounds
 # every step by its coarse value, and one that lets each step run 1 % past its bound, must fail.
@@ -446,7 +454,7 @@ check-liberty/%: $$(call kpex_of,$$(notdir $$*))
 LIBERTY_DAMAGE_CORNER = $(firstword $(LIBERTY_CORNERS))
 damage-liberty-halved: $(call kpex_of,fsg_a211oi_1)
 	@mkdir -p $(W)/damage-liberty
-	@scripts/char/damage_liberty.py $(call liberty_of,$(LIBERTY_DAMAGE_CORNER)) fsg_a211oi_1 $(W)/damage-liberty/halved.lib
+	@scripts/char/damage_liberty.py $(call liberty_of,$(LIBERTY_DAMAGE_CORNER)) fsg_a211oi_1 $(W)/damage-liberty/halved.lib halve-fall
 	@$(CHECK) --expect-fail CHR-0010 5-damage liberty-delay-halved -- scripts/char/verify.py $(CELLS_DIR)/fsg_a211oi_1 $< \
 	  $(LIBERTY_DAMAGE_CORNER) $(W)/damage-liberty/halved.lib $(W)/damage-liberty/halved
 
@@ -455,6 +463,66 @@ damage-liberty-truncated:
 	@head -c 20000 $(call liberty_of,$(LIBERTY_DAMAGE_CORNER)) > $(W)/damage-liberty/truncated.lib
 	@$(CHECK) --expect-fail LIB-0010 5-damage liberty-truncated -- scripts/char/liberty_read.sh \
 	  $(W)/damage-liberty/truncated.lib "$(strip $(CELLS))"
+
+# Yosys reads each committed Liberty file and ABC maps a small design with it beside the kit's file of the
+# same corner, without a warning, using one of our cells; a copy whose first cell's function names a pin
+# the cell lacks must fail.
+kit_liberty_of = $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_$(call corner_name,$(1)).lib
+YOSYS_DESIGN := tests/cases/liberty/aoi211.v
+check-liberty-yosys/%:
+	@$(CHECK) 12-liberty yosys-$* -- scripts/char/liberty_yosys.sh $(call liberty_of,$*) $(call kit_liberty_of,$*) \
+	  $(YOSYS_DESIGN) $(W)/liberty-yosys/$*
+
+damage-liberty-yosys-function:
+	@mkdir -p $(W)/damage-liberty
+	@sed '0,/function : "\([^"]*\)";/s//function : "\1+Q9";/' $(call liberty_of,$(LIBERTY_DAMAGE_CORNER)) \
+	  > $(W)/damage-liberty/function.lib
+	@$(CHECK) --expect-fail LIB-0012 5-damage liberty-yosys-unknown-pin -- scripts/char/liberty_yosys.sh \
+	  $(W)/damage-liberty/function.lib $(call kit_liberty_of,$(LIBERTY_DAMAGE_CORNER)) $(YOSYS_DESIGN) $(W)/liberty-yosys/damage
+
+# Internal power as the kit books it: no negative energy anywhere, and power `when` groups where the timing
+# has them. A copy with one energy just below zero (-1e-6 pJ) and one whose power groups lost their `when`
+# must fail.
+check-liberty-power/%:
+	@$(CHECK) 12-liberty power-$* -- scripts/char/liberty_power.py $(call liberty_of,$*)
+
+damage-liberty-power-negative damage-liberty-power-when: damage-liberty-power-%:
+	@mkdir -p $(W)/damage-liberty
+	@scripts/char/damage_liberty.py $(call liberty_of,$(LIBERTY_DAMAGE_CORNER)) fsg_a211oi_1 $(W)/damage-liberty/power-$*.lib \
+	  $(if $(filter negative,$*),negative-power,drop-power-when)
+	@$(CHECK) --expect-fail $(if $(filter negative,$*),LIB-0014,LIB-0015) 5-damage liberty-power-$* -- \
+	  scripts/char/liberty_power.py $(W)/damage-liberty/power-$*.lib
+
+# Calibration (scripts/char/calibrate.py): the benches on the kit's own CDL of five cells at tt against the
+# kit's Liberty; per entry type the median difference must stay within its bound. The measurement scaled
+# so that a median lands at 0.9 of its bound (just inside) must pass, at 1.1 (just past) must fail, on
+# each side of the kit's values, for each entry type.
+CAL := $(BUILD)/calibration
+CAL_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor4_1 sg13g2_a21oi_1 sg13g2_o21ai_1
+CAL_ENTRIES := delay transition capacitance internal_power leakage
+CAL_JOBS ?= 1
+$(CAL)/measured.json: $(CHAR_SOURCES) scripts/char/calibrate.py
+	@rm -rf $(CAL)/work && mkdir -p $(CAL)
+	@JOBS=$(CAL_JOBS) scripts/char/calibrate.py measure $(CAL)/work $@.tmp $(CAL_CELLS) > $(CAL)/measure.log 2>&1 || \
+	  { cat $(CAL)/measure.log; rm -f $@.tmp; false; }
+	@mv $@.tmp $@
+
+check-calibration: $(CAL)/measured.json
+	@$(CHECK) 12-liberty calibration -- scripts/char/calibrate.py compare $<
+
+define cal_bound_check
+check-calibration-bound/$(1)/$(2)/$(3): $$(CAL)/measured.json
+	@scripts/char/calibrate.py shift $$< $$(CAL)/$(1)-$(2)-$(3).json $(1) $(3) $(if $(filter past,$(2)),1.1,0.9) > /dev/null
+	@$$(CHECK) $(if $(filter past,$(2)),--expect-fail 'CHR-0040: $(1)' 5-damage,12-liberty) calibration-$(1)-$(2)-$(3) -- \
+	  scripts/char/calibrate.py compare $$(CAL)/$(1)-$(2)-$(3).json
+endef
+$(foreach e,$(CAL_ENTRIES),$(foreach b,inside past,$(foreach d,high low,$(eval $(call cal_bound_check,$(e),$(b),$(d))))))
+
+calibrate: ## the benches on the kit's own cells against its Liberty (reports/calibration.md)
+	@$(MAKE) --no-print-directory $(CAL)/measured.json CAL_JOBS=$(NPROC)
+	@scripts/char/calibrate.py compare $(CAL)/measured.json reports/calibration.md
+	@echo "calibrate: wrote reports/calibration.md"
+.PHONY: calibrate check-calibration damage-liberty-yosys-function damage-liberty-power-negative damage-liberty-power-when
 
 # Magic against klayout-pex, per cell: port-net capacitances and one arc per input (reports/extraction.md).
 XCHECK := $(BUILD)/xcheck
@@ -507,14 +575,14 @@ layout-report-cells:
 # capacitances and leakage and gathers its arcs; the tool writes one Liberty file per corner from them.
 arcs_of = $(shell scripts/char/characterize.py arcs $(CELLS_DIR)/$(1))
 
-$(CHAR)/%.arc.json: $$(call kpex_of,$$(word 2,$$(subst /, ,$$*))) scripts/char/characterize.py scripts/lib/spice.py $(GOVERNOR)
+$(CHAR)/%.arc.json: $$(call kpex_of,$$(word 2,$$(subst /, ,$$*))) $(CHAR_SOURCES)
 	@mkdir -p $(@D)
 	@set -- $(subst /, ,$*); start=$$(date +%s.%N); \
 	scripts/char/characterize.py arc $(CELLS_DIR)/$$2 $< $$1 $$3 $@ && \
 	printf 'char     %-16s %-3s %-12s %6.1f s\n' $$2 $$1 $$3 $$(echo "$$(date +%s.%N) - $$start" | bc)
 
-$(CHAR)/%.cell.json: $$(foreach a,$$(call arcs_of,$$(notdir $$*)),$(CHAR)/$$*/$$(a).arc.json)
-	@scripts/char/characterize.py cell $(CELLS_DIR)/$(notdir $*) $(call kpex_of,$(notdir $*)) $(patsubst %/,%,$(dir $*)) $@ $^
+$(CHAR)/%.cell.json: $$(foreach a,$$(call arcs_of,$$(notdir $$*)),$(CHAR)/$$*/$$(a).arc.json) $(CHAR_SOURCES)
+	@scripts/char/characterize.py cell $(CELLS_DIR)/$(notdir $*) $(call kpex_of,$(notdir $*)) $(patsubst %/,%,$(dir $*)) $@ $(filter %.arc.json,$^)
 
 liberty: library ## characterize every cell at tt, ss and ff into liberty/ (long: every arc's 7x7 in ngspice)
 	@$(MAKE) --no-print-directory -j$(NPROC) liberty-files CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))"

@@ -25,6 +25,8 @@ inside their windows); otherwise it is run again planned from that measurement.
 """
 import json
 import math
+
+import numpy as np
 import os
 import re
 import resource
@@ -35,12 +37,17 @@ from pathlib import Path
 from typing import NamedTuple
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
+import liberty  # noqa: E402
 from spice import ROOT, deck_setup, num, run_ngspice  # noqa: E402
 
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 STEPS_PER_EDGE = 12  # largest time step = output's 0-100 % edge / this
 PROBE_WINDOW = 20e-9
 PROBE_STEPS = 400
+# Input capacitance: each input edge in CAP_STEPS steps (within 0.2 % of a run at a tenth of that step),
+# CAP_SETTLE after each edge for the cell to settle.
+CAP_STEPS = 30
+CAP_SETTLE = 2e-9
 # Modes: 'edge' (fine steps around the output's edges), 'uniform' (one largest step over a whole point:
 # the method before, whose cost `make char-bench` compares) and 'fine' (uniform at 1/FINE_FACTOR of its
 # step: the accuracy reference).
@@ -104,18 +111,22 @@ def sensitizing(inputs, truth):
 
 class Measured(NamedTuple):
     """One point as a bench measures it (s, C, V): the delays and transitions of the output's fall and
-    rise, the charges from VDD and from the input source over the input's rising and falling half, the
-    output's 50 % crossings, and the swing the output made over its rising half."""
+    rise; the charges from VDD and into VSS over the input's rising and falling half; the input source's
+    charge between the input's slew thresholds on its rise and its fall; the output's 50 % crossings, and
+    the swing the output made over each half."""
     cell_fall: float
     fall_transition: float
     cell_rise: float
     rise_transition: float
     q_vdd_fall: float
     q_vdd_rise: float
+    q_vss_fall: float
+    q_vss_rise: float
     q_in_rise: float
     q_in_fall: float
     t_fall: float
     t_rise: float
+    fall_swing: float
     rise_swing: float
 
 
@@ -128,48 +139,98 @@ def sample_arc(inputs, truth):
     return pin, [s for q, s in arcs if q == pin][-1]
 
 
-def full_ramp(slew, thresholds):
-    """The 0-100 % time of a linear ramp whose lower-to-upper threshold time is SLEW."""
-    return slew / (thresholds["slew_upper_threshold_pct_rise"] - thresholds["slew_lower_threshold_pct_rise"])
+class Stimulus:
+    """The input's edge: a shape given as voltage fractions (0 to 1) and their times, scaled so that the
+    edge takes SLEW between the slew thresholds. A falling edge is the rising one mirrored."""
+
+    def __init__(self, name, fractions, times, thresholds):
+        self.name = name
+        lo, hi = thresholds["slew_lower_threshold_pct_rise"], thresholds["slew_upper_threshold_pct_rise"]
+        t_lo, t_hi = (float(np.interp(v, fractions, times)) for v in (lo, hi))
+        self.fractions = list(fractions)
+        self.times = [(t - times[0]) / (t_hi - t_lo) for t in times]  # in units of the slew, from 0
+        self.lower = (t_lo - times[0]) / (t_hi - t_lo)
+        self.mid_fraction = thresholds["input_threshold_pct_rise"]
+
+    def threshold_times(self, slew):
+        """The times, from the edge's start, at which an edge of SLEW crosses its slew thresholds (the
+        lower and the upper on a rise, the upper and the lower on a fall)."""
+        return slew * self.lower, slew * (self.lower + 1)
+
+    def duration(self, slew):
+        """The 0-100 % time of an edge of SLEW."""
+        return slew * self.times[-1]
+
+    def mid(self, slew):
+        """The time from the edge's start to its crossing of the input threshold."""
+        return slew * float(np.interp(self.mid_fraction, self.fractions, self.times))
+
+    def edge(self, t0, slew, vdd, rising=True):
+        """PWL points (time, volts) of an edge of SLEW starting at T0."""
+        return [(t0 + slew * t, vdd * (v if rising else 1 - v)) for v, t in zip(self.fractions, self.times)]
+
+
+def stimulus(thresholds):
+    """The input's shape: the normalized driver waveform that tech/sg13g2/char.json names (voltage fractions and their
+    times, proportional to the slew over its index, so one row gives the shape), fitted to THRESHOLDS."""
+    spec = json.loads((ROOT / "tech/sg13g2/char.json").read_text())["driver_waveform"]
+    source = Path(os.path.expandvars(spec["liberty"]))
+    if not source.exists():
+        fail(f"CHR-0013: no Liberty {source} to read the driver waveform {spec['name']} from")
+    for group in liberty.read(source).find("normalized_driver_waveform"):
+        if group.attrs.get("driver_waveform_name") == spec["name"]:
+            return Stimulus(spec["name"], group.index(2), group.table()[0], thresholds)
+    fail(f"CHR-0013: {source} has no normalized_driver_waveform {spec['name']}")
 
 
 class Bench:
-    """An ngspice deck around one cell: a ramp on the arc's input, the side inputs held, a load. With
-    GOVERNOR, the step governor (scripts/spice/fsg_stepgov.va) is in the deck, and only the vectors the
-    measurements read are kept."""
+    """An ngspice deck around one cell: the stimulus's edges on the arc's input, the side inputs held by
+    sources of their own, VSS through a source of its own (its current is half of the internal energy),
+    a load. With GOVERNOR, the step governor (scripts/spice/fsg_stepgov.va) is in the deck, and only the
+    vectors the measurements read are kept."""
 
-    def __init__(self, name, netlist, corner, work, inputs, pin, state, governor=False):
+    def __init__(self, name, netlist, corner, work, inputs, pin, state, stimulus, governor=False):
         self.vdd, ports, self.node = deck_setup(name, netlist, corner, work, [GOVERNOR] if governor else [])
-        self.work, self.pin = work, pin
+        self.node["VSS"] = "vss"
+        self.work, self.pin, self.inputs, self.stimulus = work, pin, inputs, stimulus
         self.deck = [f"* {name} at {corner}: arc {pin} in state {state}", ".include corner.spice",
-                     ".include cell.spice", ".option klu", f"VDD vdd 0 {self.vdd}", f"VIN {self.node[pin]} 0 PWL(0 0 1 0)",
-                     f"CLOAD {self.node['Y']} 0 1f"]
+                     ".include cell.spice", ".option klu", f"VDD vdd 0 {self.vdd}", "VSS vss 0 0",
+                     f"VIN {self.node[pin]} 0 PWL(0 0 1 0)", f"CLOAD {self.node['Y']} 0 1f"]
         if governor:
             self.deck += [".model stepgov fsg_stepgov", f"Ngov {self.node['Y']} stepgov",
-                          f".save v({self.node[pin]}) v({self.node['Y']}) i(VDD) i(VIN)"]
+                          f".save v({self.node[pin]}) v({self.node['Y']}) i(VDD) i(VIN) i(VSS)"]
         for i, p in enumerate(inputs):
             if p != pin:
                 self.deck.append(f"V{p} {self.node[p]} 0 {self.vdd if state[i] == '1' else 0}")
         self.deck.append(f"XDUT {' '.join(self.node[p] for p in ports)} {name}")
         self.control = []
-        self.times = {}  # tag: the input's two edges and the end (t1, t2, stop) of its last point
+        self.times = {}  # tag: the input's two edges, the end of its last point and its slew (t1, t2, stop, slew)
+
+    def side(self, state):
+        """Holds the side inputs in STATE from the next point on."""
+        self.control += [f"alter V{p} dc = {self.vdd if state[i] == '1' else 0}"
+                         for i, p in enumerate(self.inputs) if p != self.pin]
 
     def point(self, tag, slew, load, window, step, thresholds, govern=None, t1=10e-12):
         """Input rises at T1 and falls at t2, each edge followed by WINDOW; the 20-80 % slew is SLEW;
         STEP is the largest time step. GOVERN, if given, sets the step governor's parameters for this
-        point (a function of t1 and t2 giving a dict)."""
+        point (a function of t1 and t2 giving a dict). The falling edge follows the rising one rather
+        than a DC state of its own: on the kit's nor4_1, rise delays from a DC start came out 1.2 %
+        (median) from the kit's, after the rising edge 0.4 %."""
         vdd, y, a = self.vdd, f"v({self.node['Y']})", f"v({self.node[self.pin]})"
-        ramp = full_ramp(slew, thresholds)
+        stim = self.stimulus
+        ramp = stim.duration(slew)
         t2 = t1 + ramp + window
         stop = t2 + ramp + window
+        pwl = ([(0, 0)] if t1 > 0 else []) + stim.edge(t1, slew, vdd) + stim.edge(t2, slew, vdd, rising=False)
         mid, lo, hi = (vdd * thresholds["input_threshold_pct_rise"], vdd * thresholds["slew_lower_threshold_pct_rise"],
                        vdd * thresholds["slew_upper_threshold_pct_rise"])
-        self.times[tag] = (t1, t2, stop)
+        self.times[tag] = (t1, t2, stop, slew)
         if govern:
             self.control += [f"altermod stepgov {k} = {num(v)}" for k, v in sorted(govern(t1, t2).items())]
         self.control += [
             f"alter CLOAD = {num(load)}",
-            f"alter @VIN[pwl] = [ {'0 0 ' if t1 > 0 else ''}{num(t1)} 0 {num(t1 + ramp)} {vdd} {num(t2)} {vdd} {num(t2 + ramp)} 0 ]",
+            f"alter @VIN[pwl] = [ {' '.join(f'{num(t)} {num(v)}' for t, v in pwl)} ]",
             f"tran {num(step)} {num(stop)} 0 {num(step)}",
             f"meas tran cf trig {a} val={mid} rise=1 targ {y} val={mid} fall=1",
             f"meas tran tf trig {y} val={hi} fall=1 targ {y} val={lo} fall=1",
@@ -177,14 +238,15 @@ class Bench:
             f"meas tran tr trig {y} val={lo} rise=1 targ {y} val={hi} rise=1",
             f"meas tran yf when {y}={mid} fall=1",
             f"meas tran yr when {y}={mid} rise=1",
-            f"wrdata {tag}.wave i(VDD) i(VIN) {y}",
+            f"wrdata {tag}.wave i(VDD) i(VIN) i(VSS) {y}",
             f'echo "PT {tag} $&cf $&tf $&cr $&tr $&yf $&yr"',
             "destroy all"]
 
-    def run(self, name):
-        """Runs the points added since the last run: a Measured per point. The charges are the
-        trapezoidal sums over ngspice's own time points: its `meas integ` follows the alternation of the
-        currents through the extracted network's stiff nodes, by up to a fifth of a small fall energy."""
+    def run(self, name, outputs=True):
+        """Runs the points added since the last run: a Measured per point (without OUTPUTS, a point whose
+        output edges were not measured counts as well: the input capacitance needs none). The charges are
+        the trapezoidal sums over ngspice's own time points: its `meas integ` follows the alternation of
+        the currents through the extracted network's stiff nodes, by up to a fifth of a small fall energy."""
         # CHAR_PROFILE: ngspice's own account of the run at its end (scripts/char/profile.py).
         account = ["rusage all"] if os.environ.get("CHAR_PROFILE") else []
         deck = self.deck + [".control", "set wr_singlescale"] + self.control + account + [".endc", ".end", ""]
@@ -193,35 +255,42 @@ class Bench:
         found = {}
         for line in text.splitlines():
             f = line.split()
-            if f[:1] == ["PT"] and len(f) == 8:
+            if f[:1] == ["PT"] and len(f) >= 2:
                 try:
-                    cf, tf, cr, tr, yf, yr = [float(x) for x in f[2:]]
+                    values = [float(x) for x in f[2:]]
                 except ValueError:
-                    continue  # a measurement that failed (window too short) prints no number
-                t1, t2, stop = self.times[f[1]]
-                wave = [[float(x) for x in line.split()]
-                        for line in (self.work / f"{f[1]}.wave").read_text().splitlines() if line.strip()]
-                qf, qinr = charges(wave, t1, t2)
-                qr, qinf = charges(wave, t2, stop)
+                    values = []
+                if len(values) != 6:  # a measurement that failed (window too short) prints no number
+                    if outputs:
+                        continue
+                    values = [math.nan] * 6
+                cf, tf, cr, tr, yf, yr = values
+                t1, t2, stop, slew = self.times[f[1]]
+                wave = np.loadtxt(self.work / f"{f[1]}.wave", ndmin=2)
+                lo, hi = self.stimulus.threshold_times(slew)
+                qvf, _, qsf = charges(wave, t1, t2)
+                qvr, _, qsr = charges(wave, t2, stop)
+                qinr = charges(wave, t1 + lo, t1 + hi)[1]
+                qinf = charges(wave, t2 + lo, t2 + hi)[1]
+                fall = output_at(wave, t2) - output_at(wave, t1)
                 rise = output_at(wave, stop) - output_at(wave, t2)
-                found[f[1]] = Measured(cf, tf, cr, tr, qf, qr, qinr, qinf, yf, yr, rise)
+                found[f[1]] = Measured(cf, tf, cr, tr, qvf, qvr, qsf, qsr, qinr, qinf, yf, yr, fall, rise)
         return found
 
 
 def charges(wave, start: float, end: float):
-    """The charges of the current columns of WAVE (rows of time, i(VDD), i(VIN), the output) from START
-    to END, by the trapezoidal rule over the time points (START and END are time points: breakpoints)."""
-    total = [0.0, 0.0]
-    for prev, cur in zip(wave, wave[1:]):
-        if prev[0] >= start - 1e-18 and cur[0] <= end + 1e-18:
-            for k in range(2):
-                total[k] += (cur[0] - prev[0]) * (cur[k + 1] + prev[k + 1]) / 2
-    return total
+    """The charges of the current columns of WAVE (rows of time, i(VDD), i(VIN), i(VSS), the output) from
+    START to END, by the trapezoidal rule over the time points, each end interpolated."""
+    t = wave[:, 0]
+    inside = (t > start) & (t < end)
+    times = np.concatenate(([start], t[inside], [end]))
+    return [float(np.trapezoid(np.concatenate(([np.interp(start, t, wave[:, k])], wave[inside, k],
+                                                [np.interp(end, t, wave[:, k])])), times)) for k in (1, 2, 3)]
 
 
 def output_at(wave, t: float):
     """The output's voltage at the time point T of WAVE."""
-    return min(wave, key=lambda row: abs(row[0] - t))[3]
+    return float(wave[np.argmin(np.abs(wave[:, 0] - t)), 4])
 
 
 def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_points=False, mode="edge"):
@@ -242,7 +311,8 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
     shutil.rmtree(work, ignore_errors=True)  # no run of an earlier measurement left beside this one's
     governed = mode == "edge"
     steps = STEPS_PER_EDGE * (FINE_FACTOR if mode == "fine" else 1)
-    bench = Bench(name, netlist, corner, work, inputs, pin, state, governor=governed)
+    stim = stimulus(th)
+    bench = Bench(name, netlist, corner, work, inputs, pin, state, stim, governor=governed)
     # Probe: the table's four corners with a wide window give each edge's delay and transition. Every
     # mode probes alike: a point's windows follow from it, and an edge's delay depends on how long the
     # cell rested before it (a stack's inner nodes settle slowly), so the modes must rest alike.
@@ -264,7 +334,7 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
         c = (load - loads[0]) / (loads[-1] - loads[0])
         w = {"lo_lo": (1 - s) * (1 - c), "lo_hi": (1 - s) * c, "hi_lo": s * (1 - c), "hi_hi": s * c}
         # The delays and transitions, interpolated; nothing else is estimated.
-        return Measured(*(sum(w[k] * probe[k][i] for k in w) for i in range(4)), *[0.0] * 7)
+        return Measured(*(sum(w[k] * probe[k][i] for k in w) for i in range(4)), *[0.0] * (len(Measured._fields) - 4))
 
     def edge(m):  # the faster output edge, 0-100 %
         return min(m.fall_transition, m.rise_transition) / swing
@@ -276,7 +346,7 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
         """The steps an output edge needs (its delay and its 0-100 % edge in s)."""
         return max(steps, math.sqrt(DELAY_STEPS_SQ * edge_0_100 / max(abs(delay), 1e-15)))
 
-    def governor(m, ramp, margin):
+    def governor(m, ramp, mid, margin):
         """Fine steps (1/margin of what each output edge needs) around its estimated 50 % crossing
         (WINDOW_EARLY edges before it to WINDOW_LATE after, and from the end of its input's ramp at the
         latest: the stack's inner nodes move before the output does), coarse steps of 1/COARSE_PER_EDGE
@@ -284,7 +354,7 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
         fall, rise = m.fall_transition / swing, m.rise_transition / swing
 
         def govern(t1, t2):
-            t_fall, t_rise = t1 + ramp / 2 + m.cell_fall, t2 + ramp / 2 + m.cell_rise
+            t_fall, t_rise = t1 + mid + m.cell_fall, t2 + mid + m.cell_rise
             return {"h1": fall / edge_steps(m.cell_fall, fall) / margin,
                     "h2": rise / edge_steps(m.cell_rise, rise) / margin,
                     "hcoarse": min(fall, rise) / COARSE_PER_EDGE,
@@ -297,7 +367,7 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
         (0-100 %) inside its fine window, stepped as finely as edge_steps says it needs."""
         if not governed:
             return plan["step"] <= edge(found) / steps
-        t1, t2, _ = bench.times[tag]
+        t1, t2, _, _ = bench.times[tag]
         g = plan["govern"](t1, t2)
         fall, rise = found.fall_transition / swing, found.rise_transition / swing
         # An edge starts no earlier than its input's.
@@ -309,7 +379,7 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
     def make_plan(m, sl, margin):
         if governed:  # the governor bounds the step; ngspice's own largest step is the coarse one
             return {"window": window(m), "step": edge(m) / COARSE_PER_EDGE,
-                    "govern": governor(m, full_ramp(sl * 1e-9, th), margin)}
+                    "govern": governor(m, stim.duration(sl * 1e-9), stim.mid(sl * 1e-9), margin)}
         return {"window": window(m), "step": edge(m) / steps / margin}
 
     # Each point starts from the probe's estimate; a missing measurement (window too short) triples
@@ -324,7 +394,7 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
             break
         for tag, sl, ld in todo:
             p = plan[tag]
-            bench.point(tag, sl * 1e-9, ld * 1e-12, full_ramp(sl * 1e-9, th) + p["window"] + 20e-12, p["step"], th,
+            bench.point(tag, sl * 1e-9, ld * 1e-12, stim.duration(sl * 1e-9) + p["window"] + 20e-12, p["step"], th,
                         govern=p.get("govern"), t1=0 if governed else 10e-12)
         found = bench.run(f"points{attempt}.cir")
         for tag, sl, _ in todo:
@@ -342,12 +412,11 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
     table = {}
     for tag, _, ld in grid:
         m, c = result[tag], ld * 1e-12
-        # Energy from VDD per output edge (i(VDD) is negative while the supply delivers), less, on the
-        # rise, what charging the load took from it: VDD times the load's charge over the swing the output
-        # made (C VDD^2 for a whole swing; the output's last millivolts of settling from the fall are
-        # the load's, not the cell's, and with a picofarad load they are a tenth of its internal energy).
-        e_fall = -m.q_vdd_fall * vdd
-        e_rise = -m.q_vdd_rise * vdd - c * vdd * m.rise_swing
+        # Internal energy per output edge as the kit books it: half of what VDD delivered and VSS took
+        # (i(VDD) is negative while the supply delivers; i(VSS) positive while the cell sinks into it),
+        # less half of what the load took over the swing the output made (C VDD^2 / 2 for a whole swing).
+        e_fall = vdd * (m.q_vss_fall - m.q_vdd_fall) / 2 - c * vdd * abs(m.fall_swing) / 2
+        e_rise = vdd * (m.q_vss_rise - m.q_vdd_rise) / 2 - c * vdd * abs(m.rise_swing) / 2
         table[tag] = {"cell_fall": m.cell_fall * 1e9, "fall_transition": m.fall_transition * 1e9,
                       "cell_rise": m.cell_rise * 1e9, "rise_transition": m.rise_transition * 1e9,
                       "fall_energy": e_fall * 1e12, "rise_energy": e_rise * 1e12}
@@ -356,44 +425,61 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
 
 
 def measure_cell(cell_dir, netlist, corner, work):
-    """Input capacitance per pin from the charge the input source delivers on each edge (first
-    sensitizing state, the smallest load, the middle slew), and leakage per input state."""
+    """Input capacitance and leakage, measured as the kit measures them.
+    - Capacitance of each pin in every state of the other inputs in which it flips the output (its
+      arcs'): the input source's charge between the input's slew thresholds at the fastest slew and the
+      smallest load, over VDD times the thresholds' span, on the input's rise and on its fall; per pin
+      the mean over the states and their range. (Over every state, the inputs deep in a stack came out
+      up to 22 % under the kit's values; over their arcs' states, as the kit's, within 9 %.)
+    - Leakage of every input state: the power of every source, the inputs held high included (their gate
+      leakage)."""
     name, inputs, truth, drive = read_cell(cell_dir)
     slews, loads, th = kit_index(drive)
-    first = {}
-    for pin, state in sensitizing(inputs, truth):
-        first.setdefault(pin, state)
+    stim = stimulus(th)
+    span = th["slew_upper_threshold_pct_rise"] - th["slew_lower_threshold_pct_rise"]
+    n = len(inputs)
     caps = {}
-    mid = len(slews) // 2
-    for pin, state in first.items():
-        bench = Bench(name, netlist, corner, work / pin, inputs, pin, state)
-        # The input's charge is taken while its ramp runs: a step of 1/30 of the ramp puts it within 0.2 %
-        # of a 0.5 ps-step run (50 ps steps lost 1.5-3 %).
-        ramp = full_ramp(slews[mid] * 1e-9, th)
-        bench.point("c", slews[mid] * 1e-9, loads[0] * 1e-12, PROBE_WINDOW / 4, ramp / 30, th)
-        m = bench.run("cap.cir").get("c")
-        if not m:
-            fail(f"CHR-0005: {name}: no input charge measured on {pin}; see {bench.work}/cap.cir.log")
-        caps[pin] = {"rise_capacitance": abs(m.q_in_rise) / bench.vdd * 1e12,
-                     "fall_capacitance": abs(m.q_in_fall) / bench.vdd * 1e12}
-    # Leakage: DC operating point per input vector.
+    for pin in inputs:
+        bench = Bench(name, netlist, corner, work / pin, inputs, pin, "0" * n, stim, governor=True)
+        slew = slews[0] * 1e-9
+        ramp = stim.duration(slew)
+        # Fine steps over each input edge, coarse ones while the cell settles between them.
+        fine = {"h1": ramp / CAP_STEPS, "h2": ramp / CAP_STEPS, "hcoarse": CAP_SETTLE / 50}
+        states = [s for p, s in sensitizing(inputs, truth) if p == pin]
+        for state in states:
+            bench.side(state)
+            bench.point(state, slew, loads[0] * 1e-12, CAP_SETTLE, CAP_SETTLE / 50, th, t1=0,
+                        govern=lambda t1, t2: {**fine, "t1a": t1, "t1b": t1 + ramp, "t2a": t2, "t2b": t2 + ramp})
+        found = bench.run("cap.cir", outputs=False)
+        if len(found) != len(states):
+            fail(f"CHR-0005: {name}: input charge of {pin} measured in {len(found)} of {len(states)} states; "
+                 f"see {bench.work}/cap.cir.log")
+        # i(VIN) is negative while the source delivers charge: on the input's rise.
+        per_state = {s: (-m.q_in_rise / (span * bench.vdd) * 1e12, m.q_in_fall / (span * bench.vdd) * 1e12)
+                     for s, m in found.items()}
+        rise, fall = [v[0] for v in per_state.values()], [v[1] for v in per_state.values()]
+        caps[pin] = {"rise_capacitance": sum(rise) / len(rise), "fall_capacitance": sum(fall) / len(fall),
+                     "rise_capacitance_range": [min(rise), max(rise)], "fall_capacitance_range": [min(fall), max(fall)]}
+    # Leakage: DC operating point per input vector; the power of every source (VSS is at 0 V).
     vdd, ports, node = deck_setup(name, netlist, corner, work / "leak")
     deck = [f"* {name} at {corner}: leakage per input state", ".include corner.spice", ".include cell.spice",
             f"VDD vdd 0 {vdd}"] + [f"V{p} {node[p]} 0 0" for p in inputs]
     deck.append(f"XDUT {' '.join(node[p] for p in ports)} {name}")
     deck.append(".control")
-    n = len(inputs)
     for k in range(1 << n):
         bits = "".join(str(k >> i & 1) for i in range(n))
         deck += [f"alter V{p} dc = {vdd if b == '1' else 0}" for p, b in zip(inputs, bits)]
-        deck += ["op", f'echo "LEAK {bits} $&i(VDD)"']
+        currents = " ".join(["$&i(VDD)"] + [f"$&i(V{p})" for p, b in zip(inputs, bits) if b == "1"])
+        deck += ["op", f'echo "LEAK {bits} {currents}"']
     deck += [".endc", ".end", ""]
     text = run_ngspice(work / "leak", deck, "leak.cir")
-    leak = {m.group(1): -float(m.group(2)) * vdd * 1e12 for m in re.finditer(r"^LEAK (\S+) (\S+)", text, re.M)}
+    leak = {m.group(1): -vdd * sum(float(x) for x in m.group(2).split()) * 1e12
+            for m in re.finditer(r"^LEAK (\S+) (.*)$", text, re.M)}
     if len(leak) != 1 << n:
         fail(f"CHR-0006: {name}: leakage of {len(leak)} of {1 << n} states; see {work}/leak/leak.cir.log")
     return {"cell": name, "corner": corner, "vdd": vdd, "drive": drive, "inputs": inputs,
-            "thresholds": th, "pins": caps, "leakage_pw": leak}
+            "thresholds": th, "driver_waveform": {"name": stim.name, "voltages": stim.fractions, "times": stim.times},
+            "pins": caps, "leakage_pw": leak}
 
 
 def write_json(path: Path, data):

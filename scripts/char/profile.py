@@ -21,7 +21,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
-from characterize import MODES, Bench, measure_arc, read_cell, sample_arc  # noqa: E402
+from characterize import MODES, Bench, kit_index, measure_arc, read_cell, sample_arc, stimulus  # noqa: E402
 from spice import run_ngspice  # noqa: E402
 
 ACCOUNT = {"equations": r"Circuit Equations = (\d+)", "iterations": r"Total iterations = (\d+)",
@@ -75,12 +75,12 @@ def without_parasitics(netlist: Path, out: Path):
 
 
 def profile_cell(cell_dir: Path, corner: str, work: Path):
-    name, inputs, truth, _ = read_cell(cell_dir)
+    name, inputs, truth, drive = read_cell(cell_dir)
     netlist = cell_dir / f"{name}.kpex.spice"
     pin, state = sample_arc(inputs, truth)
     rows = []
     # Start-up: the bench of the arc, loaded and left at once.
-    start = Bench(name, netlist, corner, work / "start", inputs, pin, state)
+    start = Bench(name, netlist, corner, work / "start", inputs, pin, state, stimulus(kit_index(drive)[2]))
     before = children_cpu()
     run_ngspice(start.work, start.deck + [".control", "rusage all", ".endc", ".end", ""], "start.cir")
     startup = children_cpu() - before

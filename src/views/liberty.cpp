@@ -118,24 +118,53 @@ void cell(std::ostringstream& o, const LibertyCell& c) {
     timing(nullptr, arcs.size() > 1 ? fallback : arcs.front()->tables);
   }
   for (const std::string& pin : m.inputs) {
-    o << "      internal_power () {\n        related_pin : \"" << pin << "\";\n";
-    for (const auto& [group, key] : {std::pair{"rise_power", "rise_energy"}, std::pair{"fall_power", "fall_energy"}}) {
-      std::vector<const Matrix*> ms;
-      for (const MeasuredArc& a : m.arcs)
-        if (a.pin == pin) ms.push_back(&a.tables.at(key));
-      table(o, group, templateName("power", m), m, elementwise(ms, false), "        ");
-    }
-    o << "      }\n";
+    std::vector<const MeasuredArc*> arcs;
+    for (const MeasuredArc& a : m.arcs)
+      if (a.pin == pin) arcs.push_back(&a);
+    auto power = [&](const MeasuredArc* state, const std::vector<const MeasuredArc*>& over) {
+      o << "      internal_power () {\n        related_pin : \"" << pin << "\";\n";
+      if (state) o << "        when : \"" << conditions(m.inputs, pin, state->state).first << "\";\n";
+      for (const auto& [group, key] : {std::pair{"rise_power", "rise_energy"}, std::pair{"fall_power", "fall_energy"}}) {
+        std::vector<const Matrix*> ms;
+        for (const MeasuredArc* a : over) ms.push_back(&a->tables.at(key));
+        table(o, group, templateName("power", m), m, elementwise(ms, false), "        ");
+      }
+      o << "      }\n";
+    };
+    if (arcs.size() > 1)
+      for (const MeasuredArc* a : arcs) power(a, {a});
+    power(nullptr, arcs);
   }
   o << "    }\n";
   for (const std::string& pin : m.inputs) {
-    const auto [rise, fall] = m.pinCap.at(pin);
+    const MeasuredCell::PinCap& c = m.pinCap.at(pin);
     o << "    pin (" << pin << ") {\n      direction : \"input\";\n";
-    o << "      capacitance : " << number((rise + fall) / 2) << ";\n";
-    o << "      rise_capacitance : " << number(rise) << ";\n";
-    o << "      fall_capacitance : " << number(fall) << ";\n    }\n";
+    o << "      capacitance : " << number((c.rise + c.fall) / 2) << ";\n";
+    o << "      rise_capacitance : " << number(c.rise) << ";\n";
+    o << "      rise_capacitance_range (" << number(c.riseRange.first) << ", " << number(c.riseRange.second) << ");\n";
+    o << "      fall_capacitance : " << number(c.fall) << ";\n";
+    o << "      fall_capacitance_range (" << number(c.fallRange.first) << ", " << number(c.fallRange.second) << ");\n    }\n";
   }
   o << "  }\n";
+}
+
+// The input's shape the cells were measured with, as the library's default driver waveform: per slew of
+// the index, the time (from the edge's start) at which each normalized voltage is reached.
+void driverWaveform(std::ostringstream& o, const MeasuredCell& m) {
+  if (m.waveformVoltages.size() < 2 || m.waveformVoltages.size() != m.waveformTimes.size())
+    throw Error("LIB-0006", m.name + ": no input waveform in the measurement");
+  o << "  lu_table_template (driver_waveform_7) {\n    variable_1 : input_net_transition;\n"
+    << "    variable_2 : normalized_voltage;\n    index_1 (\"" << list(m.slews) << "\");\n    index_2 (\""
+    << list(m.waveformVoltages) << "\");\n  }\n";
+  o << "  /* the input's shape in characterization: " << m.waveformName << " */\n";
+  o << "  normalized_driver_waveform (driver_waveform_7) {\n    index_1 (\"" << list(m.slews) << "\");\n"
+    << "    index_2 (\"" << list(m.waveformVoltages) << "\");\n    values ( \\\n";
+  for (size_t i = 0; i < m.slews.size(); ++i) {
+    std::vector<double> times;
+    for (double t : m.waveformTimes) times.push_back(t * m.slews[i]);
+    o << "      \"" << list(times) << "\"" << (i + 1 < m.slews.size() ? ", \\\n" : " \\\n");
+  }
+  o << "    );\n  }\n";
 }
 
 }  // namespace
@@ -151,7 +180,14 @@ MeasuredCell readMeasuredCell(const std::string& path) {
     m.inputs = j.at("inputs").get<std::vector<std::string>>();
     m.drive = j.at("drive");
     m.vdd = j.at("vdd");
-    for (const auto& [pin, c] : j.at("pins").items()) m.pinCap[pin] = {c.at("rise_capacitance"), c.at("fall_capacitance")};
+    for (const auto& [pin, c] : j.at("pins").items())
+      m.pinCap[pin] = {c.at("rise_capacitance"), c.at("fall_capacitance"),
+                       c.at("rise_capacitance_range").get<std::pair<double, double>>(),
+                       c.at("fall_capacitance_range").get<std::pair<double, double>>()};
+    const auto& wave = j.at("driver_waveform");
+    m.waveformName = wave.at("name");
+    m.waveformVoltages = wave.at("voltages").get<std::vector<double>>();
+    m.waveformTimes = wave.at("times").get<std::vector<double>>();
     for (const auto& [state, pw] : j.at("leakage_pw").items()) m.leakage[state] = pw;
     for (const auto& [name, fraction] : j.at("thresholds").items()) m.thresholds[name] = fraction;
     for (const auto& a : j.at("arcs")) {
@@ -196,10 +232,13 @@ std::string liberty(const std::string& library, double temperatureC, const std::
   o << "  operating_conditions (" << library << ") {\n    process : 1;\n    temperature : " << number(temperatureC)
     << ";\n    voltage : " << number(vdd) << ";\n  }\n";
   o << "  default_operating_conditions : " << library << ";\n";
+  driverWaveform(o, cells.front().measured);
   std::set<int> drives;
   for (const LibertyCell& c : cells) {
-    if (c.measured.vdd != vdd || c.measured.thresholds != cells.front().measured.thresholds)
-      throw Error("LIB-0005", c.measured.name + " was measured at another supply or with other thresholds");
+    const MeasuredCell& first = cells.front().measured;
+    if (c.measured.vdd != vdd || c.measured.thresholds != first.thresholds ||
+        c.measured.waveformVoltages != first.waveformVoltages || c.measured.waveformTimes != first.waveformTimes)
+      throw Error("LIB-0005", c.measured.name + " was measured at another supply, with other thresholds or another input shape");
     if (drives.insert(c.measured.drive).second) {
       for (const char* kind : {"delay", "power"}) {
         o << "  " << (kind[0] == 'd' ? "lu_table_template" : "power_lut_template") << " (" << templateName(kind, c.measured)

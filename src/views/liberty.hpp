@@ -25,7 +25,14 @@ struct MeasuredCell {
   double vdd = 0;
   std::vector<double> slews, loads;                   // ns, pF
   std::map<std::string, double> thresholds;           // Liberty's *_threshold_pct_* as fractions
-  std::map<std::string, std::pair<double, double>> pinCap;  // pin -> (rise, fall) pF
+  // The input's shape: voltage fractions and their times in units of the slew (from the edge's start).
+  std::string waveformName;
+  std::vector<double> waveformVoltages, waveformTimes;
+  struct PinCap {
+    double rise = 0, fall = 0;                            // pF, the mean over the pin's arcs' states
+    std::pair<double, double> riseRange{}, fallRange{};  // their least and largest
+  };
+  std::map<std::string, PinCap> pinCap;
   std::map<std::string, double> leakage;              // input state -> pW
   std::vector<MeasuredArc> arcs;
 };
@@ -38,10 +45,12 @@ struct LibertyCell {
   MeasuredCell measured;
 };
 
-// The library: units and thresholds as the kit's, one delay and one power template per load index,
-// and per cell its area, leakage per state, input capacitances and for every input a timing group
-// per sensitizing state (when, sdf_cond; the conditions of the Verilog model's specify block) plus a
-// default group, the element-wise worst of the states, where there is more than one.
+// The library: units and thresholds as the kit's, the input's shape (normalized_driver_waveform), one
+// delay and one power template per load index, and per cell its area, leakage per state, input
+// capacitances with their ranges and for every input a timing group and an internal_power group per
+// sensitizing state (when, sdf_cond; the conditions of the Verilog model's specify block) plus a
+// default group where there is more than one: for timing the element-wise worst of the states, for
+// power their mean.
 std::string liberty(const std::string& library, double temperatureC, const std::vector<LibertyCell>& cells);
 
 }  // namespace fsg::views

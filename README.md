@@ -49,7 +49,8 @@ What it does now, per cell of `cells/`:
    the kit's 7x7 index (slews 0.0186-2.5074 ns; loads of `sg13g2_inv_<drive>`, both read from the kit's
    Liberty, as are the thresholds: delays at 50 %, slews 20-80 %): cell_rise, cell_fall, both
    transitions and the internal energy of each output edge; per cell also the input capacitance of
-   each pin (charge on its rise and fall) and the leakage of every input state. One ngspice process
+   each pin and the leakage of every input state, each measured as the kit measures it (below). The
+   input is driven with the pre-driver shape of `tech/sg13g2/char.json`, not a linear ramp. One ngspice process
    measures an arc: a probe of the table's four corners first, then every point, each with its windows
    and steps planned from the probe's estimate of it. ngspice bounds no step by the OSDI transistors'
    charges, so the step is bounded by hand. How, is the mode:
@@ -73,13 +74,35 @@ What it does now, per cell of `cells/`:
      reference of `make char-bench`.
    Energies and input charges are trapezoidal sums over ngspice's own time points (`wrdata`), not its
    `meas integ`, which follows the alternating currents of the extracted network's stiff nodes (by up
-   to a fifth of a small fall energy, and with the step it was given); the rise energy subtracts VDD
-   times the load's charge over the swing the output actually made. Most of a time step goes to the
+   to a fifth of a small fall energy, and with the step it was given); VSS is a source of its own, so
+   that its charge is measured beside VDD's. Most of a time step goes to the
    devices' model evaluations (`reports/characterization-profile.md`), so the benches solve with KLU
    (`.option klu`) and keep only the vectors they read.
    `fitsize-gates liberty` (`src/views/liberty.*`) writes the Liberty file of
-   a corner in the kit's style: one timing group per sensitizing state (when, and sdf_cond equal to
-   the Verilog model's specify conditions) and a default group, the element-wise worst of the states.
+   a corner in the kit's style: one timing group and one internal_power group per sensitizing state
+   (when, and sdf_cond equal to the Verilog model's specify conditions) and a default group, for timing
+   the element-wise worst of the states, for power their mean (the kit's defaults follow no one rule: on
+   a21oi_1 B1 its rise_power default is its least state, its fall_power default a middle one); pin
+   capacitances with their range over the pin's states; the input's shape as the library's
+   `normalized_driver_waveform`.
+
+   **Measured as the kit measures (issue 14).** Four conventions follow the kit's Liberty, each checked
+   by `make calibrate` (`reports/calibration.md`): the same benches on the kit's own CDL of inv_1,
+   nand2_1, nor4_1, a21oi_1 and o21ai_1 at tt against its Liberty; the median of |ours / the kit's - 1|
+   over every value of the type, and the bound `make test` holds it to (check `calibration`, with each
+   bound's cases just inside and just past it on both sides):
+
+   | convention | how | the kit's numbers it reproduces (median) | bound |
+   |---|---|---|---|
+   | input shape | sg13g2_stdcell's Liberty names no driver waveform (`../shared/kit-notes.md` line 110 says it does: it does not, in any file of the kit on this machine). The nearest that the machine has is the pre-driver shape of the characterizer the kit's files come from: `normalized_driver_waveform` "PreDriver20.5:rise" of ORFS's asap7 Liberty (`$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib`), read at run time, scaled so that its 20-80 % time is the slew; a falling edge is the rising one mirrored | delays 1.68 %, transitions 2.01 % over 1,666 values each (a linear ramp: 3.56 % and 3.28 %) | 2 %, 2.5 % |
+   | pin capacitance | the input source's charge between the input's 20 % and 80 % crossings at the fastest slew and the smallest load, over 0.6 VDD, on its rise (rise_capacitance) and its fall (fall_capacitance), in each state in which the pin flips the output; the mean over those states, and their range (`*_capacitance_range`). Over every state, inputs deep in a stack came out up to 22 % under the kit's | 6.36 % over 26 values; inv_1 2.930 / 2.865 fF against the kit's 2.919 / 2.816 | 8 % |
+   | internal power | per output edge (E_VDD + E_VSS) / 2 - C VDD ΔV / 2, ΔV the swing the output made (C VDD^2 / 2 for a whole swing), with `when` groups per state and a default | 18.16 % over 1,666 values; 13.3 % over inv_1, nand2_1 and a21oi_1 alone (the cells the issue measured 9-14 % on). Per cell, rise / fall: inv_1 7.9 % / 3.4 %, a21oi_1 11.6 % / 13.8 %, nand2_1 43.8 % / 10.5 %, nor4_1 20.8 % / 85.4 %, o21ai_1 28.6 % / 13.8 %. The sum of an arc's two edges agrees (nor4_1 A, fastest slew and least load: 13.07 against the kit's 12.85 fJ); the kit books the energy of a stack's inner nodes to one of the two edges, where this formula books half to each. Starting each edge from a DC state of its own moved none of this | 22 % |
+   | leakage | the power of every source: VDD's and that of each input held high (its gate leakage) | 3.70 % over 38 states (every state 2.8-5.1 % under the kit's) | 4.5 % |
+
+   Each bound sits above what is reached by less than a tenth of itself, so that its just-inside case
+   (0.9 of the bound) is reachable on either side. The falling input follows the rising one in one
+   transient rather than starting from a DC state of its own: from DC, nor4_1's rise delays came out
+   1.2 % (median) from the kit's, after the rising edge 0.4 %.
    `make liberty` (or `make liberty-tt`, `-ss`, `-ff`) runs it (CPU seconds per cell and corner in
    `reports/characterization-time.md`, from `make char-time-report`): an explicit step, like `make
    golden`, and its output `liberty/*.lib` is committed. `make char-bench` measures one arc per cell at
@@ -115,7 +138,8 @@ refuses to tag while that list holds a row. Quick targets: `make unit` (unit tes
 (one cell, e.g. `make cell-fsg_a211oi_1`), `make ron` (re-measure R_on into `tech/sg13g2/ron.json`;
 `make golden` does the same on purpose), `make lef` (the regenerated library LEF into `lef/`), `make liberty` (characterize every cell at tt, ss and ff into
 `liberty/`), `make resize` (the resize loop of every cell), `make kit-compare`, `make area-report`,
-`make extraction-report`, `make char-bench`, `make char-profile`, `make help`.
+`make extraction-report`, `make char-bench`, `make char-profile`, `make calibrate` (the benches on the kit's own cells
+against its Liberty, `reports/calibration.md`), `make help`.
 
 ## The routed block (`scripts/block/`, issue 5)
 Every library cell placed and routed in one block by OpenROAD-flow-scripts (`$FLOW_HOME`, platform
@@ -173,6 +197,8 @@ part of the library; `tests/cases/bad/` holds the refused specs, each with its e
   geometry is not characterized again.
 - `build/osdi/fsg_stepgov.osdi` – the step governor; `build/char-bench/MODE/CORNER/CELL.arc.json` and
   `build/char-profile/` – the benchmark's and the profile's runs.
+- `build/calibration/` – the calibration's runs on the kit's cells (`measured.json`, and its scaled copies
+  for the just-inside and just-past cases).
 - `build/ron/` – the R_on bench runs; `build/kit/functions.txt` – kit functions from OpenSTA.
 - `build/test/results/STAGE/ITEM.{result,log}` – one verdict, time and log per check.
 Committed data: `liberty/fitsize_sg13g2_<corner>.lib` (from `make liberty`; corners named like the
@@ -181,6 +207,7 @@ kit's: typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C), `tech/sg13g2/ron.json` 
 `reports/layout.md` (`make layout-report` after `make test`: per laid-out cell the nets on Metal2 and the
 seconds of place and route, DRC and LVS), `reports/extraction.md` (`make extraction-report`: Magic
 against klayout-pex per cell, one arc per input and the output net's capacitance),
+`reports/calibration.md` (`make calibrate`: the benches on the kit's own cells against its Liberty),
 `reports/kit-comparison.md` (`make kit-compare`: the benches on kit cells against the kit's Liberty, and
 the re-made kit functions beside the kit's cells), `reports/characterization-time.md` (`make
 char-time-report` after `make liberty`: CPU seconds per cell and corner), `reports/char-bench.md` (`make
@@ -238,6 +265,15 @@ must equal the committed ones (the full regeneration, `make liberty`, does not y
 of `NOT_YET_MET.md`), and at a point between index values the
 simulation must land within 10 % of OpenSTA's interpolation of the table. Caught: a copy with one
 cell's fall delays halved, and a Liberty file cut short.
+Per committed Liberty file, Yosys reads it (`read_liberty -lib`) and ABC maps a small design
+(`tests/cases/liberty/aoi211.v`) with it beside the kit's file of the same corner (`abc -liberty KIT
+-liberty OURS`) without a warning, and the mapped design uses one of our cells (`scripts/char/liberty_yosys.sh`;
+each run with a fresh TMPDIR, as Yosys caches ABC's merged libraries there). Caught: a copy whose first
+cell's function names a pin the cell lacks (LIB-0012).
+Calibration (`scripts/char/calibrate.py`): the benches on the kit's own CDL of five cells at tt against
+the kit's Liberty, per entry type the median difference within its bound (the table above, CHR-0040);
+for each of the five entry types the measurement scaled so that its median lands at 0.9 of the bound
+passes and at 1.1 fails, with our values moved above the kit's and below them.
 The step governor keeps every step inside its windows within their bounds (caught: a copy bounded by its
 coarse value, and one whose steps run 1 % past the bound).
 The benchmark's comparison (`scripts/char/bench.py`) on a fixture of one arc (`tests/cases/char-bench/`):
@@ -253,7 +289,8 @@ list with one row (REL-0002).
 Debian: cmake, g++, libboost-dev (Boost.Polygon, header-only: the
 layout closes each net's metal with it), libboost-program-options-dev, libboost-graph-dev, nlohmann-json3-dev,
 libeigen3-dev (nodal analysis for the worst-case resistance), catch2 – installed by `make` when missing
-(`scripts/deps.sh`). From the machine: ngspice with the kit's OSDI models, Icarus Verilog, OpenSTA
+(`scripts/deps.sh`). From the machine: ORFS's asap7 Liberty, for the input's pre-driver shape (the issue asked for
+the kit's own; sg13g2_stdcell's Liberty names none), ngspice with the kit's OSDI models, Icarus Verilog, OpenSTA
 (`sta`), OpenVAF (`openvaf`: compiles the characterization's step governor), KLayout's Python module through `$PYTHON_EXE` (GDS, the kit's DRC and LVS decks), Yosys with ABC
 (area report), Magic, and the kit under `$PDK_ROOT/ihp-sg13g2`. From PyPI: klayout-pex 0.6.12, into a
 venv of Python 3.12 (pyenv's, as the machine's image ships it) under `build/venv/kpex`, installed by
