@@ -14,11 +14,16 @@ if [ ${#missing[@]} -gt 0 ]; then
   $SUDO apt-get update -qq
   DEBIAN_FRONTEND=noninteractive $SUDO apt-get install -y -qq "${missing[@]}"
 fi
-for tool in ngspice openvaf iverilog vvp sta magic; do
+for tool in ngspice openvaf iverilog vvp sta magic yosys; do
   command -v "$tool" >/dev/null || { echo "deps: DEP-0001: required tool '$tool' is not on PATH" >&2; exit 1; }
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/ihp-sg13g2" ] ||
   { echo "deps: DEP-0002: the IHP SG13G2 kit is not at \$PDK_ROOT/ihp-sg13g2 (PDK_ROOT='${PDK_ROOT:-}')" >&2; exit 1; }
+# The characterization's benches sum their charges with NumPy; the input's shape is read from a Liberty
+# of ORFS's (tech/sg13g2/char.json).
+python3 -c 'import numpy' 2>/dev/null || { echo "deps: installing numpy for python3"; python3 -m pip install -q numpy; }
+wave=$(python3 -c 'import json, os; print(os.path.expandvars(json.load(open("tech/sg13g2/char.json"))["driver_waveform"]["liberty"]))')
+[ -f "$wave" ] || { echo "deps: DEP-0005: no $wave for the input's shape (is FLOW_HOME set?)" >&2; exit 1; }
 
 # klayout-pex, the main extractor, needs Python 3.12 (pyenv's on this machine's image): a venv of the
 # project's own under build/, with the version pinned so that extraction is repeatable.

@@ -9,12 +9,16 @@
       cell_fall, rise_transition, fall_transition and the internal energy of the output's rise and
       fall. All cells are negative-unate: the input rising makes the output fall. MODE: see MODES.
   characterize.py cell CELLDIR NETLIST CORNER OUT.json ARC.json...
-      input capacitance per pin (rise and fall), leakage per input state, and the arcs' tables: the
-      cell's whole measurement for one corner.
+      input capacitance per pin (rise and fall, with their range), leakage per input state, the input's
+      shape, and the arcs' tables: the cell's whole measurement for one corner.
 
-The index, the thresholds (delay 50 %, slew 20-80 %) and the load index of each drive are read from
-the kit's Liberty (sg13g2_inv_<drive> gives the load index of drive <drive>); the corner's supply and
-temperature from tech/sg13g2/corners/<corner>.spice. One ngspice process measures a whole arc: a 2x2
+Every quantity is measured as the kit's Liberty measures it (README, calibrated by calibrate.py): the
+input driven with the pre-driver shape that tech/sg13g2/char.json names; internal energy per output edge
+(E_VDD + E_VSS) / 2 less half of what the load took; pin capacitance from the input's charge between its
+slew thresholds; leakage of every source. The index, the thresholds (delay 50 %, slew 20-80 %) and the
+load index of each drive are read from the kit's Liberty (sg13g2_inv_<drive> gives the load index of drive
+<drive>); the corner's supply and temperature from tech/sg13g2/corners/<corner>.spice. One ngspice
+process measures a whole arc: a 2x2
 probe of the table's corners first (wide windows), then every point with its windows and time steps
 planned from the probe's interpolated delays and output edges. ngspice bounds no step by the kit's
 OSDI transistors' charges, so the step is bounded by hand (100 steps over a whole window left the
@@ -25,16 +29,15 @@ inside their windows); otherwise it is run again planned from that measurement.
 """
 import json
 import math
-
-import numpy as np
 import os
 import re
 import resource
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 from typing import NamedTuple
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
 import liberty  # noqa: E402

@@ -270,6 +270,10 @@ Per committed Liberty file, Yosys reads it (`read_liberty -lib`) and ABC maps a 
 -liberty OURS`) without a warning, and the mapped design uses one of our cells (`scripts/char/liberty_yosys.sh`;
 each run with a fresh TMPDIR, as Yosys caches ABC's merged libraries there). Caught: a copy whose first
 cell's function names a pin the cell lacks (LIB-0012).
+Per committed Liberty file, no internal energy is negative and every input whose timing has `when`
+groups has internal_power groups under the same conditions (`scripts/char/liberty_power.py`). Caught: a
+copy with one energy at -1e-06 pJ, just below zero (LIB-0014), and one whose power groups lost their
+`when` (LIB-0015). (The kit's own typ file fails the first: negative energies in mux4_1 and four latches.)
 Calibration (`scripts/char/calibrate.py`): the benches on the kit's own CDL of five cells at tt against
 the kit's Liberty, per entry type the median difference within its bound (the table above, CHR-0040);
 for each of the five entry types the measurement scaled so that its median lands at 0.9 of the bound
