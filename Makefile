@@ -183,6 +183,12 @@ DG := $(W)/damage-layout
 # The layout damage cases damage this cell.
 DAMAGE_CELL := fsg_nand2_1
 ALL_CELL_DIRS = $(foreach c,$(CELLS),$(CELLS_DIR)/$(c)) $(foreach c,$(TEST_CELLS),$(TEST_CELLS_DIR)/$(c))
+# The calibration's kit cells and entry types (its checks are below; the list of checks needs them here,
+# as a rule's prerequisites are expanded when make reads the rule).
+CAL := $(BUILD)/calibration
+CAL_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor4_1 sg13g2_a21oi_1 sg13g2_o21ai_1
+CAL_ENTRIES := delay transition capacitance internal_power leakage
+CAL_JOBS ?= 1
 CHECK_TARGETS = check-unit check-ron check-bad-specs check-determinism check-kit-duplicates \
         $(foreach d,$(ALL_CELL_DIRS),check-verilog/$(d)) \
         $(foreach d,$(ALL_CELL_DIRS),$(foreach k,$(SIM_CORNERS),check-spice-$(k)/$(d))) \
@@ -497,10 +503,6 @@ damage-liberty-power-negative damage-liberty-power-when: damage-liberty-power-%:
 # kit's Liberty; per entry type the median difference must stay within its bound. The measurement scaled
 # so that a median lands at 0.9 of its bound (just inside) must pass, at 1.1 (just past) must fail, on
 # each side of the kit's values, for each entry type.
-CAL := $(BUILD)/calibration
-CAL_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor4_1 sg13g2_a21oi_1 sg13g2_o21ai_1
-CAL_ENTRIES := delay transition capacitance internal_power leakage
-CAL_JOBS ?= 1
 $(CAL)/measured.json: $(CHAR_SOURCES) scripts/char/calibrate.py
 	@rm -rf $(CAL)/work && mkdir -p $(CAL)
 	@JOBS=$(CAL_JOBS) scripts/char/calibrate.py measure $(CAL)/work $@.tmp $(CAL_CELLS) > $(CAL)/measure.log 2>&1 || \
