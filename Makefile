@@ -250,21 +250,25 @@ damage-release-with-row:
 CHECK_TARGETS += damage-no-skips-check-left-out damage-no-skips-hidden-unit-test damage-release-with-row \
         check-stepgov damage-stepgov-coarse damage-stepgov-past \
         $(foreach e,$(BENCH_ENTRIES),$(foreach b,inside past,$(foreach d,high low,check-bench-bound/$(e)/$(b)/$(d))))
-checks: $(CHECK_TARGETS) check-no-skips
+# What `make test` runs, expanded once here, where make expands the rule's prerequisites: the list that
+# no_skips.py checks is the list that runs (a variable defined further down would be empty in the rule but
+# not in a recipe).
+CHECKS_RUN := $(CHECK_TARGETS)
+checks: $(CHECKS_RUN) check-no-skips
 
 NO_SKIPS = scripts/test/no_skips.py $(1) NOT_YET_MET.md Makefile scripts/block/block.mk -- $(2) check-no-skips
 check-no-skips:
-	@$(CHECK) 0-list no-skips -- $(call NO_SKIPS,,$(CHECK_TARGETS))
+	@$(CHECK) 0-list no-skips -- $(call NO_SKIPS,,$(CHECKS_RUN))
 
 # Damage: a check left out of make test, and a unit test hidden with Catch2's [.] tag, must be caught.
 damage-no-skips-check-left-out:
 	@$(CHECK) --expect-fail 'TST-0001: Makefile: damage-ron' 5-damage list-check-left-out -- \
-	  $(call NO_SKIPS,,$(filter-out damage-ron,$(CHECK_TARGETS)))
+	  $(call NO_SKIPS,,$(filter-out damage-ron,$(CHECKS_RUN)))
 
 damage-no-skips-hidden-unit-test:
 	@rm -rf $(W)/damage-no-skips && mkdir -p $(W)/damage-no-skips && cp -r src $(W)/damage-no-skips/
 	@sed -i '0,/TEST_CASE("\([^"]*\)")/s//TEST_CASE("\1", "[.]")/' $(W)/damage-no-skips/src/sizing/tests/test_ron.cpp
-	@$(CHECK) --expect-fail TST-0002 5-damage list-hidden-unit-test -- $(call NO_SKIPS,--src $(W)/damage-no-skips/src,$(CHECK_TARGETS))
+	@$(CHECK) --expect-fail TST-0002 5-damage list-hidden-unit-test -- $(call NO_SKIPS,--src $(W)/damage-no-skips/src,$(CHECKS_RUN))
 
 .PHONY: damage-liberty-halved damage-liberty-truncated
 .PHONY: check-stepgov damage-stepgov-coarse damage-stepgov-past damage-release-with-row check-no-skips damage-no-skips-check-left-out damage-no-skips-hidden-unit-test check-unit check-ron check-bad-specs check-determinism check-kit-duplicates damage-swap-verilog damage-ron \
