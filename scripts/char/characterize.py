@@ -174,8 +174,9 @@ class Stimulus:
 
 
 def stimulus(thresholds):
-    """The input's shape: the normalized driver waveform that tech/sg13g2/char.json names (voltage fractions and their
-    times, proportional to the slew over its index, so one row gives the shape), fitted to THRESHOLDS."""
+    """The input's shape: the normalized driver waveform that tech/sg13g2/char.json names (voltage
+    fractions and their times, proportional to the slew over its index, so one row gives the shape),
+    fitted to THRESHOLDS."""
     spec = json.loads((ROOT / "tech/sg13g2/char.json").read_text())["driver_waveform"]
     source = Path(os.path.expandvars(spec["liberty"]))
     if not source.exists():
