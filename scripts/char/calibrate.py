@@ -206,10 +206,12 @@ def shift(measured_path: Path, out: Path, entry: str, side: str, target: float):
     """Bisects for the factor on SIDE that puts ENTRY's median difference at TARGET times its bound."""
     measured = json.loads(measured_path.read_text())
     want = target * BOUNDS[entry]
+    # A factor multiplies every ratio of ours to the kit's: the pairs are looked up once.
+    ratios = [ours / kit for e, _, ours, kit in pairs(measured) if e == entry]
     lo, hi = (1.0, 3.0) if side == "high" else (1.0, 0.2)
     for _ in range(60):
         mid = (lo + hi) / 2
-        if medians(scaled(measured, entry, mid))[entry][0] < want:
+        if statistics.median(abs(mid * r - 1) for r in ratios) < want:
             lo = mid
         else:
             hi = mid

@@ -181,10 +181,14 @@ def stimulus(thresholds):
     source = Path(os.path.expandvars(spec["liberty"]))
     if not source.exists():
         fail(f"CHR-0013: no Liberty {source} to read the driver waveform {spec['name']} from")
-    for group in liberty.read(source).find("normalized_driver_waveform"):
-        if group.attrs.get("driver_waveform_name") == spec["name"]:
-            return Stimulus(spec["name"], group.index(2), group.table()[0], thresholds)
-    fail(f"CHR-0013: {source} has no normalized_driver_waveform {spec['name']}")
+    # Only the named group is parsed (it holds no group of its own): the whole file took 0.5 s of CPU, in
+    # every process that measures.
+    found = re.search(r"normalized_driver_waveform\s*\([^)]*\)\s*\{[^{}]*driver_waveform_name\s*:\s*\""
+                      + re.escape(spec["name"]) + r"\"\s*;[^{}]*\}", source.read_text())
+    if not found:
+        fail(f"CHR-0013: {source} has no normalized_driver_waveform {spec['name']}")
+    group = liberty.parse(found.group(0))
+    return Stimulus(spec["name"], group.index(2), group.table()[0], thresholds)
 
 
 class Bench:
@@ -459,9 +463,8 @@ def measure_cell(cell_dir, netlist, corner, work):
             fail(f"CHR-0005: {name}: input charge of {pin} measured in {len(found)} of {len(states)} states; "
                  f"see {bench.work}/cap.cir.log")
         # i(VIN) is negative while the source delivers charge: on the input's rise.
-        per_state = {s: (-m.q_in_rise / (span * bench.vdd) * 1e12, m.q_in_fall / (span * bench.vdd) * 1e12)
-                     for s, m in found.items()}
-        rise, fall = [v[0] for v in per_state.values()], [v[1] for v in per_state.values()]
+        rise = [-m.q_in_rise / (span * bench.vdd) * 1e12 for m in found.values()]
+        fall = [m.q_in_fall / (span * bench.vdd) * 1e12 for m in found.values()]
         caps[pin] = {"rise_capacitance": sum(rise) / len(rise), "fall_capacitance": sum(fall) / len(fall),
                      "rise_capacitance_range": [min(rise), max(rise)], "fall_capacitance_range": [min(fall), max(fall)]}
     # Leakage: DC operating point per input vector; the power of every source (VSS is at 0 V).
