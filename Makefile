@@ -194,7 +194,7 @@ CHECK_TARGETS = check-unit check-ron check-bad-specs check-determinism check-kit
         $(foreach d,$(ALL_CELL_DIRS),$(foreach k,$(SIM_CORNERS),check-spice-$(k)/$(d))) \
         $(foreach k,$(SIM_CORNERS),damage-swap-spice-$(k)) damage-swap-verilog damage-ron \
         $(foreach c,$(LAYOUT_CELLS),check-drc/$(c) check-lvs/$(c) check-xor/$(c) check-pins/$(c)) damage-drc-m1-spacing \
-        damage-pin-narrowed \
+        damage-pin-narrowed check-pin-window-exact damage-pin-window-under \
         damage-lvs-contact damage-lvs-swap damage-xor-copy check-abutment damage-abutment-unmirrored \
         damage-determinism \
         check-lef-equal damage-lef-changed $(foreach c,$(LIB_LAYOUT_CELLS),check-lef-pins/$(c)) damage-lef-pin-moved \
@@ -272,7 +272,7 @@ damage-no-skips-hidden-unit-test:
 
 .PHONY: damage-liberty-halved damage-liberty-truncated
 .PHONY: check-stepgov damage-stepgov-coarse damage-stepgov-past damage-release-with-row check-no-skips damage-no-skips-check-left-out damage-no-skips-hidden-unit-test check-unit check-ron check-bad-specs check-determinism check-kit-duplicates damage-swap-verilog damage-ron \
-        damage-drc-m1-spacing damage-pin-narrowed damage-lvs-contact damage-lvs-swap damage-xor-copy check-abutment \
+        damage-drc-m1-spacing damage-pin-narrowed check-pin-window-exact damage-pin-window-under damage-lvs-contact damage-lvs-swap damage-xor-copy check-abutment \
         damage-abutment-unmirrored damage-determinism
 check-unit:
 	@$(CHECK) 1-unit all -- bash -c 'cd $(BUILD)/tool && ctest --output-on-failure'
@@ -354,18 +354,27 @@ damage-abutment-unmirrored: $(wordlist 1,2,$(ALL_GDS))
 check-xor/%: $$(call gds_of,$$*)
 	@$(CHECK) 8-xor $* -- $(KLAYOUT_PY) scripts/klayout/xor_kit.py $< $(KIT_GDS)
 
-# Every signal pin holds two Via1 access points, and no Metal1 but the rails comes within M1.b of the
-# cell's left and right edges.
-RULE_TABLE = $(KIT)/$(call tech,rule_table)
+# Every signal pin holds two Via1 access points, one of them with room for the via's Metal2 pad beside
+# the cell's own Metal2 and Via1, and no Metal1 but the rails comes within M1.b of the cell's left and
+# right edges.
 check-pins/%: $$(call gds_of,$$*)
-	@$(CHECK) 9-pin-access $* -- $(KLAYOUT_PY) scripts/klayout/pin_access.py $< $(RULE_TABLE)
+	@$(CHECK) 9-pin-access $* -- $(KLAYOUT_PY) scripts/klayout/pin_access.py $< $(TECH)
 
 # Damage: pin A of the NAND2 narrowed below a via's width with its enclosures must fail pin access.
 damage-pin-narrowed: $(call gds_of,$(DAMAGE_CELL))
 	@rm -rf $(DG)/pin && mkdir -p $(DG)/pin
 	@$(KLAYOUT_PY) scripts/klayout/damage_gds.py $< $(DG)/pin/$(DAMAGE_CELL).gds narrow-pin A
 	@$(CHECK) --expect-fail PIN-0002 5-damage pin-narrowed -- $(KLAYOUT_PY) scripts/klayout/pin_access.py \
-	  $(DG)/pin/$(DAMAGE_CELL).gds $(RULE_TABLE)
+	  $(DG)/pin/$(DAMAGE_CELL).gds $(TECH)
+
+# Metal2 over pin A of the NAND2 but for one via's window: its Metal2 pad exactly Mn.b from the
+# Metal2 must pass, 5 nm closer must fail.
+check-pin-window-exact damage-pin-window-under: $(call gds_of,$(DAMAGE_CELL))
+	@rm -rf $(DG)/$@ && mkdir -p $(DG)/$@
+	@$(KLAYOUT_PY) scripts/klayout/damage_gds.py $< $(DG)/$@/$(DAMAGE_CELL).gds metal2-window \
+	  A:$(if $(filter check-%,$@),0,5) $(TECH)
+	@$(CHECK) $(if $(filter check-%,$@),9-pin-access,--expect-fail PIN-0004 5-damage) $(patsubst check-%,%,$@) -- \
+	  $(KLAYOUT_PY) scripts/klayout/pin_access.py $(DG)/$@/$(DAMAGE_CELL).gds $(TECH)
 
 # The LEF: regenerated equal to the committed file, and every cell's pins exactly its GDS pin shapes.
 # Damage: a committed LEF with one value changed must differ; a copy with one pin moved off its shape

@@ -121,12 +121,6 @@ block-cells: ## every library cell is in the routed block
 	@$(CHECK) 13-block every-cell -- env KIT_LIB=$(KIT_LIB) FSG_LIBS="$(BLOCK_TYP_LIB)" NETLIST=$(BLOCK_RESULTS)/6_final.v \
 	  CELLS=$(BLOCK_LIBRARY) INSTANCES=$(BLOCK_INSTANCES) TOP=$(BLOCK_TOP) sta -no_init -no_splash -exit scripts/block/sta.tcl
 
-# Diagnosis of DRT-0073 (no access point): signal pins on which no Via1 clears the cell's own Metal2.
-.PHONY: block-via-access
-block-via-access: ## list the library pins no Via1 can reach (the cell's Metal2 over them)
-	@$(BLOCK_SUBMAKE) $(LEF_LIB) CELLS="$(list_cells)"
-	@$(KLAYOUT_PY) scripts/block/via_access.py $(RULE_TABLE) $(LEF_LIB)
-
 # Damage: the block's checks must catch these.
 # - the routed netlist's CDL with the first two input nets of our first instance swapped (LVS);
 # - OpenSTA without our Liberty;

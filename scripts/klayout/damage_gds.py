@@ -9,10 +9,18 @@
                        half removed: the node falls apart into its diffusion pieces (extraction and
                        simulation). The PMOS half, since a wire between NMOS stack fingers often
                        only parallels diffusion they share.
-usage: python3 damage_gds.py IN.gds OUT.gds MODE NET"""
+  metal2-window NET:UNDER TECH_DIR
+                       Metal2 over NET's pin as far as a via pad on it reaches, but for a hole that
+                       leaves room for one Via1 at the top of its labelled bar, its Metal2 pad (turned
+                       along x) UNDER nm closer than Mn.b to the Metal2 (pin access; 0: an exact fit)
+usage: python3 damage_gds.py IN.gds OUT.gds MODE NET [TECH_DIR]"""
 import sys
+from pathlib import Path
 
 import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
+import rules as kit_rules  # noqa: E402
 
 src, dst, mode, net = sys.argv[1:5]
 layout = db.Layout()
@@ -69,6 +77,22 @@ elif mode == "narrow-pin":
         mine = shapes.interacting(db.Region(pin))
         cell.shapes(layer).clear()
         cell.shapes(layer).insert((shapes - mine) + mine.sized(-25, 0, 2))
+elif mode == "metal2-window":
+    name, under = net.split(":")
+    rules = kit_rules.load(sys.argv[5])
+    half, m1_pads, m2_pads = kit_rules.via1(rules)
+    pin = pin_of(name)
+    label = next(s.text for s in labels if s.text.string == name)
+    # The labelled bar: the pin's Metal1 in the column of its label; the via's Metal1 pad ends at its top.
+    column = (db.Region(pin) & db.Region(db.Box(label.x - 1, pin.bbox().bottom, label.x + 1, pin.bbox().top))).merged()
+    bar = next(p for p in column.each() if p.bbox().contains(db.Point(label.x, label.y)))
+    m1_x, m1_y = next(p for p in m1_pads if p[1] > p[0])  # the pad's endcaps above and below
+    m2_x, m2_y = next(p for p in m2_pads if p[0] > p[1])  # the Metal2 pad turned along x
+    cx, cy = label.x, bar.bbox().top - m1_y
+    gap = rules["Mn_b"] - int(under)
+    hole = db.Box(cx - m2_x - gap, cy - m2_y - gap, cx + m2_x + gap, cy + m2_y + gap)
+    reach = max(max(p) for p in m2_pads)
+    cell.shapes(layout.layer(10, 0)).insert(db.Region(pin).sized(reach) - db.Region(hole))
 else:
     sys.exit(f"unknown mode {mode}")
 layout.write(dst)

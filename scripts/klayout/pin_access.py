@@ -1,36 +1,56 @@
 """Pin access for the block router: every signal pin's Metal1 must hold at least two Via1 access
-points (a 0.19 um via with its Metal1 enclosures, V1.c on all sides and V1.c1 on two opposite ones,
-their centres far enough apart for V1.b), and Metal1 that is not a rail must keep M1.b from the cell's
-left and right edges, so that a neighbour's Metal1 or a via pad at its edge keeps the spacing.
-Rule values are read by rule ID from the kit's rule table.
-usage: python3 pin_access.py CELL.gds RULES.json"""
-import json
+points (a Via1 with its Metal1 enclosures, V1.c on all sides and V1.c1 on two opposite ones, their
+centres far enough apart for V1.b), at least one of them with room for the via's Metal2 pad (Mn.b from
+the cell's own Metal2, which the LEF makes an obstruction, and V1.b from its Via1), and Metal1 that is
+not a rail must keep M1.b from the cell's left and right edges, so that a neighbour's Metal1 or a via
+pad at its edge keeps the spacing. Rule values by rule ID (scripts/lib/rules.py).
+usage: python3 pin_access.py CELL.gds TECH_DIR"""
+import math
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
-gds, rules_path = sys.argv[1:3]
-rules = json.load(open(rules_path))["drc_rules"]
-nm = lambda rule: round(rules[rule] * 1000)
-via, via_space, enc, endcap, m1_space = nm("V1_a"), nm("V1_b"), nm("V1_c"), nm("V1_c1"), nm("M1_b")
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
+import rules as kit_rules  # noqa: E402
+
+gds, tech_dir = sys.argv[1:3]
+rules = kit_rules.load(tech_dir)
+via, via_space, m1_space, m2_space = rules["V1_a"], rules["V1_b"], rules["M1_b"], rules["Mn_b"]
+half, m1_pads, m2_pads = kit_rules.via1(rules)
 
 layout = db.Layout()
 layout.read(gds)
 cell = layout.top_cell()
-metal1 = db.Region(cell.begin_shapes_rec(layout.layer(8, 0))).merged()
-pins = db.Region(cell.begin_shapes_rec(layout.layer(8, 2))).merged()
-boundary = db.Region(cell.begin_shapes_rec(layout.layer(189, 4))).bbox()
+region = lambda layer, datatype: db.Region(cell.begin_shapes_rec(layout.layer(layer, datatype))).merged()
+metal1, pins, metal2, via1 = region(8, 0), region(8, 2), region(10, 0), region(19, 0)
+boundary = region(189, 4).bbox()
 labels = [s.text for s in cell.shapes(layout.layer(8, 25)).each() if s.is_text()]
 rails = {"VDD", "VSS"}
 failures = []
 
 
+def disc(radius):
+    """a disc of 64 vertices on the circle (never wider than the rule: an exact fit stays legal)"""
+    return db.Polygon([db.Point(round(radius * math.cos(2 * math.pi * k / 64)),
+                                round(radius * math.sin(2 * math.pi * k / 64))) for k in range(64)])
+
+
+def grown(shapes, x, y, space):
+    """where a centre puts a box of half extents (x, y) closer than `space` to `shapes`"""
+    return shapes.sized(x, y, 2).minkowski_sum(disc(space - 1)) if not shapes.is_empty() else db.Region()
+
+
+# Centres that put a via's cut too close to the cell's Via1, or its Metal2 pad (in both ways it may
+# turn) too close to the cell's Metal2.
+blocked = grown(via1, half, half, via_space) + \
+    (grown(metal2, *m2_pads[0], m2_space) & grown(metal2, *m2_pads[1], m2_space))
+
+
 def access_centres(shape):
-    """Where a via centre may go on `shape`: the shape shrunk by the via's half size plus its
-    enclosures, endcaps in y or in x (one nanometre less, so that an exact fit keeps a sliver)."""
-    region = db.Region(shape)
-    side, end = via // 2 + enc - 1, via // 2 + endcap - 1
-    return region.sized(-side, -end, 2) + region.sized(-end, -side, 2)
+    """Where a via centre may go on `shape`: the shape shrunk by the Metal1 pad's half extents, in
+    either way it turns (one nanometre less, so that an exact fit keeps a sliver)."""
+    return sum((db.Region(shape).sized(-(x - 1), -(y - 1), 2) for x, y in m1_pads), db.Region()).merged()
 
 
 for label in labels:
@@ -41,11 +61,13 @@ for label in labels:
     if shape is None:
         failures.append(f"PIN-0001: {label.string}: no Metal1 pin shape under its label")
         continue
-    centres = access_centres(shape).merged()
+    centres = access_centres(shape)
     box = centres.bbox()
     # Two centres this far apart along one axis leave V1.b between the vias.
     if centres.is_empty() or max(box.width(), box.height()) + 2 < via + via_space:
         failures.append(f"PIN-0002: {label.string}: fewer than two Via1 access points on its pin")
+    elif (centres - blocked).is_empty():
+        failures.append(f"PIN-0004: {label.string}: no Via1 on its pin clears the cell's Metal2 (Mn.b) and Via1 (V1.b)")
 
 rail_shapes = [p for p in metal1.each() if p.bbox().bottom <= boundary.bottom or p.bbox().top >= boundary.top]
 for p in metal1.each():

@@ -74,6 +74,9 @@ struct Template {
   // Gate pins: wide enough for a Via1 between side enclosures, long enough for two of them with
   // endcaps (the flow reaches pins from Metal2), and at least the minimum Metal1 area.
   int64_t pinHalfWidth, pinLength;
+  // A Via1 centre on a pin stays this far inside its ends (V1.c1: the pin is only as wide as the side
+  // enclosure), and its Metal2 pad reaches this far from the centre whichever way it turns.
+  int64_t viaInsidePin, m2PadReach;
   // Derived: contacted gate pitch, Metal1 row pitch, first slot's x, Activ beyond a slot's centre,
   // half a poly contact pad, a wider finger's Activ beyond a slot shared with a narrower one.
   int64_t slotPitch, rowPitch, x0, activExt, padHalf, stepPastSlot;
@@ -130,6 +133,8 @@ struct Template {
     m2.m1Pad[1] = std::max(m2.viaHalf + nm(t.rule("V1_c")), padHeight / 2);
     m2.m2Pad[0] = m2.viaHalf + nm(t.rule("M2_c1"));
     m2.m2Pad[1] = std::max(m2.viaHalf + nm(t.rule("Mn_c")), m2.halfWidth);
+    viaInsidePin = m2.viaHalf + nm(t.rule("V1_c1"));
+    m2PadReach = std::max(m2.m2Pad[0], m2.m2Pad[1]);
     pinHalfWidth = std::max(m1Width / 2, m2.viaHalf + nm(t.rule("V1_c")));
     pinLength = std::max(4 * m2.viaHalf + m2.viaSpacing + 2 * nm(t.rule("V1_c1")),
                          (m1MinArea + 2 * pinHalfWidth - 1) / (2 * pinHalfWidth));
@@ -155,6 +160,7 @@ struct Attempt {
   std::vector<Shape> shapes;
   route::Problem problem;
   std::map<std::string, Node> labelAt;
+  std::set<std::string> windowed;
   std::map<size_t, Node> outputContacts;  // slot -> the output's strap contact there (NMOS row first)
 
   Attempt(const place::Placement& p, const Template& tt) : pl(p), t(tt) {
@@ -187,6 +193,15 @@ struct Attempt {
   void add(const std::string& layer, const std::string& net, Rect r) {
     shapes.push_back({layer, net, r.x1, r.y1, r.x2, r.y2});
     if (layer == "Metal1") problem.fixed[net].push_back(r);
+  }
+
+  // A pin's Metal1 bar, with a window for one Via1 at its upper end: its Metal2 pad, whichever way it
+  // turns, is kept clear of every Metal2 in the cell.
+  void pinBar(const std::string& net, Rect bar) {
+    add("Metal1", net, bar);
+    if (!windowed.insert(net).second) return;
+    const int64_t x = (bar.x1 + bar.x2) / 2, y = bar.y2 - t.viaInsidePin;
+    problem.metal2Windows.push_back({x - t.m2PadReach, y - t.m2PadReach, x + t.m2PadReach, y + t.m2PadReach});
   }
 
   Rect contact(int64_t x, int64_t y) const { return {x - t.cont / 2, y - t.cont / 2, x + t.cont / 2, y + t.cont / 2}; }
@@ -308,7 +323,7 @@ struct Attempt {
     std::vector<Node> nodes;
     for (int j = lo; j <= hi; ++j) nodes.push_back({static_cast<int>(s), j});
     add("Metal1", input, landing);
-    add("Metal1", input, bar());
+    pinBar(input, bar());
     problem.groups[input].push_back({nodes});
     if (!labelAt.count(input)) labelAt[input] = nodes[0];
   }
@@ -324,7 +339,7 @@ struct Attempt {
     std::vector<Node> nodes;
     for (int j = 0; j < static_cast<int>(ys.size()); ++j)
       if (ys[j] - t.m1Width / 2 >= bar.y1 && ys[j] + t.m1Width / 2 <= bar.y2) nodes.push_back({static_cast<int>(s), j});
-    add("Metal1", output, bar);
+    pinBar(output, bar);
     problem.groups[output].push_back({nodes});
     labelAt[output] = nodes.front();
   }

@@ -10,6 +10,7 @@ constexpr int kRipUpPenalty = 40;  // steps a path may detour to avoid ripping u
 constexpr int kMaxRipUps = 60;
 constexpr int kViaCost = 6;        // Metal2 is a last resort: it blocks the block router's tracks
 constexpr int kMetal2StepCost = 2;
+const std::string kNoNet;          // owner of the via windows: a net of no wire, so they block all
 
 int64_t spacingOf(const Problem& p, Layer l) {
   return l == kMetal1 ? p.spacing : l == kMetal2 ? p.m2.spacing : p.m2.viaSpacing;
@@ -48,6 +49,7 @@ class Router {
       : p_(p), fixed_(p.xs, reach(p)), routed_(p.xs, reach(p)) {
     for (const auto& [net, shapes] : p.fixed)
       for (const Rect& r : shapes) fixed_.insert(net, {kMetal1, r});
+    for (const Rect& r : p.metal2Windows) fixed_.insert(kNoNet, {kMetal2, r});
   }
 
   Result run() {

@@ -48,6 +48,10 @@ struct Problem {
   Metal2Rules m2;
   std::map<std::string, std::vector<Group>> groups;  // per net: terminals to join
   std::map<std::string, std::vector<Rect>> fixed;    // per net: Metal1 shapes already drawn
+  // Via windows over the pins: no Metal2 of any net, the pin's own included, comes within Metal2
+  // spacing, so that the block router's Via1 can land anywhere on a pin (the LEF makes all of a
+  // cell's Metal2 an obstruction).
+  std::vector<Rect> metal2Windows;
 };
 
 struct Piece {

@@ -77,6 +77,28 @@ TEST_CASE("a cell Metal1 cannot wire takes Metal2: spaced by Mn.b and V1.b, and 
   CHECK(onMetal2 == std::set<std::string>(b.cell.metal2Nets.begin(), b.cell.metal2Nets.end()));
 }
 
+TEST_CASE("every pin keeps a window for one Via1 at its labelled bar's top: no Metal2 within Mn.b of its pad") {
+  // O22AI takes Metal2 (above); a window is its Metal2 pad either way it turns, V1.c1 inside the bar's end.
+  const Built b("o22ai drives 1 : Y = !((A1 | A2) & (B1 | B2))", true);
+  auto nm = [&](const char* rule) { return static_cast<int64_t>(std::llround(b.tech.rule(rule) * 1000)); };
+  const int64_t inside = nm("V1_a") / 2 + nm("V1_c1");
+  const int64_t reach = std::max({nm("V1_a") / 2 + nm("M2_c1"), nm("V1_a") / 2 + nm("Mn_c"), nm("Mn_a") / 2});
+  for (const auto& label : b.cell.labels) {
+    if (label.text == "VDD" || label.text == "VSS") continue;
+    int64_t top = label.y;  // the labelled bar: its Metal1 above the label in the label's column
+    for (bool grew = true; grew;) {
+      grew = false;
+      for (const auto& s : b.cell.shapes)
+        if (s.layer == "Metal1" && s.net == label.text && s.x1 <= label.x && s.x2 >= label.x && s.y1 <= top && s.y2 > top)
+          top = s.y2, grew = true;
+    }
+    const route::Rect pad{label.x - reach, top - inside - reach, label.x + reach, top - inside + reach};
+    INFO(label.text);
+    for (const auto& s : b.cell.shapes)
+      if (s.layer == "Metal2") CHECK_FALSE(route::tooClose(rect(s), pad, nm("Mn_b")));
+  }
+}
+
 TEST_CASE("the second placer's one-run-per-input placement is kept where it is the narrowest that routes") {
   const Built both("o22ai drives 1 : Y = !((A1 | A2) & (B1 | B2))");
   const Built euler("o22ai drives 1 : Y = !((A1 | A2) & (B1 | B2))", true);

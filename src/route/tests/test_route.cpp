@@ -92,3 +92,17 @@ TEST_CASE("with Metal2 allowed, a net walled in on Metal1 goes over the wall thr
   CHECK(metal2 >= 1);
   requireSpaced(p, r);  // the vias' Metal1 pads keep M1 spacing from the wall
 }
+
+TEST_CASE("a Metal2 window blocks every net's Metal2 within Mn.b, the net's own too") {
+  Problem p = walledIn(true);
+  // Over the wall's middle, where the only way over it would cross.
+  const Rect window{p.xs[1] - 145, p.ys[0] - 145, p.xs[1] + 145, p.ys[4] + 145};
+  p.metal2Windows.push_back(window);
+  const Result r = route(p);
+  CHECK(r.failed == std::vector<std::string>{"A"});
+  p.metal2Windows[0].y2 = p.ys[3] - 145;  // the top row left free
+  const Result over = route(p);
+  REQUIRE(over.failed.empty());
+  for (const Piece& q : over.wires.at("A"))
+    if (q.layer == kMetal2) CHECK_FALSE(tooClose(q.r, p.metal2Windows[0], p.m2.spacing));
+}
