@@ -189,7 +189,9 @@ CAL := $(BUILD)/calibration
 CAL_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor4_1 sg13g2_a21oi_1 sg13g2_o21ai_1
 CAL_ENTRIES := delay transition capacitance internal_power leakage
 CAL_JOBS ?= 1
-CHECK_TARGETS = check-unit check-ron check-bad-specs check-determinism check-kit-duplicates \
+# The routed block of every library cell (BLOCK_CHECKS): first, as its flow is the longest check.
+include scripts/block/block.mk scripts/block/compare.mk
+CHECK_TARGETS = $(BLOCK_CHECKS) check-unit check-ron check-bad-specs check-determinism check-kit-duplicates \
         $(foreach d,$(ALL_CELL_DIRS),check-verilog/$(d)) \
         $(foreach d,$(ALL_CELL_DIRS),$(foreach k,$(SIM_CORNERS),check-spice-$(k)/$(d))) \
         $(foreach k,$(SIM_CORNERS),damage-swap-spice-$(k)) damage-swap-verilog damage-ron \
@@ -684,5 +686,3 @@ golden: ron ## regenerate committed data (the R_on table) on purpose
 clean: ## remove build/
 	rm -rf $(BUILD)
 
-# The routed block of every library cell (issue 5): not yet part of `make test`, see README.
-include scripts/block/block.mk

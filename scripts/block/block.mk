@@ -1,25 +1,23 @@
 # The routed block (issue 5, part 2): every library cell at least once in a block placed and routed by
 # OpenROAD-flow-scripts (platform ihp-sg13g2) with our LEF, Liberty and GDS, then the kit's DRC
 # (--no_density) and LVS (deep) on the merged GDS and OpenSTA on the routed netlist.
-# Include it in the main Makefile (`include scripts/block/block.mk`, after its variables) or run
-# `make -f Makefile -f scripts/block/block.mk TARGET`. Targets:
-#   block      the flow to the final merged GDS (build/block/flow/results/ihp-sg13g2/fsg_block/base/)
-#   block-drc  the kit's run_drc.py --no_density on it, verdict from drc_verdict.py
-#   block-lvs  the kit's run_lvs.py --run_mode=deep against the routed netlist's CDL (OpenROAD's
-#              write_cdl with the kit's CDL and our cells'), verdict from lvs_verdict.py
-#   block-sta  OpenSTA: the kit's Liberty and ours, the routed netlist, SDC and SPEF; worst slack
-#   block-test the three checks (after block)
+# The main Makefile includes it before its list of checks, which runs BLOCK_CHECKS. Targets:
+#   block            the flow to the final merged GDS (build/block/flow/results/ihp-sg13g2/fsg_block/base/)
+#   check-block-flow the flow from scratch, as a check (its time in the table); the checks below run it
+#   block-drc        the kit's run_drc.py --no_density on it, verdict from drc_verdict.py
+#   block-lvs        the kit's run_lvs.py --run_mode=deep against the routed netlist's CDL (OpenROAD's
+#                    write_cdl with the kit's CDL and our cells'), verdict from lvs_verdict.py
+#   block-sta        OpenSTA: the kit's Liberty and ours, the routed netlist, SDC and SPEF; worst slack
+#   block-test       all of them with their damage cases
 # Each check writes its verdict through $(CHECK) under $(RESULTS)/13-block/.
-ifeq ($(BLOCK_MK_LOADED),)
-BLOCK_MK_LOADED := 1
-BLOCK_MK := $(lastword $(MAKEFILE_LIST))
-# Recursive calls read the same makefiles (this one included once, see the guard above).
-BLOCK_SUBMAKE = $(MAKE) --no-print-directory $(foreach f,$(filter-out $(BLOCK_MK),$(MAKEFILE_LIST)) $(BLOCK_MK),-f $(f))
+# Recursive calls read the main Makefile, which includes this one.
+BLOCK_SUBMAKE = $(MAKE) --no-print-directory -f $(firstword $(MAKEFILE_LIST))
 
-# Cores for the flow and the kit's decks (the CI machine's budget), and the CPUs they are pinned to.
-BLOCK_CORES ?= 2
-BLOCK_CPUS ?= 0-$(shell echo $$(($(BLOCK_CORES) - 1)))
-BLOCK_TASKSET := taskset -c $(BLOCK_CPUS)
+# Threads of the flow and the kit's decks: one, as each takes one job slot of make -j; BLOCK_CPUS
+# (e.g. 0-1) pins them for a measurement.
+BLOCK_CORES ?= 1
+BLOCK_CPUS ?=
+BLOCK_TASKSET := $(if $(BLOCK_CPUS),taskset -c $(BLOCK_CPUS))
 BLOCK := $(BUILD)/block
 BLOCK_TOP := fsg_block
 BLOCK_V := $(BLOCK)/$(BLOCK_TOP).v
@@ -44,20 +42,35 @@ KIT_CDL := $(KIT)/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
 BLOCK_CELL_GDS = $(foreach c,$(sort $(CELLS)),$(CURDIR)/$(CELLS_DIR)/$(c)/$(c).gds)
 BLOCK_CELL_CDL = $(foreach c,$(sort $(CELLS)),$(CELLS_DIR)/$(c)/$(c).cdl)
 list_cells = $$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))
+# The library's cells: as `make test` passes them, else listed by the tool.
+BLOCK_LIST = $(or $(strip $(CELLS)),$(list_cells))
 
-# The flow in its own environment: nothing of this make's command line or jobserver leaks into it.
-BLOCK_FLOW = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL PDK=ihp-sg13g2 TMPDIR=/tmp \
-	BLOCK_VERILOG=$(CURDIR)/$(BLOCK_V) BLOCK_SDC=$(CURDIR)/$(BLOCK_SDC) BLOCK_LEF=$(CURDIR)/$(LEF_LIB) \
-	BLOCK_TYP_LIB="$(abspath $(BLOCK_TYP_LIB))" BLOCK_SLOW_LIB="$(abspath $(BLOCK_SLOW_LIB))" \
-	BLOCK_FAST_LIB="$(abspath $(BLOCK_FAST_LIB))" BLOCK_GDS="$(BLOCK_CELL_GDS)" \
-	BLOCK_SCRIPTS=$(CURDIR)/scripts/block \
+# OpenROAD-flow-scripts in its own environment (nothing of this make's command line or jobserver leaks
+# into it): $(call orfs,CONFIG,WORK_HOME,ENVIRONMENT); the design's config.mk includes orfs.mk, which
+# adds our library where the environment names its views (FSG_VIEWS).
+FSG_VIEWS = FSG_LEF=$(CURDIR)/$(LEF_LIB) FSG_TYP_LIB="$(abspath $(BLOCK_TYP_LIB))" \
+	FSG_SLOW_LIB="$(abspath $(BLOCK_SLOW_LIB))" FSG_FAST_LIB="$(abspath $(BLOCK_FAST_LIB))" FSG_GDS="$(BLOCK_CELL_GDS)"
+orfs = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL PDK=ihp-sg13g2 TMPDIR=/tmp FSG_SCRIPTS=$(CURDIR)/scripts/block \
+	FSG_KIT_TYP_LIB=$(call kit_liberty_of,tt) FSG_KIT_SLOW_LIB=$(call kit_liberty_of,ss) FSG_KIT_FAST_LIB=$(call kit_liberty_of,ff) $(3) \
 	$(BLOCK_TASKSET) $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
-	DESIGN_CONFIG=$(CURDIR)/$(BLOCK_CONFIG) WORK_HOME=$(BLOCK_WORK) NUM_CORES=$(BLOCK_CORES)
+	DESIGN_CONFIG=$(CURDIR)/$(1) WORK_HOME=$(2) NUM_CORES=$(BLOCK_CORES)
+BLOCK_FLOW = $(call orfs,$(BLOCK_CONFIG),$(BLOCK_WORK),$(FSG_VIEWS) BLOCK_VERILOG=$(CURDIR)/$(BLOCK_V) BLOCK_SDC=$(CURDIR)/$(BLOCK_SDC))
 
 .PHONY: block block-flow block-drc block-lvs block-sta block-cells block-test block-clean FORCE
 block: tool $(KIT_FUNCTIONS) ## place and route the block of every library cell (ORFS) to its final GDS
-	@$(BLOCK_SUBMAKE) -j$(BLOCK_CORES) block-inputs CELLS="$(list_cells)"
-	@$(BLOCK_SUBMAKE) block-flow CELLS="$(list_cells)"
+	@$(BLOCK_SUBMAKE) -j$(BLOCK_CORES) block-inputs CELLS="$(BLOCK_LIST)"
+	@$(BLOCK_SUBMAKE) block-flow CELLS="$(BLOCK_LIST)"
+
+# The flow as a check, from scratch: its own Makefile does not see a changed LEF or GDS of ours.
+BLOCK_SDC_DAMAGES := period-up period-down input-delay derate limit corner
+BLOCK_CHECKS = check-block-flow block-cells block-drc block-lvs block-sta block-sdc block-damage-lvs-swap \
+        block-damage-sta-no-liberty block-damage-sta-unresolved block-damage-cells-missing block-damage-instance-changed \
+        $(addprefix block-damage-sdc-,$(BLOCK_SDC_DAMAGES))
+.PHONY: check-block-flow
+check-block-flow:
+	@rm -rf $(BLOCK_WORK)
+	@$(CHECK) 13-block flow -- $(BLOCK_SUBMAKE) block-inputs block-flow CELLS="$(BLOCK_LIST)"
+$(filter-out check-block-flow,$(BLOCK_CHECKS)): check-block-flow
 
 .PHONY: block-inputs
 block-inputs: $(LEF_LIB) $$(foreach c,$$(CELLS),$(CELLS_DIR)/$$(c)/$$(c).gds $(CELLS_DIR)/$$(c)/$$(c).cdl)
@@ -87,7 +100,7 @@ block-clean: ## remove the block's flow results
 # The routed netlist's CDL: write_cdl over the final database (it reads the masters' pin order from
 # the kit's CDL and ours but writes the top subcircuit alone), followed by the masters' subcircuits, as
 # the flow's own `make lvs` does (6_final_concat.cdl).
-$(BLOCK_CDL): $(BLOCK_RESULTS)/6_final.odb $$(BLOCK_CELL_CDL) scripts/block/write_cdl.tcl
+$(BLOCK_CDL): check-block-flow $$(BLOCK_CELL_CDL) scripts/block/write_cdl.tcl
 	@ODB=$(BLOCK_RESULTS)/6_final.odb MASTERS="$(KIT_CDL) $(BLOCK_CELL_CDL)" OUT=$(BLOCK)/top.cdl \
 	  openroad -no_init -no_splash -exit scripts/block/write_cdl.tcl > $(BLOCK)/write_cdl.log 2>&1 || \
 	  { cat $(BLOCK)/write_cdl.log; false; }
@@ -102,8 +115,7 @@ block-drc: ## the kit's DRC (--no_density) of the block's final GDS
 	  $(KLAYOUT_PY) scripts/klayout/drc_verdict.py $(BLOCK)/drc'
 
 # The kit's LVS (deep: the hierarchy of cells kept) of the merged GDS against the routed netlist.
-block-lvs: ## the kit's LVS (deep) of the block's final GDS against its routed netlist
-	@$(BLOCK_SUBMAKE) $(BLOCK_CDL) CELLS="$(list_cells)"
+block-lvs: $(BLOCK_CDL) ## the kit's LVS (deep) of the block's final GDS against its routed netlist
 	@rm -rf $(BLOCK)/lvs
 	@$(CHECK) 13-block lvs -- bash -c '$(BLOCK_TASKSET) $(KLAYOUT_PY) $(LVS) --layout=$(BLOCK_GDS_FINAL) --netlist=$(BLOCK_CDL) \
 	  --topcell=$(BLOCK_TOP) --run_dir=$(BLOCK)/lvs --run_mode=deep > /dev/null; \
@@ -114,6 +126,27 @@ block-sta: ## OpenSTA timing of the routed block with our Liberty (fails on an u
 	@$(CHECK) 13-block sta -- env KIT_LIB=$(KIT_LIB) FSG_LIBS="$(BLOCK_TYP_LIB)" NETLIST=$(BLOCK_RESULTS)/6_final.v \
 	  SDC=$(BLOCK_RESULTS)/6_final.sdc SPEF=$(wildcard $(BLOCK_RESULTS)/6_final.spef) CELLS=$(BLOCK_CELLS) INSTANCES=$(BLOCK_INSTANCES) TOP=$(BLOCK_TOP) \
 	  sta -no_init -no_splash -exit scripts/block/sta.tcl
+
+# The block is timed as its spec says (tests/cases/block/spec.json): the final SDC's clock, I/O delays,
+# derates and limits, and the report stage's Liberty and RC rules.
+BLOCK_SPEC := tests/cases/block/spec.json
+BLOCK_REPORT_LOG = $(BLOCK_WORK)/logs/ihp-sg13g2/$(BLOCK_TOP)/base/6_report.log
+block_sdc_check = scripts/block/sdc_check.py $(BLOCK_SPEC) $(1)/6_final.sdc $(BLOCK_RESULTS)/6_final.v $(2)
+.PHONY: block-sdc $(addprefix block-damage-sdc-,$(BLOCK_SDC_DAMAGES))
+block-sdc: ## the block's final SDC, derates, limits and corner/RC pair against its spec
+	@$(CHECK) 13-block sdc -- $(call block_sdc_check,$(BLOCK_RESULTS),$(BLOCK_REPORT_LOG))
+
+# Damage: each just past the spec (scripts/block/damage_sdc.py), with the message it must give.
+BLK_SDC_ID_period-up := BLK-0040
+BLK_SDC_ID_period-down := BLK-0040
+BLK_SDC_ID_input-delay := BLK-0041
+BLK_SDC_ID_derate := BLK-0042
+BLK_SDC_ID_limit := BLK-0043
+BLK_SDC_ID_corner := BLK-0044
+$(addprefix block-damage-sdc-,$(BLOCK_SDC_DAMAGES)): block-damage-sdc-%:
+	@scripts/block/damage_sdc.py $(BLOCK_RESULTS)/6_final.sdc $(BLOCK_REPORT_LOG) $(BLOCK)/damage-sdc/$* $*
+	@$(CHECK) --expect-fail $(BLK_SDC_ID_$*) 13-block damage-sdc-$* -- \
+	  $(call block_sdc_check,$(BLOCK)/damage-sdc/$*,$(BLOCK)/damage-sdc/$*/6_report.log)
 
 # Every library cell of the LEF stands in the routed netlist, and every generated instance of ours
 # keeps its cell (the flow neither removed nor resized one).
@@ -129,8 +162,7 @@ block-cells: ## every library cell is in the routed block
 # - an instance of ours listed with another cell than the routed netlist's (as if resized).
 .PHONY: block-damage-lvs-swap block-damage-sta-no-liberty block-damage-sta-unresolved block-damage-cells-missing \
         block-damage-instance-changed
-block-damage-lvs-swap:
-	@$(BLOCK_SUBMAKE) $(BLOCK_CDL) CELLS="$(list_cells)"
+block-damage-lvs-swap: $(BLOCK_CDL)
 	@rm -rf $(BLOCK)/damage-lvs && mkdir -p $(BLOCK)/damage-lvs
 	@awk '!done && /^Xu_c/ { t = $$3; $$3 = $$4; $$4 = t; done = 1 } { print }' $(BLOCK_CDL) > $(BLOCK)/damage-lvs/swapped.cdl
 	@$(CHECK) --expect-fail LVS-0002 13-block damage-lvs-swap -- bash -c '$(BLOCK_TASKSET) $(KLAYOUT_PY) $(LVS) \
@@ -161,6 +193,5 @@ block-damage-instance-changed:
 	  NETLIST=$(BLOCK_RESULTS)/6_final.v CELLS=$(BLOCK_CELLS) INSTANCES=$(BLOCK)/damage-cells/instances.txt TOP=$(BLOCK_TOP) \
 	  sta -no_init -no_splash -exit scripts/block/sta.tcl
 
-block-test: block-cells block-drc block-lvs block-sta block-damage-lvs-swap block-damage-sta-no-liberty \
-            block-damage-sta-unresolved block-damage-cells-missing block-damage-instance-changed ## the block's checks and damage cases (run make block first)
-endif
+block-test: ## the block from scratch, its checks and damage cases
+	@$(BLOCK_SUBMAKE) -k $(BLOCK_CHECKS) CELLS="$(BLOCK_LIST)"

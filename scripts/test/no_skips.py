@@ -45,7 +45,7 @@ def main():
     for mk in makefiles:
         text = mk.read_text()
         # A rule's literal name up to its first variable or pattern: check-spice-$(1)/% is check-spice-.
-        for target in sorted(set(re.findall(r"^((?:block-)?(?:check|damage)-[A-Za-z0-9_-]*|block-test)[^:=\n]*:(?!=)",
+        for target in sorted(set(re.findall(r"^((?:block-)?(?:check|damage)-[A-Za-z0-9_-]*)[^:=\n]*:(?!=)",
                                             text, re.M))):
             covered = target.rstrip("-") in listed or any(target.startswith(f) for f in families)
             if not any(r.startswith(target) for r in ran) and not covered:

@@ -1,0 +1,31 @@
+#!/usr/bin/env python3
+"""Damaged copies of the routed block's final SDC and report log, each just past what sdc_check.py
+holds to the spec:
+  period-up / period-down  the clock period 1 ps longer / shorter (BLK-0040)
+  input-delay              the first input delay 1 ps longer (BLK-0041)
+  derate                   a late derate of 1.05 added (BLK-0042)
+  limit                    a max fanout of 20 on the design (BLK-0043)
+  corner                   the report stage's kit Liberty the slow corner's (BLK-0044)
+usage: damage_sdc.py FINAL.sdc REPORT.log OUT_DIR MODE  (writes OUT_DIR/6_final.sdc and 6_report.log)"""
+import re
+import sys
+from pathlib import Path
+
+sdc_path, log_path, out, mode = Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3]), sys.argv[4]
+sdc, log = sdc_path.read_text(), log_path.read_text()
+shift = lambda m, d: f"{m.group(1)}{float(m.group(2)) + d:.4f}"
+if mode in ("period-up", "period-down"):
+    sdc = re.sub(r"(-period )(\S+)", lambda m: shift(m, 0.001 if mode == "period-up" else -0.001), sdc, count=1)
+elif mode == "input-delay":
+    sdc = re.sub(r"(set_input_delay )(\S+)", lambda m: shift(m, 0.001), sdc, count=1)
+elif mode == "derate":
+    sdc += "set_timing_derate -late 1.05\n"
+elif mode == "limit":
+    sdc += "set_max_fanout 20 [current_design]\n"
+elif mode == "corner":
+    log = re.sub(r"(read_liberty \S+stdcell)_typ_1p20V_25C", r"\1_slow_1p08V_125C", log)
+else:
+    sys.exit(f"unknown mode {mode}")
+out.mkdir(parents=True, exist_ok=True)
+(out / "6_final.sdc").write_text(sdc)
+(out / "6_report.log").write_text(log)

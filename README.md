@@ -137,37 +137,44 @@ figure, where it stands, where it must be and the issue that closes it); `make r
 refuses to tag while that list holds a row. Quick targets: `make unit` (unit tests of every stage), `make cell-NAME`
 (one cell, e.g. `make cell-fsg_a211oi_1`), `make ron` (re-measure R_on into `tech/sg13g2/ron.json`;
 `make golden` does the same on purpose), `make lef` (the regenerated library LEF into `lef/`), `make liberty` (characterize every cell at tt, ss and ff into
-`liberty/`), `make resize` (the resize loop of every cell), `make kit-compare`, `make area-report`,
+`liberty/`), `make resize` (the resize loop of every cell), `make kit-compare`, `make compare` (the design of our own with and without our cells, `reports/compare.md`), `make area-report`,
 `make extraction-report`, `make char-bench`, `make char-profile`, `make calibrate` (the benches on the kit's own cells
 against its Liberty, `reports/calibration.md`), `make help`.
 
-## The routed block (`scripts/block/`, issue 5)
+## The routed block and the comparison (`scripts/block/`, issue 5)
 Every library cell placed and routed in one block by OpenROAD-flow-scripts (`$FLOW_HOME`, platform
-ihp-sg13g2), then checked with the kit's decks (`scripts/block/block.mk`, included by the Makefile).
-Not yet part of `make test`: seven cells run their own Metal2 over input pins so that no Via1 can reach
-them (`make block-via-access`; the block router stops with DRT-0073), and the cells' own pin-access
-check does not yet look at their Metal2. The block joins `make test` once the cell router keeps Metal2
-off the pins.
-- `make block` – `scripts/block/gen_block.py` writes a mapped netlist from the library LEF
-  (`build/block/fsg_block.v`): every fsg_* cell once, in six chains between kit registers
-  (sg13g2_dfrbpq_1; each register drives at most three of our inputs, under the kit's fanout limit of 8),
-  so that every input is driven and every cell lies on a register-to-register path. The flow
-  (`tests/cases/block/config.mk`, `scripts/block/fsg_block.sdc`, 5 ns clock) takes it as it is
-  (SYNTH_NETLIST_FILES: Yosys does not run, so nothing is removed or remapped), with our LEF, Liberty
-  (typ, and slow/fast when committed) and cell GDS, fill cells only (sg13g2_fill_1/2: the decaps break
-  M1.b), a 100 um core; `scripts/block/dont_touch.tcl` makes our instances dont_touch before the
+ihp-sg13g2) and checked with the kit's decks, in every `make test` (`scripts/block/block.mk`, included
+by the Makefile; the flow and each kit deck take one job slot and one thread, `BLOCK_CORES`; `BLOCK_CPUS=0-1`
+pins them for a measurement). The flow reaches our Metal1 pins only through Via1, and the LEF makes all
+of a cell's Metal2 an obstruction: the cell router therefore keeps a window on every pin (the Metal2 pad
+of a Via1 at the top of the pin's labelled bar, clear of every Metal2 of the cell by Mn.b), and the
+cells' pin-access check fails a pin on which no Via1 clears the cell's Metal2 and Via1 (PIN-0004).
+- `scripts/block/gen_block.py` writes a mapped netlist from the library LEF (`build/block/fsg_block.v`):
+  every fsg_* cell once, in six chains between kit registers (sg13g2_dfrbpq_1; each register drives at
+  most three of our inputs, under the kit's fanout limit of 8), so that every input is driven and every
+  cell lies on a register-to-register path. The flow (`tests/cases/block/config.mk`,
+  `scripts/block/fsg_block.sdc`, 5 ns clock) takes it as it is (SYNTH_NETLIST_FILES: Yosys does not run,
+  so nothing is removed or remapped), with our LEF, Liberty (typ, slow, fast) and cell GDS
+  (`scripts/block/orfs.mk`, shared with the comparison), fill cells only (sg13g2_fill_1/2: the decaps
+  break M1.b), a 100 um core; `scripts/block/dont_touch.tcl` makes our instances dont_touch before the
   resizer runs (it swaps cells of one footprint, ours and the kit's alike), after their VDD/VSS
-  connections (global_connect skips dont_touch instances). Results in
-  `build/block/flow/results/ihp-sg13g2/fsg_block/base/`, 2 cores (`BLOCK_CORES`).
-- `make block-test` – `block-cells` (every library cell in the routed netlist, every generated
-  instance of ours with its cell), `block-drc` (the kit's run_drc.py --no_density on the merged GDS),
-  `block-lvs` (the kit's run_lvs.py --run_mode=deep against OpenROAD's write_cdl of the routed design
-  followed by the kit's CDL and ours), `block-sta` (OpenSTA: the kit's Liberty and ours, the routed
-  netlist, SDC and SPEF; fails when our Liberty is not read or an instance is unresolved), and their
-  damage cases (two nets swapped in the CDL, our Liberty missing or with a cell renamed, a cell missing).
-- `make block-via-access` – the library pins on which no Via1 can clear the cell's own Metal2 (the
-  router's DRT-0073); `BLOCK_EXCLUDE="CELL ..."` leaves cells out to route the rest (diagnosis only:
-  `block-cells` then fails).
+  connections (global_connect skips dont_touch instances).
+- The checks (`make block-test` runs them alone): the flow from scratch (`check-block-flow`),
+  `block-cells` (every library cell in the routed netlist, every generated instance of ours with its
+  cell), `block-drc` (the kit's run_drc.py --no_density on the merged GDS), `block-lvs` (the kit's
+  run_lvs.py --run_mode=deep against OpenROAD's write_cdl of the routed design followed by the kit's CDL
+  and ours), `block-sta` (OpenSTA: the kit's Liberty and ours, the routed netlist, SDC and SPEF; fails
+  when our Liberty is not read or an instance is unresolved), `block-sdc` (the final SDC's clock, I/O
+  delays, derates and limits, and the report stage's Liberty and RC rules, against
+  `tests/cases/block/spec.json`), and their damage cases: two nets swapped in the CDL, our Liberty
+  missing or with a cell renamed, a cell missing, an instance changed; the period 1 ps longer and 1 ps
+  shorter, an input delay 1 ps longer, a derate added, a limit added, the slow corner's Liberty read.
+- `make compare` builds the design of our own `tests/cases/compare/cmp_alu.v` (a 16-bit magnitude
+  comparator, a priority encoder and a small ALU between two register stages; 3 ns clock) from RTL
+  twice, with the kit's cells only and with ours added, and writes `reports/compare.md`: synthesized and
+  final area, worst setup slack, power, our cells used, and the flow's time. Each figure of the flow is
+  recomputed apart from it (the area from the Liberty areas of the final netlist's instances, slack and
+  power by OpenSTA from the netlist, SDC and SPEF); a pair that disagrees fails (BLK-0031).
 
 ## Cell specs (`cells/*.cells`)
 One cell family per line, `#` starts a comment:
@@ -242,11 +249,16 @@ R_on value, and a per-cell build with one CDL width changed (determinism check).
 report database), the kit's `run_lvs.py` against the sizing stage's CDL (verdict read from the .lvsdb and
 the log, since it exits 0 on a mismatch), and a KLayout XOR of Activ, GatPoly and Metal1 against every
 kit cell of the same width, and pin access (every signal pin's Metal1 holds two Via1 points with their
-enclosures, V1.b apart, and no Metal1 but the rails comes within M1.b of the left and right edges); and an abutment array in which every ordered pair of cells (ours and the
+enclosures, V1.b apart, one of them with its Metal2 pad Mn.b clear of the cell's Metal2 and its cut V1.b
+clear of the cell's Via1, and no Metal1 but the rails comes within M1.b of the left and right edges); and an abutment array in which every ordered pair of cells (ours and the
 kit's inv_1, nand2_1, fill_1 and decap_4) stands side by side once, odd rows mirrored, clean in DRC. Layout damage caught: a
 Metal1 bar 0.10 um from a pin (DRC, M1.b), the only contact of a gate pin removed (LVS), the AOI21-style
-cell's CDL with A and C swapped (LVS), a pin narrowed by 25 nm a side (pin access), the kit's inv_1 copied under our name (XOR), and an array (two of
+cell's CDL with A and C swapped (LVS), a pin narrowed by 25 nm a side (pin access), Metal2 over a pin
+but for one via's window 5 nm under Mn.b from its pad (pin access, PIN-0004; the same window at exactly
+Mn.b passes), the kit's inv_1 copied under our name (XOR), and an array (two of
 our cells with the kit's four) with no row mirrored (DRC).
+The routed block of every cell (above): the flow, DRC 0, LVS match, OpenSTA with our Liberty, the SDC
+against its spec, and their damage cases.
 The LEF: regenerated equal to the committed file; per library cell (`scripts/klayout/lef_pins.py`) the
 macro's SIZE is the GDS boundary, every PIN is exactly the GDS pin shapes it covers (whole) and holds
 its label, the PINs together are all the GDS pin shapes and the Metal1 OBS is the rest of the cell's
