@@ -10,9 +10,9 @@
                        simulation). The PMOS half, since a wire between NMOS stack fingers often
                        only parallels diffusion they share.
   metal2-window NET:UNDER TECH_DIR
-                       Metal2 over NET's pin as far as a via pad on it reaches, but for a hole that
-                       leaves room for one Via1 at the top of its labelled bar, its Metal2 pad (turned
-                       along x) UNDER nm closer than Mn.b to the Metal2 (pin access; 0: an exact fit)
+                       Metal2 over NET's pin (its Metal1 shapes), but for a hole that leaves room for
+                       one Via1 at the top of its labelled bar, its Metal2 pad (turned along x) UNDER nm
+                       closer than Mn.b to the Metal2 (pin access; 0: an exact fit)
 usage: python3 damage_gds.py IN.gds OUT.gds MODE NET [TECH_DIR]"""
 import sys
 from pathlib import Path
@@ -91,8 +91,7 @@ elif mode == "metal2-window":
     cx, cy = label.x, bar.bbox().top - m1_y
     gap = rules["Mn_b"] - int(under)
     hole = db.Box(cx - m2_x - gap, cy - m2_y - gap, cx + m2_x + gap, cy + m2_y + gap)
-    reach = max(max(p) for p in m2_pads)
-    cell.shapes(layout.layer(10, 0)).insert(db.Region(pin).sized(reach) - db.Region(hole))
+    cell.shapes(layout.layer(10, 0)).insert(db.Region(pin) - db.Region(hole))
 else:
     sys.exit(f"unknown mode {mode}")
 layout.write(dst)

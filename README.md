@@ -155,7 +155,9 @@ cells' pin-access check fails a pin on which no Via1 clears the cell's Metal2 an
   cell lies on a register-to-register path. The flow (`tests/cases/block/config.mk`,
   `scripts/block/fsg_block.sdc`, 5 ns clock) takes it as it is (SYNTH_NETLIST_FILES: Yosys does not run,
   so nothing is removed or remapped), with our LEF, Liberty (typ, slow, fast) and cell GDS
-  (`scripts/block/orfs.mk`, shared with the comparison), fill cells only (sg13g2_fill_1/2: the decaps
+  (`scripts/block/orfs.mk`, shared with the comparison; both take the kit's own Liberty under
+  `$PDK_ROOT`, revision 0.1.4, which our cells are characterized against, rather than the platform's
+  copy of revision 0.1.3, whose timing put the comparison's slack 0.1 ns off), fill cells only (sg13g2_fill_1/2: the decaps
   break M1.b), a 100 um core; `scripts/block/dont_touch.tcl` makes our instances dont_touch before the
   resizer runs (it swaps cells of one footprint, ours and the kit's alike), after their VDD/VSS
   connections (global_connect skips dont_touch instances).
