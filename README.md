@@ -177,6 +177,9 @@ cells' pin-access check fails a pin on which no Via1 clears the cell's Metal2 an
   final area, worst setup slack, power, our cells used, and the flow's time. Each figure of the flow is
   recomputed apart from it (the area from the Liberty areas of the final netlist's instances, slack and
   power by OpenSTA from the netlist, SDC and SPEF); a pair that disagrees fails (BLK-0031).
+- Time on two cores (a clean clone, `taskset -c 0,1`, at 9b18d79): the block's flow 196 s, its DRC 48 s,
+  its LVS 8 s, all of `make test` 21 min 29 s; `make compare`'s two builds 476 s and 451 s, one thread each.
+- `BLOCK_EXCLUDE="CELL ..."` leaves cells out of the block (diagnosis only: `block-cells` then fails).
 
 ## Cell specs (`cells/*.cells`)
 One cell family per line, `#` starts a comment:
@@ -237,7 +240,10 @@ same-function cell, or what Yosys and ABC build from the kit's cells).
   writer, DRC and LVS verdicts, XOR against the kit, abutment array, LEF pins against the GDS, layout
   damage; `scripts/pex/` –
   extraction and the Magic cross-check, `scripts/magic/extract.tcl` – Magic's extraction script;
-  `scripts/lib/spice.py` – the ngspice bench set-up every check shares; `scripts/char/` –
+  `scripts/lib/spice.py` – the ngspice bench set-up every check shares, `scripts/lib/rules.py` – rule
+  values by rule ID and the Via1 pads for the Python checks; `scripts/block/` – the routed block and the
+  comparison (their makefiles, ORFS settings, netlist writer, SDC, spec and STA checks, report);
+  `tests/cases/block/`, `tests/cases/compare/` – their ORFS configurations, spec and design; `scripts/char/` –
   characterization, the Liberty checks and their damage helper, the benchmark (`bench.py`) and the
   profile (`profile.py`); `scripts/sta/read_liberty.tcl`.
 
