@@ -3,16 +3,16 @@
 added (fsg) by scripts/block/compare.mk. For each build, the flow's own figures (6_report.json:
 standard-cell area, worst setup slack, total power) stand beside the same figures recomputed apart from
 the flow: the area as the sum of the LEF footprints (SIZE) of the final netlist's instances (fill cells
-aside; the kit's Liberty states a22oi_1 smaller than its footprint),
-slack and power by OpenSTA from the final netlist, SDC and SPEF (compare_sta.tcl). A pair further apart
+aside; the kit's Liberty states a22oi_1 smaller than its footprint), slack and power by OpenSTA from the
+final netlist, SDC and SPEF (compare_sta.tcl). A pair further apart
 than its tolerance fails (BLK-0031), so that a figure read from the wrong field, corner or build shows.
 usage: compare_report.py --kit-lib LIB --fsg-lib LIB --kit-lef LEF --fsg-lef LEF --design RTL --out MD
                          kit=WORK_HOME fsg=WORK_HOME"""
 import argparse
 import json
+import os
 import re
 import subprocess
-import os
 import sys
 from pathlib import Path
 
@@ -46,7 +46,7 @@ def run(name, work: Path, libs, cell_area):
     metrics = json.loads((work / "logs" / base / "6_report.json").read_text())
     synth = re.search(r"Chip area for module '\\\\?" + TOP + r"':\s*([\d.]+)",
                       (work / "reports" / base / "synth_stat.txt").read_text())
-    cells = instances(results / "6_final.v")
+    cells = [c for c in instances(results / "6_final.v") if not FILL.match(c)]
     sta = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(HERE / "compare_sta.tcl")],
                          env={**os.environ, "LIBS": " ".join(libs), "NETLIST": str(results / "6_final.v"),
                               "SDC": str(results / "6_final.sdc"), "SPEF": str(results / "6_final.spef"), "TOP": TOP},
@@ -58,9 +58,9 @@ def run(name, work: Path, libs, cell_area):
         "name": name,
         "flow": {"area": metrics["finish__design__instance__area__stdcell"],
                  "slack": metrics["finish__timing__setup__ws"], "power": metrics["finish__power__total"]},
-        "own": {"area": sum(cell_area[c] for c in cells if not FILL.match(c)), "slack": slack, "power": power},
+        "own": {"area": sum(cell_area[c] for c in cells), "slack": slack, "power": power},
         "synth_area": float(synth.group(1)),
-        "instances": sum(1 for c in cells if not FILL.match(c)),
+        "instances": len(cells),
         "ours": ours,
         "ours_area": sum(cell_area[c] for c in ours),
         "seconds": float((work / "flow.seconds").read_text()),

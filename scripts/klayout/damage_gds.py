@@ -80,13 +80,13 @@ elif mode == "narrow-pin":
 elif mode == "metal2-window":
     name, under = net.split(":")
     rules = kit_rules.load(sys.argv[5])
-    half, m1_pads, m2_pads = kit_rules.via1(rules)
+    _, m1_pads, m2_pads = kit_rules.via1(rules)
     pin = pin_of(name)
     label = next(s.text for s in labels if s.text.string == name)
     # The labelled bar: the pin's Metal1 in the column of its label; the via's Metal1 pad ends at its top.
     column = (db.Region(pin) & db.Region(db.Box(label.x - 1, pin.bbox().bottom, label.x + 1, pin.bbox().top))).merged()
     bar = next(p for p in column.each() if p.bbox().contains(db.Point(label.x, label.y)))
-    m1_x, m1_y = next(p for p in m1_pads if p[1] > p[0])  # the pad's endcaps above and below
+    m1_y = next(y for x, y in m1_pads if y > x)  # the Metal1 pad with its endcaps above and below
     m2_x, m2_y = next(p for p in m2_pads if p[0] > p[1])  # the Metal2 pad turned along x
     cx, cy = label.x, bar.bbox().top - m1_y
     gap = rules["Mn_b"] - int(under)

@@ -160,7 +160,6 @@ struct Attempt {
   std::vector<Shape> shapes;
   route::Problem problem;
   std::map<std::string, Node> labelAt;
-  std::set<std::string> windowed;
   std::map<size_t, Node> outputContacts;  // slot -> the output's strap contact there (NMOS row first)
 
   Attempt(const place::Placement& p, const Template& tt) : pl(p), t(tt) {
@@ -195,11 +194,12 @@ struct Attempt {
     if (layer == "Metal1") problem.fixed[net].push_back(r);
   }
 
-  // A pin's Metal1 bar, with a window for one Via1 at its upper end: its Metal2 pad, whichever way it
-  // turns, is kept clear of every Metal2 in the cell.
+  // A pin's Metal1 bar; the net's first, which takes its label, keeps a window for one Via1 at its
+  // upper end: the via's Metal2 pad, whichever way it turns, clear of every Metal2 in the cell. Called
+  // before the label is placed.
   void pinBar(const std::string& net, Rect bar) {
     add("Metal1", net, bar);
-    if (!windowed.insert(net).second) return;
+    if (labelAt.count(net)) return;
     const int64_t x = (bar.x1 + bar.x2) / 2, y = bar.y2 - t.viaInsidePin;
     problem.metal2Windows.push_back({x - t.m2PadReach, y - t.m2PadReach, x + t.m2PadReach, y + t.m2PadReach});
   }
