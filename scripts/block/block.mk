@@ -62,10 +62,10 @@ block: tool $(KIT_FUNCTIONS) ## place and route the block of every library cell 
 	@$(BLOCK_SUBMAKE) block-flow CELLS="$(BLOCK_LIST)"
 
 # The flow as a check, from scratch: its own Makefile does not see a changed LEF or GDS of ours.
-BLOCK_SDC_DAMAGES := period-up period-down input-delay derate limit corner
+BLOCK_SDC_DAMAGES := period-up period-down input-up input-down derate limit corner
 BLOCK_CHECKS = check-block-flow block-cells block-drc block-lvs block-sta block-sdc block-damage-lvs-swap \
         block-damage-sta-no-liberty block-damage-sta-unresolved block-damage-cells-missing block-damage-instance-changed \
-        $(addprefix block-damage-sdc-,$(BLOCK_SDC_DAMAGES))
+        block-sdc-inside $(addprefix block-damage-sdc-,$(BLOCK_SDC_DAMAGES))
 .PHONY: check-block-flow
 check-block-flow:
 	@rm -rf $(BLOCK_WORK)
@@ -132,14 +132,20 @@ block-sta: ## OpenSTA timing of the routed block with our Liberty (fails on an u
 BLOCK_SPEC := tests/cases/block/spec.json
 BLOCK_REPORT_LOG = $(BLOCK_WORK)/logs/ihp-sg13g2/$(BLOCK_TOP)/base/6_report.log
 block_sdc_check = scripts/block/sdc_check.py $(BLOCK_SPEC) $(1)/6_final.sdc $(BLOCK_RESULTS)/6_final.v $(2)
-.PHONY: block-sdc $(addprefix block-damage-sdc-,$(BLOCK_SDC_DAMAGES))
+.PHONY: block-sdc block-sdc-inside $(addprefix block-damage-sdc-,$(BLOCK_SDC_DAMAGES))
 block-sdc: ## the block's final SDC, derates, limits and corner/RC pair against its spec
 	@$(CHECK) 13-block sdc -- $(call block_sdc_check,$(BLOCK_RESULTS),$(BLOCK_REPORT_LOG))
+
+# The period and an input delay moved 0.04 ps, inside the tolerance, must pass.
+block-sdc-inside:
+	@scripts/block/damage_sdc.py $(BLOCK_RESULTS)/6_final.sdc $(BLOCK_REPORT_LOG) $(BLOCK)/damage-sdc/inside inside
+	@$(CHECK) 13-block sdc-inside -- $(call block_sdc_check,$(BLOCK)/damage-sdc/inside,$(BLOCK)/damage-sdc/inside/6_report.log)
 
 # Damage: each just past the spec (scripts/block/damage_sdc.py), with the message it must give.
 BLK_SDC_ID_period-up := BLK-0040
 BLK_SDC_ID_period-down := BLK-0040
-BLK_SDC_ID_input-delay := BLK-0041
+BLK_SDC_ID_input-up := BLK-0041
+BLK_SDC_ID_input-down := BLK-0041
 BLK_SDC_ID_derate := BLK-0042
 BLK_SDC_ID_limit := BLK-0043
 BLK_SDC_ID_corner := BLK-0044

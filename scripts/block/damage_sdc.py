@@ -2,7 +2,9 @@
 """Damaged copies of the routed block's final SDC and report log, each just past what sdc_check.py
 holds to the spec:
   period-up / period-down  the clock period 1 ps longer / shorter (BLK-0040)
-  input-delay              the first input delay 1 ps longer (BLK-0041)
+  input-up / input-down    the first input delay 1 ps longer / shorter (BLK-0041)
+  inside                   the period and the first input delay 0.04 ps longer, inside the tolerance
+                           (must pass)
   derate                   a late derate of 1.05 added (BLK-0042)
   limit                    a max fanout of 20 on the design (BLK-0043)
   corner                   the report stage's kit Liberty the slow corner's (BLK-0044)
@@ -13,11 +15,15 @@ from pathlib import Path
 
 sdc_path, log_path, out, mode = Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3]), sys.argv[4]
 sdc, log = sdc_path.read_text(), log_path.read_text()
-shift = lambda m, d: f"{m.group(1)}{float(m.group(2)) + d:.4f}"
+shift = lambda m, d: f"{m.group(1)}{float(m.group(2)) + d:.5f}"
+period = lambda d: re.sub(r"(-period )(\S+)", lambda m: shift(m, d), sdc, count=1)
+input_delay = lambda text, d: re.sub(r"(set_input_delay )(\S+)", lambda m: shift(m, d), text, count=1)
 if mode in ("period-up", "period-down"):
-    sdc = re.sub(r"(-period )(\S+)", lambda m: shift(m, 0.001 if mode == "period-up" else -0.001), sdc, count=1)
-elif mode == "input-delay":
-    sdc = re.sub(r"(set_input_delay )(\S+)", lambda m: shift(m, 0.001), sdc, count=1)
+    sdc = period(0.001 if mode == "period-up" else -0.001)
+elif mode in ("input-up", "input-down"):
+    sdc = input_delay(sdc, 0.001 if mode == "input-up" else -0.001)
+elif mode == "inside":
+    sdc = input_delay(period(0.00004), 0.00004)
 elif mode == "derate":
     sdc += "set_timing_derate -late 1.05\n"
 elif mode == "limit":

@@ -170,7 +170,8 @@ cells' pin-access check fails a pin on which no Via1 clears the cell's Metal2 an
   delays, derates and limits, and the report stage's Liberty and RC rules, against
   `tests/cases/block/spec.json`), and their damage cases: two nets swapped in the CDL, our Liberty
   missing or with a cell renamed, a cell missing, an instance changed; the period 1 ps longer and 1 ps
-  shorter, an input delay 1 ps longer, a derate added, a limit added, the slow corner's Liberty read.
+  shorter, an input delay 1 ps longer and 1 ps shorter, a derate added, a limit added, the slow
+  corner's Liberty read; the period and an input delay 0.04 ps off, inside the 0.05 ps tolerance, pass.
 - `make compare` builds the design of our own `tests/cases/compare/cmp_alu.v` (a 16-bit magnitude
   comparator, a priority encoder and a small ALU between two register stages; 3 ns clock) from RTL
   twice, with the kit's cells only and with ours added, and writes `reports/compare.md`: synthesized and
