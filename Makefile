@@ -21,6 +21,7 @@ TEST_SPECS := $(sort $(wildcard tests/cases/*.cells))
 CELLS_DIR := $(BUILD)/cells
 # The resize loop's choices (width factors per cell), once `make resize` has made them.
 RESIZE := $(wildcard cells/resize.json)
+TEST_RESIZE_CHOICES := $(wildcard tests/cases/resize.json)
 TEST_CELLS_DIR := $(BUILD)/test-cells
 CORNERS := tt ss ff
 SIM_CORNERS := tt ss
@@ -109,8 +110,9 @@ $(CELLS_DIR)/%.cdl: $(TOOL) $(LIB_SPECS) $(KIT_FUNCTIONS) $(TECH)/tech.json $(TE
 	  --cell $(notdir $*) --out $(CELLS_DIR) && \
 	printf 'generate %-16s %5.2f s\n' $(notdir $*) $$(echo "$$(date +%s.%N) - $$start" | bc)
 
-$(TEST_CELLS_DIR)/%.cdl: $(TOOL) $(TEST_SPECS) $(TECH)/tech.json $(TECH)/ron.json
-	@$(TOOL) generate --tech $(TECH) $(addprefix --spec ,$(TEST_SPECS)) --cell $(notdir $*) --out $(TEST_CELLS_DIR)
+$(TEST_CELLS_DIR)/%.cdl: $(TOOL) $(TEST_SPECS) $(TECH)/tech.json $(TECH)/ron.json $(TEST_RESIZE_CHOICES)
+	@$(TOOL) generate --tech $(TECH) $(addprefix --spec ,$(TEST_SPECS)) $(addprefix --resize ,$(TEST_RESIZE_CHOICES)) \
+	  --cell $(notdir $*) --out $(TEST_CELLS_DIR)
 
 # Layout: the tool places and routes (NAME.geom.json, with the cell's other views); KLayout writes GDS.
 # The place-and-route time goes beside the geometry for `make layout-report`.
@@ -121,9 +123,10 @@ $(CELLS_DIR)/%.geom.json: $(TOOL) $(LIB_SPECS) $(KIT_FUNCTIONS) $(TECH)/tech.jso
 	echo "$$(date +%s.%N) - $$start" | bc > $(@:.geom.json=.layout-seconds) && \
 	printf 'layout   %-16s %5.2f s\n' $(notdir $*) $$(cat $(@:.geom.json=.layout-seconds))
 
-$(LAYOUT_DIR)/%.geom.json: $(TOOL) $(TEST_SPECS) $(TECH)/tech.json $(TECH)/row.json $(TECH)/ron.json
+$(LAYOUT_DIR)/%.geom.json: $(TOOL) $(TEST_SPECS) $(TECH)/tech.json $(TECH)/row.json $(TECH)/ron.json $(TEST_RESIZE_CHOICES)
 	@start=$$(date +%s.%N); \
-	$(TOOL) generate --tech $(TECH) $(addprefix --spec ,$(TEST_SPECS)) --cell $(notdir $*) --layout --out $(LAYOUT_DIR) && \
+	$(TOOL) generate --tech $(TECH) $(addprefix --spec ,$(TEST_SPECS)) $(addprefix --resize ,$(TEST_RESIZE_CHOICES)) \
+	  --cell $(notdir $*) --layout --out $(LAYOUT_DIR) && \
 	echo "$$(date +%s.%N) - $$start" | bc > $(@:.geom.json=.layout-seconds) && \
 	printf 'layout   %-16s %5.2f s\n' $(notdir $*) $$(cat $(@:.geom.json=.layout-seconds))
 
@@ -624,28 +627,42 @@ char-time-report: ## write reports/characterization-time.md (CPU seconds per cel
 
 # --- the resize loop (explicit: each candidate is laid out, extracted and measured) ------------------
 # Per cell: reports/resize/NAME.md (every candidate) and its choice; cells/resize.json gathers the
-# choices, and `make` then builds every cell with them.
-resize: tool $(KIT_FUNCTIONS) ## run the resize loop of every library cell into cells/resize.json and reports/resize/ (long)
-	@$(MAKE) --no-print-directory -j$(NPROC) resize-all CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))"
+# library's choices and tests/cases/resize.json those of the re-made kit functions, and `make` then
+# builds every cell with them.
+TEST_RESIZE := tests/cases/resize.json
+REMADE_SPEC := tests/cases/kit_remade.cells
+resize: tool $(KIT_FUNCTIONS) ## run the resize loop of every library cell and re-made kit function into cells/resize.json, tests/cases/resize.json and reports/resize/ (long)
+	@$(MAKE) --no-print-directory -j$(NPROC) resize-all CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))" \
+	  REMADE_CELLS="$$($(TOOL) list --spec $(REMADE_SPEC))"
 
-resize-%: tool $(KIT_FUNCTIONS) ## the resize loop of one cell, e.g. make resize-fsg_a211oi_1 (then make resize-gather)
-	@$(MAKE) --no-print-directory $(BUILD)/resize/$*.json
+resize-%: tool $(KIT_FUNCTIONS) ## the resize loop of one library cell, e.g. make resize-fsg_a211oi_1 (then make resize-gather)
+	@$(MAKE) --no-print-directory $(BUILD)/resize/lib/$*.json
 
 .PHONY: resize resize-all resize-gather
-resize-all: $(foreach c,$(CELLS),$(BUILD)/resize/$(c).json)
+resize-all: $(foreach c,$(CELLS),$(BUILD)/resize/lib/$(c).json) $(foreach c,$(REMADE_CELLS),$(BUILD)/resize/remade/$(c).json)
 	@$(MAKE) --no-print-directory resize-gather
 
-resize-gather: ## gather the resize choices in build/resize/ into cells/resize.json
-	@scripts/opt/gather.py cells/resize.json reports/resize $(BUILD)/resize
-	@echo "resize: wrote cells/resize.json and reports/resize/"
+resize-gather: ## gather the resize choices in build/resize/ into cells/resize.json and tests/cases/resize.json
+	@scripts/opt/gather.py cells/resize.json reports/resize $(BUILD)/resize/lib
+	@scripts/opt/gather.py $(TEST_RESIZE) reports/resize $(BUILD)/resize/remade
+	@echo "resize: wrote cells/resize.json, $(TEST_RESIZE) and reports/resize/"
 
-# Sizes from scratch (the switch model) on every run, whatever cells/resize.json holds. Two arcs at a
-# time per cell: the cells with most arcs, which finish last, then use two cores.
-$(BUILD)/resize/%.json: $(TOOL) $(LIB_SPECS) scripts/opt/evaluate.py scripts/char/characterize.py
+# The unit of the input-capacitance bound: the kit's x1 inverter extracted and measured on the same bench.
+CAP_UNIT := $(BUILD)/resize/cap-unit.txt
+$(CAP_UNIT): scripts/opt/cap_unit.py scripts/char/characterize.py $(TECH)/tech.json $(GOVERNOR)
 	@mkdir -p $(@D)
-	@start=$$(date +%s.%N); JOBS=2 $(TOOL) resize --cell $* --out $(@D) --evaluator "scripts/opt/evaluate.py --tool $(TOOL) \
-	  --kit-functions $(KIT_FUNCTIONS) --work $(BUILD)/resize/$* $(addprefix --spec ,$(LIB_SPECS)) $*" 2> $(BUILD)/resize/$*.log && \
-	printf 'resize   %-16s %6.1f s, %d candidates\n' $* $$(echo "$$(date +%s.%N) - $$start" | bc) $$(grep -c '^resize ' $(BUILD)/resize/$*.log)
+	@scripts/opt/cap_unit.py $(BUILD)/resize/cap-unit > $@.tmp && mv $@.tmp $@
+
+# Sizes from scratch (the switch model) on every run, whatever the committed choices hold. Two arcs at a
+# time per cell: the cells with most arcs, which finish last, then use two cores.
+resize_recipe = @mkdir -p $(@D) && start=$$(date +%s.%N); JOBS=2 $(TOOL) resize --tech $(TECH) $(addprefix --spec ,$(1)) \
+	  --cell $* --cap-unit $$(cat $(CAP_UNIT)) --out $(@D) --evaluator "scripts/opt/evaluate.py --tool $(TOOL) \
+	  $(2) --work $(@D)/$* $(addprefix --spec ,$(1)) $*" 2> $(@D)/$*.log && \
+	printf 'resize   %-16s %6.1f s, %d candidates\n' $* $$(echo "$$(date +%s.%N) - $$start" | bc) $$(grep -c '^resize ' $(@D)/$*.log)
+$(BUILD)/resize/lib/%.json: $(TOOL) $(LIB_SPECS) scripts/opt/evaluate.py scripts/char/characterize.py $(CAP_UNIT)
+	$(call resize_recipe,$(LIB_SPECS),--kit-functions $(KIT_FUNCTIONS))
+$(BUILD)/resize/remade/%.json: $(TOOL) $(REMADE_SPEC) scripts/opt/evaluate.py scripts/char/characterize.py $(CAP_UNIT)
+	$(call resize_recipe,$(REMADE_SPEC),)
 
 # --- the characterization benchmark: the new mode against the reference, side by side ---------------
 # One arc per cell at every corner (scripts/char/bench.py arc), measured by both modes as separate jobs.

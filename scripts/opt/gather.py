@@ -13,5 +13,6 @@ reports.mkdir(parents=True, exist_ok=True)
 for f in sorted(build.glob("*.json")):
     choices[f.stem] = json.loads(f.read_text())
     shutil.copy(f.with_suffix(".md"), reports / f"{f.stem}.md")
-lines = [f'  "{c}": {{"n": {v["n"]:.6g}, "p": {v["p"]:.6g}}}' for c, v in sorted(choices.items())]
+# Twelve digits: a factor that puts a device at a whole number of fingers must still do so once read back.
+lines = [f'  "{c}": {{"n": {v["n"]:.12g}, "p": {v["p"]:.12g}}}' for c, v in sorted(choices.items())]
 out.write_text("{\n" + ",\n".join(lines) + "\n}\n")

@@ -4,6 +4,7 @@
 #include <cstdio>
 #include <fstream>
 #include <iostream>
+#include <optional>
 #include <nlohmann/json.hpp>
 #include <regex>
 #include <set>
@@ -48,13 +49,18 @@ std::string sizingReport(const sizing::SizedCell& s, const Tech& tech, const siz
   std::snprintf(buf, sizeof buf, "resize factors: N %.4g, P %.4g\n", resize.n, resize.p);
   r += buf;
   std::snprintf(buf, sizeof buf,
-                "corner %s: R_on nmos %.1f ohm*um, pmos %.1f ohm*um; reference %s x%d (N %.3f um, P %.3f um)\n",
-                tech.sizingCorner.c_str(), ron.nmosOhmUm, ron.pmosOhmUm, tech.referenceInverter.c_str(), drive,
-                ref.nmosWidthUm, ref.pmosWidthUm);
+                "corner %s: R_on nmos %.1f ohm*um, pmos %.1f ohm*um; unit %s (N %.3f um + P %.3f um) x%d: "
+                "budget %.3f um a input, largest load %.3f um\n",
+                tech.sizingCorner.c_str(), ron.nmosOhmUm, ron.pmosOhmUm, tech.referenceInverter.c_str(),
+                ref.nmosWidthUm, ref.pmosWidthUm, drive, s.budgetUm, s.largestLoadUm);
   r += buf;
   std::snprintf(buf, sizeof buf, "worst-case R pull-down %.1f ohm (target %.1f), pull-up %.1f ohm (target %.1f)\n",
                 s.worstNOhm, s.targetNOhm, s.worstPOhm, s.targetPOhm);
   r += buf;
+  for (const auto& [in, load] : sizing::inputLoads(s.netlist)) {
+    std::snprintf(buf, sizeof buf, "input %s load %.3f um\n", in.c_str(), load);
+    r += buf;
+  }
   for (const logic::Device& d : s.netlist.devices) {
     std::snprintf(buf, sizeof buf, "%s %s gate %s w %.3f um in %d finger(s)\n", d.name.c_str(),
                   d.channel == logic::Channel::N ? "nmos" : "pmos", d.gate.c_str(), d.width_um, d.fingers);
@@ -167,15 +173,30 @@ int liberty(const po::variables_map& vm) {
   return 0;
 }
 
-// The resize loop of one cell: the evaluator command, given the N and P factors, rebuilds and measures
-// the cell and prints its Measure as JSON; the report and the choice go to --out.
+// The resize loop of one cell: its candidates from the switch-model start; the evaluator command, given
+// the N and P factors, rebuilds and measures the cell and prints its Measure as JSON; the report and the
+// choice go to --out.
 int resize(const po::variables_map& vm) {
   const auto cells = vm["cell"].as<std::vector<std::string>>();
   if (cells.size() != 1) throw Error("CLI-0010", "resize takes one --cell");
   const std::string cell = cells.front(), command = vm["evaluator"].as<std::string>();
-  const auto steps = opt::descend([&](const sizing::Resize& s) {
+  const Tech tech = loadTech(vm["tech"].as<std::string>());
+  const auto specs = logic::readSpecs(vm["spec"].as<std::vector<std::string>>());
+  const sizing::RonFit ron = sizing::readRonTable(tech.ronTablePath()).at(tech.sizingCorner);
+  const auto ref = sizing::readReferenceInverter(tech.kitCdl, tech.referenceInverter);
+  const sizing::Rules rules[2] = {{tech.gridUm, tech.minWidthUm, tech.maxFingerUm[0]},
+                                  {tech.gridUm, tech.minWidthUm, tech.maxFingerUm[1]}};
+  std::optional<sizing::SizedCell> start;
+  opt::Limits limits;
+  limits.capUnitPf = vm["cap-unit"].as<double>();
+  for (const logic::CellSpec& spec : specs)
+    for (int drive : spec.drives)
+      if (spec.name(drive) == cell) start = sizing::sizeCell(spec, drive, ref, ron, rules), limits.drive = drive;
+  if (!start) throw Error("CLI-0002", "no spec defines cell " + cell);
+  const auto candidates = opt::candidates(start->start, start->budgetUm, tech.maxFingerUm);
+  const auto steps = opt::search(candidates, [&](const sizing::Resize& s) {
     char args[64];
-    std::snprintf(args, sizeof args, " %.6g %.6g", s.n, s.p);
+    std::snprintf(args, sizeof args, " %.9g %.9g", s.n, s.p);
     std::cerr << "resize " << cell << ": N " << s.n << " P " << s.p << "\n";
     FILE* pipe = popen((command + args).c_str(), "r");
     if (!pipe) throw Error("OPT-0002", "cannot run the evaluator " + command);
@@ -185,14 +206,20 @@ int resize(const po::variables_map& vm) {
     if (pclose(pipe) != 0) throw Error("OPT-0003", "the evaluator failed on " + cell + args);
     try {
       const nlohmann::json j = nlohmann::json::parse(out);
-      return opt::Measure{j.at("delay_ns"), j.at("predicted_ns"), j.at("energy_pj"), j.at("area_um2"), j.at("sites")};
+      if (j.contains("unbuilt")) {
+        opt::Measure m;
+        m.unbuilt = j.at("unbuilt");
+        return m;
+      }
+      return opt::Measure{j.at("delay_ns"), j.at("predicted_ns"), j.at("energy_pj"), j.at("area_um2"), j.at("sites"),
+                          j.at("input_cap_pf"), ""};
     } catch (const nlohmann::json::exception& e) {
       throw Error("OPT-0004", "the evaluator printed no measure for " + cell + args + ": " + e.what());
     }
-  });
+  }, limits);
   const sizing::Resize c = opt::choice(steps);
   const std::string out = vm["out"].as<std::string>();
-  writeAll({{out + "/" + cell + ".md", opt::report(cell, steps)},
+  writeAll({{out + "/" + cell + ".md", opt::report(cell, steps, limits)},
             {out + "/" + cell + ".json", nlohmann::json{{"n", c.n}, {"p", c.p}}.dump() + "\n"}});
   return 0;
 }
@@ -236,7 +263,7 @@ int main(int argc, char** argv) {
       "  ron-fit   fit R_on (eq. 4.3) from the bench's DC points and write the R_on table\n"
       "  liberty   write one corner's Liberty file from the cells' measurements (scripts/char)\n"
       "  lef       write the library's LEF from the cells' macros (generate --layout writes NAME.lef)\n"
-      "  resize    the resize loop of one cell: descend over the networks' width factors with an evaluator\n"
+      "  resize    the resize loop of one cell: measure its candidates with an evaluator and choose one\n"
       "options");
   opts.add_options()("help,h", "this help")                                          //
       ("tech", po::value<std::string>()->default_value("tech/sg13g2"), "technology folder")  //
@@ -250,6 +277,7 @@ int main(int argc, char** argv) {
       ("scale-n", po::value<double>(), "generate: NMOS width factor for the --cell(s), overriding --resize")  //
       ("scale-p", po::value<double>(), "generate: PMOS width factor for the --cell(s), overriding --resize")  //
       ("evaluator", po::value<std::string>(), "resize: command that rebuilds and measures the cell: CMD N P")  //
+      ("cap-unit", po::value<double>(), "resize: input capacitance of the kit's x1 device pair, pF")  //
       ("corner", po::value<std::string>(), "liberty: the corner measured (tt, ss, ff)")  //
       ("library", po::value<std::string>(), "liberty: the library's name")  //
       ("layout-dir", po::value<std::string>(), "liberty: folder of the cells' NAME/NAME.geom.json (areas)")  //
@@ -278,7 +306,7 @@ int main(int argc, char** argv) {
     if (cmd == "generate") return require({"spec", "out"}), generate(vm);
     if (cmd == "list") return require({"spec"}), list(vm);
     if (cmd == "ron-fit") return require({"points", "out"}), ronFit(vm);
-    if (cmd == "resize") return require({"cell", "evaluator", "out"}), resize(vm);
+    if (cmd == "resize") return require({"cell", "spec", "evaluator", "cap-unit", "out"}), resize(vm);
     if (cmd == "liberty") return require({"spec", "corner", "library", "layout-dir", "files", "out"}), liberty(vm);
     if (cmd == "lef") return require({"files", "out"}), lef(vm);
     throw Error("CLI-0005", "unknown command " + cmd);

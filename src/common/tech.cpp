@@ -1,5 +1,6 @@
 #include "common/tech.hpp"
 
+#include <algorithm>
 #include <cstdlib>
 #include <fstream>
 #include <nlohmann/json.hpp>
@@ -63,7 +64,8 @@ Tech loadTech(const std::string& dir) {
     }
     t.gridUm = t.rule(j.at("rules").at("grid"));
     t.gateLengthUm = t.rule(j.at("rules").at("gate_length"));
-    t.minWidthUm = t.rule(j.at("rules").at("min_width"));
+    // A device's diffusion must hold a contact (Cnt.a enclosed by Cnt.c) as well as meet Act.a.
+    t.minWidthUm = std::max(t.rule(j.at("rules").at("min_width")), t.rule("Cnt_a") + 2 * t.rule("Cnt_c"));
     t.rowPath = dir + "/row.json";
     const nlohmann::json row = readJson(t.rowPath);
     t.maxFingerUm[0] = row.at("nmos_max_finger");

@@ -104,7 +104,6 @@ struct Template {
     pTop = nm(r.at("pmos_activ_top"));
     maxFinger[kN] = nm(r.at("nmos_max_finger"));
     maxFinger[kP] = nm(r.at("pmos_max_finger"));
-    activMargin = nm(r.at("activ_margin_x"));
     routeYFirst = nm(r.at("route_y").at("first"));
     routeYLast = nm(r.at("route_y").at("last"));
     gateL = nm(t.rule("Gat_a"));
@@ -141,6 +140,11 @@ struct Template {
     slotPitch = gateL + 2 * contToGate + cont;
     rowPitch = std::max(cont + nm(t.rule("Cnt_b")), m1Width + m1Space) / 2;
     activExt = contEncActiv + cont / 2;
+    // Diffusion as near the left and right edges as the checks allow and no nearer: a contact's
+    // Metal1 and a pin keep M1.b from the edge (so that any neighbour's Metal1 at its own edge keeps
+    // the spacing), and two abutted cells' diffusion keeps Act.b.
+    activMargin = std::max({m1Space - (activExt - cont / 2 - m1Endcap), m1Space - (activExt - pinHalfWidth),
+                            (nm(t.rule("Act_b")) + 1) / 2});
     x0 = activMargin + activExt;
     padHalf = cont / 2 + contEncPoly;
     const int64_t gateToSlot = (slotPitch - gateL) / 2;
@@ -519,13 +523,19 @@ CellLayout build(const logic::Netlist& n, const Tech& tech, const std::vector<co
   std::stable_sort(candidates.begin(), candidates.end(),
                    [](const auto& a, const auto& b) { return place::rank(a.first) < place::rank(b.first); });
   std::set<std::string> unrouted;
-  // The narrowest placements first, in Metal1 alone and then with Metal2 where Metal1 cannot wire
-  // them; only then one contacted pitch wider, with an empty column at each place in turn.
-  for (const bool metal2 : {false, true})
-    for (const auto& [pl, placer] : candidates)
-      if (auto l = tryPlacement(n, t, pl, placer->name(), metal2 ? kMaxPinChoices : kMaxMetal1PinChoices, metal2,
-                                unrouted))
-        return *l;
+  // The narrowest placements first: at each number of columns, in Metal1 alone and then with Metal2
+  // where Metal1 cannot wire them; only then one contacted pitch wider, with an empty column at each
+  // place in turn.
+  for (size_t from = 0; from < candidates.size();) {
+    size_t to = from;
+    while (to < candidates.size() && candidates[to].first.columns.size() == candidates[from].first.columns.size()) ++to;
+    for (const bool metal2 : {false, true})
+      for (size_t c = from; c < to; ++c)
+        if (auto l = tryPlacement(n, t, candidates[c].first, candidates[c].second->name(),
+                                  metal2 ? kMaxPinChoices : kMaxMetal1PinChoices, metal2, unrouted))
+          return *l;
+    from = to;
+  }
   for (const bool metal2 : {false, true})
     for (size_t c = 0; c < candidates.size() && c < kMaxWiderPlacements; ++c)
       for (size_t at = 1; at < candidates[c].first.columns.size(); ++at)

@@ -1,83 +1,100 @@
 #include "opt/resize.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <map>
-#include <utility>
+#include <limits>
 
 #include "common/error.hpp"
 
 namespace fsg::opt {
 
-std::vector<Step> descend(const Evaluator& evaluate, const Options& options) {
-  // Candidates on a grid of exponents of `factor`, so that a size reached twice is measured once.
-  using Key = std::pair<int, int>;
-  std::map<Key, size_t> seen;
-  std::vector<Step> steps;
-  auto visit = [&](Key k) -> const Step* {
-    if (std::abs(k.first) > options.maxExponent || std::abs(k.second) > options.maxExponent) return nullptr;
-    if (auto it = seen.find(k); it != seen.end()) return &steps[it->second];
-    const sizing::Resize size{std::pow(options.factor, k.first), std::pow(options.factor, k.second)};
-    steps.push_back({size, evaluate(size), false});
-    seen[k] = steps.size() - 1;
-    return &steps.back();
+std::vector<sizing::Resize> candidates(const sizing::Unsnapped& start, double budgetUm, const double (&maxFingerUm)[2]) {
+  std::vector<sizing::Resize> out{{1.0, 1.0}};
+  auto add = [&](sizing::Resize r) {
+    for (const sizing::Resize& o : out)
+      if (std::abs(o.n / r.n - 1) < 1e-9 && std::abs(o.p / r.p - 1) < 1e-9) return;
+    out.push_back(r);
   };
-  Key best{0, 0};
-  visit(best);
-  steps.back().kept = true;
-  // Widths change the area in whole sites only: the double steps reach past a plateau of equal area.
-  const Key moves[] = {{1, 0}, {-1, 0}, {0, 1}, {0, -1}, {1, 1}, {-1, -1}, {2, 0}, {-2, 0}, {0, 2}, {0, -2}};
-  // The start's delay at the drive's load is what the drive name promises: no change may slow it.
-  const double driveDelay = steps.front().measure.delayNs;
-  while (true) {
-    const Measure current = steps[seen.at(best)].measure;
-    Key next = best;
-    double bestObjective = objective(current);
-    for (const Key& m : moves) {
-      const Key k{best.first + m.first, best.second + m.second};
-      const Step* s = visit(k);
-      if (!s) continue;
-      // Power no worse than the current best's, delay no worse than the start's; a tie in the objective
-      // keeps the current size.
-      if (s->measure.energyPj <= current.energyPj && s->measure.delayNs <= driveDelay &&
-          objective(s->measure) < bestObjective) {
-        bestObjective = objective(s->measure);
-        next = k;
-      }
+  for (int led : {0, 1}) {
+    const int other = 1 - led;
+    if (start.widest[led] <= 0) continue;
+    const int fingers = static_cast<int>(std::ceil(start.widest[led] / maxFingerUm[led] - 1e-6));
+    for (int k = (fingers + 1) / 2; k <= fingers + 1; ++k) {
+      const double f = k * maxFingerUm[led] / start.widest[led];
+      // The other network takes what the budget leaves on the input that runs out of it first.
+      double g = std::numeric_limits<double>::infinity();
+      for (const auto& [in, w] : start.load[led])
+        g = std::min(g, (budgetUm - f * w) / start.load[other].at(in));
+      if (!(g > 0) || std::isinf(g)) continue;
+      add(led == 0 ? sizing::Resize{f, g} : sizing::Resize{g, f});
     }
-    if (next == best) break;
-    best = next;
-    steps[seen.at(best)].kept = true;
   }
+  return out;
+}
+
+std::vector<Step> search(const std::vector<sizing::Resize>& candidates, const Evaluator& evaluate, const Limits& limits) {
+  if (candidates.empty()) throw Error("OPT-0006", "no candidate to measure");
+  std::vector<Step> steps;
+  for (const sizing::Resize& c : candidates) steps.push_back({c, evaluate(c), "", false});
+  const Measure& start = steps.front().measure;
+  if (!start.unbuilt.empty()) throw Error("OPT-0007", "the switch model's sizes do not lay out: " + start.unbuilt);
+  char buf[400];
+  Step* best = nullptr;
+  for (Step& s : steps) {
+    if (!s.measure.unbuilt.empty()) {
+      s.refused = "does not lay out: " + s.measure.unbuilt;
+    } else if (s.measure.energyPj > start.energyPj) {
+      std::snprintf(buf, sizeof buf, "energy %.2f fJ above the start's %.2f", s.measure.energyPj * 1e3, start.energyPj * 1e3);
+      s.refused = buf;
+    } else if (s.measure.inputCapPf > limits.capHighPf() || s.measure.inputCapPf < limits.capLowPf()) {
+      std::snprintf(buf, sizeof buf, "input capacitance %.2f fF outside %.2f..%.2f", s.measure.inputCapPf * 1e3,
+                    limits.capLowPf() * 1e3, limits.capHighPf() * 1e3);
+      s.refused = buf;
+    } else if (!best || objective(s.measure) < objective(best->measure)) {
+      best = &s;  // a tie keeps the earlier candidate
+    }
+  }
+  if (!best) throw Error("OPT-0005", "no candidate keeps the energy and input capacitance bounds");
+  best->chosen = true;
   return steps;
 }
 
 sizing::Resize choice(const std::vector<Step>& steps) {
-  for (auto it = steps.rbegin(); it != steps.rend(); ++it)
-    if (it->kept) return it->size;
-  throw Error("OPT-0001", "a descent without a kept step");
+  for (const Step& s : steps)
+    if (s.chosen) return s.size;
+  throw Error("OPT-0001", "a search without a chosen candidate");
 }
 
-std::string report(const std::string& cell, const std::vector<Step>& steps) {
+std::string report(const std::string& cell, const std::vector<Step>& steps, const Limits& limits) {
   const sizing::Resize chosen = choice(steps);
+  char buf[512];
   std::string r = "# " + cell + ": resize loop\n\n";
-  r += "Each row is one candidate, rebuilt, laid out, extracted (klayout-pex) and measured at tt; `kept` marks "
-       "each new best (the last is the choice). Objective: the slowest arc's delay times the area, with the "
-       "internal energy no higher than the best so far and the delay no higher than step 0's (the drive "
-       "strength the name promises). The switch model's prediction (0.69 R_worst C_load) stands next to the "
-       "extracted delay.\n\n";
-  r += "| step | N factor | P factor | sites | area um2 | delay ps | switch model ps | energy fJ | delay x area | kept |\n";
-  r += "|---|---|---|---|---|---|---|---|---|---|\n";
-  char buf[256];
+  std::snprintf(buf, sizeof buf,
+                "Each row is one candidate (step 0: the switch model's sizes), rebuilt, laid out, extracted "
+                "(klayout-pex) and measured at tt. The choice has the least slowest-arc delay times area among "
+                "those whose internal energy is no higher than step 0's and whose largest input capacitance lies "
+                "within %.0f %% of %d x %.2f fF (the kit's x1 input on the same bench): %.2f..%.2f fF. The switch "
+                "model's prediction (0.69 R_worst C_load) stands next to the extracted delay.\n\n",
+                limits.tolerance * 100, limits.drive, limits.capUnitPf * 1e3, limits.capLowPf() * 1e3,
+                limits.capHighPf() * 1e3);
+  r += buf;
+  r += "| step | N factor | P factor | sites | area um2 | delay ps | switch model ps | energy fJ | input cap fF | "
+       "delay x area | verdict |\n";
+  r += "|---|---|---|---|---|---|---|---|---|---|---|\n";
   for (size_t i = 0; i < steps.size(); ++i) {
     const Step& s = steps[i];
-    std::snprintf(buf, sizeof buf, "| %zu | %.3f | %.3f | %d | %.2f | %.1f | %.1f | %.2f | %.1f | %s |\n", i,
-                  s.size.n, s.size.p, s.measure.sites, s.measure.areaUm2, s.measure.delayNs * 1e3,
-                  s.measure.predictedNs * 1e3, s.measure.energyPj * 1e3, objective(s.measure) * 1e3,
-                  s.kept ? "yes" : "");
+    if (!s.measure.unbuilt.empty())
+      std::snprintf(buf, sizeof buf, "| %zu | %.3f | %.3f | - | - | - | - | - | - | - | %s |\n", i, s.size.n, s.size.p,
+                    s.refused.c_str());
+    else
+      std::snprintf(buf, sizeof buf, "| %zu | %.3f | %.3f | %d | %.2f | %.1f | %.1f | %.2f | %.2f | %.1f | %s |\n", i,
+                    s.size.n, s.size.p, s.measure.sites, s.measure.areaUm2, s.measure.delayNs * 1e3,
+                    s.measure.predictedNs * 1e3, s.measure.energyPj * 1e3, s.measure.inputCapPf * 1e3,
+                    objective(s.measure) * 1e3, s.chosen ? "chosen" : s.refused.c_str());
     r += buf;
   }
-  std::snprintf(buf, sizeof buf, "\nChoice: N factor %.3f, P factor %.3f.\n", chosen.n, chosen.p);
+  std::snprintf(buf, sizeof buf, "\nChoice: N factor %.4f, P factor %.4f.\n", chosen.n, chosen.p);
   return r + buf;
 }
 

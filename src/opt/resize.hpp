@@ -1,8 +1,8 @@
-// The resize loop: starting from the switch-model sizes, scale the widths of the pull-down and the
-// pull-up network, rebuild and measure the cell after extraction (an Evaluator does that), and keep a
-// change only where it lowers the worst arc's delay times the area without raising the internal energy
-// or the worst delay above the start's (a drive-2 cell must not shrink into a drive-1 cell), until no
-// change does.
+// The resize loop: from the switch-model sizes, a few candidates that move the P/N split and the widths
+// to where an extra finger would begin (the wide end of a plateau of equal area), each rebuilt, laid out,
+// extracted and measured (an Evaluator does that); the choice is the candidate with the least slowest-arc
+// delay times area whose internal energy is no higher than the start's and whose largest input
+// capacitance keeps the drive's bound.
 #pragma once
 #include <functional>
 #include <string>
@@ -19,32 +19,45 @@ struct Measure {
   double energyPj = 0;     // internal energy per output edge, mean over the arcs
   double areaUm2 = 0;
   int sites = 0;
+  double inputCapPf = 0;   // the largest input pin's capacitance
+  std::string unbuilt;     // the layout stage's refusal (LAY-...) where the candidate cannot be laid out
+};
+
+// What a candidate must keep: the largest input capacitance within `tolerance` of drive x unit, where
+// the unit is the input capacitance of the kit's x1 device pair on the same bench.
+struct Limits {
+  double capUnitPf = 0;
+  int drive = 1;
+  double tolerance = 0.15;
+  double capLowPf() const { return (1 - tolerance) * drive * capUnitPf; }
+  double capHighPf() const { return (1 + tolerance) * drive * capUnitPf; }
 };
 
 struct Step {
   sizing::Resize size;
   Measure measure;
-  bool kept = false;  // became the new best
-};
-
-struct Options {
-  double factor = 1.25;   // one move multiplies or divides a network's widths by this
-  int maxExponent = 3;    // factors stay within factor^-max .. factor^max
+  std::string refused;  // why the candidate cannot be chosen ("" if it can)
+  bool chosen = false;
 };
 
 using Evaluator = std::function<Measure(const sizing::Resize&)>;
 
 inline double objective(const Measure& m) { return m.delayNs * m.areaUm2; }
 
-// Every candidate evaluated, in order; the last kept step is the choice. From each best, the moves
-// are: N up, N down, P up, P down, both up, both down, and N or P up or down by two steps; the best
-// improving one is kept. A candidate is evaluated once.
-std::vector<Step> descend(const Evaluator& evaluate, const Options& options = {});
+// The candidates, the start (1, 1) first: for each network and each k from half its widest device's
+// fingers at the start (rounded up) to one more than them, the factor that makes that device exactly k
+// fingers of the row's diffusion, with the other network scaled so that the largest input load is the
+// budget again. `maxFingerUm` is [NMOS, PMOS]. Each distinct pair once.
+std::vector<sizing::Resize> candidates(const sizing::Unsnapped& start, double budgetUm, const double (&maxFingerUm)[2]);
 
-// The kept size of a descent.
+// Every candidate measured, in order, and the choice marked; OPT-0005 when none can be chosen, OPT-0007
+// when the start cannot be laid out (its energy is every candidate's bound).
+std::vector<Step> search(const std::vector<sizing::Resize>& candidates, const Evaluator& evaluate, const Limits& limits);
+
+// The chosen size of a search.
 sizing::Resize choice(const std::vector<Step>& steps);
 
-// Markdown report of a descent for one cell.
-std::string report(const std::string& cell, const std::vector<Step>& steps);
+// Markdown report of a search for one cell.
+std::string report(const std::string& cell, const std::vector<Step>& steps, const Limits& limits);
 
 }  // namespace fsg::opt

@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cmath>
 #include <fstream>
+#include <limits>
 #include <map>
 #include <regex>
 
@@ -51,8 +52,9 @@ void sizeNetwork(SwitchNet& net, double targetOhm, double ronOhmUm, const Rules&
   switch (net.kind) {
     case SwitchNet::Kind::Device: {
       const double ideal = ronOhmUm / targetOhm;
-      net.fingers = std::max(1, static_cast<int>(std::ceil(ideal / rules.maxFingerUm - 1e-9)));
-      const double finger = std::round(ideal / net.fingers / rules.gridUm) * rules.gridUm;
+      net.fingers = std::max(1, static_cast<int>(std::ceil(ideal / rules.maxFingerUm - 1e-6)));
+      const double finger =
+          rules.gridUm > 0 ? std::floor(ideal / net.fingers / rules.gridUm + 1e-6) * rules.gridUm : ideal / net.fingers;
       net.width_um = std::max(finger, rules.minWidthUm) * net.fingers;
       return;
     }
@@ -100,16 +102,60 @@ double worstCaseResistance(const logic::Netlist& n, Channel channel, double ronO
   return worst;
 }
 
+std::map<std::string, double> inputLoads(const logic::Netlist& n) {
+  std::map<std::string, double> load;
+  for (const std::string& in : n.inputs) load[in] = 0;
+  for (const logic::Device& d : n.devices) load.at(d.gate) += d.width_um;
+  return load;
+}
+
 SizedCell sizeCell(const logic::CellSpec& spec, int drive, const ReferenceInverter& ref, const RonFit& ron,
                    const Rules (&rules)[2], const Resize& resize) {
   SizedCell s{};
-  s.targetNOhm = ron.nmosOhmUm / (ref.nmosWidthUm * drive * resize.n);
-  s.targetPOhm = ron.pmosOhmUm / (ref.pmosWidthUm * drive * resize.p);
+  s.budgetUm = drive * (ref.nmosWidthUm + ref.pmosWidthUm);
   SwitchNet pdn = logic::pullDown(spec.function, spec.pos);
   SwitchNet pun = logic::dual(pdn);
-  sizeNetwork(pdn, s.targetNOhm, ron.nmosOhmUm, rules[0]);
-  sizeNetwork(pun, s.targetPOhm, ron.pmosOhmUm, rules[1]);
-  s.netlist = logic::flatten(spec.name(drive), spec.truth.inputs, spec.output, pdn, pun);
+  const std::string name = spec.name(drive);
+  auto sized = [&](double nOhm, double pOhm) {
+    sizeNetwork(pdn, nOhm, ron.nmosOhmUm, rules[0]);
+    sizeNetwork(pun, pOhm, ron.pmosOhmUm, rules[1]);
+    return logic::flatten(name, spec.truth.inputs, spec.output, pdn, pun);
+  };
+  auto largestLoad = [](const logic::Netlist& n) {
+    double largest = 0;
+    for (const auto& [in, load] : inputLoads(n)) largest = std::max(largest, load);
+    return largest;
+  };
+  // Widths go as 1/R: at worst-case resistances R_N and R_P an input's load is a/R_N + b/R_P, a and b
+  // its NMOS and PMOS widths at 1 ohm. The worst-case delay at the reference load C, 0.69 max(R_N, R_P)
+  // C, is least under the budget max(a/R_N + b/R_P) <= B at R_N = R_P = R = max(a + b) / B: were one
+  // resistance lower, raising it to the other's would lighten every input and let both fall.
+  const Rules unsnapped[2] = {{0, 0, std::numeric_limits<double>::infinity()}, {0, 0, std::numeric_limits<double>::infinity()}};
+  sizeNetwork(pdn, 1.0, ron.nmosOhmUm, unsnapped[0]);
+  sizeNetwork(pun, 1.0, ron.pmosOhmUm, unsnapped[1]);
+  double equalOhm = largestLoad(logic::flatten(name, spec.truth.inputs, spec.output, pdn, pun)) / s.budgetUm;
+  // Devices held at the minimum width do not shrink with R: the least R whose snapped sizes keep the
+  // budget, by bisection (a width never grows with R).
+  if (largestLoad(sized(equalOhm, equalOhm)) > s.budgetUm + 1e-9) {
+    double lo = equalOhm, hi = 2 * equalOhm;
+    while (largestLoad(sized(hi, hi)) > s.budgetUm + 1e-9) lo = hi, hi *= 2;
+    for (int i = 0; i < 40; ++i) {
+      const double mid = (lo + hi) / 2;
+      (largestLoad(sized(mid, mid)) > s.budgetUm + 1e-9 ? lo : hi) = mid;
+    }
+    equalOhm = hi;
+  }
+  sizeNetwork(pdn, equalOhm, ron.nmosOhmUm, unsnapped[0]);
+  sizeNetwork(pun, equalOhm, ron.pmosOhmUm, unsnapped[1]);
+  for (const logic::Device& d : logic::flatten(name, spec.truth.inputs, spec.output, pdn, pun).devices) {
+    const int r = d.channel == Channel::N ? 0 : 1;
+    s.start.load[r][d.gate] += d.width_um;
+    s.start.widest[r] = std::max(s.start.widest[r], d.width_um);
+  }
+  s.targetNOhm = equalOhm / resize.n;
+  s.targetPOhm = equalOhm / resize.p;
+  s.netlist = sized(s.targetNOhm, s.targetPOhm);
+  s.largestLoadUm = largestLoad(s.netlist);
   s.worstNOhm = worstCaseResistance(s.netlist, Channel::N, ron.nmosOhmUm);
   s.worstPOhm = worstCaseResistance(s.netlist, Channel::P, ron.pmosOhmUm);
   return s;

@@ -1,7 +1,11 @@
-// Switch-model sizing (textbook section 4.2, Figure 4.5): every path of series devices is sized so that
-// the network's worst-case resistance, over all input patterns that make it conduct, equals that of
-// the reference inverter's device at the requested drive.
+// Switch-model sizing (Static CMOS Design, section 4.2.1, the worst-case input pattern and Figure 4.5)
+// within the kit's meaning of a drive: the input with the largest load presents `drive` times the gate
+// width of the kit's x1 device pair (its inv_1: NMOS plus PMOS width). Every series path of a network is
+// sized against its worst-case input pattern (widths in proportion to the depth of the worst path
+// through them), and the P/N split is the one that minimizes the worst-case delay at the reference load:
+// with both networks' worst-case resistances equal (see sizeCell).
 #pragma once
+#include <map>
 #include <string>
 
 #include "common/tech.hpp"
@@ -26,17 +30,29 @@ struct Rules {
 };
 
 // Sets the width of every device of `net` so that its worst-case resistance is `targetOhm`, with each
-// device's R_on = ronOhmUm / width; finger widths are snapped to the grid and kept at or above the
-// minimum.
+// device's R_on = ronOhmUm / width; finger widths are snapped down to the grid (so that no input's load
+// grows past its budget) and kept at or above the minimum.
 void sizeNetwork(logic::SwitchNet& net, double targetOhm, double ronOhmUm, const Rules& rules);
 
 // Largest resistance from the output to the rail of `channel` over every input vector that makes the
 // network conduct (each conducting device a resistor ronOhmUm / width).
 double worstCaseResistance(const logic::Netlist& n, logic::Channel channel, double ronOhmUm);
 
+// Gate width (NMOS plus PMOS, um) that each input of `n` drives.
+std::map<std::string, double> inputLoads(const logic::Netlist& n);
+
+// Each network's widths at factors of 1 before snapping, which the resize loop's candidates scale.
+struct Unsnapped {
+  std::map<std::string, double> load[2];  // per input: its NMOS [0] and PMOS [1] gate width
+  double widest[2] = {0, 0};              // the widest device of each network (all its fingers)
+};
+
 struct SizedCell {
   logic::Netlist netlist;
-  double targetNOhm, targetPOhm;      // the reference inverter's at this drive
+  Unsnapped start;
+  double budgetUm;                    // drive x the kit's x1 gate width per input
+  double largestLoadUm;               // the largest input load, after snapping
+  double targetNOhm, targetPOhm;      // the worst-case resistances asked of each network
   double worstNOhm, worstPOhm;        // of the sized networks, after snapping
 };
 
@@ -47,7 +63,8 @@ struct Resize {
   double p = 1.0;
 };
 
-// `rules[0]` for the NMOS, `rules[1]` for the PMOS network.
+// `rules[0]` for the NMOS, `rules[1]` for the PMOS network. At factors of 1 the largest input load is
+// the budget (less what snapping takes) and the two worst-case resistances are equal.
 SizedCell sizeCell(const logic::CellSpec& spec, int drive, const ReferenceInverter& ref, const RonFit& ron,
                    const Rules (&rules)[2], const Resize& resize = {});
 

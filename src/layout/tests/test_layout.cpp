@@ -33,11 +33,27 @@ struct Built {
 };
 
 route::Rect rect(const layout::Shape& s) { return {s.x1, s.y1, s.x2, s.y2}; }
+
+// Factors that put each network's widest device at one finger of the row's diffusion (the kit's x1
+// devices), as one of the resize loop's candidates does.
+sizing::Resize oneFinger(const std::string& line) {
+  const Tech tech = loadTech(std::string(FSG_SOURCE_DIR) + "/tech/sg13g2");
+  std::istringstream in(line);
+  const logic::CellSpec c = logic::parseSpecs(in, "t.cells").at(0);
+  const sizing::Rules rules[2] = {{tech.gridUm, tech.minWidthUm, tech.maxFingerUm[0]},
+                                  {tech.gridUm, tech.minWidthUm, tech.maxFingerUm[1]}};
+  const auto s = sizing::sizeCell(c, c.drives[0], sizing::readReferenceInverter(tech.kitCdl, tech.referenceInverter),
+                                  sizing::readRonTable(tech.ronTablePath()).at("tt"), rules);
+  return {tech.maxFingerUm[0] / s.start.widest[0], tech.maxFingerUm[1] / s.start.widest[1]};
+}
 }  // namespace
 
-TEST_CASE("inverter as narrow as the kit's (3 sites); NAND2 with 2-finger NMOS in 4 columns (7 sites)") {
-  CHECK(Built("inv drives 1 : Y = !A").cell.sites == 3);
-  CHECK(Built("nand2 drives 1 : Y = !(A & B)").cell.sites == 7);
+TEST_CASE("at the kit's x1 devices the inverter and NAND2 are as narrow as the kit's (3 and 4 sites)") {
+  // The resize loop's candidates that put the widest NMOS at one finger of 0.74 um (the PMOS then 1.12 um).
+  for (const auto& [line, sites] : {std::pair{"inv drives 1 : Y = !A", 3}, {"nand2 drives 1 : Y = !(A & B)", 4}}) {
+    INFO(line);
+    CHECK(Built(line, false, oneFinger(line)).cell.sites == sites);
+  }
 }
 
 TEST_CASE("Metal1 of different nets keeps M1.b; every pin is labelled") {
@@ -99,12 +115,16 @@ TEST_CASE("every pin keeps a window for one Via1 at its labelled bar's top: no M
   }
 }
 
-TEST_CASE("the second placer's one-run-per-input placement is kept where it is the narrowest that routes") {
-  const Built both("o22ai drives 1 : Y = !((A1 | A2) & (B1 | B2))");
-  const Built euler("o22ai drives 1 : Y = !((A1 | A2) & (B1 | B2))", true);
-  CHECK(both.cell.placer == "input-order");
-  CHECK(both.cell.metal2Nets.size() < euler.cell.metal2Nets.size());
-  CHECK(both.cell.sites <= euler.cell.sites);
+TEST_CASE("with both placers a cell is never wider than with one; the second placer's is kept where it ranks first") {
+  bool inputOrderKept = false;
+  for (const char* line : {"o22ai drives 1 : Y = !((A1 | A2) & (B1 | B2))", "a22oi drives 1 : Y = !((A1 & A2) | (B1 & B2))",
+                           "a211oi drives 1 : Y = !((A1 & A2) | B1 | C1)"}) {
+    INFO(line);
+    const Built both(line), euler(line, true);
+    CHECK(both.cell.sites <= euler.cell.sites);
+    inputOrderKept |= both.cell.placer == "input-order";
+  }
+  CHECK(inputOrderKept);
 }
 
 TEST_CASE("a width step between fingers of unequal width keeps Act.c and Gat.d") {
@@ -133,17 +153,34 @@ TEST_CASE("a width step between fingers of unequal width keeps Act.c and Gat.d")
   CHECK(steps > 0);
 }
 
-TEST_CASE("each net's metal is closed: no gap between two of its shapes is narrower than the spacing rule") {
+TEST_CASE("each net's metal is closed: no gap between two of its pieces is narrower than the spacing rule") {
+  // Pieces: the connected polygons of the net's Metal1 (a gap between two of its rectangles that a third
+  // fills is no gap).
+  namespace gtl = boost::polygon;
   const Built b("a211oi drives 1 : Y = !((A1 & A2) | B1 | C1)");
   const int64_t space = std::llround(b.tech.rule("M1_b") * 1000);
-  for (const auto& x : b.cell.shapes)
-    for (const auto& y : b.cell.shapes) {
-      if (x.layer != "Metal1" || y.layer != "Metal1" || x.net != y.net) continue;
-      const int64_t dx = std::max({int64_t{0}, y.x1 - x.x2, x.x1 - y.x2});
-      const int64_t dy = std::max({int64_t{0}, y.y1 - x.y2, x.y1 - y.y2});
-      INFO(x.net);
-      if (dx > 0 || dy > 0) CHECK((dx >= space || dy >= space));
+  std::map<std::string, gtl::polygon_90_set_data<int64_t>> byNet;
+  for (const auto& s : b.cell.shapes)
+    if (s.layer == "Metal1") byNet[s.net].insert(gtl::rectangle_data<int64_t>(s.x1, s.y1, s.x2, s.y2));
+  for (auto& [net, region] : byNet) {
+    std::vector<gtl::polygon_90_data<int64_t>> pieces;
+    region.get_polygons(pieces);
+    std::vector<std::vector<gtl::rectangle_data<int64_t>>> rects(pieces.size());
+    for (size_t i = 0; i < pieces.size(); ++i) {
+      gtl::polygon_90_set_data<int64_t> one;
+      one.insert(pieces[i]);
+      one.get_rectangles(rects[i]);
     }
+    for (size_t i = 0; i < pieces.size(); ++i)
+      for (size_t j = i + 1; j < pieces.size(); ++j)
+        for (const auto& x : rects[i])
+          for (const auto& y : rects[j]) {
+            const int64_t dx = std::max({int64_t{0}, gtl::xl(y) - gtl::xh(x), gtl::xl(x) - gtl::xh(y)});
+            const int64_t dy = std::max({int64_t{0}, gtl::yl(y) - gtl::yh(x), gtl::yl(x) - gtl::yh(y)});
+            INFO(net);
+            CHECK((dx >= space || dy >= space));
+          }
+  }
 }
 
 TEST_CASE("source and drain diffusion is assigned to its nodes, all of it") {

@@ -1,75 +1,131 @@
+#include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 #include <cmath>
+#include <map>
 
+#include "common/error.hpp"
 #include "opt/resize.hpp"
 
 using namespace fsg;
+using Catch::Approx;
 
 namespace {
-// A smooth bowl: area grows with both factors, delay falls with them; energy grows with P.
-opt::Measure bowl(const sizing::Resize& s) {
-  opt::Measure m;
-  m.areaUm2 = 10 * (0.5 + 0.3 * s.n + 0.2 * s.p);
-  m.delayNs = 0.1 * (1 / s.n + 0.5 / s.p);
-  m.energyPj = 0.01 * (1 + 0.1 * s.p);
-  return m;
+// A nand2-like start: each input drives 0.94 um of NMOS and 0.92 um of PMOS; the budget is 1.86 um.
+sizing::Unsnapped nand2Start() {
+  sizing::Unsnapped s;
+  s.load[0] = {{"A", 0.94}, {"B", 0.94}};
+  s.load[1] = {{"A", 0.92}, {"B", 0.92}};
+  s.widest[0] = 0.94;
+  s.widest[1] = 0.92;
+  return s;
 }
+constexpr double kFinger[2] = {0.74, 1.12};
+
+opt::Limits limits() {
+  opt::Limits l;
+  l.capUnitPf = 0.003;
+  l.drive = 1;
+  return l;  // 2.55 .. 3.45 fF
+}
+
+// Candidate i measured as given; the others fine, slow and inside every bound.
+struct Table {
+  std::map<double, opt::Measure> byN;
+  opt::Measure operator()(const sizing::Resize& r) const {
+    if (auto it = byN.find(r.n); it != byN.end()) return it->second;
+    return {1.0, 0, 0.010, 10, 5, 0.003};
+  }
+};
 }  // namespace
 
-TEST_CASE("Resize: the descent ends where no move improves, each candidate measured once") {
-  int calls = 0;
-  const auto steps = opt::descend([&](const sizing::Resize& s) {
-    ++calls;
-    return bowl(s);
-  });
-  CHECK(calls == static_cast<int>(steps.size()));
-  const sizing::Resize c = opt::choice(steps);
-  const double best = opt::objective(bowl(c));
-  for (double fn : {1.25, 0.8})
-    for (double fp : {1.25, 0.8}) {
-      const sizing::Resize n{c.n * fn, c.p};
-      const sizing::Resize p{c.n, c.p * fp};
-      const double start = bowl({1, 1}).delayNs;
-      CHECK((opt::objective(bowl(n)) >= best || bowl(n).delayNs > start ||
-             std::abs(std::log(n.n) / std::log(1.25)) > 3.0001));
-      CHECK((opt::objective(bowl(p)) >= best || bowl(p).energyPj > bowl(c).energyPj || bowl(p).delayNs > start ||
-             std::abs(std::log(p.p) / std::log(1.25)) > 3.0001));
-    }
-  CHECK(steps.front().kept);
-  CHECK(steps.front().size.n == 1.0);
+TEST_CASE("Resize candidates: the start first, each widest device at a whole number of fingers, the budget kept") {
+  const auto c = opt::candidates(nand2Start(), 1.86, kFinger);
+  REQUIRE(c.size() >= 3);
+  CHECK(c[0].n == 1.0);
+  CHECK(c[0].p == 1.0);
+  bool kitPair = false;  // the NMOS at one finger of 0.74 um leaves 1.12 um of PMOS
+  for (const auto& r : c) {
+    const double n = 0.94 * r.n, p = 0.92 * r.p;
+    CHECK(n + p == Approx(1.86).epsilon(1e-9));  // every candidate spends the whole budget
+    kitPair |= std::abs(n - 0.74) < 1e-9 && std::abs(p - 1.12) < 1e-9;
+  }
+  CHECK(kitPair);
 }
 
-TEST_CASE("Resize: a change that costs energy is not kept, however fast") {
-  const auto steps = opt::descend([](const sizing::Resize& s) {
-    opt::Measure m;
-    m.areaUm2 = 1;
-    m.delayNs = 1 / (s.n * s.p);
-    m.energyPj = s.n * s.p;  // every speed-up costs energy
-    return m;
-  });
-  CHECK(opt::choice(steps).n == 1.0);
-  CHECK(opt::choice(steps).p == 1.0);
+TEST_CASE("Resize candidates: the other network is limited by the input that runs out of budget first") {
+  sizing::Unsnapped s = nand2Start();
+  s.load[0]["B"] = 0.47;  // B lies on a shorter path: lighter NMOS
+  s.load[1]["B"] = 1.00;  // ... and heavier PMOS
+  for (const auto& r : opt::candidates(s, 1.86, kFinger)) {
+    const double a = 0.94 * r.n + 0.92 * r.p, b = 0.47 * r.n + 1.00 * r.p;
+    if (r.n == 1.0 && r.p == 1.0) continue;
+    CHECK(std::max(a, b) == Approx(1.86).epsilon(1e-9));
+    CHECK(std::min(a, b) <= 1.86 + 1e-9);
+  }
 }
 
-TEST_CASE("Resize: a change that slows the cell below its drive is not kept, however small") {
-  const auto steps = opt::descend([](const sizing::Resize& s) {
-    opt::Measure m;
-    m.areaUm2 = s.n * s.p;
-    m.delayNs = 1 / std::sqrt(s.n * s.p);  // shrinking lowers delay x area, and the energy
-    m.energyPj = s.n * s.p;
-    return m;
-  });
-  CHECK(opt::choice(steps).n == 1.0);
-  CHECK(opt::choice(steps).p == 1.0);
-  CHECK(steps.size() > 1);  // the shrinking moves were measured, and refused
+TEST_CASE("Resize: the least delay x area is chosen, in either order of the candidates") {
+  const std::vector<sizing::Resize> fwd{{1, 1}, {2, 1}, {3, 1}}, rev{{1, 1}, {3, 1}, {2, 1}};
+  Table t;
+  t.byN[2] = {0.5, 0, 0.010, 10, 5, 0.003};  // objective 5
+  t.byN[3] = {0.6, 0, 0.010, 10, 5, 0.003};  // objective 6
+  for (const auto* order : {&fwd, &rev}) {
+    const auto steps = opt::search(*order, t, limits());
+    CHECK(opt::choice(steps).n == 2.0);
+  }
+}
+
+TEST_CASE("Resize: energy above the start's is refused, however fast; equal energy is not") {
+  Table t;
+  t.byN[2] = {0.1, 0, 0.0100001, 10, 5, 0.003};
+  t.byN[3] = {0.2, 0, 0.0100000, 10, 5, 0.003};
+  const auto steps = opt::search({{1, 1}, {2, 1}, {3, 1}}, t, limits());
+  CHECK(steps[1].refused.find("energy") == 0);
+  CHECK(opt::choice(steps).n == 3.0);
+}
+
+TEST_CASE("Resize: input capacitance just past either bound is refused, just inside is kept") {
+  const opt::Limits l = limits();
+  for (double cap : {l.capHighPf() * 1.001, l.capLowPf() * 0.999}) {
+    Table t;
+    t.byN[2] = {0.1, 0, 0.010, 10, 5, cap};
+    const auto steps = opt::search({{1, 1}, {2, 1}}, t, l);
+    CHECK(steps[1].refused.find("input capacitance") == 0);
+    CHECK(opt::choice(steps).n == 1.0);
+  }
+  for (double cap : {l.capHighPf() * 0.999, l.capLowPf() * 1.001}) {
+    Table t;
+    t.byN[2] = {0.1, 0, 0.010, 10, 5, cap};
+    CHECK(opt::choice(opt::search({{1, 1}, {2, 1}}, t, l)).n == 2.0);
+  }
+}
+
+TEST_CASE("Resize: no candidate inside the bounds is an error, not the start") {
+  Table t;
+  t.byN[1] = {1.0, 0, 0.010, 10, 5, 0.0050};
+  t.byN[2] = {0.1, 0, 0.020, 10, 5, 0.0030};
+  CHECK_THROWS_AS(opt::search({{1, 1}, {2, 1}}, t, limits()), Error);
 }
 
 TEST_CASE("Resize: the report lists every candidate and the choice") {
-  const auto steps = opt::descend(bowl);
-  const std::string r = opt::report("fsg_x_1", steps);
+  Table t;
+  const auto steps = opt::search({{1, 1}, {2, 1}}, t, limits());
+  const std::string r = opt::report("fsg_x_1", steps, limits());
   CHECK(r.find("# fsg_x_1: resize loop") == 0);
   size_t rows = 0;
   for (size_t at = r.find("\n| "); at != std::string::npos; at = r.find("\n| ", at + 1)) ++rows;
   CHECK(rows == steps.size() + 1);  // header row too
   CHECK(r.find("Choice: N factor") != std::string::npos);
+}
+
+TEST_CASE("Resize: a candidate the layout stage refuses is refused; an unbuilt start is an error") {
+  Table t;
+  t.byN[2].unbuilt = "LAY-0002: diffusion too narrow";
+  t.byN[2].delayNs = 0.01;  // would win, were it built
+  const auto steps = opt::search({{1, 1}, {2, 1}}, t, limits());
+  CHECK(steps[1].refused.find("does not lay out") == 0);
+  CHECK(opt::choice(steps).n == 1.0);
+  Table u;
+  u.byN[1].unbuilt = "LAY-0001: no placement routes";
+  CHECK_THROWS_AS(opt::search({{1, 1}, {2, 1}}, u, limits()), Error);
 }

@@ -1,5 +1,6 @@
-// Sizing against the committed R_on fit and the kit's inv_1: every worst-case resistance must equal the
-// reference inverter's, and the textbook's ratios (Figure 4.5) must come out of it.
+// Sizing against the committed R_on fit and the kit's inv_1: the largest input load is the drive's budget
+// (the kit's x1 NMOS plus PMOS width per drive), both networks' worst-case resistances are equal, and the
+// textbook's ratios (Figure 4.5) come out of it.
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 #include <cmath>
@@ -34,10 +35,13 @@ double widthOf(const SizedCell& s, logic::Channel ch, const std::string& gate) {
   return 0;
 }
 
-// Worst-case R may exceed the target only by what snapping to the grid costs.
+// Worst-case R may exceed the target only by what snapping to the grid costs; the largest input load is
+// the budget less that.
 void requireOnTarget(const SizedCell& s, const Setup& k) {
-  CHECK(s.worstNOhm == Approx(s.targetNOhm).epsilon(0.01));
-  CHECK(s.worstPOhm == Approx(s.targetPOhm).epsilon(0.01));
+  CHECK(s.worstNOhm == Approx(s.targetNOhm).epsilon(0.02));
+  CHECK(s.worstPOhm == Approx(s.targetPOhm).epsilon(0.02));
+  CHECK(s.largestLoadUm <= s.budgetUm + 1e-9);
+  CHECK(s.largestLoadUm >= s.budgetUm - 0.02);
   for (const logic::Device& d : s.netlist.devices) {
     CHECK(d.width_um >= k.tech.minWidthUm);
     CHECK(std::abs(d.width_um / k.tech.gridUm - std::round(d.width_um / k.tech.gridUm)) < 1e-6);
@@ -53,7 +57,8 @@ TEST_CASE("tech data and the kit's inv_1 are read, not typed") {
   CHECK(k.ref.nmosWidthUm == Approx(0.74));
   CHECK(k.ref.pmosWidthUm == Approx(1.12));
   CHECK(k.tech.gridUm == Approx(0.005));
-  CHECK(k.tech.minWidthUm == Approx(0.15));
+  CHECK(k.tech.minWidthUm == Approx(k.tech.rule("Cnt_a") + 2 * k.tech.rule("Cnt_c")));  // a contact fits
+  CHECK(k.tech.minWidthUm > k.tech.rule("Act_a"));
   for (const char* corner : {"tt", "ss", "ff"}) {
     INFO(corner);
     REQUIRE(k.ron.count(corner));
@@ -63,52 +68,62 @@ TEST_CASE("tech data and the kit's inv_1 are read, not typed") {
   CHECK(k.ron.at("ff").nmosOhmUm < k.ron.at("tt").nmosOhmUm);
 }
 
-TEST_CASE("NAND2: series NMOS about twice the inverter's, PMOS as the inverter's") {
+TEST_CASE("drive 1: the largest input presents the kit's x1 gate width, both networks equally strong") {
+  const Setup k;
+  for (const char* line : {"inv drives 1 : Y = !A", "nand2 drives 1 : Y = !(A & B)", "nor2 drives 1 : Y = !(A | B)",
+                           "nand4 drives 1 : Y = !(A & B & C & D)", "a22oi drives 1 : Y = !((A1 & A2) | (B1 & B2))"}) {
+    INFO(line);
+    const SizedCell s = sizeCell(spec(line), 1, k.ref, k.ron.at("tt"), k.rules);
+    CHECK(s.budgetUm == Approx(k.ref.nmosWidthUm + k.ref.pmosWidthUm));
+    requireOnTarget(s, k);
+    CHECK(s.targetNOhm == Approx(s.targetPOhm));
+  }
+}
+
+TEST_CASE("NAND2: NMOS over PMOS width is twice R_on N over R_on P (a 2-stack against one device)") {
   const Setup k;
   const SizedCell s = sizeCell(spec("nand2 drives 1 : Y = !(A & B)"), 1, k.ref, k.ron.at("tt"), k.rules);
-  requireOnTarget(s, k);
-  CHECK(widthOf(s, N, "A") == Approx(2 * k.ref.nmosWidthUm));
-  CHECK(widthOf(s, P, "A") == Approx(k.ref.pmosWidthUm));
+  const double ratio = 2 * k.ron.at("tt").nmosOhmUm / k.ron.at("tt").pmosOhmUm;
+  CHECK(widthOf(s, N, "A") / widthOf(s, P, "A") == Approx(ratio).epsilon(0.02));
 }
 
-TEST_CASE("NOR2: series PMOS about twice the inverter's") {
+TEST_CASE("NOR2: PMOS over NMOS width is twice R_on P over R_on N") {
   const Setup k;
   const SizedCell s = sizeCell(spec("nor2 drives 1 : Y = !(A | B)"), 1, k.ref, k.ron.at("tt"), k.rules);
-  requireOnTarget(s, k);
-  CHECK(widthOf(s, P, "B") == Approx(2 * k.ref.pmosWidthUm));
-  CHECK(widthOf(s, N, "B") == Approx(k.ref.nmosWidthUm));
+  const double ratio = 2 * k.ron.at("tt").pmosOhmUm / k.ron.at("tt").nmosOhmUm;
+  CHECK(widthOf(s, P, "B") / widthOf(s, N, "B") == Approx(ratio).epsilon(0.02));
 }
 
-TEST_CASE("the slides' f = !((A+B)C): NMOS all 2x, PMOS A and B 2x, C 1x") {
-  // 001_ec1fbc28b5cbbf26.txt line 196
+TEST_CASE("the slides' f = !((A+B)C): NMOS all alike, PMOS A and B twice C") {
   const Setup k;
   const SizedCell s = sizeCell(spec("f drives 1 : Y = !((A | B) & C)"), 1, k.ref, k.ron.at("tt"), k.rules);
   requireOnTarget(s, k);
-  for (const char* in : {"A", "B", "C"}) CHECK(widthOf(s, N, in) == Approx(2 * k.ref.nmosWidthUm));
-  CHECK(widthOf(s, P, "A") == Approx(2 * k.ref.pmosWidthUm));
-  CHECK(widthOf(s, P, "C") == Approx(k.ref.pmosWidthUm));
+  for (const char* in : {"A", "B"}) CHECK(widthOf(s, N, in) == Approx(widthOf(s, N, "C")));
+  CHECK(widthOf(s, P, "A") == Approx(2 * widthOf(s, P, "C")).margin(k.tech.gridUm));
 }
 
-TEST_CASE("3- and 4-stacks: width times stack height within the grid") {
+TEST_CASE("widths in proportion to the depth of the worst path through them") {
   const Setup k;
-  const SizedCell s3 = sizeCell(spec("nand3 drives 1 : Y = !(A & B & C)"), 1, k.ref, k.ron.at("tt"), k.rules);
-  requireOnTarget(s3, k);
-  CHECK(widthOf(s3, N, "C") == Approx(3 * k.ref.nmosWidthUm).margin(k.tech.gridUm));
-  const SizedCell s4 = sizeCell(spec("nor4 drives 1 : Y = !(A | B | C | D)"), 1, k.ref, k.ron.at("tt"), k.rules);
-  requireOnTarget(s4, k);
-  CHECK(widthOf(s4, P, "D") == Approx(4 * k.ref.pmosWidthUm).margin(k.tech.gridUm));
-  // An uneven stack: (A1 & A2 & A3) | B1 in series with nothing; B1 only needs the inverter's width.
-  const SizedCell a31 = sizeCell(spec("a31oi drives 1 : Y = !((A1 & A2 & A3) | B1)"), 1, k.ref, k.ron.at("tt"), k.rules);
+  // (A1 & A2 & A3) | B1: B1's path is one device, A's three (at drive 2, where B1 is above the minimum).
+  const SizedCell a31 = sizeCell(spec("a31oi drives 2 : Y = !((A1 & A2 & A3) | B1)"), 2, k.ref, k.ron.at("tt"), k.rules);
   requireOnTarget(a31, k);
-  CHECK(widthOf(a31, N, "B1") == Approx(k.ref.nmosWidthUm));
+  CHECK(widthOf(a31, N, "A1") == Approx(3 * widthOf(a31, N, "B1")).margin(2 * k.tech.gridUm));
+  const SizedCell x = sizeCell(spec("x drives 1 : Y = !(((A & B) | C) & D)"), 1, k.ref, k.ron.at("tt"), k.rules);
+  requireOnTarget(x, k);
+  CHECK(widthOf(x, N, "A") == Approx(2 * widthOf(x, N, "C")).margin(2 * k.tech.gridUm));
 }
 
-TEST_CASE("an unbalanced series-parallel stack still meets the worst case") {
+TEST_CASE("the largest load is the greatest input's, whichever input it is") {
   const Setup k;
-  const SizedCell s = sizeCell(spec("x drives 1 : Y = !(((A & B) | C) & D)"), 1, k.ref, k.ron.at("tt"), k.rules);
-  requireOnTarget(s, k);
-  CHECK(widthOf(s, N, "A") == Approx(3 * k.ref.nmosWidthUm).margin(k.tech.gridUm));
-  CHECK(widthOf(s, N, "C") == Approx(1.5 * k.ref.nmosWidthUm).margin(k.tech.gridUm));
+  // A21OI: B1's NMOS is a single device beside a 2-stack, so B1 is lighter than A1 and A2. In the
+  // other order of the function the light input comes first.
+  for (const char* line : {"a21oi drives 1 : Y = !((A1 & A2) | B1)", "a21oi drives 1 : Y = !(B1 | (A1 & A2))"}) {
+    INFO(line);
+    const SizedCell s = sizeCell(spec(line), 1, k.ref, k.ron.at("tt"), k.rules);
+    const auto loads = inputLoads(s.netlist);
+    CHECK(loads.at("B1") < loads.at("A1") - 0.1);
+    CHECK(s.largestLoadUm == Approx(loads.at("A1")));
+  }
 }
 
 TEST_CASE("drive 2 doubles every width") {
@@ -119,14 +134,35 @@ TEST_CASE("drive 2 doubles every width") {
   requireOnTarget(two, k);
   REQUIRE(one.netlist.devices.size() == two.netlist.devices.size());
   for (size_t i = 0; i < one.netlist.devices.size(); ++i)
-    CHECK(two.netlist.devices[i].width_um == Approx(2 * one.netlist.devices[i].width_um).margin(k.tech.gridUm));
+    CHECK(two.netlist.devices[i].width_um == Approx(2 * one.netlist.devices[i].width_um).margin(2 * k.tech.gridUm));
+}
+
+TEST_CASE("devices held at the minimum width: the budget still holds and the other network takes the rest") {
+  const Setup k;
+  // NOR4 at drive 1: equal resistances would make each NMOS narrower than a contact allows.
+  const SizedCell s = sizeCell(spec("nor4 drives 1 : Y = !(A | B | C | D)"), 1, k.ref, k.ron.at("tt"), k.rules);
+  CHECK(widthOf(s, N, "A") == Approx(k.tech.minWidthUm));
+  CHECK(s.largestLoadUm <= s.budgetUm + 1e-9);
+  CHECK(s.largestLoadUm >= s.budgetUm - 4 * k.tech.gridUm);
+  CHECK(s.worstNOhm < s.worstPOhm);
+}
+
+TEST_CASE("resize factors scale one network: N x2 halves its target resistance, the PMOS is unchanged") {
+  const Setup k;
+  const logic::CellSpec c = spec("nand2 drives 1 : Y = !(A & B)");
+  const SizedCell one = sizeCell(c, 1, k.ref, k.ron.at("tt"), k.rules);
+  const SizedCell n2 = sizeCell(c, 1, k.ref, k.ron.at("tt"), k.rules, {2.0, 1.0});
+  CHECK(n2.targetNOhm == Approx(one.targetNOhm / 2));
+  CHECK(n2.targetPOhm == Approx(one.targetPOhm));
+  CHECK(widthOf(n2, P, "A") == Approx(widthOf(one, P, "A")));
+  CHECK(n2.start.widest[0] == Approx(one.start.widest[0]));  // the start is the same cell's
 }
 
 TEST_CASE("worst case is one path: a parallel branch left on lowers R, never raises it") {
   const Setup k;
   const SizedCell s = sizeCell(spec("nor2 drives 1 : Y = !(A | B)"), 1, k.ref, k.ron.at("tt"), k.rules);
   // Both NMOS on (vector 11) is half the single-device resistance; the worst case is one device.
-  CHECK(s.worstNOhm == Approx(k.ron.at("tt").nmosOhmUm / k.ref.nmosWidthUm).epsilon(0.001));
+  CHECK(s.worstNOhm == Approx(k.ron.at("tt").nmosOhmUm / widthOf(s, N, "A")).epsilon(0.001));
 }
 
 TEST_CASE("devices wider than the row's diffusion are folded into equal fingers") {
@@ -136,7 +172,7 @@ TEST_CASE("devices wider than the row's diffusion are folded into equal fingers"
   for (const logic::Device& d : s.netlist.devices) {
     const double maxFinger = k.tech.maxFingerUm[d.channel == logic::Channel::N ? 0 : 1];
     CHECK(d.width_um / d.fingers <= maxFinger + 1e-9);
-    CHECK(d.fingers == static_cast<int>(std::ceil(d.width_um / maxFinger - 1e-9)));
+    CHECK(d.fingers == static_cast<int>(std::ceil(d.width_um / maxFinger - 1e-6)));
   }
-  CHECK(widthOf(s, N, "A") == Approx(6 * k.ref.nmosWidthUm));  // 3-stack at drive 2: 6 fingers of inv_1's
+  CHECK(widthOf(s, N, "A") > k.tech.maxFingerUm[0]);
 }
