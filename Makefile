@@ -561,7 +561,7 @@ extraction-report: library ## write reports/extraction.md (Magic against klayout
 	  TEST_CELLS="$$($(TOOL) list $(addprefix --spec ,$(TEST_SPECS)))"
 
 # The kit functions re-made at drive 1 (tests/cases/kit_remade.cells) beside the kit's cells.
-KIT_PAIRS := inv_1 nand2_1 nor2_1 nand4_1 nor4_1 a21oi_1 a22oi_1 o21ai_1
+KIT_PAIRS := inv_1 nand2_1 nor2_1 nand3_1 nor3_1 nand4_1 nor4_1 a21oi_1 a22oi_1 a221oi_1 o21ai_1
 kit-compare: library ## write reports/kit-comparison.md (benches on kit cells vs the kit's Liberty; re-made cells vs the kit's)
 	@$(MAKE) --no-print-directory -j$(NPROC) kit-compare-cells TEST_CELLS="$$($(TOOL) list $(addprefix --spec ,$(TEST_SPECS)))"
 

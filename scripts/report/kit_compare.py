@@ -22,6 +22,20 @@ from verify import sta_lookup  # noqa: E402
 
 KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CORNER = "tt"
+SLEW, LOADS = 3, (1, 3, 5)  # the index's middle slew; loads of 0.0234, 0.0648 and 0.18 pF at drive 1
+DELAY_LIMIT = 1.05          # our worst-case delay over the kit cell's, at each load
+CAP_WITHIN = 0.10           # our largest input capacitance at most this far under the kit cell's largest
+
+
+def kit_sites():
+    """Width in sites of every kit cell, from the kit's LEF."""
+    sizes, name = {}, None
+    for line in open(KIT_LIB.parents[1] / "lef/sg13g2_stdcell.lef"):
+        if m := re.match(r"\s*MACRO\s+(\S+)", line):
+            name = m.group(1)
+        elif name and (m := re.match(r"\s*SIZE\s+([0-9.]+)\s+BY", line)):
+            sizes[name] = round(float(m.group(1)) / 0.48)
+    return sizes
 
 
 def arcs_of(cell_dir: Path, netlist: Path, work: Path, pool):
@@ -59,7 +73,7 @@ def main():
     out, work, kit_gds = Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3])
     pairs = [p.split(":") for p in sys.argv[4:]]
     work.mkdir(parents=True, exist_ok=True)
-    part1, part2 = [], []
+    part1, part2, limits = [], [], []
     with ProcessPoolExecutor(int(os.environ.get("JOBS", os.cpu_count()))) as pool:
         for kit_cell, ours in pairs:
             ours = Path(ours)
@@ -89,48 +103,60 @@ def main():
             part1.append(f"| {kit_cell} | {len(k_arcs)} | "
                          + " | ".join(f"{sum(diffs[k]) / len(diffs[k]):+.1%} / {max(diffs[k], key=abs):+.1%}" for k in KEYS)
                          + f" | {max((rel(kcap[p], caps[p]) for p in inputs), key=abs):+.1%} | {rel(kleak, leak):+.1%} |")
-            # 2. Our re-made cell against the kit's: worst state at the middle slew, three loads.
-            geom = json.load(open(ours / f"{ours.name}.geom.json"))
-            o_area = geom["width"] * geom["height"] * 1e-6
+            # 2. Our re-made cell against the kit's, both measured on the same benches: worst state and
+            # edge at the middle slew, three loads; the largest input capacitance.
+            o_geom = json.load(open(ours / f"{ours.name}.geom.json"))
+            o_sites, k_sites = o_geom["sites"], kit_sites()[kit_cell]
             o_leak = sum(o_cell["leakage_pw"].values()) / len(o_cell["leakage_pw"])
-            o_cap = max((c["rise_capacitance"] + c["fall_capacitance"]) / 2 for c in o_cell["pins"].values())
-            slew_i = 2
-            cols = []
-            for load_i in (1, 3, 5):
-                p = f"{slew_i}_{load_i}"
-                worst = lambda arcs, tables: max(max(tables[a][p]["cell_rise"], tables[a][p]["cell_fall"]) for a in arcs)
-                o = worst(o_arcs, {a: v["points"] for a, v in o_arcs.items()})
-                k = worst(lib, lib)
-                cols.append(f"{o * 1e3:.0f} / {k * 1e3:.0f}")
-            p = f"{slew_i}_3"
+            o_caps = [(c["rise_capacitance"] + c["fall_capacitance"]) / 2 for c in o_cell["pins"].values()]
+            k_caps = list(kcap.values())
+            cols, ratios = [], []
+            for load_i in LOADS:
+                p = f"{SLEW}_{load_i}"
+                o = max(max(v["points"][p]["cell_rise"], v["points"][p]["cell_fall"]) for v in o_arcs.values())
+                k = max(max(v["points"][p]["cell_rise"], v["points"][p]["cell_fall"]) for v in k_arcs.values())
+                cols.append(f"{o * 1e3:.0f} / {k * 1e3:.0f} ({o / k:.3f})")
+                ratios.append(o / k)
+            p = f"{SLEW}_3"
             o_e = sum(v["points"][p]["rise_energy"] + v["points"][p]["fall_energy"] for v in o_arcs.values()) / len(o_arcs)
             k_e = sum(v["points"][p]["rise_energy"] + v["points"][p]["fall_energy"] for v in k_arcs.values()) / len(k_arcs)
-            part2.append(f"| {ours.name} / {kit_cell} | {o_area:.2f} / {area:.2f} | " + " | ".join(cols)
-                         + f" | {o_e * 1e3:.2f} / {k_e * 1e3:.2f} | {o_cap * 1e3:.2f} / {max(caps.values()) * 1e3:.2f}"
-                         + f" | {o_leak:.0f} / {leak:.0f} |")
+            part2.append(f"| {ours.name} / {kit_cell} | {o_sites} / {k_sites} | " + " | ".join(cols)
+                         + f" | {max(o_caps) * 1e3:.2f} / {max(k_caps) * 1e3:.2f} ({max(o_caps) / max(k_caps):.3f})"
+                         + f" | {o_e * 1e3:.2f} / {k_e * 1e3:.2f} | {o_leak:.0f} / {kleak:.0f} |")
+            limits.append((f"{ours.name}: width no larger than {kit_cell}'s", f"{o_sites} / {k_sites} sites",
+                           o_sites <= k_sites))
+            limits.append((f"{ours.name}: worst-case delay at most {DELAY_LIMIT} x {kit_cell}'s at each load",
+                           f"largest ratio {max(ratios):.3f}", max(ratios) <= DELAY_LIMIT))
+            limits.append((f"{ours.name}: largest input capacitance within {CAP_WITHIN:.0%} of {kit_cell}'s "
+                           "largest, no pin above it", f"{max(o_caps) * 1e3:.2f} fF against {max(k_caps) * 1e3:.2f}",
+                           max(o_caps) >= (1 - CAP_WITHIN) * max(k_caps) and max(o_caps) <= max(k_caps)))
     any_arc = next(iter(k_arcs.values()))
-    s, loads = any_arc["slews"][2], [any_arc["loads"][i] for i in (1, 3, 5)]
+    slew, loads = any_arc["slews"][SLEW], [any_arc["loads"][i] for i in LOADS]
+    failed = [v for v in limits if not v[2]]
     text = [
         "# Kit comparison (tt: 1.2 V, 25 C)", "",
         "Generated by `make kit-compare`. Both parts use the benches of `scripts/char/characterize.py` on "
         "klayout-pex (2.5D, RC) netlists, measuring as the kit measures (README: the input's pre-driver shape, "
         "pin capacitance between the input's slew thresholds, internal energy (E_VDD + E_VSS) / 2 - C V^2 / 2, "
-        "leakage of every source; `make calibrate` holds the same benches to the kit's Liberty on its CDL); "
-        "the kit's values are read from its Liberty (sg13g2_stdcell_typ_1p20V_25C.lib) by OpenSTA, per `when` "
-        "group under case analysis.", "",
+        "leakage of every source; `make calibrate` holds the same benches to the kit's Liberty on its CDL).", "",
         "## 1. The benches on kit cells against the kit's Liberty", "",
         "Every index point (7x7) of every arc (each sensitizing state): the mean and the largest relative "
-        "difference of our measurement from the kit's table; input capacitance (largest difference over "
-        "the pins) and the mean leakage over all input states.", "",
+        "difference of our measurement from the kit's table (read by OpenSTA, per `when` group under case "
+        "analysis); input capacitance (largest difference over the pins) and the mean leakage over all input "
+        "states.", "",
         "| kit cell | arcs | cell_rise mean / max | cell_fall mean / max | rise_transition mean / max | "
         "fall_transition mean / max | input cap | leakage |", "|---|---|---|---|---|---|---|---|", *part1, "",
-        "## 2. Re-made kit functions against the kit's cells", "",
-        f"Ours / the kit's. Delay: the slowest arc and edge at {s} ns input slew and loads of "
-        f"{', '.join(f'{c} pF' for c in loads)}, in ps. Internal energy: mean over arcs of the rise and fall "
-        "energies at the middle load, fJ. Input capacitance: the largest pin's, fF. Leakage: mean over input "
-        "states, pW.", "",
-        "| cells | area um2 | " + " | ".join(f"delay @ {c} pF" for c in loads)
-        + " | internal energy fJ | input cap fF | leakage pW |", "|---|---|---|---|---|---|---|---|", *part2, ""]
+        "## 2. Re-made kit functions against the kit's cells, on the same benches", "",
+        f"Ours / the kit's cell extracted from its GDS and measured on the same benches (ratio). Width in sites. "
+        f"Delay: the slowest arc and edge at the kit's middle slew, {slew} ns, and loads of "
+        f"{', '.join(f'{c} pF' for c in loads)}, in ps. Input capacitance: the largest pin's, fF. Internal energy: "
+        "mean over arcs of the rise and fall energies at the middle load, fJ. Leakage: mean over input states, pW.", "",
+        "| cells | sites | " + " | ".join(f"delay @ {c} pF" for c in loads)
+        + " | input cap fF | internal energy fJ | leakage pW |", "|---|---|---|---|---|---|---|---|", *part2, "",
+        "## Limits at drive 1", "",
+        f"{len(limits) - len(failed)} of {len(limits)} met.", "",
+        "| limit | measured | verdict |", "|---|---|---|",
+        *[f"| {what} | {measured} | {'met' if ok else 'NOT MET'} |" for what, measured, ok in limits], ""]
     out.write_text("\n".join(text))
 
 

@@ -301,7 +301,9 @@ struct Attempt {
 
   // A pin for one gate group in slot `s`: on the group's poly bar (inside the group), or on a pad
   // that jogs from the group's outer gate into the outer slot. The contact sits between the pin rows.
-  void pin(const std::string& input, size_t first, size_t last, size_t s) {
+  // `lean`: which way the bar grows from its two rows: 0 below and above in turn, 1 above and below in
+  // turn, 2 below only, 3 above only (each the other way once it meets the edge of the rows).
+  void pin(const std::string& input, size_t first, size_t last, size_t s, int lean) {
     int64_t cx = xs[s];
     if (s == first || s == last + 1) {
       // The contact sits as far towards the pin's slot as keeps its Metal1 spaced from a pin in the
@@ -316,14 +318,20 @@ struct Attempt {
     const Rect c = contact(cx, padY);
     add("Cont", input, c);
     const Rect landing{c.x1, c.y1 - t.m1Endcap, c.x2, c.y2 + t.m1Endcap};  // M1.c1 endcaps in y
-    // The pin runs over rows pinRow and pinRow + 1, lengthened a row at a time, below and above in
-    // turn, until it is long enough for its Via1 access points; it is as wide as a via needs.
+    // The pin runs over rows pinRow and pinRow + 1, lengthened a row at a time as `lean` says, until
+    // it is long enough for its Via1 access points; it is as wide as a via needs.
     int lo = pinRow, hi = pinRow + 1;
     auto bar = [&] {
       const int64_t x = xs[s];
       return Rect{x - t.pinHalfWidth, ys[lo] - t.m1Width / 2, x + t.pinHalfWidth, ys[hi] + t.m1Width / 2};
     };
-    for (bool below = true; bar().y2 - bar().y1 < t.pinLength && lo > 0; below = !below) below ? --lo : ++hi;
+    const int top = static_cast<int>(ys.size()) - 1;
+    for (bool below = lean != 1 && lean != 3; bar().y2 - bar().y1 < t.pinLength && (lo > 0 || hi < top);) {
+      if (below && lo == 0) below = false;
+      if (!below && hi == top) below = true;
+      below ? --lo : ++hi;
+      if (lean < 2) below = !below;
+    }
     std::vector<Node> nodes;
     for (int j = lo; j <= hi; ++j) nodes.push_back({static_cast<int>(s), j});
     add("Metal1", input, landing);
@@ -369,19 +377,27 @@ bool fixedShapesSpaced(const route::Problem& p) {
 }
 
 // A pin to place: a gate group's (an input's run of columns), or the output's.
+struct PinSpot {
+  size_t slot;
+  int lean;  // how an input's bar grows (Attempt::pin); 0 for the output's
+};
+
 struct GateGroup {
   std::string input;  // the pin's net
   bool output = false;
   size_t first, last;  // columns
-  std::vector<size_t> slots;  // where its pin may go
+  std::vector<PinSpot> slots;  // where its pin may go
 };
 
-void placePin(Attempt& a, const GateGroup& g, size_t slot) {
-  if (g.output) a.outputPin(g.input, slot);
-  else a.pin(g.input, g.first, g.last, slot);
+constexpr int kLeans = 4;
+
+void placePin(Attempt& a, const GateGroup& g, PinSpot at) {
+  if (g.output) a.outputPin(g.input, at.slot);
+  else a.pin(g.input, g.first, g.last, at.slot, at.lean);
 }
 
-std::vector<GateGroup> gateGroups(const place::Placement& pl) {
+// The gate groups of `pl`, each pin at each of its slots with the first `leans` leans.
+std::vector<GateGroup> gateGroups(const place::Placement& pl, int leans) {
   std::vector<GateGroup> groups;
   for (size_t k = 0; k < pl.columns.size(); ++k) {
     if (pl.columns[k].gate.empty()) continue;
@@ -390,11 +406,12 @@ std::vector<GateGroup> gateGroups(const place::Placement& pl) {
     else
       groups.push_back({pl.columns[k].gate, false, k, k, {}});
   }
-  for (GateGroup& g : groups) {
-    g.slots.push_back(g.first);
-    g.slots.push_back(g.last + 1);
-    for (size_t s = g.first + 1; s <= g.last; ++s) g.slots.push_back(s);
-  }
+  for (GateGroup& g : groups)
+    for (int lean = 0; lean < leans; ++lean) {
+      g.slots.push_back({g.first, lean});
+      g.slots.push_back({g.last + 1, lean});
+      for (size_t s = g.first + 1; s <= g.last; ++s) g.slots.push_back({s, lean});
+    }
   return groups;
 }
 
@@ -459,21 +476,21 @@ CellLayout finish(const logic::Netlist& n, const Template& t, const Attempt& a, 
 
 // Routes `pl` with each pin-slot combination in turn; the layout of the first that routes.
 std::optional<CellLayout> tryPlacement(const logic::Netlist& n, const Template& t, const place::Placement& pl,
-                                       const std::string& placer, size_t maxTries, bool metal2,
+                                       const std::string& placer, size_t maxTries, bool metal2, int leans,
                                        std::set<std::string>& unrouted) {
-  std::vector<GateGroup> groups = gateGroups(pl);
+  std::vector<GateGroup> groups = gateGroups(pl, leans);
   // Diffusion, gates and straps do not depend on the pins: built once, copied for each try.
   Attempt base(pl, t);
   base.problem.metal2 = metal2;
   base.diffusionAndGates();
   base.straps(n.output);
   GateGroup output{n.output, true, 0, 0, {}};
-  for (const auto& [slot, contact] : base.outputContacts) output.slots.push_back(slot);
+  for (const auto& [slot, contact] : base.outputContacts) output.slots.push_back({slot, 0});
   groups.push_back(output);
   // A group's pin may go only where it keeps its spacing from the straps.
   for (GateGroup& g : groups) {
-    std::vector<size_t> legal;
-    for (size_t s : g.slots) {
+    std::vector<PinSpot> legal;
+    for (const PinSpot& s : g.slots) {
       Attempt a = base;
       placePin(a, g, s);
       if (fixedShapesSpaced(a.problem)) legal.push_back(s);
@@ -495,7 +512,7 @@ std::optional<CellLayout> tryPlacement(const logic::Netlist& n, const Template& 
     }
     std::set<size_t> used;
     bool distinct = true;
-    for (size_t g = 0; g < groups.size(); ++g) distinct &= used.insert(groups[g].slots[choice[g]]).second;
+    for (size_t g = 0; g < groups.size(); ++g) distinct &= used.insert(groups[g].slots[choice[g]].slot).second;
     if (!distinct) continue;
     Attempt a = base;
     for (size_t g = 0; g < groups.size(); ++g) placePin(a, groups[g], groups[g].slots[choice[g]]);
@@ -524,23 +541,24 @@ CellLayout build(const logic::Netlist& n, const Tech& tech, const std::vector<co
                    [](const auto& a, const auto& b) { return place::rank(a.first) < place::rank(b.first); });
   std::set<std::string> unrouted;
   // The narrowest placements first: at each number of columns, in Metal1 alone and then with Metal2
-  // where Metal1 cannot wire them; only then one contacted pitch wider, with an empty column at each
-  // place in turn.
+  // where Metal1 cannot wire them, each with the input pins' bars grown both ways in turn and then
+  // every way; only then one contacted pitch wider, with an empty column at each place in turn.
   for (size_t from = 0; from < candidates.size();) {
     size_t to = from;
     while (to < candidates.size() && candidates[to].first.columns.size() == candidates[from].first.columns.size()) ++to;
     for (const bool metal2 : {false, true})
-      for (size_t c = from; c < to; ++c)
-        if (auto l = tryPlacement(n, t, candidates[c].first, candidates[c].second->name(),
-                                  metal2 ? kMaxPinChoices : kMaxMetal1PinChoices, metal2, unrouted))
-          return *l;
+      for (const int leans : {1, kLeans})
+        for (size_t c = from; c < to; ++c)
+          if (auto l = tryPlacement(n, t, candidates[c].first, candidates[c].second->name(),
+                                    metal2 ? kMaxPinChoices : kMaxMetal1PinChoices, metal2, leans, unrouted))
+            return *l;
     from = to;
   }
   for (const bool metal2 : {false, true})
     for (size_t c = 0; c < candidates.size() && c < kMaxWiderPlacements; ++c)
       for (size_t at = 1; at < candidates[c].first.columns.size(); ++at)
         if (auto l = tryPlacement(n, t, place::withEmptyColumn(candidates[c].first, at), candidates[c].second->name(),
-                                  kMaxWiderPinChoices, metal2, unrouted))
+                                  kMaxWiderPinChoices, metal2, 1, unrouted))
           return *l;
   std::string nets;
   for (const std::string& u : unrouted) nets += (nets.empty() ? "" : ", ") + u;

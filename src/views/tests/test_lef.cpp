@@ -75,11 +75,11 @@ TEST_CASE("LEF antenna areas: an input's gate area, the output's diffusion area"
   CHECK(y.find("ANTENNAGATEAREA") == std::string::npos);
 }
 
-TEST_CASE("LEF obstructions: the inner nets' Metal1 and no pin's") {
+TEST_CASE("LEF obstructions: the inner nets' Metal1, all Metal2 and no pin's Metal1") {
   const Macro m("a211oi drives 1 : Y = !((A1 & A2) | B1 | C1)");
   size_t inner = 0;
   for (const auto& s : m.cell.shapes)
-    inner += s.layer == "Metal1" && s.net.rfind("net", 0) == 0;
+    inner += (s.layer == "Metal1" && s.net.rfind("net", 0) == 0) || s.layer == "Metal2";
   REQUIRE(inner > 0);
   CHECK(m.rects(m.block("  OBS", "  END")) == inner);
 }

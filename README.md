@@ -7,11 +7,26 @@ What it does now, per cell of `cells/`:
 1. **logic** – parses the spec, rejects what one complementary stage cannot implement, derives the
    pull-down network from the complement of the output (AND = series, OR = parallel) and the pull-up as
    its dual (textbook eq. 4.1-4.2, `../shared/references/000_7980f129a7055b95.txt` line 20).
-2. **sizing** – R_on of `sg13_lv_nmos` / `sg13_lv_pmos` fitted from ngspice DC points at |Vds| = VDD and
-   VDD/2 (eq. 4.3, same file line 75) at tt 1.2 V / 25 C, ss 1.08 V / 125 C, ff 1.32 V / -40 C; every
-   series stack sized against its worst-case input pattern (same file lines 91-96) so that the worst-case
-   pull-down and pull-up resistance equal those of the kit's `sg13g2_inv_1` (read from the kit's CDL)
-   times the drive; widths on the kit's grid and at or above its minimum (rule IDs `grid`, `Act_a`).
+2. **sizing** – a drive means what it means in the kit: the input with the largest load presents X times
+   the gate width of the kit's x1 device pair, the NMOS plus the PMOS width of `sg13g2_inv_1` (read from
+   the kit's CDL: 0.74 + 1.12 um), so the budget is B = X (W_N + W_P) per input. Inside it the switch
+   model sizes: R_on of `sg13_lv_nmos` / `sg13_lv_pmos` is fitted from ngspice DC points at |Vds| = VDD
+   and VDD/2 (Static CMOS Design, section 4.2.1, eq. 4.3) at tt 1.2 V / 25 C, ss 1.08 V / 125 C, ff
+   1.32 V / -40 C; every series stack is sized against its worst-case input pattern (the same section,
+   the worst-case input pattern and Figure 4.5), each device's width in proportion to the depth of the
+   worst path through it. Widths go as 1/R, so at worst-case resistances R_N and R_P an input's load is
+   a/R_N + b/R_P (a, b: its NMOS and PMOS widths at 1 ohm). The P/N split is the one that minimizes the
+   worst-case delay at the reference load C, 0.69 max(R_N, R_P) C (Static CMOS Design, section 4.2.1: the
+   worst-case delay of an RC network, 0.69 R C_L, Figure 4.5), under max over the inputs of
+   (a/R_N + b/R_P) <= B:
+
+       R_N = R_P = R = max_inputs (a + b) / B
+
+   (were one lower, raising it to the other's would lighten every input and let both fall). Widths are
+   snapped down to the kit's grid (so that no input passes B) and kept at or above the narrowest
+   diffusion that holds a contact, Cnt.a + 2 Cnt.c (rule IDs `grid`, `Act_a`, `Cnt_a`, `Cnt_c`); where
+   that minimum holds devices, R is the least that keeps B (bisection). At the kit's x1 sizes, nand2
+   to nand4 and nor2 to nor4 come out of this budget as 0.74 + 1.12 um per input, the kit's own.
 3. **views** – CDL in the kit's style (devices wider than the row's diffusion folded into `ng` fingers),
    Verilog with a specify block (the style of `sg13g2_stdcell.v`), the spec's truth table and a sizing
    report.
@@ -111,17 +126,23 @@ What it does now, per cell of `cells/`:
    1 % for delays and transitions and 3 % of the point's larger energy for energies); `make
    char-profile` writes `reports/characterization-profile.md` (where one arc's time goes, in ngspice's
    own account, on a small and a large cell).
-9. **opt** – the resize loop (`src/opt`, `fitsize-gates resize`): from the switch-model sizes it
-   scales the pull-down's and the pull-up's widths by factors of 1.25 (from each best: N, P or both up
-   or down one step, and N or P two steps, past plateaus where the width in sites does not change), and an evaluator (`scripts/opt/evaluate.py`) rebuilds each candidate from its
-   spec, lays it out, extracts it and measures every arc at tt at one point (middle slew, middle load;
-   the window and step come from a probe of that point alone, not from the table's four corners).
-   A move is kept only where the slowest arc's delay times the area falls, the internal energy does
-   not rise and the slowest delay stays no higher than the switch-model start's (the drive the name
-   promises: without this, a211oi_2 shrank to 20 sites and 420 ps, a drive-1 cell in all but name); the loop ends when no move is kept. `make resize` runs it for every cell (long) and writes
-   `reports/resize/NAME.md` (every candidate, with the switch model's 0.69 R C prediction beside the
-   extracted delay) and the choices into `cells/resize.json`, which `make` then builds the cells with.
-   The Liberty files must be made again after a resize.
+9. **opt** – the resize loop (`src/opt`, `fitsize-gates resize`) refines each cell after extraction.
+   Its candidates are the switch model's sizes (step 0) and, for each network and each k from half its
+   widest device's fingers (rounded up) to one more than them, the sizes that put that device at exactly
+   k fingers of the row's diffusion (the wide end of a plateau of equal area), with the other network
+   scaled so that the largest input load is the budget again. An evaluator (`scripts/opt/evaluate.py`)
+   rebuilds each candidate from its spec, lays it out, extracts it, measures every arc at tt at one point
+   (middle slew, middle load; the window and step from a probe of that point alone) and every input
+   pin's capacitance as the Liberty files measure it. The choice is the least slowest-arc delay times
+   area among the candidates whose internal energy is no higher than step 0's and whose largest input
+   capacitance lies within 15 % of X times the unit: the input capacitance of the kit's `sg13g2_inv_1`
+   (0.74 + 1.12 um) extracted from the kit's GDS and measured on the same bench (`scripts/opt/cap_unit.py`,
+   3.156 fF). A candidate the layout stage refuses (LAY-...) is listed and refused; no candidate inside
+   the bounds is an error (OPT-0005). `make resize` runs it for every library cell and every re-made kit
+   function (long) and writes `reports/resize/NAME.md` (every candidate, with the switch model's 0.69 R C
+   prediction beside the extracted delay) and the choices into `cells/resize.json` and
+   `tests/cases/resize.json`, which `make` then builds the cells with. The Liberty files must be made
+   again after a resize.
 
 Every cell is laid out and extracted: `make` places, routes and extracts each one, and `make test`
 proves each alone (DRC, LVS, XOR against the kit, function after extraction) and all of them abutted. A
