@@ -21,7 +21,10 @@ TEST_SPECS := $(sort $(wildcard tests/cases/*.cells))
 CELLS_DIR := $(BUILD)/cells
 # The resize loop's choices (width factors per cell), once `make resize` has made them.
 RESIZE := $(wildcard cells/resize.json)
-TEST_RESIZE_CHOICES := $(wildcard tests/cases/resize.json)
+TEST_RESIZE := tests/cases/resize.json
+TEST_RESIZE_CHOICES := $(wildcard $(TEST_RESIZE))
+# The kit's functions re-made at drive 1, beside the kit's cells (kit-compare, area-report, resize).
+REMADE_SPEC := tests/cases/kit_remade.cells
 TEST_CELLS_DIR := $(BUILD)/test-cells
 CORNERS := tt ss ff
 SIM_CORNERS := tt ss
@@ -299,7 +302,8 @@ check-determinism:
 # Damage: a per-cell build with one CDL width changed must differ from the regenerated views.
 damage-determinism:
 	@rm -rf $(W)/damage-determinism && mkdir -p $(W)/damage-determinism && cp -r $(CELLS_DIR) $(W)/damage-determinism/cells
-	@sed -i '0,/w=0.74u/s//w=0.75u/' $(W)/damage-determinism/cells/fsg_a211oi_1/fsg_a211oi_1.cdl
+	@sed -i -E '0,/ w=[0-9.]+u/s/( w=[0-9.]+)u/\15u/' $(W)/damage-determinism/cells/fsg_a211oi_1/fsg_a211oi_1.cdl
+	@! cmp -s $(CELLS_DIR)/fsg_a211oi_1/fsg_a211oi_1.cdl $(W)/damage-determinism/cells/fsg_a211oi_1/fsg_a211oi_1.cdl
 	@$(CHECK) --expect-fail differ 5-damage determinism-changed-cdl -- env RESIZE="$(RESIZE)" scripts/test/determinism.sh $(TOOL) $(KIT_FUNCTIONS) \
 	  $(W)/damage-determinism/run $(W)/damage-determinism/cells "" $(LIB_SPECS)
 
@@ -552,9 +556,9 @@ $(XCHECK)/%.json: $$(call kpex_of,$$*) $$(call magic_of,$$*) scripts/pex/xcheck.
 	  { cat $(XCHECK)/$*.log; rm -f $@; false; }
 
 # The reports run in a sub-make that knows the cell names (as `test` does).
-area-report: library ## write reports/area.md (our widths next to the kit's)
+area-report: library ## write reports/area.md (our widths next to the kit's, and the drive limits)
 	@$(MAKE) --no-print-directory -j$(NPROC) area-report-cells CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))" \
-	  TEST_CELLS="$$($(TOOL) list $(addprefix --spec ,$(TEST_SPECS)))"
+	  TEST_CELLS="$$($(TOOL) list $(addprefix --spec ,$(TEST_SPECS)))" REMADE_CELLS="$$($(TOOL) list --spec $(REMADE_SPEC))"
 
 extraction-report: library ## write reports/extraction.md (Magic against klayout-pex per cell: delays and port capacitances)
 	@$(MAKE) --no-print-directory -j$(NPROC) extraction-report-cells CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))" \
@@ -583,7 +587,8 @@ extraction-report-cells: $(foreach c,$(LAYOUT_CELLS),$(XCHECK)/$(c).json)
 area-report-cells: $(foreach c,$(TEST_LAYOUT_CELLS),$(call gds_of,$(c)))
 	@$(TOOL) list $(addprefix --spec ,$(LIB_SPECS)) --kit-functions $(KIT_FUNCTIONS) --kit-match > $(BUILD)/kit/match.txt
 	@$(TOOL) list $(addprefix --spec ,$(TEST_SPECS)) --kit-functions $(KIT_FUNCTIONS) --kit-match >> $(BUILD)/kit/match.txt
-	@scripts/report/area_report.py reports/area.md $(BUILD)/kit/match.txt $(foreach c,$(LAYOUT_CELLS),$(dir $(call gds_of,$(c))))
+	@scripts/report/area_report.py reports/area.md $(BUILD)/kit/match.txt \
+	  $(foreach c,$(LIB_LAYOUT_CELLS) $(REMADE_CELLS),$(dir $(call gds_of,$(c))))
 	@echo "area-report: wrote reports/area.md"
 
 layout-report-cells:
@@ -629,8 +634,6 @@ char-time-report: ## write reports/characterization-time.md (CPU seconds per cel
 # Per cell: reports/resize/NAME.md (every candidate) and its choice; cells/resize.json gathers the
 # library's choices and tests/cases/resize.json those of the re-made kit functions, and `make` then
 # builds every cell with them.
-TEST_RESIZE := tests/cases/resize.json
-REMADE_SPEC := tests/cases/kit_remade.cells
 resize: tool $(KIT_FUNCTIONS) ## run the resize loop of every library cell and re-made kit function into cells/resize.json, tests/cases/resize.json and reports/resize/ (long)
 	@$(MAKE) --no-print-directory -j$(NPROC) resize-all CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))" \
 	  REMADE_CELLS="$$($(TOOL) list --spec $(REMADE_SPEC))"

@@ -42,7 +42,7 @@ def main():
     ap.add_argument("n", type=float)
     ap.add_argument("p", type=float)
     a = ap.parse_args()
-    out = (a.work / f"n{a.n:.9g}_p{a.p:.9g}").resolve()
+    out = (a.work / f"n{a.n:.12g}_p{a.p:.12g}").resolve()
     out.mkdir(parents=True, exist_ok=True)
     log = out / "evaluate.log"
     cell_dir = out / a.cell

@@ -42,6 +42,14 @@ std::map<std::string, sizing::Resize> readResize(const std::string& path) {
   return r;
 }
 
+// The sizing stage's rules per network: the kit's grid, and no device narrower than the row template
+// can contact (nor than the kit's minimum).
+std::array<sizing::Rules, 2> sizingRules(const Tech& tech) {
+  const auto contacted = layout::narrowestContacted(tech);
+  return {{{tech.gridUm, std::max(tech.minWidthUm, contacted[0]), tech.maxFingerUm[0]},
+           {tech.gridUm, std::max(tech.minWidthUm, contacted[1]), tech.maxFingerUm[1]}}};
+}
+
 std::string sizingReport(const sizing::SizedCell& s, const Tech& tech, const sizing::RonFit& ron,
                          const sizing::ReferenceInverter& ref, int drive, const sizing::Resize& resize) {
   char buf[512];
@@ -77,8 +85,8 @@ int generate(const po::variables_map& vm) {
     logic::rejectKitDuplicates(specs, logic::readKitFunctions(vm["kit-functions"].as<std::string>()));
   const sizing::RonFit ron = sizing::readRonTable(tech.ronTablePath()).at(tech.sizingCorner);
   const auto ref = sizing::readReferenceInverter(tech.kitCdl, tech.referenceInverter);
-  const sizing::Rules rules[2] = {{tech.gridUm, tech.minWidthUm, tech.maxFingerUm[0]},
-                                  {tech.gridUm, tech.minWidthUm, tech.maxFingerUm[1]}};
+  const auto ruleArray = sizingRules(tech);
+  const sizing::Rules rules[2] = {ruleArray[0], ruleArray[1]};
   std::set<std::string> wanted, found;
   if (vm.count("cell"))
     for (const auto& c : vm["cell"].as<std::vector<std::string>>()) wanted.insert(c);
@@ -184,8 +192,8 @@ int resize(const po::variables_map& vm) {
   const auto specs = logic::readSpecs(vm["spec"].as<std::vector<std::string>>());
   const sizing::RonFit ron = sizing::readRonTable(tech.ronTablePath()).at(tech.sizingCorner);
   const auto ref = sizing::readReferenceInverter(tech.kitCdl, tech.referenceInverter);
-  const sizing::Rules rules[2] = {{tech.gridUm, tech.minWidthUm, tech.maxFingerUm[0]},
-                                  {tech.gridUm, tech.minWidthUm, tech.maxFingerUm[1]}};
+  const auto ruleArray = sizingRules(tech);
+  const sizing::Rules rules[2] = {ruleArray[0], ruleArray[1]};
   std::optional<sizing::SizedCell> start;
   opt::Limits limits;
   limits.capUnitPf = vm["cap-unit"].as<double>();
@@ -196,7 +204,7 @@ int resize(const po::variables_map& vm) {
   const auto candidates = opt::candidates(start->start, start->budgetUm, tech.maxFingerUm);
   const auto steps = opt::search(candidates, [&](const sizing::Resize& s) {
     char args[64];
-    std::snprintf(args, sizeof args, " %.9g %.9g", s.n, s.p);
+    std::snprintf(args, sizeof args, " %.12g %.12g", s.n, s.p);  // as gather.py writes the choice
     std::cerr << "resize " << cell << ": N " << s.n << " P " << s.p << "\n";
     FILE* pipe = popen((command + args).c_str(), "r");
     if (!pipe) throw Error("OPT-0002", "cannot run the evaluator " + command);

@@ -1,6 +1,8 @@
 #include "layout/layout.hpp"
 
 #include <algorithm>
+#include <array>
+#include <limits>
 #include <boost/polygon/polygon.hpp>
 #include <cmath>
 #include <fstream>
@@ -528,6 +530,21 @@ std::optional<CellLayout> tryPlacement(const logic::Netlist& n, const Template& 
 }
 
 }  // namespace
+
+std::array<double, 2> narrowestContacted(const Tech& tech) {
+  const Template t(tech);
+  std::array<double, 2> out{};
+  for (int r : {kN, kP}) {
+    // The narrowest diffusion whose contact window (activExt inside either edge) holds a Metal1 row.
+    int64_t best = std::numeric_limits<int64_t>::max();
+    for (int64_t y = t.routeYFirst; y <= t.routeYLast; y += t.rowPitch) {
+      const int64_t w = r == kN ? y - t.nBottom + t.activExt : t.pTop - y + t.activExt;
+      if (w >= 2 * t.activExt) best = std::min(best, w);
+    }
+    out[r] = best / 1000.0;
+  }
+  return out;
+}
 
 CellLayout build(const logic::Netlist& n, const Tech& tech, const std::vector<const place::Placer*>& placers) {
   const Template t(tech);

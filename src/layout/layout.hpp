@@ -2,6 +2,7 @@
 // rule ID, a placement's gates and diffusion, contact straps and gate pins as fixed Metal1, and the
 // router's wires. Written as JSON of rectangles and labels for scripts/klayout/write_gds.py.
 #pragma once
+#include <array>
 #include <cstdint>
 #include <map>
 #include <string>
@@ -41,5 +42,9 @@ struct CellLayout {
 CellLayout build(const logic::Netlist& n, const Tech& tech, const std::vector<const place::Placer*>& placers);
 
 std::string toJson(const CellLayout& l, const Tech& tech);
+
+// The narrowest NMOS [0] and PMOS [1] the row template can contact: a device's diffusion must hold a
+// contact on one of the router's Metal1 rows (um).
+std::array<double, 2> narrowestContacted(const Tech& tech);
 
 }  // namespace fsg::layout

@@ -6,6 +6,7 @@
 #include <set>
 #include <sstream>
 
+#include "common/error.hpp"
 #include "common/tech.hpp"
 #include "layout/layout.hpp"
 #include "logic/spec.hpp"
@@ -198,4 +199,27 @@ TEST_CASE("source and drain diffusion is assigned to its nodes, all of it") {
     if (s.layer == "GatPoly") gates.insert(gtl::rectangle_data<int64_t>(s.x1, s.y1, s.x2, s.y2));
   }
   CHECK(assigned == static_cast<int64_t>(gtl::area(activ - gates)));
+}
+
+TEST_CASE("the narrowest device the row can contact lays out; 5 nm narrower is refused (LAY-0002)") {
+  // The PMOS row's contact rows leave it wider than the kit's minimum; the NMOS row's is the minimum.
+  const Tech tech = loadTech(std::string(FSG_SOURCE_DIR) + "/tech/sg13g2");
+  const auto narrowest = layout::narrowestContacted(tech);
+  const char* line = "inv drives 1 : Y = !A";
+  const sizing::Resize one = oneFinger(line);  // widest devices at 0.74 and 1.12 um
+  for (int r : {0, 1}) {
+    INFO((r == 0 ? "NMOS" : "PMOS") << " at " << narrowest[r] << " um");
+    CHECK(narrowest[r] >= tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c") - 1e-9);
+    sizing::Resize at = one, under = one;
+    (r == 0 ? at.n : at.p) *= narrowest[r] / tech.maxFingerUm[r];
+    (r == 0 ? under.n : under.p) *= (narrowest[r] - tech.gridUm) / tech.maxFingerUm[r];
+    CHECK_NOTHROW(Built(line, false, at));
+    if (narrowest[r] - tech.gridUm < tech.minWidthUm) continue;  // the sizing's minimum already holds it
+    try {
+      Built(line, false, under);
+      FAIL("a device narrower than the row can contact was laid out");
+    } catch (const Error& e) {
+      CHECK(std::string(e.what()).find("LAY-0002") != std::string::npos);
+    }
+  }
 }

@@ -40,9 +40,15 @@ What it does now, per cell of `cells/`:
    each layer's spacing rule); it also picks where each inner node's contact goes. It wires in Metal1
    alone where it can; for a cell it cannot, it may also run horizontal Metal2 over the cell through
    Via1, and the nets that took Metal2 are reported per cell (`metal2_nets` in `NAME.geom.json`,
-   `reports/layout.md`).
+   `reports/layout.md`). The narrowest placements are routed first: at each width in Metal1 alone, then
+   with Metal2, each first with every input pin's bar grown below and above its two rows in turn and
+   then also grown above or below only (a pin above a stack's contact, or below one); only where no
+   placement of that width routes does the cell grow (an empty column).
 6. **layout** – the row template of `tech/sg13g2/row.json` (measured on the kit's cells) with rule values
-   read by rule ID from the kit's table; each net's metal is closed (grown and shrunk by half the
+   read by rule ID from the kit's table. The diffusion comes as near the cell's left and right edges as
+   the checks allow: a contact's Metal1 and a pin keep M1.b from the edge (so that a neighbour's Metal1
+   at its own edge keeps the spacing, as pin access checks) and two abutted cells' diffusion keeps Act.b,
+   which puts it 0.16 um from the edge (the kit's cells: 0.27 to 0.30 um). Each net's metal is closed (grown and shrunk by half the
    spacing rule, with Boost.Polygon) so that pieces of one net closer than the rule merge; geometry is
    written as `NAME.geom.json` and turned into GDS by `scripts/klayout/write_gds.py` (klayout.db). From
    the same shapes the tool writes the cell's LEF macro (`src/views/lef.*`, in the kit's style): SIZE in
@@ -217,7 +223,8 @@ defined twice (LOG-0017), a series stack deeper than `max_series_stack` in `tech
 (LOG-0018; 4, the kit's deepest), and a cell with the function (up to pin renaming) and drive of a kit cell
 (LOG-0030; the kit's cell list and Liberty functions are read through OpenSTA,
 `scripts/sta/kit_functions.tcl`). Test-only cells (`tests/cases/*.cells`: the kit functions re-made
-at drive 1 for comparison, and the AOI21-style cell `fsg_aoi21t_1` for the swap damage tests) are never
+at drive 1 for comparison, among them nand3, nor3 and a221oi, the drive 1 of library families that start
+at drive 2, and the AOI21-style cell `fsg_aoi21t_1` for the swap damage tests) are never
 part of the library; `tests/cases/bad/` holds the refused specs, each with its expected ID and line.
 
 ## Outputs (all under build/, never committed)
@@ -245,9 +252,16 @@ against klayout-pex per cell, one arc per input and the output net's capacitance
 `reports/kit-comparison.md` (`make kit-compare`: the benches on kit cells against the kit's Liberty, and
 the re-made kit functions beside the kit's cells), `reports/characterization-time.md` (`make
 char-time-report` after `make liberty`: CPU seconds per cell and corner), `reports/char-bench.md` (`make
-char-bench`), `reports/characterization-profile.md` (`make char-profile`), `reports/resize/NAME.md` and
-`cells/resize.json` (`make resize`) and `reports/area.md` (`make area-report`: each laid-out cell's width and transistors next to the kit's
-same-function cell, or what Yosys and ABC build from the kit's cells).
+char-bench`), `reports/characterization-profile.md` (`make char-profile`), `reports/resize/NAME.md`,
+`cells/resize.json` and `tests/cases/resize.json` (`make resize`) and `reports/area.md` (`make area-report`: each laid-out cell's width and transistors next to the kit's
+same-function cell, or what Yosys and ABC build from the kit's cells, and the drive limits: a re-made kit
+function at drive 1 no wider than the kit's cell, a drive-1 library cell narrower than the kit's
+composition, a drive-2 and a drive-4 cell at most 1.7 and 3.2 times its family's drive-1 width). The
+kit comparison's part 2 measures the re-made functions and the kit's cells on the same benches and holds
+them to the drive-1 limits: width in sites no larger than the kit cell's, the worst-case delay at the
+kit's middle slew and loads of 0.0234, 0.0648 and 0.18 pF at most 1.05 times the kit cell's, and the
+largest input capacitance within 10 % under the kit cell's largest with no pin above it. Both reports
+write every limit with its verdict; the ones not met are rows of `NOT_YET_MET.md`.
 
 ## Layout of the source
 - `src/logic`, `src/sizing`, `src/views`, `src/place`, `src/route`, `src/layout`, `src/opt` – one library per

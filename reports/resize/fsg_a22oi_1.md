@@ -1,0 +1,11 @@
+# fsg_a22oi_1: resize loop
+
+Each row is one candidate (step 0: the switch model's sizes), rebuilt, laid out, extracted (klayout-pex) and measured at tt. The choice has the least slowest-arc delay times area among those whose internal energy is no higher than step 0's and whose largest input capacitance lies within 15 % of 1 x 3.16 fF (the kit's x1 input on the same bench): 2.68..3.63 fF. The switch model's prediction (0.69 R_worst C_load) stands next to the extracted delay.
+
+| step | N factor | P factor | sites | area um2 | delay ps | switch model ps | energy fJ | input cap fF | delay x area | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1.000 | 1.000 | 10 | 18.14 | 472.9 | 334.7 | 5.17 | 3.26 | 8580.7 |  |
+| 1 | 1.172 | 0.912 | 6 | 10.89 | 508.5 | 364.6 | 4.72 | 3.21 | 5535.6 | chosen |
+| 2 | 2.344 | 0.309 | 10 | 18.14 | 1382.0 | 1074.5 | 5.59 | 4.13 | 25074.1 | energy 5.59 fJ above the start's 5.17 |
+
+Choice: N factor 1.1719, P factor 0.9117.
