@@ -1,24 +1,13 @@
 # fsg_a221oi_2: resize loop
 
-Each row is one candidate, rebuilt, laid out, extracted (klayout-pex) and measured at tt; `kept` marks each new best (the last is the choice). Objective: the slowest arc's delay times the area, with the internal energy no higher than the best so far and the delay no higher than step 0's (the drive strength the name promises). The switch model's prediction (0.69 R_worst C_load) stands next to the extracted delay.
+Each row is one candidate (step 0: the switch model's sizes), rebuilt, laid out, extracted (klayout-pex) and measured at tt. The choice has the least slowest-arc delay times area among those whose internal energy is no higher than step 0's and whose largest input capacitance lies within 15 % of 2 x 3.16 fF (the kit's x1 input on the same bench): 5.37..7.26 fF. The switch model's prediction (0.69 R_worst C_load) stands next to the extracted delay.
 
-| step | N factor | P factor | sites | area um2 | delay ps | switch model ps | energy fJ | delay x area | kept |
-|---|---|---|---|---|---|---|---|---|---|
-| 0 | 1.000 | 1.000 | 35 | 63.50 | 333.6 | 182.3 | 24.87 | 21183.0 | yes |
-| 1 | 1.250 | 1.000 | 35 | 63.50 | 337.9 | 182.3 | 25.44 | 21455.9 |  |
-| 2 | 0.800 | 1.000 | 35 | 63.50 | 327.6 | 182.3 | 22.92 | 20806.7 | yes |
-| 3 | 1.000 | 1.250 | 46 | 83.46 | 289.2 | 145.8 | 29.33 | 24137.3 |  |
-| 4 | 1.000 | 0.800 | 29 | 52.62 | 391.7 | 227.9 | 21.58 | 20607.9 |  |
-| 5 | 1.250 | 1.250 | 46 | 83.46 | 292.4 | 145.8 | 29.18 | 24406.2 |  |
-| 6 | 0.800 | 0.800 | 29 | 52.62 | 380.3 | 227.9 | 19.98 | 20013.1 |  |
-| 7 | 1.562 | 1.000 | 38 | 68.95 | 350.0 | 182.3 | 27.90 | 24131.5 |  |
-| 8 | 0.640 | 1.000 | 35 | 63.50 | 386.5 | 222.1 | 21.22 | 24545.2 |  |
-| 9 | 1.000 | 1.562 | 57 | 103.42 | 307.2 | 141.8 | 34.51 | 31771.5 |  |
-| 10 | 1.000 | 0.640 | 25 | 45.36 | 458.5 | 284.9 | 18.22 | 20797.8 |  |
-| 11 | 0.800 | 1.250 | 46 | 83.46 | 346.4 | 177.9 | 26.90 | 28909.5 |  |
-| 12 | 0.640 | 0.800 | 29 | 52.62 | 376.0 | 227.9 | 18.35 | 19781.9 |  |
-| 13 | 0.512 | 1.000 | 35 | 63.50 | 469.2 | 277.1 | 20.17 | 29798.9 |  |
-| 14 | 0.800 | 1.562 | 57 | 103.42 | 370.0 | 177.9 | 32.02 | 38270.5 |  |
-| 15 | 0.800 | 0.640 | 25 | 45.36 | 448.4 | 284.9 | 16.84 | 20341.1 |  |
+| step | N factor | P factor | sites | area um2 | delay ps | switch model ps | energy fJ | input cap fF | delay x area | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1.000 | 1.000 | 18 | 32.66 | 618.1 | 446.5 | 10.00 | 6.19 | 20186.1 |  |
+| 1 | 0.779 | 1.076 | 18 | 32.66 | 739.4 | 567.2 | 9.61 | 6.01 | 24148.7 |  |
+| 2 | 1.559 | 0.808 | 13 | 23.59 | 744.8 | 546.8 | 10.00 | 6.20 | 17566.7 | chosen |
+| 3 | 2.338 | 0.541 | 17 | 30.84 | 1087.5 | 816.6 | 10.45 | 6.51 | 33544.6 | energy 10.45 fJ above the start's 10.00 |
+| 4 | 0.379 | 1.213 | 18 | 32.66 | 1487.6 | 1166.0 | 9.49 | 5.94 | 48585.1 |  |
 
-Choice: N factor 0.800, P factor 1.000.
+Choice: N factor 1.5589, P factor 0.8085.

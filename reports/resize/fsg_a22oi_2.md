@@ -1,24 +1,13 @@
 # fsg_a22oi_2: resize loop
 
-Each row is one candidate, rebuilt, laid out, extracted (klayout-pex) and measured at tt; `kept` marks each new best (the last is the choice). Objective: the slowest arc's delay times the area, with the internal energy no higher than the best so far and the delay no higher than step 0's (the drive strength the name promises). The switch model's prediction (0.69 R_worst C_load) stands next to the extracted delay.
+Each row is one candidate (step 0: the switch model's sizes), rebuilt, laid out, extracted (klayout-pex) and measured at tt. The choice has the least slowest-arc delay times area among those whose internal energy is no higher than step 0's and whose largest input capacitance lies within 15 % of 2 x 3.16 fF (the kit's x1 input on the same bench): 5.37..7.26 fF. The switch model's prediction (0.69 R_worst C_load) stands next to the extracted delay.
 
-| step | N factor | P factor | sites | area um2 | delay ps | switch model ps | energy fJ | delay x area | kept |
-|---|---|---|---|---|---|---|---|---|---|
-| 0 | 1.000 | 1.000 | 20 | 36.29 | 312.1 | 182.3 | 18.32 | 11325.6 | yes |
-| 1 | 1.250 | 1.000 | 24 | 43.55 | 320.6 | 182.3 | 20.50 | 13959.9 |  |
-| 2 | 0.800 | 1.000 | 20 | 36.29 | 306.0 | 182.3 | 16.92 | 11103.6 | yes |
-| 3 | 1.000 | 1.250 | 24 | 43.55 | 267.2 | 145.8 | 20.87 | 11635.0 |  |
-| 4 | 1.000 | 0.800 | 20 | 36.29 | 370.0 | 228.1 | 16.41 | 13425.7 |  |
-| 5 | 1.250 | 1.250 | 24 | 43.55 | 272.2 | 145.8 | 22.07 | 11854.0 |  |
-| 6 | 0.800 | 0.800 | 20 | 36.29 | 362.3 | 228.1 | 15.00 | 13146.5 |  |
-| 7 | 1.562 | 1.000 | 32 | 58.06 | 334.3 | 182.3 | 24.03 | 19407.8 |  |
-| 8 | 0.640 | 1.000 | 19 | 34.47 | 345.6 | 222.1 | 15.44 | 11914.4 |  |
-| 9 | 1.000 | 1.562 | 32 | 58.06 | 265.0 | 141.8 | 24.10 | 15385.6 |  |
-| 10 | 1.000 | 0.640 | 20 | 36.29 | 440.8 | 285.0 | 15.01 | 15995.2 |  |
-| 11 | 0.800 | 1.250 | 24 | 43.55 | 305.2 | 177.9 | 19.21 | 13291.5 |  |
-| 12 | 0.640 | 0.800 | 19 | 34.47 | 351.4 | 228.1 | 13.60 | 12115.2 |  |
-| 13 | 0.512 | 1.000 | 19 | 34.47 | 416.3 | 277.1 | 14.53 | 14352.0 |  |
-| 14 | 0.800 | 1.562 | 32 | 58.06 | 316.8 | 177.9 | 22.40 | 18391.5 |  |
-| 15 | 0.800 | 0.640 | 20 | 36.29 | 431.2 | 285.0 | 13.61 | 15646.9 |  |
+| step | N factor | P factor | sites | area um2 | delay ps | switch model ps | energy fJ | input cap fF | delay x area | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1.000 | 1.000 | 15 | 27.22 | 474.9 | 334.0 | 10.36 | 6.27 | 12925.1 |  |
+| 1 | 0.586 | 1.213 | 15 | 27.22 | 709.7 | 567.2 | 9.50 | 5.92 | 19314.3 |  |
+| 2 | 1.172 | 0.912 | 11 | 19.96 | 516.1 | 364.6 | 9.94 | 6.20 | 10299.9 | chosen |
+| 3 | 1.758 | 0.610 | 15 | 27.22 | 739.0 | 544.4 | 10.54 | 6.58 | 20112.4 | energy 10.54 fJ above the start's 10.36 |
+| 4 | 0.285 | 1.367 | 15 | 27.22 | 1431.2 | 1166.0 | 9.23 | 5.83 | 38951.3 |  |
 
-Choice: N factor 0.800, P factor 1.000.
+Choice: N factor 1.1719, P factor 0.9117.

@@ -1,26 +1,11 @@
 # fsg_a33oi_1: resize loop
 
-Each row is one candidate, rebuilt, laid out, extracted (klayout-pex) and measured at tt; `kept` marks each new best (the last is the choice). Objective: the slowest arc's delay times the area, with the internal energy no higher than the best so far and the delay no higher than step 0's (the drive strength the name promises). The switch model's prediction (0.69 R_worst C_load) stands next to the extracted delay.
+Each row is one candidate (step 0: the switch model's sizes), rebuilt, laid out, extracted (klayout-pex) and measured at tt. The choice has the least slowest-arc delay times area among those whose internal energy is no higher than step 0's and whose largest input capacitance lies within 15 % of 1 x 3.16 fF (the kit's x1 input on the same bench): 2.68..3.63 fF. The switch model's prediction (0.69 R_worst C_load) stands next to the extracted delay.
 
-| step | N factor | P factor | sites | area um2 | delay ps | switch model ps | energy fJ | delay x area | kept |
-|---|---|---|---|---|---|---|---|---|---|
-| 0 | 1.000 | 1.000 | 21 | 38.10 | 369.4 | 182.3 | 15.84 | 14074.5 | yes |
-| 1 | 1.250 | 1.000 | 30 | 54.43 | 400.6 | 182.3 | 19.82 | 21806.7 |  |
-| 2 | 0.800 | 1.000 | 21 | 38.10 | 355.2 | 182.3 | 14.63 | 13533.8 |  |
-| 3 | 1.000 | 1.250 | 21 | 38.10 | 310.0 | 145.6 | 16.40 | 11811.0 |  |
-| 4 | 1.000 | 0.800 | 21 | 38.10 | 435.5 | 228.1 | 14.37 | 16594.4 |  |
-| 5 | 1.250 | 1.250 | 30 | 54.43 | 332.2 | 145.6 | 19.31 | 18080.8 |  |
-| 6 | 0.800 | 0.800 | 21 | 38.10 | 419.6 | 228.1 | 13.06 | 15989.5 |  |
-| 7 | 1.562 | 1.000 | 34 | 61.69 | 423.6 | 182.3 | 22.20 | 26132.9 |  |
-| 8 | 0.640 | 1.000 | 17 | 30.84 | 364.5 | 221.7 | 12.86 | 11244.2 | yes |
-| 9 | 1.000 | 1.562 | 28 | 50.80 | 285.5 | 141.8 | 19.20 | 14505.4 |  |
-| 10 | 1.000 | 0.640 | 21 | 38.10 | 522.3 | 285.5 | 13.55 | 19900.7 |  |
-| 11 | 0.512 | 1.000 | 17 | 30.84 | 441.9 | 276.2 | 11.96 | 13631.2 |  |
-| 12 | 0.640 | 1.250 | 21 | 38.10 | 379.5 | 221.7 | 14.61 | 14459.5 |  |
-| 13 | 0.640 | 0.800 | 17 | 30.84 | 403.7 | 228.1 | 11.44 | 12453.5 |  |
-| 14 | 0.800 | 1.250 | 21 | 38.10 | 323.0 | 177.9 | 15.21 | 12308.8 |  |
-| 15 | 0.512 | 0.800 | 17 | 30.84 | 424.9 | 276.2 | 10.56 | 13106.6 |  |
-| 16 | 0.640 | 1.562 | 28 | 50.80 | 402.5 | 221.7 | 16.89 | 20449.6 |  |
-| 17 | 0.640 | 0.640 | 17 | 30.84 | 478.1 | 285.5 | 10.55 | 14746.4 |  |
+| step | N factor | P factor | sites | area um2 | delay ps | switch model ps | energy fJ | input cap fF | delay x area | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1.000 | 1.000 | 17 | 30.84 | 589.6 | 393.5 | 7.69 | 3.29 | 18185.0 |  |
+| 1 | 0.914 | 1.066 | 8 | 14.52 | 546.6 | 425.4 | 6.40 | 3.21 | 7933.8 | chosen |
+| 2 | 1.828 | 0.362 | 17 | 30.84 | 1551.9 | 1074.5 | 8.56 | 3.60 | 47867.1 | energy 8.56 fJ above the start's 7.69 |
 
-Choice: N factor 0.640, P factor 1.000.
+Choice: N factor 0.9139, P factor 1.0664.

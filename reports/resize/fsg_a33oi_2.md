@@ -1,26 +1,14 @@
 # fsg_a33oi_2: resize loop
 
-Each row is one candidate, rebuilt, laid out, extracted (klayout-pex) and measured at tt; `kept` marks each new best (the last is the choice). Objective: the slowest arc's delay times the area, with the internal energy no higher than the best so far and the delay no higher than step 0's (the drive strength the name promises). The switch model's prediction (0.69 R_worst C_load) stands next to the extracted delay.
+Each row is one candidate (step 0: the switch model's sizes), rebuilt, laid out, extracted (klayout-pex) and measured at tt. The choice has the least slowest-arc delay times area among those whose internal energy is no higher than step 0's and whose largest input capacitance lies within 15 % of 2 x 3.16 fF (the kit's x1 input on the same bench): 5.37..7.26 fF. The switch model's prediction (0.69 R_worst C_load) stands next to the extracted delay.
 
-| step | N factor | P factor | sites | area um2 | delay ps | switch model ps | energy fJ | delay x area | kept |
-|---|---|---|---|---|---|---|---|---|---|
-| 0 | 1.000 | 1.000 | 43 | 78.02 | 374.9 | 182.3 | 32.31 | 29249.7 | yes |
-| 1 | 1.250 | 1.000 | 55 | 99.79 | 400.8 | 182.3 | 38.19 | 39999.7 |  |
-| 2 | 0.800 | 1.000 | 34 | 61.69 | 353.0 | 182.3 | 27.42 | 21774.2 |  |
-| 3 | 1.000 | 1.250 | 43 | 78.02 | 318.7 | 145.8 | 33.83 | 24864.3 |  |
-| 4 | 1.000 | 0.800 | 43 | 78.02 | 445.5 | 228.1 | 29.19 | 34760.9 |  |
-| 5 | 1.250 | 1.250 | 55 | 99.79 | 333.1 | 145.8 | 37.69 | 33242.9 |  |
-| 6 | 0.800 | 0.800 | 34 | 61.69 | 418.7 | 228.1 | 24.55 | 25830.1 |  |
-| 7 | 1.562 | 1.000 | 68 | 123.38 | 431.8 | 182.3 | 44.70 | 53270.0 |  |
-| 8 | 0.640 | 1.000 | 30 | 54.43 | 363.4 | 221.7 | 24.64 | 19781.0 | yes |
-| 9 | 1.000 | 1.562 | 47 | 85.28 | 286.1 | 141.8 | 37.50 | 24400.6 |  |
-| 10 | 1.000 | 0.640 | 43 | 78.02 | 527.5 | 285.0 | 25.66 | 41157.7 |  |
-| 11 | 0.512 | 1.000 | 30 | 54.43 | 443.3 | 276.2 | 23.01 | 24132.3 |  |
-| 12 | 0.640 | 1.250 | 34 | 61.69 | 379.1 | 221.7 | 27.80 | 23388.6 |  |
-| 13 | 0.640 | 0.800 | 30 | 54.43 | 403.8 | 228.1 | 21.90 | 21977.8 |  |
-| 14 | 0.800 | 1.250 | 34 | 61.69 | 320.9 | 177.4 | 29.54 | 19796.3 |  |
-| 15 | 0.512 | 0.800 | 30 | 54.43 | 426.7 | 276.2 | 20.35 | 23227.4 |  |
-| 16 | 0.640 | 1.562 | 47 | 85.28 | 400.3 | 221.7 | 32.03 | 34133.4 |  |
-| 17 | 0.640 | 0.640 | 30 | 54.43 | 481.2 | 285.0 | 19.98 | 26194.5 |  |
+| step | N factor | P factor | sites | area um2 | delay ps | switch model ps | energy fJ | input cap fF | delay x area | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1.000 | 1.000 | 21 | 38.10 | 585.4 | 392.3 | 14.12 | 6.32 | 22305.9 |  |
+| 1 | 0.914 | 1.066 | 17 | 30.84 | 562.1 | 425.4 | 13.62 | 6.16 | 17337.6 | chosen |
+| 2 | 1.371 | 0.714 | 21 | 38.10 | 795.7 | 544.4 | 14.27 | 6.52 | 30319.9 | energy 14.27 fJ above the start's 14.12 |
+| 3 | 1.828 | 0.362 | 29 | 52.62 | 1546.7 | 1074.5 | 14.95 | 6.85 | 81385.2 | energy 14.95 fJ above the start's 14.12 |
+| 4 | 1.605 | 0.533 | 29 | 52.62 | 1071.5 | 729.1 | 14.86 | 6.79 | 56378.7 | energy 14.86 fJ above the start's 14.12 |
+| 5 | 0.222 | 1.600 | 21 | 38.10 | 2179.7 | 1749.0 | 12.71 | 5.86 | 83051.8 |  |
 
-Choice: N factor 0.640, P factor 1.000.
+Choice: N factor 0.9139, P factor 1.0664.

@@ -1,26 +1,15 @@
 # fsg_nand3_2: resize loop
 
-Each row is one candidate, rebuilt, laid out, extracted (klayout-pex) and measured at tt; `kept` marks each new best (the last is the choice). Objective: the slowest arc's delay times the area, with the internal energy no higher than the best so far and the delay no higher than step 0's (the drive strength the name promises). The switch model's prediction (0.69 R_worst C_load) stands next to the extracted delay.
+Each row is one candidate (step 0: the switch model's sizes), rebuilt, laid out, extracted (klayout-pex) and measured at tt. The choice has the least slowest-arc delay times area among those whose internal energy is no higher than step 0's and whose largest input capacitance lies within 15 % of 2 x 3.16 fF (the kit's x1 input on the same bench): 5.37..7.26 fF. The switch model's prediction (0.69 R_worst C_load) stands next to the extracted delay.
 
-| step | N factor | P factor | sites | area um2 | delay ps | switch model ps | energy fJ | delay x area | kept |
-|---|---|---|---|---|---|---|---|---|---|
-| 0 | 1.000 | 1.000 | 21 | 38.10 | 307.4 | 182.3 | 14.85 | 11713.6 | yes |
-| 1 | 1.250 | 1.000 | 29 | 52.62 | 326.8 | 182.3 | 21.20 | 17193.4 |  |
-| 2 | 0.800 | 1.000 | 18 | 32.66 | 303.4 | 182.3 | 14.24 | 9907.4 |  |
-| 3 | 1.000 | 1.250 | 23 | 41.73 | 262.4 | 145.6 | 15.36 | 10950.0 |  |
-| 4 | 1.000 | 0.800 | 21 | 38.10 | 362.2 | 228.1 | 13.92 | 13798.9 |  |
-| 5 | 1.250 | 1.250 | 29 | 52.62 | 270.8 | 145.6 | 17.83 | 14251.4 |  |
-| 6 | 0.800 | 0.800 | 18 | 32.66 | 355.9 | 228.1 | 13.15 | 11622.9 |  |
-| 7 | 1.562 | 1.000 | 35 | 63.50 | 340.6 | 182.3 | 25.26 | 21628.7 |  |
-| 8 | 0.640 | 1.000 | 15 | 27.22 | 303.6 | 221.7 | 10.66 | 8263.0 | yes |
-| 9 | 1.000 | 1.562 | 23 | 41.73 | 230.0 | 141.8 | 17.94 | 9599.6 |  |
-| 10 | 1.000 | 0.640 | 23 | 41.73 | 437.8 | 285.5 | 15.11 | 18270.9 |  |
-| 11 | 0.512 | 1.000 | 15 | 27.22 | 363.6 | 276.2 | 9.54 | 9896.1 |  |
-| 12 | 0.640 | 1.250 | 16 | 29.03 | 309.3 | 221.7 | 12.05 | 8979.2 |  |
-| 13 | 0.640 | 0.800 | 15 | 27.22 | 342.3 | 228.1 | 9.91 | 9317.3 |  |
-| 14 | 0.800 | 1.250 | 18 | 32.66 | 261.0 | 177.4 | 13.32 | 8524.1 |  |
-| 15 | 0.512 | 0.800 | 15 | 27.22 | 360.9 | 276.2 | 8.72 | 9821.8 |  |
-| 16 | 0.640 | 1.562 | 16 | 29.03 | 311.1 | 221.7 | 13.58 | 9030.3 |  |
-| 17 | 0.640 | 0.640 | 16 | 29.03 | 413.1 | 285.5 | 10.68 | 11993.0 |  |
+| step | N factor | P factor | sites | area um2 | delay ps | switch model ps | energy fJ | input cap fF | delay x area | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1.000 | 1.000 | 15 | 27.22 | 411.8 | 281.1 | 8.60 | 6.81 | 11207.4 |  |
+| 1 | 0.656 | 1.531 | 8 | 14.52 | 508.6 | 425.4 | 8.00 | 6.50 | 7382.3 | chosen |
+| 2 | 0.984 | 1.025 | 11 | 19.96 | 402.2 | 283.6 | 8.45 | 6.48 | 8026.8 |  |
+| 3 | 1.312 | 0.519 | 15 | 27.22 | 718.2 | 537.3 | 9.65 | 7.02 | 19545.3 | energy 9.65 fJ above the start's 8.60 |
+| 4 | 1.640 | 0.014 | 18 | 32.66 | 1352.9 | 1074.5 | 10.04 | 7.69 | 44184.3 | energy 10.04 fJ above the start's 8.60 |
+| 5 | 1.152 | 0.765 | 15 | 27.22 | 518.6 | 364.6 | 9.78 | 6.86 | 14115.5 | energy 9.78 fJ above the start's 8.60 |
+| 6 | 0.160 | 2.296 | 11 | 19.96 | 1907.5 | 1749.0 | 7.45 | 5.77 | 38071.4 |  |
 
-Choice: N factor 0.640, P factor 1.000.
+Choice: N factor 0.6558, P factor 1.5307.

@@ -1,29 +1,16 @@
 # fsg_nand3_4: resize loop
 
-Each row is one candidate, rebuilt, laid out, extracted (klayout-pex) and measured at tt; `kept` marks each new best (the last is the choice). Objective: the slowest arc's delay times the area, with the internal energy no higher than the best so far and the delay no higher than step 0's (the drive strength the name promises). The switch model's prediction (0.69 R_worst C_load) stands next to the extracted delay.
+Each row is one candidate (step 0: the switch model's sizes), rebuilt, laid out, extracted (klayout-pex) and measured at tt. The choice has the least slowest-arc delay times area among those whose internal energy is no higher than step 0's and whose largest input capacitance lies within 15 % of 4 x 3.16 fF (the kit's x1 input on the same bench): 10.73..14.52 fF. The switch model's prediction (0.69 R_worst C_load) stands next to the extracted delay.
 
-| step | N factor | P factor | sites | area um2 | delay ps | switch model ps | energy fJ | delay x area | kept |
-|---|---|---|---|---|---|---|---|---|---|
-| 0 | 1.000 | 1.000 | 42 | 76.20 | 314.7 | 182.3 | 33.57 | 23980.7 | yes |
-| 1 | 1.250 | 1.000 | 50 | 90.72 | 327.2 | 182.3 | 39.91 | 29680.0 |  |
-| 2 | 0.800 | 1.000 | 35 | 63.50 | 304.1 | 182.3 | 28.47 | 19311.4 |  |
-| 3 | 1.000 | 1.250 | 42 | 76.20 | 265.1 | 145.8 | 30.06 | 20200.4 |  |
-| 4 | 1.000 | 0.800 | 42 | 76.20 | 369.2 | 228.1 | 31.14 | 28138.4 |  |
-| 5 | 1.250 | 1.250 | 50 | 90.72 | 275.1 | 145.8 | 35.04 | 24955.2 |  |
-| 6 | 0.800 | 0.800 | 35 | 63.50 | 356.7 | 228.1 | 26.27 | 22650.5 |  |
-| 7 | 1.562 | 1.000 | 63 | 114.31 | 344.3 | 182.3 | 48.30 | 39353.1 |  |
-| 8 | 0.640 | 1.000 | 29 | 52.62 | 313.6 | 221.7 | 24.22 | 16499.2 | yes |
-| 9 | 1.000 | 1.562 | 42 | 76.20 | 231.0 | 141.8 | 32.31 | 17604.4 |  |
-| 10 | 1.000 | 0.640 | 42 | 76.20 | 433.3 | 285.0 | 25.55 | 33022.5 |  |
-| 11 | 0.512 | 1.000 | 25 | 45.36 | 364.1 | 276.8 | 20.56 | 16514.4 |  |
-| 12 | 0.640 | 1.250 | 29 | 52.62 | 309.0 | 221.7 | 23.18 | 16259.7 | yes |
-| 13 | 0.640 | 0.800 | 28 | 50.80 | 347.4 | 228.1 | 22.41 | 17648.9 |  |
-| 14 | 0.800 | 1.250 | 35 | 63.50 | 265.4 | 177.4 | 26.21 | 16852.9 |  |
-| 15 | 0.512 | 0.800 | 25 | 45.36 | 360.8 | 276.8 | 18.63 | 16364.6 |  |
-| 16 | 0.640 | 1.562 | 29 | 52.62 | 316.3 | 221.7 | 25.69 | 16641.2 |  |
-| 17 | 0.640 | 0.640 | 29 | 52.62 | 410.7 | 285.0 | 18.63 | 21611.7 |  |
-| 18 | 0.512 | 1.250 | 25 | 45.36 | 364.4 | 276.8 | 20.65 | 16528.4 |  |
-| 19 | 0.800 | 1.562 | 35 | 63.50 | 268.1 | 177.4 | 28.58 | 17026.7 |  |
-| 20 | 0.640 | 1.953 | 29 | 52.62 | 322.1 | 221.7 | 28.72 | 16949.8 |  |
+| step | N factor | P factor | sites | area um2 | delay ps | switch model ps | energy fJ | input cap fF | delay x area | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1.000 | 1.000 | 24 | 43.55 | 414.5 | 281.1 | 16.76 | 12.84 | 18049.5 |  |
+| 1 | 0.656 | 1.531 | 16 | 29.03 | 516.3 | 425.4 | 16.21 | 12.03 | 14987.8 |  |
+| 2 | 0.820 | 1.278 | 18 | 32.66 | 429.8 | 340.3 | 16.69 | 12.42 | 14037.8 | chosen |
+| 3 | 0.984 | 1.025 | 22 | 39.92 | 406.7 | 283.6 | 16.77 | 12.75 | 16234.8 | energy 16.77 fJ above the start's 16.76 |
+| 4 | 1.148 | 0.772 | 24 | 43.55 | 511.4 | 362.9 | 17.25 | 13.15 | 22269.1 | energy 17.25 fJ above the start's 16.76 |
+| 5 | 1.312 | 0.519 | 28 | 50.80 | 725.9 | 537.2 | 20.60 | 13.41 | 36876.6 | energy 20.60 fJ above the start's 16.76 |
+| 6 | 1.152 | 0.765 | 28 | 50.80 | 526.5 | 364.6 | 21.41 | 13.23 | 26749.6 | energy 21.41 fJ above the start's 16.76 |
+| 7 | 0.904 | 1.148 | 22 | 39.92 | 400.5 | 308.6 | 16.64 | 12.62 | 15988.0 |  |
 
-Choice: N factor 0.640, P factor 1.250.
+Choice: N factor 0.8198, P factor 1.2779.

@@ -1,29 +1,15 @@
 # fsg_nand4_2: resize loop
 
-Each row is one candidate, rebuilt, laid out, extracted (klayout-pex) and measured at tt; `kept` marks each new best (the last is the choice). Objective: the slowest arc's delay times the area, with the internal energy no higher than the best so far and the delay no higher than step 0's (the drive strength the name promises). The switch model's prediction (0.69 R_worst C_load) stands next to the extracted delay.
+Each row is one candidate (step 0: the switch model's sizes), rebuilt, laid out, extracted (klayout-pex) and measured at tt. The choice has the least slowest-arc delay times area among those whose internal energy is no higher than step 0's and whose largest input capacitance lies within 15 % of 2 x 3.16 fF (the kit's x1 input on the same bench): 5.37..7.26 fF. The switch model's prediction (0.69 R_worst C_load) stands next to the extracted delay.
 
-| step | N factor | P factor | sites | area um2 | delay ps | switch model ps | energy fJ | delay x area | kept |
-|---|---|---|---|---|---|---|---|---|---|
-| 0 | 1.000 | 1.000 | 37 | 67.13 | 351.5 | 182.3 | 28.06 | 23599.7 | yes |
-| 1 | 1.250 | 1.000 | 46 | 83.46 | 373.2 | 182.3 | 34.02 | 31148.4 |  |
-| 2 | 0.800 | 1.000 | 32 | 58.06 | 334.8 | 182.3 | 23.63 | 19437.5 |  |
-| 3 | 1.000 | 1.250 | 37 | 67.13 | 287.7 | 145.6 | 23.34 | 19312.9 |  |
-| 4 | 1.000 | 0.800 | 37 | 67.13 | 414.2 | 228.1 | 26.00 | 27804.3 |  |
-| 5 | 1.250 | 1.250 | 46 | 83.46 | 302.1 | 145.6 | 27.45 | 25217.6 |  |
-| 6 | 0.800 | 0.800 | 32 | 58.06 | 393.9 | 228.1 | 21.81 | 22869.9 |  |
-| 7 | 1.562 | 1.000 | 58 | 105.24 | 398.9 | 182.3 | 41.55 | 41980.5 |  |
-| 8 | 0.640 | 1.000 | 29 | 52.62 | 336.8 | 222.1 | 20.58 | 17721.4 | yes |
-| 9 | 1.000 | 1.562 | 37 | 67.13 | 251.5 | 141.8 | 28.12 | 16883.2 |  |
-| 10 | 1.000 | 0.640 | 37 | 67.13 | 493.8 | 285.5 | 24.61 | 33151.9 |  |
-| 11 | 0.512 | 1.000 | 24 | 43.55 | 390.6 | 277.5 | 17.27 | 17009.2 |  |
-| 12 | 0.640 | 1.250 | 29 | 52.62 | 330.3 | 222.1 | 17.83 | 17380.6 |  |
-| 13 | 0.640 | 0.800 | 29 | 52.62 | 378.9 | 228.1 | 18.84 | 19939.1 |  |
-| 14 | 0.800 | 1.250 | 32 | 58.06 | 281.1 | 177.7 | 20.12 | 16319.9 | yes |
-| 15 | 0.512 | 0.800 | 24 | 43.55 | 385.7 | 277.5 | 15.64 | 16794.1 |  |
-| 16 | 0.640 | 1.562 | 29 | 52.62 | 335.7 | 222.1 | 21.16 | 17665.6 |  |
-| 17 | 0.640 | 0.640 | 29 | 52.62 | 451.2 | 285.5 | 17.66 | 23742.2 |  |
-| 18 | 0.800 | 1.562 | 32 | 58.06 | 285.5 | 177.7 | 24.04 | 16576.9 |  |
-| 19 | 0.512 | 1.250 | 24 | 43.55 | 385.0 | 277.5 | 15.61 | 16765.0 |  |
-| 20 | 0.800 | 1.953 | 32 | 58.06 | 293.4 | 177.7 | 26.08 | 17035.8 |  |
+| step | N factor | P factor | sites | area um2 | delay ps | switch model ps | energy fJ | input cap fF | delay x area | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1.000 | 1.000 | 20 | 36.29 | 503.1 | 337.5 | 12.76 | 6.75 | 18255.0 |  |
+| 1 | 0.591 | 1.840 | 11 | 19.96 | 663.9 | 567.2 | 10.60 | 6.10 | 13250.4 |  |
+| 2 | 0.887 | 1.232 | 15 | 27.22 | 471.6 | 378.2 | 11.53 | 6.53 | 12835.5 | chosen |
+| 3 | 1.183 | 0.624 | 19 | 34.47 | 746.2 | 537.3 | 11.88 | 7.61 | 25725.6 | input capacitance 7.61 fF outside 5.37..7.26 |
+| 4 | 1.478 | 0.016 | 23 | 41.73 | 1435.4 | 1074.5 | 13.75 | 7.72 | 59901.0 | energy 13.75 fJ above the start's 12.76 |
+| 5 | 1.039 | 0.920 | 19 | 34.47 | 536.2 | 364.6 | 12.00 | 6.96 | 18485.5 |  |
+| 6 | 0.144 | 2.760 | 15 | 27.22 | 2538.2 | 2332.0 | 9.25 | 5.76 | 69080.2 |  |
 
-Choice: N factor 0.800, P factor 1.250.
+Choice: N factor 0.8870, P factor 1.2323.

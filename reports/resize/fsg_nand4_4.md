@@ -1,29 +1,16 @@
 # fsg_nand4_4: resize loop
 
-Each row is one candidate, rebuilt, laid out, extracted (klayout-pex) and measured at tt; `kept` marks each new best (the last is the choice). Objective: the slowest arc's delay times the area, with the internal energy no higher than the best so far and the delay no higher than step 0's (the drive strength the name promises). The switch model's prediction (0.69 R_worst C_load) stands next to the extracted delay.
+Each row is one candidate (step 0: the switch model's sizes), rebuilt, laid out, extracted (klayout-pex) and measured at tt. The choice has the least slowest-arc delay times area among those whose internal energy is no higher than step 0's and whose largest input capacitance lies within 15 % of 4 x 3.16 fF (the kit's x1 input on the same bench): 10.73..14.52 fF. The switch model's prediction (0.69 R_worst C_load) stands next to the extracted delay.
 
-| step | N factor | P factor | sites | area um2 | delay ps | switch model ps | energy fJ | delay x area | kept |
-|---|---|---|---|---|---|---|---|---|---|
-| 0 | 1.000 | 1.000 | 71 | 128.82 | 352.0 | 182.3 | 55.27 | 45342.9 | yes |
-| 1 | 1.250 | 1.000 | 88 | 159.67 | 374.7 | 182.3 | 67.17 | 59823.9 |  |
-| 2 | 0.800 | 1.000 | 58 | 105.24 | 334.5 | 182.3 | 45.52 | 35199.5 |  |
-| 3 | 1.000 | 1.250 | 71 | 128.82 | 291.0 | 145.8 | 45.87 | 37488.1 |  |
-| 4 | 1.000 | 0.800 | 71 | 128.82 | 414.4 | 228.1 | 51.29 | 53380.8 |  |
-| 5 | 1.250 | 1.250 | 88 | 159.67 | 308.3 | 145.8 | 54.36 | 49232.7 |  |
-| 6 | 0.800 | 0.800 | 58 | 105.24 | 393.3 | 228.1 | 42.10 | 41387.7 |  |
-| 7 | 1.562 | 1.000 | 109 | 197.77 | 400.3 | 182.3 | 81.72 | 79165.8 |  |
-| 8 | 0.640 | 1.000 | 49 | 88.91 | 341.7 | 221.2 | 38.49 | 30379.2 | yes |
-| 9 | 1.000 | 1.562 | 71 | 128.82 | 261.0 | 141.8 | 48.79 | 33620.8 |  |
-| 10 | 1.000 | 0.640 | 71 | 128.82 | 484.8 | 285.0 | 40.27 | 62450.9 |  |
-| 11 | 0.512 | 1.000 | 41 | 74.39 | 385.4 | 276.4 | 32.41 | 28672.2 |  |
-| 12 | 0.640 | 1.250 | 49 | 88.91 | 324.7 | 221.2 | 34.67 | 28871.6 | yes |
-| 13 | 0.640 | 0.800 | 49 | 88.91 | 378.3 | 228.1 | 35.43 | 33635.0 |  |
-| 14 | 0.800 | 1.250 | 58 | 105.24 | 287.3 | 176.9 | 39.27 | 30231.9 |  |
-| 15 | 0.512 | 0.800 | 41 | 74.39 | 380.8 | 276.4 | 29.49 | 28326.7 |  |
-| 16 | 0.640 | 1.562 | 49 | 88.91 | 340.9 | 221.2 | 37.42 | 30307.7 |  |
-| 17 | 0.640 | 0.640 | 49 | 88.91 | 444.9 | 285.0 | 29.02 | 39555.3 |  |
-| 18 | 0.512 | 1.250 | 41 | 74.39 | 382.2 | 276.4 | 30.23 | 28434.7 |  |
-| 19 | 0.800 | 1.562 | 58 | 105.24 | 290.6 | 176.9 | 42.39 | 30581.5 |  |
-| 20 | 0.640 | 1.953 | 49 | 88.91 | 349.6 | 221.2 | 43.69 | 31079.4 |  |
+| step | N factor | P factor | sites | area um2 | delay ps | switch model ps | energy fJ | input cap fF | delay x area | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1.000 | 1.000 | 32 | 58.06 | 496.1 | 336.1 | 21.67 | 13.15 | 28801.7 |  |
+| 1 | 0.591 | 1.840 | 20 | 36.29 | 665.3 | 567.2 | 20.08 | 12.05 | 24143.0 |  |
+| 2 | 0.739 | 1.536 | 23 | 41.73 | 549.8 | 453.8 | 21.11 | 12.51 | 22942.6 | chosen |
+| 3 | 0.887 | 1.232 | 28 | 50.80 | 472.3 | 378.2 | 20.98 | 12.79 | 23993.1 |  |
+| 4 | 1.035 | 0.928 | 32 | 58.06 | 528.8 | 362.9 | 21.74 | 13.21 | 30701.4 | energy 21.74 fJ above the start's 21.67 |
+| 5 | 1.183 | 0.624 | 37 | 67.13 | 758.7 | 537.2 | 26.48 | 13.53 | 50936.7 | energy 26.48 fJ above the start's 21.67 |
+| 6 | 1.039 | 0.920 | 37 | 67.13 | 547.7 | 364.6 | 27.66 | 13.24 | 36768.6 | energy 27.66 fJ above the start's 21.67 |
+| 7 | 0.815 | 1.380 | 28 | 50.80 | 510.3 | 411.5 | 20.87 | 12.61 | 25924.1 |  |
 
-Choice: N factor 0.640, P factor 1.250.
+Choice: N factor 0.7392, P factor 1.5362.

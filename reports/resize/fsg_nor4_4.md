@@ -1,24 +1,16 @@
 # fsg_nor4_4: resize loop
 
-Each row is one candidate, rebuilt, laid out, extracted (klayout-pex) and measured at tt; `kept` marks each new best (the last is the choice). Objective: the slowest arc's delay times the area, with the internal energy no higher than the best so far and the delay no higher than step 0's (the drive strength the name promises). The switch model's prediction (0.69 R_worst C_load) stands next to the extracted delay.
+Each row is one candidate (step 0: the switch model's sizes), rebuilt, laid out, extracted (klayout-pex) and measured at tt. The choice has the least slowest-arc delay times area among those whose internal energy is no higher than step 0's and whose largest input capacitance lies within 15 % of 4 x 3.16 fF (the kit's x1 input on the same bench): 10.73..14.52 fF. The switch model's prediction (0.69 R_worst C_load) stands next to the extracted delay.
 
-| step | N factor | P factor | sites | area um2 | delay ps | switch model ps | energy fJ | delay x area | kept |
-|---|---|---|---|---|---|---|---|---|---|
-| 0 | 1.000 | 1.000 | 71 | 128.82 | 327.2 | 182.3 | 59.53 | 42148.5 | yes |
-| 1 | 1.250 | 1.000 | 71 | 128.82 | 316.7 | 182.3 | 52.24 | 40793.2 | yes |
-| 2 | 0.800 | 1.000 | 71 | 128.82 | 370.9 | 182.3 | 55.79 | 47783.6 |  |
-| 3 | 1.000 | 1.250 | 88 | 159.67 | 333.7 | 145.8 | 72.41 | 53286.5 |  |
-| 4 | 1.000 | 0.800 | 59 | 107.05 | 377.7 | 227.4 | 51.52 | 40436.8 |  |
-| 5 | 1.250 | 1.250 | 88 | 159.67 | 280.1 | 145.8 | 62.29 | 44727.6 |  |
-| 6 | 0.800 | 0.800 | 58 | 105.24 | 370.5 | 227.4 | 48.54 | 38991.2 |  |
-| 7 | 1.562 | 1.000 | 71 | 128.82 | 320.5 | 182.3 | 54.84 | 41291.3 |  |
-| 8 | 0.640 | 1.000 | 71 | 128.82 | 431.5 | 222.1 | 47.39 | 55587.9 |  |
-| 9 | 1.000 | 1.562 | 110 | 199.58 | 362.1 | 141.8 | 89.20 | 72268.6 |  |
-| 10 | 1.000 | 0.640 | 49 | 88.91 | 435.8 | 284.2 | 41.28 | 38741.6 |  |
-| 11 | 1.250 | 0.800 | 58 | 105.24 | 368.9 | 227.4 | 46.72 | 38820.8 |  |
-| 12 | 1.562 | 1.250 | 88 | 159.67 | 283.5 | 145.8 | 64.99 | 45259.6 |  |
-| 13 | 1.953 | 1.000 | 71 | 128.82 | 333.9 | 182.3 | 64.22 | 43011.0 |  |
-| 14 | 1.250 | 1.562 | 109 | 197.77 | 298.0 | 116.7 | 74.21 | 58937.5 |  |
-| 15 | 1.250 | 0.640 | 49 | 88.91 | 431.0 | 284.2 | 38.38 | 38318.6 |  |
+| step | N factor | P factor | sites | area um2 | delay ps | switch model ps | energy fJ | input cap fF | delay x area | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1.000 | 1.000 | 27 | 48.99 | 729.4 | 499.7 | 20.77 | 12.57 | 35733.5 |  |
+| 1 | 0.873 | 1.016 | 27 | 48.99 | 795.3 | 567.2 | 19.46 | 12.83 | 38959.6 |  |
+| 2 | 1.747 | 0.904 | 28 | 50.80 | 726.4 | 549.9 | 23.24 | 11.86 | 36905.9 | energy 23.24 fJ above the start's 20.77 |
+| 3 | 2.620 | 0.792 | 23 | 41.73 | 808.3 | 628.2 | 19.88 | 11.89 | 33729.5 |  |
+| 4 | 4.816 | 0.510 | 27 | 48.99 | 1235.1 | 972.2 | 21.86 | 12.52 | 60506.6 | energy 21.86 fJ above the start's 20.77 |
+| 5 | 3.494 | 0.680 | 20 | 36.29 | 934.6 | 729.1 | 20.64 | 12.08 | 33914.4 |  |
+| 6 | 2.172 | 0.849 | 23 | 41.73 | 755.3 | 583.3 | 19.48 | 11.80 | 31517.8 | chosen |
+| 7 | 0.850 | 1.019 | 27 | 48.99 | 816.5 | 583.0 | 19.48 | 12.84 | 39998.9 |  |
 
-Choice: N factor 1.250, P factor 1.000.
+Choice: N factor 2.1719, P factor 0.8494.

@@ -6,6 +6,6 @@ Each row is one candidate (step 0: the switch model's sizes), rebuilt, laid out,
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0 | 1.000 | 1.000 | 7 | 12.70 | 460.7 | 334.7 | 4.25 | 3.58 | 5851.3 |  |
 | 1 | 1.172 | 0.912 | 5 | 9.07 | 490.8 | 364.6 | 3.82 | 3.07 | 4452.9 | chosen |
-| 2 | 2.344 | 0.309 | - | - | - | - | - | - | - | does not lay out: LAY-0002: diffusion too narrow for a contact in slot 4 |
+| 2 | 2.344 | 0.309 | 8 | 14.52 | 1258.5 | 1074.5 | 5.40 | 3.50 | 18268.0 | energy 5.40 fJ above the start's 4.25 |
 
 Choice: N factor 1.1719, P factor 0.9117.

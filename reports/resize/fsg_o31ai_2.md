@@ -1,19 +1,13 @@
 # fsg_o31ai_2: resize loop
 
-Each row is one candidate, rebuilt, laid out, extracted (klayout-pex) and measured at tt; `kept` marks each new best (the last is the choice). Objective: the slowest arc's delay times the area, with the internal energy no higher than the best so far and the delay no higher than step 0's (the drive strength the name promises). The switch model's prediction (0.69 R_worst C_load) stands next to the extracted delay.
+Each row is one candidate (step 0: the switch model's sizes), rebuilt, laid out, extracted (klayout-pex) and measured at tt. The choice has the least slowest-arc delay times area among those whose internal energy is no higher than step 0's and whose largest input capacitance lies within 15 % of 2 x 3.16 fF (the kit's x1 input on the same bench): 5.37..7.26 fF. The switch model's prediction (0.69 R_worst C_load) stands next to the extracted delay.
 
-| step | N factor | P factor | sites | area um2 | delay ps | switch model ps | energy fJ | delay x area | kept |
-|---|---|---|---|---|---|---|---|---|---|
-| 0 | 1.000 | 1.000 | 26 | 47.17 | 310.8 | 182.3 | 22.57 | 14663.8 | yes |
-| 1 | 1.250 | 1.000 | 27 | 48.99 | 321.3 | 182.3 | 25.22 | 15738.2 |  |
-| 2 | 0.800 | 1.000 | 26 | 47.17 | 312.9 | 182.3 | 20.54 | 14758.8 |  |
-| 3 | 1.000 | 1.250 | 32 | 58.06 | 272.5 | 145.8 | 24.94 | 15818.9 |  |
-| 4 | 1.000 | 0.800 | 23 | 41.73 | 365.6 | 228.1 | 20.72 | 15258.1 |  |
-| 5 | 1.250 | 1.250 | 34 | 61.69 | 272.5 | 145.8 | 27.98 | 16812.0 |  |
-| 6 | 0.800 | 0.800 | 23 | 41.73 | 356.4 | 228.1 | 19.01 | 14873.5 |  |
-| 7 | 1.562 | 1.000 | 32 | 58.06 | 333.4 | 182.3 | 28.61 | 19355.5 |  |
-| 8 | 0.640 | 1.000 | 26 | 47.17 | 365.8 | 222.1 | 18.90 | 17256.8 |  |
-| 9 | 1.000 | 1.562 | 40 | 72.58 | 285.8 | 141.8 | 29.48 | 20742.4 |  |
-| 10 | 1.000 | 0.640 | 19 | 34.47 | 430.4 | 285.5 | 18.69 | 14836.0 |  |
+| step | N factor | P factor | sites | area um2 | delay ps | switch model ps | energy fJ | input cap fF | delay x area | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1.000 | 1.000 | 13 | 23.59 | 598.0 | 446.5 | 9.23 | 6.07 | 14105.2 | chosen |
+| 1 | 0.779 | 1.076 | 12 | 21.77 | 708.0 | 567.2 | 8.69 | 5.90 | 15415.2 |  |
+| 2 | 1.559 | 0.808 | 10 | 18.14 | 710.4 | 548.1 | 10.33 | 6.02 | 12889.0 | energy 10.33 fJ above the start's 9.23 |
+| 3 | 2.338 | 0.541 | 15 | 27.22 | 1041.6 | 816.6 | 12.30 | 6.22 | 28348.5 | energy 12.30 fJ above the start's 9.23 |
+| 4 | 0.379 | 1.213 | 12 | 21.77 | 1417.5 | 1166.0 | 7.66 | 5.91 | 30863.4 |  |
 
-Choice: N factor 1.000, P factor 1.000.
+Choice: N factor 1.0000, P factor 1.0000.
