@@ -138,7 +138,9 @@ SizedCell sizeCell(const logic::CellSpec& spec, int drive, const ReferenceInvert
   // budget, by bisection (a width never grows with R).
   if (largestLoad(sized(equalOhm, equalOhm)) > s.budgetUm + 1e-9) {
     double lo = equalOhm, hi = 2 * equalOhm;
-    while (largestLoad(sized(hi, hi)) > s.budgetUm + 1e-9) lo = hi, hi *= 2;
+    for (int doublings = 0; largestLoad(sized(hi, hi)) > s.budgetUm + 1e-9; ++doublings, lo = hi, hi *= 2)
+      if (doublings == 60)
+        throw Error("SIZ-0012", name + ": its devices at their minimum width already load an input past the budget");
     for (int i = 0; i < 40; ++i) {
       const double mid = (lo + hi) / 2;
       (largestLoad(sized(mid, mid)) > s.budgetUm + 1e-9 ? lo : hi) = mid;
