@@ -191,6 +191,7 @@ struct Attempt {
     const int64_t grow = t.m1WideSpace - t.m1Space, right = xs.back() + t.activExt + t.activMargin;
     problem.fixed["VSS"].push_back({0, t.vssRail[0], right, t.vssRail[1] + grow});
     problem.fixed["VDD"].push_back({0, t.vddRail[0] - grow, right, t.vddRail[1]});
+    problem.metal1Keepouts = {{-1, t.vssRail[0], 0, t.vddRail[1]}, {right, t.vssRail[0], right + 1, t.vddRail[1]}};
   }
 
   int64_t gateX(size_t k) const { return xs[k] + t.slotPitch / 2; }

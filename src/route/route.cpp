@@ -50,6 +50,7 @@ class Router {
     for (const auto& [net, shapes] : p.fixed)
       for (const Rect& r : shapes) fixed_.insert(net, {kMetal1, r});
     for (const Rect& r : p.metal2Windows) fixed_.insert(kNoNet, {kMetal2, r});
+    for (const Rect& r : p.metal1Keepouts) fixed_.insert(kNoNet, {kMetal1, r});
   }
 
   Result run() {

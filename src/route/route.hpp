@@ -52,6 +52,9 @@ struct Problem {
   // spacing, so that the block router's Via1 can land anywhere on a pin (the LEF makes all of a
   // cell's Metal2 an obstruction).
   std::vector<Rect> metal2Windows;
+  // Where no routed Metal1 (a wire or a via's pad) may come within Metal1 spacing: the cell's left and
+  // right edges, so that a neighbour's Metal1 at its own edge keeps the spacing.
+  std::vector<Rect> metal1Keepouts;
 };
 
 struct Piece {

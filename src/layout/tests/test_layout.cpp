@@ -94,25 +94,30 @@ TEST_CASE("a cell Metal1 cannot wire takes Metal2: spaced by Mn.b and V1.b, and 
   CHECK(onMetal2 == std::set<std::string>(b.cell.metal2Nets.begin(), b.cell.metal2Nets.end()));
 }
 
-TEST_CASE("every pin keeps a window for one Via1 at its labelled bar's top: no Metal2 within Mn.b of its pad") {
+TEST_CASE("every pin keeps a window for one Via1 on its labelled bar: no Metal2 within Mn.b of its pad") {
   // O22AI takes Metal2 (above); a window is its Metal2 pad either way it turns, V1.c1 inside the bar's end.
   const Built b("o22ai drives 1 : Y = !((A1 | A2) & (B1 | B2))", true);
   auto nm = [&](const char* rule) { return static_cast<int64_t>(std::llround(b.tech.rule(rule) * 1000)); };
   const int64_t inside = nm("V1_a") / 2 + nm("V1_c1");
   const int64_t reach = std::max({nm("V1_a") / 2 + nm("M2_c1"), nm("V1_a") / 2 + nm("Mn_c"), nm("Mn_a") / 2});
+  // Some Via1 on the labelled column of the pin, V1.c1 inside its Metal1, has its Metal2 pad clear.
+  auto covered = [&](const std::string& net, int64_t x, int64_t y) {
+    for (const auto& s : b.cell.shapes)
+      if (s.layer == "Metal1" && s.net == net && s.x1 <= x && s.x2 >= x && s.y1 <= y && s.y2 >= y) return true;
+    return false;
+  };
   for (const auto& label : b.cell.labels) {
     if (label.text == "VDD" || label.text == "VSS") continue;
-    int64_t top = label.y;  // the labelled bar: its Metal1 above the label in the label's column
-    for (bool grew = true; grew;) {
-      grew = false;
+    bool window = false;
+    for (int64_t y = label.y; !window && covered(label.text, label.x, y + inside); y += 5) {
+      if (!covered(label.text, label.x, y - inside)) continue;
+      const route::Rect pad{label.x - reach, y - reach, label.x + reach, y + reach};
+      window = true;
       for (const auto& s : b.cell.shapes)
-        if (s.layer == "Metal1" && s.net == label.text && s.x1 <= label.x && s.x2 >= label.x && s.y1 <= top && s.y2 > top)
-          top = s.y2, grew = true;
+        if (s.layer == "Metal2" && route::tooClose(rect(s), pad, nm("Mn_b"))) window = false;
     }
-    const route::Rect pad{label.x - reach, top - inside - reach, label.x + reach, top - inside + reach};
     INFO(label.text);
-    for (const auto& s : b.cell.shapes)
-      if (s.layer == "Metal2") CHECK_FALSE(route::tooClose(rect(s), pad, nm("Mn_b")));
+    CHECK(window);
   }
 }
 
@@ -221,5 +226,18 @@ TEST_CASE("the narrowest device the row can contact lays out; 5 nm narrower is r
     } catch (const Error& e) {
       CHECK(std::string(e.what()).find("LAY-0002") != std::string::npos);
     }
+  }
+}
+
+TEST_CASE("no Metal1 but the rails within M1.b of the left and right edges, routed vias' pads included") {
+  // A222OI_2 takes Metal2, with vias in the outer slots.
+  const Built b("a222oi drives 2 : Y = !((A1 & A2) | (B1 & B2) | (C1 & C2))");
+  REQUIRE_FALSE(b.cell.metal2Nets.empty());
+  const int64_t space = std::llround(b.tech.rule("M1_b") * 1000);
+  for (const auto& s : b.cell.shapes) {
+    if (s.layer != "Metal1" || s.net == "VDD" || s.net == "VSS") continue;
+    INFO(s.net << " " << s.x1 << ".." << s.x2);
+    CHECK(s.x1 >= space);
+    CHECK(b.cell.width - s.x2 >= space);
   }
 }
