@@ -573,11 +573,12 @@ CellLayout build(const logic::Netlist& n, const Tech& tech, const std::vector<co
     from = to;
   }
   for (const bool metal2 : {false, true})
-    for (size_t c = 0; c < candidates.size() && c < kMaxWiderPlacements; ++c)
-      for (size_t at = 1; at < candidates[c].first.columns.size(); ++at)
-        if (auto l = tryPlacement(n, t, place::withEmptyColumn(candidates[c].first, at), candidates[c].second->name(),
-                                  kMaxWiderPinChoices, metal2, 1, unrouted))
-          return *l;
+    for (const int leans : {1, kLeans})
+      for (size_t c = 0; c < candidates.size() && c < kMaxWiderPlacements; ++c)
+        for (size_t at = 1; at < candidates[c].first.columns.size(); ++at)
+          if (auto l = tryPlacement(n, t, place::withEmptyColumn(candidates[c].first, at), candidates[c].second->name(),
+                                    kMaxWiderPinChoices, metal2, leans, unrouted))
+            return *l;
   std::string nets;
   for (const std::string& u : unrouted) nets += (nets.empty() ? "" : ", ") + u;
   throw Error("LAY-0001", n.cell + ": no placement routes, nor one a pitch wider; unrouted nets: " +

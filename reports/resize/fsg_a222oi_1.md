@@ -4,7 +4,7 @@ Each row is one candidate (step 0: the switch model's sizes), rebuilt, laid out,
 
 | step | N factor | P factor | sites | area um2 | delay ps | switch model ps | energy fJ | input cap fF | delay x area | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 1.000 | 1.000 | 15 | 27.22 | 638.0 | 446.5 | 7.48 | 3.81 | 17364.7 | input capacitance 3.81 fF outside 2.68..3.63 |
+| 0 | 1.000 | 1.000 | 16 | 29.03 | 636.7 | 446.5 | 7.22 | 3.22 | 18483.8 |  |
 | 1 | 1.559 | 0.808 | 9 | 16.33 | 766.1 | 546.8 | 6.81 | 3.22 | 12509.9 | chosen |
 | 2 | 3.118 | 0.274 | - | - | - | - | - | - | - | does not lay out: LAY-0001: fsg_a222oi_1: no placement routes, nor one a pitch wider; unrouted nets: B1, B2, C1, C2, Y, net1, net2, net3, net4, net5 |
 

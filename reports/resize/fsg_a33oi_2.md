@@ -5,7 +5,7 @@ Each row is one candidate (step 0: the switch model's sizes), rebuilt, laid out,
 | step | N factor | P factor | sites | area um2 | delay ps | switch model ps | energy fJ | input cap fF | delay x area | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0 | 1.000 | 1.000 | 21 | 38.10 | 585.4 | 392.3 | 14.12 | 6.32 | 22305.9 |  |
-| 1 | 0.914 | 1.066 | 17 | 30.84 | 562.1 | 425.4 | 13.62 | 6.16 | 17337.6 | chosen |
+| 1 | 0.914 | 1.066 | 17 | 30.84 | 563.5 | 425.4 | 13.67 | 6.30 | 17380.1 | chosen |
 | 2 | 1.371 | 0.714 | 21 | 38.10 | 795.7 | 544.4 | 14.27 | 6.52 | 30319.9 | energy 14.27 fJ above the start's 14.12 |
 | 3 | 1.828 | 0.362 | 29 | 52.62 | 1546.7 | 1074.5 | 14.95 | 6.85 | 81385.2 | energy 14.95 fJ above the start's 14.12 |
 | 4 | 1.605 | 0.533 | 29 | 52.62 | 1071.5 | 729.1 | 14.86 | 6.79 | 56378.7 | energy 14.86 fJ above the start's 14.12 |

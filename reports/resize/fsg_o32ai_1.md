@@ -4,8 +4,8 @@ Each row is one candidate (step 0: the switch model's sizes), rebuilt, laid out,
 
 | step | N factor | P factor | sites | area um2 | delay ps | switch model ps | energy fJ | input cap fF | delay x area | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 1.000 | 1.000 | 10 | 18.14 | 615.8 | 446.5 | 5.84 | 3.65 | 11173.7 | input capacitance 3.65 fF outside 2.68..3.63 |
-| 1 | 1.559 | 0.808 | 7 | 12.70 | 726.3 | 548.1 | 5.83 | 3.14 | 9225.1 | chosen |
-| 2 | 3.118 | 0.274 | 12 | 21.77 | 1918.5 | 1611.8 | 7.94 | 3.50 | 41770.2 | energy 7.94 fJ above the start's 5.84 |
+| 0 | 1.000 | 1.000 | 11 | 19.96 | 620.0 | 446.5 | 5.88 | 3.16 | 12375.1 | chosen |
+| 1 | 1.559 | 0.808 | 8 | 14.52 | 730.0 | 548.1 | 6.06 | 3.10 | 10595.5 | energy 6.06 fJ above the start's 5.88 |
+| 2 | 3.118 | 0.274 | 12 | 21.77 | 1918.5 | 1611.8 | 7.94 | 3.50 | 41770.2 | energy 7.94 fJ above the start's 5.88 |
 
-Choice: N factor 1.5589, P factor 0.8085.
+Choice: N factor 1.0000, P factor 1.0000.
