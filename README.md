@@ -210,9 +210,11 @@ cells' pin-access check fails a pin on which no Via1 clears the cell's Metal2 an
 - `BLOCK_EXCLUDE="CELL ..."` leaves cells out of the block (diagnosis only: `block-cells` then fails).
 
 ## Drives against the kit (issue 15)
-Measured on the cells that commit 32937eb's resize loop chose (`make resize`, 33.5 min wall on 8
-cores, four cells at a time with two arcs each; the 42 library cells and 11 re-made kit functions):
-- The library takes 532 sites over its 42 cells, against 1,236 before the drive was the kit's.
+Measured on the cells the resize loop chose (`make resize`: every cell at commit 32937eb, 33.5 min wall on
+8 cores, four cells at a time with two arcs each; again for the 11 cells whose layout the router's edge
+keep-out and the wider placements' pin leans changed, at their commits), with the Liberty files made
+after them:
+- The library takes 537 sites over its 42 cells, against 1,236 before the drive was the kit's.
 - The re-made kit functions at drive 1 (`reports/kit-comparison.md`, part 2: ours and the kit's cells
   on the same benches, klayout-pex extractions): nand2, nor2, nand3, nor3, nand4, nor4, a21oi, a22oi,
   a221oi and o21ai at the kit cell's width; the worst-case delay at the kit's middle slew (0.3294 ns)
@@ -220,7 +222,7 @@ cores, four cells at a time with two arcs each; the 42 library cells and 11 re-m
   largest input capacitance 0.865 to 1.005 times the kit cell's largest. The limits not met (inv_1's
   width, five cells' input capacitance) are rows of `NOT_YET_MET.md`.
 - Every drive-1 library cell is narrower than what Yosys and ABC build from the kit's cells for its
-  function: 6 to 9 sites against 10 to 19 (`reports/area.md`). Of the drive-2 and drive-4 cells, 9 of
+  function: 6 to 11 sites against 10 to 19 (`reports/area.md`). Of the drive-2 and drive-4 cells, 9 of
   29 are within 1.7 and 3.2 times their family's drive 1; the others are a row of `NOT_YET_MET.md`.
 
 ## Cell specs (`cells/*.cells`)
