@@ -12,3 +12,4 @@ without a row here; `make release` refuses to tag while a row is left. A row goe
 | drive-2 and drive-4 widths over the family's drive 1 (`reports/area.md`, drive limits) | 20 of 29 over: drive 2 at 1.83 to 2.50 (fsg_nand4_2 15 / 6 sites, fsg_a222oi_2 21 / 9, fsg_o33ai_2 21 / 9), drive 4 at 3.33 to 4.20 (fsg_nor3_4 21 / 5); the resize loop's least delay x area is the wider candidate (fsg_nand4_2: 15 sites and 472 ps against 11 sites and 664 ps at two fingers a device, where its 8 columns alone would take 10 sites) | at most 1.7 and 3.2 times | 15 |
 | width of the re-made inv_1 (`reports/kit-comparison.md`) | 4 sites against the kit's 3: the kit's devices (0.74 / 1.12 um, 3 sites) cost 2.07 fJ of internal energy against the switch model's folded 0.63 / 1.22 um at 1.98 fJ, and the resize loop keeps energy no worse than the start's | no wider than the kit's | 15 |
 | largest input capacitance of the re-made drive-1 functions against the kit cell's, same benches (`reports/kit-comparison.md`) | 6 of 11 within: fsg_nand4_1 3.16 fF against 3.15 and fsg_nand3_1 3.16 against 3.15 (a pin above the kit's), fsg_inv_1 3.30 against 3.16, fsg_a22oi_1 3.21 against 3.62 (11 % under) and fsg_o21ai_1 3.07 against 3.55 (13.5 % under: the kit's o21ai_1 has 0.15 um gates, ours the kit's minimum) | within 10 % under the kit's largest, no pin above it | 15 |
+| synthesized area with our cells against the kit's alone (`make compare`, Yosys before the flow) | +1.5 % (9,216.3 against 9,079.7 um2); after the flow -0.4 % and worst slack +95 ps, both met | no larger | 15 |

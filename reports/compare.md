@@ -11,12 +11,12 @@ activity, as the flow's report).
 
 | figure | kit | fsg | fsg against kit |
 |---|---:|---:|---:|
-| synthesized area (um2, Yosys) | 9079.7 | 10518.6 | +15.8 % |
-| standard-cell area after the flow (um2) | 10206.0 | 11421.6 | +11.9 % |
-| worst setup slack (ns) | 0.433 | 0.652 | +219 ps |
-| total power (mW) | 2.689 | 2.770 | +3.0 % |
-| instances (fill aside) | 799 | 817 | |
-| instances of ours (their area, um2) | 0 | 38 (1447.9) | |
-| flow time (s, one thread) | 546 | 511 | |
+| synthesized area (um2, Yosys) | 9079.7 | 9216.3 | +1.5 % |
+| standard-cell area after the flow (um2) | 10206.0 | 10164.3 | -0.4 % |
+| worst setup slack (ns) | 0.433 | 0.528 | +95 ps |
+| total power (mW) | 2.689 | 2.694 | +0.2 % |
+| instances (fill aside) | 799 | 739 | |
+| instances of ours (their area, um2) | 0 | 121 (1678.3) | |
+| flow time (s, one thread) | 804 | 734 | |
 
-Our cells the fsg build uses: fsg_a211oi_2 x1, fsg_a22oi_2 x3, fsg_a311oi_1 x1, fsg_a31oi_1 x1, fsg_a31oi_2 x1, fsg_a32oi_1 x1, fsg_nand3_2 x5, fsg_nand3_4 x1, fsg_nand4_2 x6, fsg_nor4_4 x1, fsg_o211ai_1 x3, fsg_o211ai_2 x1, fsg_o21ai_2 x8, fsg_o22ai_1 x2, fsg_o311ai_1 x1, fsg_o31ai_1 x1, fsg_o31ai_2 x1.
+Our cells the fsg build uses: fsg_a211oi_1 x18, fsg_a211oi_2 x2, fsg_a222oi_1 x3, fsg_a222oi_2 x1, fsg_a311oi_1 x5, fsg_a311oi_2 x1, fsg_a31oi_1 x17, fsg_a31oi_2 x1, fsg_a32oi_1 x6, fsg_nand2_4 x1, fsg_nand3_2 x2, fsg_nand4_2 x4, fsg_nor4_4 x1, fsg_o211ai_1 x18, fsg_o21ai_2 x4, fsg_o21ai_4 x2, fsg_o221ai_1 x3, fsg_o221ai_2 x1, fsg_o22ai_1 x8, fsg_o311ai_1 x4, fsg_o311ai_2 x1, fsg_o31ai_1 x15, fsg_o31ai_2 x3.
