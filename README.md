@@ -205,8 +205,10 @@ cells' pin-access check fails a pin on which no Via1 clears the cell's Metal2 an
   final area, worst setup slack, power, our cells used, and the flow's time. Each figure of the flow is
   recomputed apart from it (the area from the Liberty areas of the final netlist's instances, slack and
   power by OpenSTA from the netlist, SDC and SPEF); a pair that disagrees fails (BLK-0031).
-- Time on two cores (a clean clone, `taskset -c 0,1`, at 9b18d79): the block's flow 196 s, its DRC 48 s,
-  its LVS 8 s, all of `make test` 21 min 29 s; `make compare`'s two builds 476 s and 451 s, one thread each.
+- Time on two cores (a clean clone of c003fa5, empty HOME, `taskset -c 4,5 bash .ci/run` while `make
+  compare` ran its two one-thread builds beside it on the other cores): the block's flow 299 s, all of
+  `make test` 29 min 20 s with the klayout-pex install, 765 passed; `make compare`'s two builds 804 s (the
+  kit's cells) and 734 s (with ours), one thread each, on the 8-core machine.
 - `BLOCK_EXCLUDE="CELL ..."` leaves cells out of the block (diagnosis only: `block-cells` then fails).
 
 ## Drives against the kit (issue 15)
