@@ -21,7 +21,7 @@ load index of each drive are read from the kit's Liberty (sg13g2_inv_<drive> giv
 process measures a whole arc: a 2x2
 probe of the table's corners first (wide windows), then every point with its windows and time steps
 planned from the probe's interpolated delays and output edges. ngspice bounds no step by the kit's
-OSDI transistors' charges, so the step is bounded by hand (100 steps over a whole window left the
+OSDI transistors' charges, so the bench bounds the step itself (100 steps over a whole window left the
 slowest input's delays 6 % off): in mode 'edge' finely only around the output's edges, by the step
 governor (scripts/spice/fsg_stepgov.va); in modes 'uniform' and 'fine' by one largest step over the
 whole point. A point is kept only when its edges were stepped finely enough (and, in mode 'edge', lay

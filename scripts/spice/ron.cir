@@ -1,4 +1,4 @@
-* R_on DC points of sg13_lv_nmos / sg13_lv_pmos (textbook eq. 4.3, 000_7980f129a7055b95.txt line 75):
+* R_on DC points of sg13_lv_nmos / sg13_lv_pmos (Static CMOS Design, section 4.2.1, eq. 4.3):
 * 1 um wide, L = 0.13 um, |Vgs| = VDD, |Vds| = VDD and VDD/2. corner.spice sets models, vdd and temp.
 .include corner.spice
 .csparam vdd={vdd}

@@ -6,7 +6,7 @@ the complex gates sg13g2_stdcell lacks or has in one drive only (AOI211, AOI222,
 What it does now, per cell of `cells/`:
 1. **logic** – parses the spec, rejects what one complementary stage cannot implement, derives the
    pull-down network from the complement of the output (AND = series, OR = parallel) and the pull-up as
-   its dual (textbook eq. 4.1-4.2, `../shared/references/000_7980f129a7055b95.txt` line 20).
+   its dual (Static CMOS Design, section 4.2.1, eq. 4.1 and 4.2).
 2. **sizing** – a drive means what it means in the kit: the input with the largest load presents X times
    the gate width of the kit's x1 device pair, the NMOS plus the PMOS width of `sg13g2_inv_1` (read from
    the kit's CDL: 0.74 + 1.12 um), so the budget is B = X (W_N + W_P) per input. Inside it the switch
@@ -74,7 +74,7 @@ What it does now, per cell of `cells/`:
    input is driven with the pre-driver shape of `tech/sg13g2/char.json`, not a linear ramp. One ngspice process
    measures an arc: a probe of the table's four corners first, then every point, each with its windows
    and steps planned from the probe's estimate of it. ngspice bounds no step by the OSDI transistors'
-   charges, so the step is bounded by hand. How, is the mode:
+   charges, so the benches bound the step themselves. How, is the mode:
    - `edge` (the default, since issue 13): a Verilog-A device of our own, `scripts/spice/fsg_stepgov.va`
      (compiled by OpenVAF into `build/osdi/`, loaded beside the kit's models; it contributes neither
      current nor charge, so it moves no node and adds nothing to ngspice's own step control), bounds the
@@ -117,7 +117,7 @@ What it does now, per cell of `cells/`:
    |---|---|---|---|
    | input shape | sg13g2_stdcell's Liberty names no driver waveform (`../shared/kit-notes.md` line 110 says it does: it does not, in any file of the kit on this machine). The nearest that the machine has is the pre-driver shape of the characterizer the kit's files come from: `normalized_driver_waveform` "PreDriver20.5:rise" of ORFS's asap7 Liberty (`$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib`), read at run time, scaled so that its 20-80 % time is the slew; a falling edge is the rising one mirrored | delays 1.68 %, transitions 2.01 % over 1,666 values each (a linear ramp: 3.56 % and 3.28 %) | 2 %, 2.5 % |
    | pin capacitance | the input source's charge between the input's 20 % and 80 % crossings at the fastest slew and the smallest load, over 0.6 VDD, on its rise (rise_capacitance) and its fall (fall_capacitance), in each state in which the pin flips the output; the mean over those states, and their range (`*_capacitance_range`). Over every state, inputs deep in a stack came out up to 22 % under the kit's | 6.36 % over 26 values; inv_1 2.930 / 2.865 fF against the kit's 2.919 / 2.816 | 8 % |
-   | internal power | per output edge (E_VDD + E_VSS) / 2 - C VDD ΔV / 2, ΔV the swing the output made (C VDD^2 / 2 for a whole swing), with `when` groups per state and a default | 18.16 % over 1,666 values; 13.3 % over inv_1, nand2_1 and a21oi_1 alone (the cells the issue measured 9-14 % on). Per cell, rise / fall: inv_1 7.9 % / 3.4 %, a21oi_1 11.6 % / 13.8 %, nand2_1 43.8 % / 10.5 %, nor4_1 20.8 % / 85.4 %, o21ai_1 28.6 % / 13.8 %. The sum of an arc's two edges agrees (nor4_1 A, fastest slew and least load: 13.07 against the kit's 12.85 fJ); the kit books the energy of a stack's inner nodes to one of the two edges, where this formula books half to each. Starting each edge from a DC state of its own moved none of this | 22 % |
+   | internal power | per output edge (E_VDD + E_VSS) / 2 - C VDD ΔV / 2, ΔV the swing the output made (C VDD^2 / 2 for a whole swing), with `when` groups per state and a default | 18.16 % over 1,666 values; 13.3 % over inv_1, nand2_1 and a21oi_1 alone (the cells on which `../shared/kit-notes.md` records 9-14 %). Per cell, rise / fall: inv_1 7.9 % / 3.4 %, a21oi_1 11.6 % / 13.8 %, nand2_1 43.8 % / 10.5 %, nor4_1 20.8 % / 85.4 %, o21ai_1 28.6 % / 13.8 %. The sum of an arc's two edges agrees (nor4_1 A, fastest slew and least load: 13.07 against the kit's 12.85 fJ); the kit books the energy of a stack's inner nodes to one of the two edges, where this formula books half to each. Starting each edge from a DC state of its own moved none of this | 22 % |
    | leakage | the power of every source: VDD's and that of each input held high (its gate leakage) | 3.70 % over 38 states (every state 2.8-5.1 % under the kit's) | 4.5 % |
 
    Each bound sits above what is reached by less than a tenth of itself, so that its just-inside case
@@ -367,7 +367,7 @@ list with one row (REL-0002).
 Debian: cmake, g++, libboost-dev (Boost.Polygon, header-only: the
 layout closes each net's metal with it), libboost-program-options-dev, libboost-graph-dev, nlohmann-json3-dev,
 libeigen3-dev (nodal analysis for the worst-case resistance), catch2 – installed by `make` when missing
-(`scripts/deps.sh`). From the machine: ORFS's asap7 Liberty, for the input's pre-driver shape (the issue asked for
+(`scripts/deps.sh`). From the machine: ORFS's asap7 Liberty, for the input's pre-driver shape (the specification names
 the kit's own; sg13g2_stdcell's Liberty names none), ngspice with the kit's OSDI models, Icarus Verilog, OpenSTA
 (`sta`), OpenVAF (`openvaf`: compiles the characterization's step governor), KLayout's Python module through `$PYTHON_EXE` (GDS, the kit's DRC and LVS decks), Yosys with ABC
 (area report), Magic, and the kit under `$PDK_ROOT/ihp-sg13g2`. From PyPI: klayout-pex 0.6.12, into a
