@@ -432,15 +432,12 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
             "points": table}
 
 
-def measure_cell(cell_dir, netlist, corner, work):
-    """Input capacitance and leakage, measured as the kit measures them.
-    - Capacitance of each pin in every state of the other inputs in which it flips the output (its
-      arcs'): the input source's charge between the input's slew thresholds at the fastest slew and the
-      smallest load, over VDD times the thresholds' span, on the input's rise and on its fall; per pin
-      the mean over the states and their range. (Over every state, the inputs deep in a stack came out
-      up to 22 % under the kit's values; over their arcs' states, as the kit's, within 9 %.)
-    - Leakage of every input state: the power of every source, the inputs held high included (their gate
-      leakage)."""
+def measure_caps(cell_dir, netlist, corner, work):
+    """The capacitance of each pin in every state of the other inputs in which it flips the output (its
+    arcs'): the input source's charge between the input's slew thresholds at the fastest slew and the
+    smallest load, over VDD times the thresholds' span, on the input's rise and on its fall; per pin the
+    mean over the states and their range. (Over every state, the inputs deep in a stack came out up to
+    22 % under the kit's values; over their arcs' states, as the kit's, within 9 %.)"""
     name, inputs, truth, drive = read_cell(cell_dir)
     slews, loads, th = kit_index(drive)
     stim = stimulus(th)
@@ -467,6 +464,22 @@ def measure_cell(cell_dir, netlist, corner, work):
         fall = [m.q_in_fall / (span * bench.vdd) * 1e12 for m in found.values()]
         caps[pin] = {"rise_capacitance": sum(rise) / len(rise), "fall_capacitance": sum(fall) / len(fall),
                      "rise_capacitance_range": [min(rise), max(rise)], "fall_capacitance_range": [min(fall), max(fall)]}
+    return caps
+
+
+def pin_capacitance(cap):
+    """A pin's Liberty `capacitance`: the mean of its rise and fall capacitance (measure_caps)."""
+    return (cap["rise_capacitance"] + cap["fall_capacitance"]) / 2
+
+
+def measure_cell(cell_dir, netlist, corner, work):
+    """Input capacitance (measure_caps) and leakage, measured as the kit measures them: leakage of every
+    input state as the power of every source, the inputs held high included (their gate leakage)."""
+    name, inputs, _, drive = read_cell(cell_dir)
+    th = kit_index(drive)[2]
+    stim = stimulus(th)
+    n = len(inputs)
+    caps = measure_caps(cell_dir, netlist, corner, work)
     # Leakage: DC operating point per input vector; the power of every source (VSS is at 0 V).
     vdd, ports, node = deck_setup(name, netlist, corner, work / "leak")
     deck = [f"* {name} at {corner}: leakage per input state", ".include corner.spice", ".include cell.spice",

@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "scripts/char"))
-from characterize import fail, measure_cell  # noqa: E402
+from characterize import fail, measure_caps, pin_capacitance  # noqa: E402
 
 
 def main():
@@ -25,10 +25,10 @@ def main():
     (cell_dir / f"{cell}.truth").write_text("# A -> out\n0 1\n1 0\n")
     netlist = cell_dir / f"{cell}.kpex.spice"
     subprocess.run([str(ROOT / "scripts/pex/extract.py"), "kpex", str(gds), cell, str(netlist)], check=True)
-    pins = measure_cell(cell_dir, netlist, "tt", work / "cell")["pins"]
+    pins = measure_caps(cell_dir, netlist, "tt", work / "cell")
     if list(pins) != ["A"]:
         fail(f"OPT-0011: {cell}: expected one input A, measured {sorted(pins)}")
-    print(f"{(pins['A']['rise_capacitance'] + pins['A']['fall_capacitance']) / 2:.6g}")
+    print(f"{pin_capacitance(pins['A']):.6g}")
 
 
 if __name__ == "__main__":

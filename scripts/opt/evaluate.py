@@ -20,7 +20,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "scripts/char"))
-from characterize import kit_index, measure_arc, measure_cell, read_cell, sensitizing  # noqa: E402
+from characterize import kit_index, measure_arc, measure_caps, pin_capacitance, read_cell, sensitizing  # noqa: E402
 
 SLEW_INDEX, LOAD_INDEX = 2, 3
 ELMORE = 0.69  # 50 % delay of a step into an RC node: ln 2
@@ -75,9 +75,9 @@ def main():
         jobs = [pool.submit(measure_arc, cell_dir, netlist, "tt", pin, state, out / "arcs" / f"{pin}_{state}", point,
                             True)
                 for pin, state in sensitizing(inputs, truth)]
-        caps = pool.submit(measure_cell, cell_dir, netlist, "tt", out / "cell")
+        caps = pool.submit(measure_caps, cell_dir, netlist, "tt", out / "cell")
         values = [j.result()["points"][tag] for j in jobs]
-        pins = caps.result()["pins"]
+        pins = caps.result()
     geom = json.load(open(cell_dir / f"{a.cell}.geom.json"))
     sizing = (cell_dir / f"{a.cell}.sizing").read_text()
     r_n = float(re.search(r"pull-down ([0-9.]+) ohm", sizing).group(1))
@@ -88,7 +88,7 @@ def main():
         "energy_pj": sum(v["rise_energy"] + v["fall_energy"] for v in values) / (2 * len(values)),
         "area_um2": geom["width"] * geom["height"] * 1e-6,
         "sites": geom["sites"],
-        "input_cap_pf": max((c["rise_capacitance"] + c["fall_capacitance"]) / 2 for c in pins.values())}))
+        "input_cap_pf": max(pin_capacitance(c) for c in pins.values())}))
 
 
 if __name__ == "__main__":

@@ -21,15 +21,8 @@ KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 LIB = KIT / "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 SITE_AREA = 0.48 * 3.78  # um2 of one site of a row
 
-
-def kit_sites():
-    sizes, name = {}, None
-    for line in open(KIT / "lef/sg13g2_stdcell.lef"):
-        if m := re.match(r"\s*MACRO\s+(\S+)", line):
-            name = m.group(1)
-        elif name and (m := re.match(r"\s*SIZE\s+([0-9.]+)\s+BY", line)):
-            sizes[name] = round(float(m.group(1)) / 0.48)
-    return sizes
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
+from kit_lef import kit_sites  # noqa: E402
 
 
 def devices(cdl_text):

@@ -17,25 +17,17 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "char"))
-from characterize import KIT_LIB, measure_arc, measure_cell, read_cell, sensitizing  # noqa: E402
+from characterize import KIT_LIB, measure_arc, measure_cell, pin_capacitance, read_cell, sensitizing  # noqa: E402
 from verify import sta_lookup  # noqa: E402
+
+sys.path.insert(0, str(HERE.parent / "lib"))
+from kit_lef import kit_sites  # noqa: E402
 
 KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CORNER = "tt"
 SLEW, LOADS = 3, (1, 3, 5)  # the index's middle slew; loads of 0.0234, 0.0648 and 0.18 pF at drive 1
 DELAY_LIMIT = 1.05          # our worst-case delay over the kit cell's, at each load
 CAP_WITHIN = 0.10           # our largest input capacitance at most this far under the kit cell's largest
-
-
-def kit_sites():
-    """Width in sites of every kit cell, from the kit's LEF."""
-    sizes, name = {}, None
-    for line in open(KIT_LIB.parents[1] / "lef/sg13g2_stdcell.lef"):
-        if m := re.match(r"\s*MACRO\s+(\S+)", line):
-            name = m.group(1)
-        elif name and (m := re.match(r"\s*SIZE\s+([0-9.]+)\s+BY", line)):
-            sizes[name] = round(float(m.group(1)) / 0.48)
-    return sizes
 
 
 def arcs_of(cell_dir: Path, netlist: Path, work: Path, pool):
@@ -74,6 +66,7 @@ def main():
     pairs = [p.split(":") for p in sys.argv[4:]]
     work.mkdir(parents=True, exist_ok=True)
     part1, part2, limits = [], [], []
+    kit_widths = kit_sites()
     with ProcessPoolExecutor(int(os.environ.get("JOBS", os.cpu_count()))) as pool:
         for kit_cell, ours in pairs:
             ours = Path(ours)
@@ -98,7 +91,7 @@ def main():
                 for point, measured in arc["points"].items():
                     for k in KEYS:
                         diffs[k].append(rel(measured[k], lib[key_arc][point][k]))
-            kcap = {p: (c["rise_capacitance"] + c["fall_capacitance"]) / 2 for p, c in k_cell["pins"].items()}
+            kcap = {p: pin_capacitance(c) for p, c in k_cell["pins"].items()}
             kleak = sum(k_cell["leakage_pw"].values()) / len(k_cell["leakage_pw"])
             part1.append(f"| {kit_cell} | {len(k_arcs)} | "
                          + " | ".join(f"{sum(diffs[k]) / len(diffs[k]):+.1%} / {max(diffs[k], key=abs):+.1%}" for k in KEYS)
@@ -106,9 +99,9 @@ def main():
             # 2. Our re-made cell against the kit's, both measured on the same benches: worst state and
             # edge at the middle slew, three loads; the largest input capacitance.
             o_geom = json.load(open(ours / f"{ours.name}.geom.json"))
-            o_sites, k_sites = o_geom["sites"], kit_sites()[kit_cell]
+            o_sites, k_sites = o_geom["sites"], kit_widths[kit_cell]
             o_leak = sum(o_cell["leakage_pw"].values()) / len(o_cell["leakage_pw"])
-            o_caps = [(c["rise_capacitance"] + c["fall_capacitance"]) / 2 for c in o_cell["pins"].values()]
+            o_caps = [pin_capacitance(c) for c in o_cell["pins"].values()]
             k_caps = list(kcap.values())
             cols, ratios = [], []
             for load_i in LOADS:

@@ -379,12 +379,13 @@ bool fixedShapesSpaced(const route::Problem& p) {
   return true;
 }
 
-// A pin to place: a gate group's (an input's run of columns), or the output's.
+// Where a pin may go: a slot, and how an input's bar grows there (Attempt::pin; 0 for the output's).
 struct PinSpot {
   size_t slot;
-  int lean;  // how an input's bar grows (Attempt::pin); 0 for the output's
+  int lean;
 };
 
+// A pin to place: a gate group's (an input's run of columns), or the output's.
 struct GateGroup {
   std::string input;  // the pin's net
   bool output = false;

@@ -16,17 +16,22 @@
 using namespace fsg;
 
 namespace {
+// The first drive of the spec `line`, sized at `resize`.
+sizing::SizedCell sized(const Tech& tech, const std::string& line, const sizing::Resize& resize = {}) {
+  std::istringstream in(line);
+  const logic::CellSpec c = logic::parseSpecs(in, "t.cells").at(0);
+  const sizing::Rules rules[2] = {{tech.gridUm, tech.minWidthUm, tech.maxFingerUm[0]},
+                                  {tech.gridUm, tech.minWidthUm, tech.maxFingerUm[1]}};
+  return sizing::sizeCell(c, c.drives[0], sizing::readReferenceInverter(tech.kitCdl, tech.referenceInverter),
+                          sizing::readRonTable(tech.ronTablePath()).at("tt"), rules, resize);
+}
+
 struct Built {
   Tech tech = loadTech(std::string(FSG_SOURCE_DIR) + "/tech/sg13g2");
   layout::CellLayout cell;
   // Both placers unless `eulerOnly`.
   explicit Built(const std::string& line, bool eulerOnly = false, const sizing::Resize& resize = {}) {
-    std::istringstream in(line);
-    const logic::CellSpec c = logic::parseSpecs(in, "t.cells").at(0);
-    const sizing::Rules rules[2] = {{tech.gridUm, tech.minWidthUm, tech.maxFingerUm[0]},
-                                    {tech.gridUm, tech.minWidthUm, tech.maxFingerUm[1]}};
-    const auto s = sizing::sizeCell(c, c.drives[0], sizing::readReferenceInverter(tech.kitCdl, tech.referenceInverter),
-                                    sizing::readRonTable(tech.ronTablePath()).at("tt"), rules, resize);
+    const auto s = sized(tech, line, resize);
     const place::EulerPlacer euler;
     const place::InputOrderPlacer inputOrder;
     cell = eulerOnly ? layout::build(s.netlist, tech, {&euler}) : layout::build(s.netlist, tech, {&euler, &inputOrder});
@@ -39,12 +44,7 @@ route::Rect rect(const layout::Shape& s) { return {s.x1, s.y1, s.x2, s.y2}; }
 // devices), as one of the resize loop's candidates does.
 sizing::Resize oneFinger(const std::string& line) {
   const Tech tech = loadTech(std::string(FSG_SOURCE_DIR) + "/tech/sg13g2");
-  std::istringstream in(line);
-  const logic::CellSpec c = logic::parseSpecs(in, "t.cells").at(0);
-  const sizing::Rules rules[2] = {{tech.gridUm, tech.minWidthUm, tech.maxFingerUm[0]},
-                                  {tech.gridUm, tech.minWidthUm, tech.maxFingerUm[1]}};
-  const auto s = sizing::sizeCell(c, c.drives[0], sizing::readReferenceInverter(tech.kitCdl, tech.referenceInverter),
-                                  sizing::readRonTable(tech.ronTablePath()).at("tt"), rules);
+  const auto s = sized(tech, line);
   return {tech.maxFingerUm[0] / s.start.widest[0], tech.maxFingerUm[1] / s.start.widest[1]};
 }
 }  // namespace
