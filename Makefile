@@ -258,11 +258,6 @@ damage-release-with-row:
 CHECK_TARGETS += damage-no-skips-check-left-out damage-no-skips-hidden-unit-test damage-release-with-row \
         check-stepgov damage-stepgov-coarse damage-stepgov-past \
         $(foreach e,$(BENCH_ENTRIES),$(foreach b,inside past,$(foreach d,high low,check-bench-bound/$(e)/$(b)/$(d))))
-# What `make test` runs, expanded once here, where make expands the rule's prerequisites: the list that
-# no_skips.py checks is the list that runs (a variable defined further down would be empty in the rule but
-# not in a recipe).
-CHECKS_RUN := $(CHECK_TARGETS)
-checks: $(CHECKS_RUN) check-no-skips
 
 NO_SKIPS = scripts/test/no_skips.py $(1) NOT_YET_MET.md Makefile scripts/block/block.mk -- $(2) check-no-skips
 check-no-skips:
@@ -283,10 +278,10 @@ damage-no-skips-hidden-unit-test:
         damage-drc-m1-spacing damage-pin-narrowed check-pin-window-exact damage-pin-window-under damage-lvs-contact damage-lvs-swap damage-xor-copy check-abutment \
         damage-abutment-unmirrored damage-determinism
 check-unit:
-	@$(CHECK) 1-unit all -- bash -c 'cd $(BUILD)/tool && ctest --output-on-failure'
+	@$(CHECK) 1-unit all -- bash -c 'cd $(BUILD)/tool && ctest --output-on-failure --no-tests=error'
 
 check-ron: $(BUILD)/ron/ron.json
-	@$(CHECK) 1-ron regenerated-equals-committed -- diff -u $(TECH)/ron.json $(BUILD)/ron/ron.json
+	@$(CHECK) 1-ron regenerated-equals-committed -- scripts/test/same.sh $(TECH)/ron.json $(BUILD)/ron/ron.json
 
 check-bad-specs:
 	@$(CHECK) 2-spec bad-specs -- scripts/test/bad_specs.sh $(TOOL) $(KIT_FUNCTIONS) $(W)/bad-specs
@@ -304,7 +299,7 @@ damage-determinism:
 	@rm -rf $(W)/damage-determinism && mkdir -p $(W)/damage-determinism && cp -r $(CELLS_DIR) $(W)/damage-determinism/cells
 	@sed -i -E '0,/ w=[0-9.]+u/s/( w=[0-9.]+)u/\15u/' $(W)/damage-determinism/cells/fsg_a211oi_1/fsg_a211oi_1.cdl
 	@! cmp -s $(CELLS_DIR)/fsg_a211oi_1/fsg_a211oi_1.cdl $(W)/damage-determinism/cells/fsg_a211oi_1/fsg_a211oi_1.cdl
-	@$(CHECK) --expect-fail differ 5-damage determinism-changed-cdl -- env RESIZE="$(RESIZE)" scripts/test/determinism.sh $(TOOL) $(KIT_FUNCTIONS) \
+	@$(CHECK) --expect-fail TST-0030 5-damage determinism-changed-cdl -- env RESIZE="$(RESIZE)" scripts/test/determinism.sh $(TOOL) $(KIT_FUNCTIONS) \
 	  $(W)/damage-determinism/run $(W)/damage-determinism/cells "" $(LIB_SPECS)
 
 check-verilog/%: %/$$(notdir $$*).cdl
@@ -323,7 +318,7 @@ damage-swap-verilog: $(AOI21T)/fsg_aoi21t_1.cdl
 damage-ron: $(BUILD)/ron/ron.json
 	@mkdir -p $(W)/damage-ron
 	@sed '0,/"nmos_ohm_um": [0-9]/s//&1/' $(TECH)/ron.json > $(W)/damage-ron/ron.json
-	@$(CHECK) --expect-fail nmos_ohm_um 5-damage ron-value-changed -- diff -u $(W)/damage-ron/ron.json $<
+	@$(CHECK) --expect-fail TST-0010 5-damage ron-value-changed -- scripts/test/same.sh $(W)/damage-ron/ron.json $<
 
 # The kit's DRC (never --disable_extra_rules) and LVS against the sizing stage's CDL, per cell; the
 # verdicts are read from the report database and the .lvsdb and log, not from the exit codes.
@@ -390,12 +385,12 @@ check-pin-window-exact damage-pin-window-under: $(call gds_of,$(DAMAGE_CELL))
 # must fail the pin check.
 .PHONY: check-lef-equal damage-lef-changed damage-lef-pin-moved
 check-lef-equal: $(LEF_LIB)
-	@$(CHECK) 11-lef regenerated-equals-committed -- diff -u $(LEF_COMMITTED) $<
+	@$(CHECK) 11-lef regenerated-equals-committed -- scripts/test/same.sh $(LEF_COMMITTED) $<
 
 damage-lef-changed: $(LEF_LIB)
 	@mkdir -p $(W)/damage-lef
 	@sed '0,/ANTENNAGATEAREA [0-9]/s//&1/' $(LEF_COMMITTED) > $(W)/damage-lef/changed.lef
-	@$(CHECK) --expect-fail ANTENNAGATEAREA 5-damage lef-value-changed -- diff -u $(W)/damage-lef/changed.lef $<
+	@$(CHECK) --expect-fail TST-0010 5-damage lef-value-changed -- scripts/test/same.sh $(W)/damage-lef/changed.lef $<
 
 check-lef-pins/%: $$(call gds_of,$$*) $(LEF_LIB)
 	@$(CHECK) 11-lef pins-$* -- $(KLAYOUT_PY) scripts/klayout/lef_pins.py $(LEF_LIB) $< $(TECH)/row.json
@@ -418,17 +413,17 @@ damage-xor-copy:
 damage-drc-m1-spacing: $(call gds_of,$(DAMAGE_CELL))
 	@rm -rf $(DG)/m1 && mkdir -p $(DG)/m1
 	@$(KLAYOUT_PY) scripts/klayout/damage_gds.py $< $(DG)/m1/$(DAMAGE_CELL).gds m1-spacing A
-	@$(CHECK) --expect-fail 'M1.b' 5-damage drc-m1-spacing -- bash -c '$(call run_drc,$(DG)/m1/$(DAMAGE_CELL).gds,$(DAMAGE_CELL),$(DG)/m1/drc)'
+	@$(CHECK) --expect-fail 'DRC-0002: M1.b' 5-damage drc-m1-spacing -- bash -c '$(call run_drc,$(DG)/m1/$(DAMAGE_CELL).gds,$(DAMAGE_CELL),$(DG)/m1/drc)'
 
 damage-lvs-contact: $(call gds_of,$(DAMAGE_CELL))
 	@rm -rf $(DG)/cont && mkdir -p $(DG)/cont
 	@$(KLAYOUT_PY) scripts/klayout/damage_gds.py $< $(DG)/cont/$(DAMAGE_CELL).gds remove-contact A
-	@$(CHECK) --expect-fail LVS-000 5-damage lvs-contact-removed -- bash -c '$(call run_lvs,$(DG)/cont/$(DAMAGE_CELL).gds,$(LAYOUT_DIR)/$(DAMAGE_CELL)/$(DAMAGE_CELL).cdl,$(DAMAGE_CELL),$(DG)/cont/lvs)'
+	@$(CHECK) --expect-fail LVS-0002 5-damage lvs-contact-removed -- bash -c '$(call run_lvs,$(DG)/cont/$(DAMAGE_CELL).gds,$(LAYOUT_DIR)/$(DAMAGE_CELL)/$(DAMAGE_CELL).cdl,$(DAMAGE_CELL),$(DG)/cont/lvs)'
 
 damage-lvs-swap: $(call gds_of,fsg_aoi21t_1)
 	@rm -rf $(DG)/swap && mkdir -p $(DG)/swap
 	@scripts/test/swap_pins.py $(LAYOUT_DIR)/fsg_aoi21t_1/fsg_aoi21t_1.cdl A C > $(DG)/swap/fsg_aoi21t_1.cdl
-	@$(CHECK) --expect-fail LVS-000 5-damage lvs-swap-A-C -- bash -c '$(call run_lvs,$<,$(DG)/swap/fsg_aoi21t_1.cdl,fsg_aoi21t_1,$(DG)/swap/lvs)'
+	@$(CHECK) --expect-fail LVS-0002 5-damage lvs-swap-A-C -- bash -c '$(call run_lvs,$<,$(DG)/swap/fsg_aoi21t_1.cdl,fsg_aoi21t_1,$(DG)/swap/lvs)'
 
 define spice_check
 check-spice-$(1)/%: %/$$$$(notdir $$$$*).cdl
@@ -706,3 +701,10 @@ golden: ron ## regenerate committed data (the R_on table) on purpose
 clean: ## remove build/
 	rm -rf $(BUILD)
 
+# Each gate's cases with its input removed, garbled, or one item of many failing: one file per gate
+# (scripts/test/gates/), each adding its targets to CHECK_TARGETS.
+include $(sort $(wildcard scripts/test/gates/*.mk))
+# What `make test` runs, expanded once here, after every makefile has added its checks, where make
+# expands the rule's prerequisites: the list that no_skips.py checks is the list that runs.
+CHECKS_RUN := $(CHECK_TARGETS)
+checks: $(CHECKS_RUN) check-no-skips

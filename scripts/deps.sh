@@ -3,7 +3,7 @@
 # tools the machine ships are on PATH. Idempotent: a second run installs nothing.
 set -euo pipefail
 packages=(cmake g++ make python3 libboost-dev libboost-program-options-dev libboost-graph-dev nlohmann-json3-dev
-          libeigen3-dev catch2)
+          libeigen3-dev catch2 patch)
 missing=()
 for p in "${packages[@]}"; do
   dpkg-query -W -f='${Status}' "$p" 2>/dev/null | grep -q "install ok installed" || missing+=("$p")
