@@ -3,7 +3,8 @@ points (a Via1 with its Metal1 enclosures, V1.c on all sides and V1.c1 on two op
 centres far enough apart for V1.b), at least one of them with room for the via's Metal2 pad (Mn.b from
 the cell's own Metal2, which the LEF makes an obstruction, and V1.b from its Via1), and Metal1 that is
 not a rail must keep M1.b from the cell's left and right edges, so that a neighbour's Metal1 or a via
-pad at its edge keeps the spacing. Rule values by rule ID (scripts/lib/rules.py).
+pad at its edge keeps the spacing. A cell without a boundary or without a signal pin label fails: it
+would prove nothing. Rule values by rule ID (scripts/lib/rules.py).
 usage: python3 pin_access.py CELL.gds TECH_DIR"""
 import math
 import sys
@@ -12,6 +13,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
+import gds_input  # noqa: E402
 import rules as kit_rules  # noqa: E402
 
 gds, tech_dir = sys.argv[1:3]
@@ -19,14 +21,16 @@ rules = kit_rules.load(tech_dir)
 via, via_space, m1_space, m2_space = rules["V1_a"], rules["V1_b"], rules["M1_b"], rules["Mn_b"]
 half, m1_pads, m2_pads = kit_rules.via1(rules)
 
-layout = db.Layout()
-layout.read(gds)
-cell = layout.top_cell()
+layout, cell = gds_input.read_cell(gds, "PIN-0005", "PIN-0006")
 region = lambda layer, datatype: db.Region(cell.begin_shapes_rec(layout.layer(layer, datatype))).merged()
 metal1, pins, metal2, via1 = region(8, 0), region(8, 2), region(10, 0), region(19, 0)
 boundary = region(189, 4).bbox()
 labels = [s.text for s in cell.shapes(layout.layer(8, 25)).each() if s.is_text()]
 rails = {"VDD", "VSS"}
+if boundary.empty():
+    sys.exit(f"PIN-0008: {cell.name} has no boundary (prBoundary): its edges are unknown")
+if not [l for l in labels if l.string not in rails]:
+    sys.exit(f"PIN-0007: {cell.name} has no signal pin label: no pin to check")
 failures = []
 
 
@@ -37,8 +41,10 @@ def disc(radius):
 
 
 def grown(shapes, x, y, space):
-    """where a centre puts a box of half extents (x, y) closer than `space` to `shapes`"""
-    return shapes.sized(x, y, 2).minkowski_sum(disc(space - 1)) if not shapes.is_empty() else db.Region()
+    """where a centre puts a box of half extents (x, y) closer than `space` to `shapes`, and 1 nm
+    further, as the access centres reach 1 nm past where a centre may go: a centre exactly `space` away
+    keeps their 1 nm sliver, one 1 nm closer keeps none"""
+    return shapes.sized(x, y, 2).minkowski_sum(disc(space)) if not shapes.is_empty() else db.Region()
 
 
 # Centres that put a via's cut too close to the cell's Via1, or its Metal2 pad (in both ways it may
@@ -63,8 +69,9 @@ for label in labels:
         continue
     centres = access_centres(shape)
     box = centres.bbox()
-    # Two centres this far apart along one axis leave V1.b between the vias.
-    if centres.is_empty() or max(box.width(), box.height()) + 2 < via + via_space:
+    # Two centres this far apart along one axis leave V1.b between the vias (the centres' region is 1 nm
+    # wider on each side than where a centre may go).
+    if centres.is_empty() or max(box.width(), box.height()) - 2 < via + via_space:
         failures.append(f"PIN-0002: {label.string}: fewer than two Via1 access points on its pin")
     elif (centres - blocked).is_empty():
         failures.append(f"PIN-0004: {label.string}: no Via1 on its pin clears the cell's Metal2 (Mn.b) and Via1 (V1.b)")

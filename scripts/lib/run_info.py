@@ -1,0 +1,18 @@
+"""The run a report's figures come from: the command, the commit of the sources and the cores, so that
+every figure in a committed report names the run that made it."""
+import os
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def run_line(command: str) -> str:
+    def git(*args):
+        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    commit = git("rev-parse", "--short=7", "HEAD") or "no commit (not a git checkout)"
+    # Reports and committed data written by the run itself are not the sources it ran on.
+    changed = [l for l in git("status", "--porcelain", "--untracked-files=no").splitlines()
+               if not l[3:].startswith(("reports/", "liberty/", "lef/", "cells/resize.json", "tests/cases/resize.json"))]
+    return (f"Run: `{command}` at commit {commit}{' with uncommitted changes to the sources' if changed else ''}, "
+            f"on {os.cpu_count()} cores.")
