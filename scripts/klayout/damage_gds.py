@@ -13,6 +13,19 @@
                        Metal2 over NET's pin (its Metal1 shapes), but for a hole that leaves room for
                        one Via1 at the top of its labelled bar, its Metal2 pad (turned along x) UNDER nm
                        closer than Mn.b to the Metal2 (pin access; 0: an exact fit)
+  remove-labels -      every label removed: no pin left to check (pin access)
+  remove-boundary -    the boundary (prBoundary) removed: the cell's edges unknown (pin access)
+  unpin-label NET      NET's pin shape (Metal1.pin) removed, its Metal1 and label kept (pin access)
+  two-vias NET:UNDER TECH_DIR
+                       NET's pin shape cut down to the bottom of its labelled bar, just long enough for
+                       two Via1 Metal1 pads (endcaps above and below) V1.b apart, less UNDER nm (pin
+                       access; 0: an exact fit)
+  edge-metal1 UNDER TECH_DIR
+                       a Metal1 bar (M1.a wide, at the cell's mid height) UNDER nm closer than M1.b to
+                       the cell's right edge (pin access; 0: an exact fit)
+  activ-edge GAP       the Activ nearest the cell's right edge (a device's, not the rails' tie)
+                       extended to GAP nm from that edge: clean in the cell alone, it comes below
+                       Act.b of a neighbour's Activ closer than Act.b - GAP to its left edge (abutment)
 usage: python3 damage_gds.py IN.gds OUT.gds MODE NET [TECH_DIR]"""
 import sys
 from pathlib import Path
@@ -92,6 +105,43 @@ elif mode == "metal2-window":
     gap = rules["Mn_b"] - int(under)
     hole = db.Box(cx - m2_x - gap, cy - m2_y - gap, cx + m2_x + gap, cy + m2_y + gap)
     cell.shapes(layout.layer(10, 0)).insert(db.Region(pin) - db.Region(hole))
+elif mode == "remove-labels":
+    cell.shapes(text).clear()
+elif mode == "remove-boundary":
+    cell.shapes(layout.layer(189, 4)).clear()
+elif mode in ("unpin-label", "two-vias"):
+    name = net.split(":")[0]
+    label = next(s.text for s in labels if s.text.string == name)
+    pin_layer = layout.layer(8, 2)
+    shapes = db.Region(cell.begin_shapes_rec(pin_layer)).merged()
+    mine = next(p for p in shapes.each() if p.inside(db.Point(label.x, label.y)))
+    rest = shapes - db.Region(mine)
+    if mode == "two-vias":
+        rules = kit_rules.load(sys.argv[5])
+        pad_x, pad_y = next(p for p in kit_rules.via1(rules)[1] if p[1] > p[0])
+        # The labelled bar: the pin shape in the column of its label; two pads stacked from its bottom.
+        column = (db.Region(mine) & db.Region(db.Box(label.x - 1, mine.bbox().bottom, label.x + 1, mine.bbox().top)))
+        bottom = next(p for p in column.merged().each() if p.bbox().contains(db.Point(label.x, label.y))).bbox().bottom
+        cut = db.Box(label.x - pad_x, bottom, label.x + pad_x,
+                     bottom + 2 * pad_y + rules["V1_a"] + rules["V1_b"] - int(net.split(":")[1]))
+        if not (db.Region(cut) - db.Region(mine)).is_empty() or not cut.contains(db.Point(label.x, label.y)):
+            sys.exit(f"two vias' pads do not fit {name}'s pin under its label")
+        rest += db.Region(cut)
+    cell.shapes(pin_layer).clear()
+    cell.shapes(pin_layer).insert(rest)
+elif mode == "edge-metal1":
+    rules = kit_rules.load(sys.argv[5])
+    edge = db.Region(cell.begin_shapes_rec(layout.layer(189, 4))).bbox()
+    right = edge.right - rules["M1_b"] + int(net)
+    mid = edge.center().y
+    cell.shapes(m1).insert(db.Box(right - rules["M1_a"], mid - rules["M1_a"], right, mid + rules["M1_a"]))
+elif mode == "activ-edge":
+    activ = layout.layer(1, 0)
+    edge = db.Region(cell.begin_shapes_rec(layout.layer(189, 4))).bbox()
+    devices = [p for p in db.Region(cell.begin_shapes_rec(activ)).merged().each() if p.bbox().width() < edge.width()]
+    last = max(devices, key=lambda p: p.bbox().right)
+    side = next(e for e in last.each_edge() if e.p1.x == e.p2.x == last.bbox().right)
+    cell.shapes(activ).insert(db.Box(side.p1.x, min(side.p1.y, side.p2.y), edge.right - int(net), max(side.p1.y, side.p2.y)))
 else:
     sys.exit(f"unknown mode {mode}")
 layout.write(dst)
