@@ -9,15 +9,13 @@ accuracy reference ('fine': the method before at a quarter of its step), on the 
       each DIR holds CORNER/CELL.arc.json (with .cpu beside each) of the same arcs. Prints and writes the
       CPU seconds of the three modes and the ratio of the old to the new, and per entry type the largest
       difference of the new mode (and, for comparison, of the old) from the fine reference; fails
-      (CHR-0020) when a difference of the new mode is past its bound.
-  bench.py shift IN_DIR OUT_DIR ENTRY FRACTION
-      a copy of IN_DIR whose first arc (in sorted order) has its ENTRY value at its first point moved by
-      FRACTION of the scale compare uses (the value itself; for an energy the point's larger energy):
-      the cases just inside and just past each bound, on each side.
+      (CHR-0020) when a difference of the new mode is past its bound. Input that could not be compared
+      fails with its own ID: a mode without arcs (CHR-0022), an arc without its CPU seconds (CHR-0023), an
+      arc file that is not a measurement with points (CHR-0024), modes that measured different arcs or
+      points (CHR-0021).
 """
 import json
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -32,34 +30,55 @@ BOUNDS = {"cell_rise": 0.01, "cell_fall": 0.01, "rise_transition": 0.01, "fall_t
           "rise_energy": 0.03, "fall_energy": 0.03}
 
 
-def arc_files(root: Path):
-    return {f.relative_to(root): f for f in sorted(root.glob("*/*.arc.json"))}
+def scale(point, key):
+    """What a difference in KEY at POINT is a share of: the value itself, for an energy the point's larger
+    internal energy."""
+    return max(abs(point["rise_energy"]), abs(point["fall_energy"])) if key.endswith("energy") else point[key]
 
 
-def cpu(f: Path):
-    return float(f.with_suffix(".cpu").read_text())
+def arcs(root: Path, mode: str):
+    """Every CORNER/CELL.arc.json under ROOT, by relative path: (its measurement, its CPU seconds)."""
+    found = {}
+    for f in sorted(root.glob("*/*.arc.json")):
+        try:
+            data = json.loads(f.read_text())
+            where = f"{data['cell']} {data['corner']} {data['pin']} {data['state']}"
+            if not data["points"] or not all(isinstance(p[k], (int, float)) for p in data["points"].values()
+                                             for k in BOUNDS):
+                raise ValueError("no points, or a point without its numbers")
+        except (json.JSONDecodeError, KeyError, TypeError, AttributeError, ValueError) as e:
+            sys.exit(f"CHR-0024: {f} is not an arc's measurement ({type(e).__name__}: {e})")
+        try:
+            cpu = float(f.with_suffix(".cpu").read_text())
+        except (OSError, ValueError) as e:
+            sys.exit(f"CHR-0023: no CPU seconds of {where} ({mode}) beside {f} ({e})")
+        found[f.relative_to(root)] = (data, cpu)
+    if not found:
+        sys.exit(f"CHR-0022: no arc of the {mode} mode in {root}")
+    return found
 
 
 def differences(ref, new):
-    """Per entry type: the largest difference of NEW from REF (arc files by relative path), and where."""
+    """Per entry type: the largest difference of NEW from REF (arcs by relative path), and where."""
     worst = {k: (0.0, "") for k in BOUNDS}
     for rel in sorted(ref):
-        a, b = json.loads(ref[rel].read_text()), json.loads(new[rel].read_text())
+        a, b = ref[rel][0], new[rel][0]
         for tag, values in a["points"].items():
-            energy = max(abs(values["rise_energy"]), abs(values["fall_energy"]))
             for key in BOUNDS:
-                scale = energy if key.endswith("energy") else values[key]
-                d = (b["points"][tag][key] - values[key]) / scale
+                d = (b["points"][tag][key] - values[key]) / scale(values, key)
                 if not math.isfinite(d) or abs(d) > abs(worst[key][0]):
                     worst[key] = (d, f"{a['cell']} {a['corner']} {a['pin']} {a['state']} point {tag}")
     return worst
 
 
 def compare(out: Path, fine_dir: Path, old_dir: Path, new_dir: Path):
-    fine, old, new = arc_files(fine_dir), arc_files(old_dir), arc_files(new_dir)
-    if not fine or not sorted(fine) == sorted(old) == sorted(new):
+    fine, old, new = arcs(fine_dir, "fine"), arcs(old_dir, "uniform"), arcs(new_dir, "edge")
+    if not sorted(fine) == sorted(old) == sorted(new):
         sys.exit(f"CHR-0021: the modes measured different arcs ({len(fine)} fine, {len(old)} old, {len(new)} new)")
-    seconds = {mode: sum(cpu(f) for f in files.values()) for mode, files in
+    for rel in fine:
+        if not sorted(fine[rel][0]["points"]) == sorted(old[rel][0]["points"]) == sorted(new[rel][0]["points"]):
+            sys.exit(f"CHR-0021: the modes measured different points of {rel}")
+    seconds = {mode: sum(cpu for _, cpu in found.values()) for mode, found in
                (("fine", fine), ("uniform", old), ("edge", new))}
     ratio = seconds["uniform"] / seconds["edge"]
     worst_new, worst_old = differences(fine, new), differences(fine, old)
@@ -93,17 +112,6 @@ def compare(out: Path, fine_dir: Path, old_dir: Path, new_dir: Path):
         sys.exit("CHR-0020: past the bound: " + "; ".join(failed))
 
 
-def shift(src: Path, dst: Path, key: str, fraction: float):
-    shutil.rmtree(dst, ignore_errors=True)
-    shutil.copytree(src, dst)
-    first = sorted(dst.glob("*/*.arc.json"))[0]
-    data = json.loads(first.read_text())
-    point = data["points"][sorted(data["points"])[0]]
-    scale = max(abs(point["rise_energy"]), abs(point["fall_energy"])) if key.endswith("energy") else point[key]
-    point[key] += fraction * scale
-    first.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
-
-
 def main():
     if len(sys.argv) < 3:
         sys.exit(__doc__)
@@ -113,8 +121,6 @@ def main():
         print(f"{pin}_{state}")
     elif sys.argv[1] == "compare" and len(sys.argv) == 6:
         compare(Path(sys.argv[2]), Path(sys.argv[3]), Path(sys.argv[4]), Path(sys.argv[5]))
-    elif sys.argv[1] == "shift" and len(sys.argv) == 6:
-        shift(Path(sys.argv[2]), Path(sys.argv[3]), sys.argv[4], float(sys.argv[5]))
     else:
         sys.exit(__doc__)
 

@@ -8,11 +8,9 @@ entry type the median of the absolute relative differences must stay within its 
       the leakage of each kit cell into OUT.json (one process per arc, JOBS at a time).
   calibrate.py compare MEASURED.json [REPORT.md]
       per entry type the median and the largest difference from the kit's Liberty; fails (CHR-0040) when
-      a median is past its bound.
-  calibrate.py shift MEASURED.json OUT.json ENTRY SIDE TARGET
-      a copy whose ENTRY values are all scaled by one factor, on SIDE (high or low) of the kit's, so
-      that the median difference of that entry becomes TARGET times its bound: the cases just inside
-      (0.9) and just past (1.1) each bound.
+      a median is past its bound. A measurement that could not be compared fails with its own ID:
+      missing or empty (CHR-0042), not JSON (CHR-0043), an entry type without its values in a cell or in
+      all (CHR-0044).
 """
 import functools
 import json
@@ -140,8 +138,38 @@ def medians(measured):
             for e, v in diffs.items()}
 
 
+def lacking(measured):
+    """Per entry type, where the measurement lacks its values: the first cell without them, or no cell at
+    all. Such an entry's median would be taken over part of the cells, or over nothing."""
+    if not measured:
+        return {e: "no cell in it" for e in BOUNDS}
+    found = {}
+    for name, m in sorted(measured.items()):
+        points = [p for arc in m.get("arcs") or [] for p in (arc.get("points") or {}).values()]
+        for entry, keys in ENTRIES.items():
+            if not points or any(k.replace("_power", "_energy") not in p for p in points for k in keys):
+                found.setdefault(entry, f"first in {name}")
+        pins = m.get("pins") or {}
+        if not m.get("inputs") or any(k not in pins.get(p, {}) for p in m["inputs"]
+                                      for k in ("rise_capacitance", "fall_capacitance")):
+            found.setdefault("capacitance", f"first in {name}")
+        if not m.get("leakage_pw"):
+            found.setdefault("leakage", f"first in {name}")
+    return found
+
+
 def compare(measured_path: Path, report: Path = None):
-    measured = json.loads(measured_path.read_text())
+    if not measured_path.is_file() or measured_path.stat().st_size == 0:
+        sys.exit(f"CHR-0042: no measurement {measured_path} (missing or empty)")
+    try:
+        measured = json.loads(measured_path.read_text())
+    except json.JSONDecodeError as e:
+        sys.exit(f"CHR-0043: {measured_path} is not JSON: {e}")
+    if not isinstance(measured, dict):
+        sys.exit(f"CHR-0043: {measured_path} is not a measurement of cells (a JSON object)")
+    absent = lacking(measured)
+    if absent:
+        sys.exit("\n".join(f"CHR-0044: {e}: values missing from {measured_path} ({where})" for e, where in absent.items()))
     found = medians(measured)
     lines = ["| entry type | values | median difference | bound | largest difference (where) |", "|---|---|---|---|---|"]
     bad = []
@@ -183,42 +211,6 @@ def per_cell(measured):
     return lines
 
 
-def scaled(measured, entry, factor):
-    """A copy of MEASURED with every value of ENTRY multiplied by FACTOR."""
-    m = json.loads(json.dumps(measured))
-    for cell in m.values():
-        if entry in ("delay", "transition", "internal_power"):
-            for arc in cell["arcs"]:
-                for point in arc["points"].values():
-                    for key in ENTRIES[entry]:
-                        point[key.replace("_power", "_energy")] *= factor
-        elif entry == "capacitance":
-            for caps in cell["pins"].values():
-                for key in ("rise_capacitance", "fall_capacitance"):
-                    caps[key] *= factor
-        else:
-            for state in cell["leakage_pw"]:
-                cell["leakage_pw"][state] *= factor
-    return m
-
-
-def shift(measured_path: Path, out: Path, entry: str, side: str, target: float):
-    """Bisects for the factor on SIDE that puts ENTRY's median difference at TARGET times its bound."""
-    measured = json.loads(measured_path.read_text())
-    want = target * BOUNDS[entry]
-    # A factor multiplies every ratio of ours to the kit's: the pairs are looked up once.
-    ratios = [ours / kit for e, _, ours, kit in pairs(measured) if e == entry]
-    lo, hi = (1.0, 3.0) if side == "high" else (1.0, 0.2)
-    for _ in range(60):
-        mid = (lo + hi) / 2
-        if statistics.median(abs(mid * r - 1) for r in ratios) < want:
-            lo = mid
-        else:
-            hi = mid
-    out.write_text(json.dumps(scaled(measured, entry, hi), indent=1, sort_keys=True) + "\n")
-    print(f"{entry} scaled by {hi:.6f}: median difference {medians(scaled(measured, entry, hi))[entry][0]:.3%}")
-
-
 def main():
     if len(sys.argv) < 3:
         sys.exit(__doc__)
@@ -226,8 +218,6 @@ def main():
         measure(Path(sys.argv[2]), Path(sys.argv[3]), sys.argv[4:])
     elif sys.argv[1] == "compare":
         sys.exit(compare(Path(sys.argv[2]), Path(sys.argv[3]) if len(sys.argv) > 3 else None))
-    elif sys.argv[1] == "shift":
-        shift(Path(sys.argv[2]), Path(sys.argv[3]), sys.argv[4], sys.argv[5], float(sys.argv[6]))
     else:
         sys.exit(__doc__)
 

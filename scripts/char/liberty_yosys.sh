@@ -4,9 +4,21 @@
 # a cell of LIB. Yosys keeps ABC's merged libraries in a cache under TMPDIR, which would hide the
 # messages of reading them again: each run gets a fresh TMPDIR.
 # usage: liberty_yosys.sh LIB.lib KIT.lib DESIGN.v WORKDIR
+# A run that could not check fails with its own ID: LIB-0016 (LIB missing or empty), LIB-0022 (the kit's
+# file or the design missing), LIB-0021 (no Yosys), LIB-0020 (Yosys's Liberty reader refuses LIB).
 set -u
 lib=$1 kit=$2 design=$3 work=$4
+[ -s "$lib" ] || { echo "LIB-0016: no Liberty file $lib (missing or empty)"; exit 1; }
+for f in "$kit" "$design"; do
+  [ -s "$f" ] || { echo "LIB-0022: no $f (missing or empty)"; exit 1; }
+done
+command -v yosys > /dev/null || { echo "LIB-0021: Yosys (yosys) is not on PATH"; exit 1; }
 rm -rf "$work" && mkdir -p "$work/tmp"
+# Read alone first: a file Yosys cannot parse is not a mapping problem.
+if ! yosys -p "read_liberty -lib $lib" > "$work/read.log" 2>&1; then
+  grep -A1 '^ERROR' "$work/read.log"
+  echo "LIB-0020: Yosys cannot read $lib; see $work/read.log"; exit 1
+fi
 top=$(sed -n 's/^module \([A-Za-z0-9_]*\).*/\1/p' "$design" | head -1)
 TMPDIR=$(realpath "$work/tmp") yosys -p "read_liberty -lib $lib; read_verilog $design; synth -top $top; \
   abc -liberty $kit -liberty $lib; stat" > "$work/yosys.log" 2>&1

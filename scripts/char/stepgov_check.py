@@ -6,9 +6,11 @@
 A transient of a ramp source beside the governor, every accepted time point read back: inside the window
 [T1A, T1B] no step is longer than H1, inside [T2A, T2B] none longer than H2, and some step elsewhere is
 longer than both (so that the bounds are the windows', not the run's).
-Fails with CHR-0030 naming the first step past its bound.
+Each window is judged on its own: CHR-0030 names the window and its first step past its bound (or the run
+without a longer step elsewhere). A run that could not check fails with its own ID: the OSDI file missing
+(CHR-0032) or not an OSDI library (CHR-0033), ngspice not running the deck (CHR-0031), a window without a
+time point inside (CHR-0034).
 """
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -26,6 +28,7 @@ def steps(osdi: Path, work: Path, name: str, params: dict):
             "Ngov a stepgov", ".control", f"tran {HCOARSE} 5n 0 {HCOARSE}", f"wrdata {name}.txt v(a)",
             ".endc", ".end", ""]
     (work / f"{name}.cir").write_text("\n".join(deck))
+    (work / f"{name}.txt").unlink(missing_ok=True)  # no earlier run's points read as this one's
     run = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=work, capture_output=True, text=True)
     (work / f"{name}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or not (work / f"{name}.txt").exists():
@@ -34,19 +37,43 @@ def steps(osdi: Path, work: Path, name: str, params: dict):
     return list(zip(rows, rows[1:]))
 
 
+def osdi_library(osdi: Path):
+    """Whether OSDI loads as a shared library with OSDI's descriptors, in a process of its own: loading a
+    truncated library can end the loading process by a signal (ngspice's included)."""
+    load = ("import ctypes, sys; lib = ctypes.CDLL(sys.argv[1]); "
+            "sys.exit(ctypes.c_uint32.in_dll(lib, 'OSDI_NUM_DESCRIPTORS').value < 1)")
+    run = subprocess.run([sys.executable, "-c", load, str(osdi.resolve())], capture_output=True, text=True)
+    if run.returncode < 0:
+        return False, f"loading it ended its process by signal {-run.returncode}"
+    return run.returncode == 0, (run.stderr.strip().splitlines() or [f"exit {run.returncode}"])[-1]
+
+
 def main():
+    if len(sys.argv) != 3:
+        sys.exit(__doc__)
     osdi, work = Path(sys.argv[1]), Path(sys.argv[2])
+    if not osdi.is_file():
+        sys.exit(f"CHR-0032: no OSDI library {osdi}")
+    ok, why = osdi_library(osdi)
+    if not ok:
+        sys.exit(f"CHR-0033: {osdi} is not an OSDI library ({why})")
     pairs = steps(osdi, work, "windows", {"h1": H1, "h2": H2, "hcoarse": HCOARSE, "t1a": T1A, "t1b": T1B,
                                            "t2a": T2A, "t2b": T2B})
+    failed = []
     for lo, hi, bound, what in ((T1A, T1B, H1, "first"), (T2A, T2B, H2, "second")):
         inside = [(a[0], b[0]) for a, b in pairs if b[0] > lo and a[0] < hi]
         past = [(a, b) for a, b in inside if b - a > bound * SLACK]
-        if past:
-            sys.exit(f"CHR-0030: a step of {past[0][1] - past[0][0]:.3g} s at {past[0][0]:.4g} s inside the {what} "
-                     f"window [{lo}, {hi}], past its bound {bound}")
-        print(f"{what} window [{lo}, {hi}]: {len(inside)} steps, none past {bound}")
-    if not any(b[0] - a[0] > 2 * H2 for a, b in pairs):
-        sys.exit("CHR-0030: no step outside the windows is longer than their bounds")
+        if not inside:
+            failed.append(f"CHR-0034: no time point inside the {what} window [{lo}, {hi}]")
+        elif past:
+            failed.append(f"CHR-0030: {what} window [{lo}, {hi}]: a step of {past[0][1] - past[0][0]:.3g} s at "
+                          f"{past[0][0]:.4g} s, past its bound {bound} ({len(past)} of {len(inside)} steps)")
+        else:
+            print(f"{what} window [{lo}, {hi}]: {len(inside)} steps, none past {bound}")
+    if pairs and not any(b[0] - a[0] > 2 * H2 for a, b in pairs):
+        failed.append("CHR-0030: no step outside the windows is longer than their bounds")
+    if failed:
+        sys.exit("\n".join(failed))
     print(f"{len(pairs)} steps in all, the longest {max(b[0] - a[0] for a, b in pairs):.3g} s")
 
 

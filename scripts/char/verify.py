@@ -12,6 +12,10 @@ inputs set by case analysis, at:
   - a point between index values (the middle of the 4th and 5th slews and loads): the simulation must
     land within 10 % of the table's interpolation for cell_rise, cell_fall, rise_transition and
     fall_transition (CHR-0010).
+An input that could not be checked fails with its own ID: the cell's directory or truth table missing
+(CHR-0014), the netlist missing or empty (CHR-0015), the Liberty file missing or empty (CHR-0016), a
+Liberty file OpenSTA does not read cleanly (CHR-0017), a netlist ngspice does not simulate at an operating
+point (CHR-0018).
 """
 import math
 import re
@@ -20,7 +24,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
 from characterize import kit_index, measure_arc, read_cell, sample_arc  # noqa: E402
+from spice import deck_setup, run_ngspice  # noqa: E402
 
 BOUND = 0.10
 KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -45,8 +51,14 @@ def sta_lookup(name, inputs, pin, state, liberty: Path, points, work: Path):
                 f'puts "POINT {k}"', f"report_dcalc -from [get_pins u/{pin}] -to [get_pins u/Y] -digits 9"]
     tcl.append("exit")
     (work / "lookup.tcl").write_text("\n".join(tcl) + "\n")
-    run = subprocess.run(["sta", "-no_init", "-no_splash", str(work / "lookup.tcl")], capture_output=True, text=True)
+    run = subprocess.run(["sta", "-no_init", "-no_splash", str(work / "lookup.tcl")], capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL)
     (work / "lookup.log").write_text(run.stdout + run.stderr)
+    # OpenSTA names the file in every message of its Liberty reader.
+    read = [l for l in (run.stdout + run.stderr).splitlines() if re.match(r"(Error|Warning)\b", l) and str(liberty) in l]
+    if read:
+        print("\n".join(read[:5]))
+        sys.exit(f"CHR-0017: OpenSTA does not read {liberty} cleanly; see {work}/lookup.log")
     enabled = [i for i, m in enumerate(re.finditer(r"^EDGE (\d)", run.stdout, re.M)) if m.group(1) == "0"]
     if len(enabled) != 1:
         sys.exit(f"CHR-0012: OpenSTA enables {len(enabled)} timing groups of {pin} in state {state}, not one; "
@@ -66,6 +78,20 @@ def sta_lookup(name, inputs, pin, state, liberty: Path, points, work: Path):
     return found
 
 
+def simulates(name, inputs, netlist: Path, corner, work: Path):
+    """ngspice solves the cell's operating point with every input low; a netlist it cannot read would
+    otherwise only show as a bench that measured nothing."""
+    vdd, ports, node = deck_setup(name, netlist, corner, work)
+    outputs = [p for p in ports if p not in inputs and p not in ("VDD", "VSS")]
+    deck = [f"* {name} at {corner}: operating point, every input low", ".include corner.spice",
+            ".include cell.spice", f"VDD vdd 0 {vdd}", f"X1 {' '.join(node[p] for p in ports)} {name}",
+            *[f"V{p} {node[p]} 0 0" for p in inputs],
+            ".control", "op", *[f"print v({node[p]})" for p in outputs], ".endc", ".end", ""]
+    text = run_ngspice(work, deck, "op.cir")
+    if not outputs or not all(re.search(rf"^v\({node[p]}\) = ", text, re.M) for p in outputs):
+        sys.exit(f"CHR-0018: ngspice does not simulate {netlist} at {corner}; see {work}/op.cir.log")
+
+
 def same_to_five_digits(got, committed):
     """Equal at the file's precision: within one unit of the fifth significant digit, so that a value
     on a rounding boundary, simulated on another machine, still counts as the same."""
@@ -76,7 +102,13 @@ def same_to_five_digits(got, committed):
 def main():
     cell_dir, netlist, corner, liberty, work = (Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3],
                                                 Path(sys.argv[4]).resolve(), Path(sys.argv[5]))
+    if not (cell_dir / f"{cell_dir.name}.truth").is_file():
+        sys.exit(f"CHR-0014: no cell {cell_dir} (its directory or its truth table is missing)")
+    for path, what, code in ((netlist, "netlist", "CHR-0015"), (liberty, "Liberty file", "CHR-0016")):
+        if not path.is_file() or path.stat().st_size == 0:
+            sys.exit(f"{code}: no {what} {path} (missing or empty)")
     name, inputs, truth, drive = read_cell(cell_dir)
+    simulates(name, inputs, netlist, corner, work / "op")
     slews, loads, _ = kit_index(drive)
     pin, state = sample_arc(inputs, truth)
     exact = [(slews[0], loads[0]), (slews[-1], loads[-1])]

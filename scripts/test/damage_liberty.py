@@ -3,7 +3,10 @@
 usage: damage_liberty.py IN.lib CELL OUT.lib DAMAGE
   halve-fall       every value of every cell_fall table of CELL halved (the re-simulation check)
   negative-power   the first value of CELL's first fall_power table made -1e-06, just below zero (the power check)
-  drop-power-when  CELL's internal_power groups without their `when` (the power check)"""
+  drop-power-when  CELL's internal_power groups without their `when` (the power check)
+  drop-cell        CELL's group removed, the other cells kept (the read check's cell list)
+  cut-in-cell      the file cut short in the middle of CELL's group (a truncated file)
+  garble           a line that does not parse put before CELL's group"""
 import re
 import sys
 
@@ -26,16 +29,25 @@ def drop_power_when(body):
     return re.sub(r"(internal_power \(\) \{\n\s*related_pin : \"\w+\";\n)\s*when : \"[^\"]*\";\n", r"\1", body)
 
 
-DAMAGES = {"halve-fall": halve_fall, "negative-power": negative_power, "drop-power-when": drop_power_when}
+def cut_in_cell(body):
+    """Up to the middle line of the group: the rest of the file goes with it (see below)."""
+    lines = body.splitlines(True)
+    return "".join(lines[:len(lines) // 2])
+
+
+DAMAGES = {"halve-fall": halve_fall, "negative-power": negative_power, "drop-power-when": drop_power_when,
+           "drop-cell": lambda body: "", "cut-in-cell": cut_in_cell,
+           "garble": lambda body: "  this line does not parse\n" + body}
 
 if len(sys.argv) != 5 or sys.argv[4] not in DAMAGES:
     sys.exit(__doc__)
 src, cell, dst, damage = sys.argv[1:5]
 text = open(src).read()
 start = text.index(f"  cell ({cell}) {{")
-end = text.find("\n  cell (", start + 1)
-end = len(text) if end < 0 else end
+# The cell's group ends where the next cell's begins, the last one's before the library's closing brace.
+end = text.find("\n  cell (", start + 1) + 1 or text.rindex("}")
 body = DAMAGES[damage](text[start:end])
 if body == text[start:end]:
     sys.exit(f"damage_liberty: {damage} changed nothing in {cell}")
-open(dst, "w").write(text[:start] + body + text[end:])
+# A file cut short ends inside the cell's group.
+open(dst, "w").write(text[:start] + body + ("" if damage == "cut-in-cell" else text[end:]))
