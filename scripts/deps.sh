@@ -14,9 +14,15 @@ if [ ${#missing[@]} -gt 0 ]; then
   $SUDO apt-get update -qq
   DEBIAN_FRONTEND=noninteractive $SUDO apt-get install -y -qq "${missing[@]}"
 fi
-for tool in ngspice openvaf iverilog vvp sta magic yosys; do
+for tool in ngspice openvaf iverilog vvp sta openroad magic yosys patch; do
   command -v "$tool" >/dev/null || { echo "deps: DEP-0001: required tool '$tool' is not on PATH" >&2; exit 1; }
 done
+# The kit's DRC and LVS decks and our GDS writer run in KLayout's Python module.
+"${PYTHON_EXE:-/nonexistent}" -c 'import klayout.db' 2>/dev/null ||
+  { echo "deps: DEP-0006: \$PYTHON_EXE ('${PYTHON_EXE:-}') does not run or has no klayout module" >&2; exit 1; }
+# The routed block and the comparison run OpenROAD-flow-scripts.
+[ -f "${FLOW_HOME:-/nonexistent}/Makefile" ] ||
+  { echo "deps: DEP-0007: OpenROAD-flow-scripts is not at \$FLOW_HOME ('${FLOW_HOME:-}')" >&2; exit 1; }
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/ihp-sg13g2" ] ||
   { echo "deps: DEP-0002: the IHP SG13G2 kit is not at \$PDK_ROOT/ihp-sg13g2 (PDK_ROOT='${PDK_ROOT:-}')" >&2; exit 1; }
 # The characterization's benches sum their charges with NumPy; the input's shape is read from a Liberty

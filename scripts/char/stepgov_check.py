@@ -11,6 +11,7 @@ without a longer step elsewhere). A run that could not check fails with its own 
 (CHR-0032) or not an OSDI library (CHR-0033), ngspice not running the deck (CHR-0031), a window without a
 time point inside (CHR-0034).
 """
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -29,6 +30,8 @@ def steps(osdi: Path, work: Path, name: str, params: dict):
             ".endc", ".end", ""]
     (work / f"{name}.cir").write_text("\n".join(deck))
     (work / f"{name}.txt").unlink(missing_ok=True)  # no earlier run's points read as this one's
+    if shutil.which("ngspice") is None:
+        sys.exit("CHR-0035: ngspice is not on PATH: the step governor cannot be run")
     run = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=work, capture_output=True, text=True)
     (work / f"{name}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or not (work / f"{name}.txt").exists():

@@ -19,6 +19,7 @@ point (CHR-0018).
 """
 import math
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -51,6 +52,8 @@ def sta_lookup(name, inputs, pin, state, liberty: Path, points, work: Path):
                 f'puts "POINT {k}"', f"report_dcalc -from [get_pins u/{pin}] -to [get_pins u/Y] -digits 9"]
     tcl.append("exit")
     (work / "lookup.tcl").write_text("\n".join(tcl) + "\n")
+    if shutil.which("sta") is None:
+        sys.exit("CHR-0019: sta (OpenSTA) is not on PATH: the committed table cannot be looked up")
     run = subprocess.run(["sta", "-no_init", "-no_splash", str(work / "lookup.tcl")], capture_output=True, text=True,
                          stdin=subprocess.DEVNULL)
     (work / "lookup.log").write_text(run.stdout + run.stderr)

@@ -31,6 +31,8 @@ def deck_setup(name, netlist: Path, corner: str, work: Path, osdi=()):
 
 
 def run_ngspice(work: Path, deck: list, name="vectors.cir"):
+    if shutil.which("ngspice") is None:
+        raise SystemExit("SPI-0001: ngspice is not on PATH: no bench can run")
     (work / name).write_text("\n".join(deck))
     run = subprocess.run(["ngspice", "-b", name], cwd=work, capture_output=True, text=True,
                          env={**os.environ, "PDK": "ihp-sg13g2"})
