@@ -37,6 +37,9 @@ def run_ngspice(work: Path, deck: list, name="vectors.cir"):
     run = subprocess.run(["ngspice", "-b", name], cwd=work, capture_output=True, text=True,
                          env={**os.environ, "PDK": "ihp-sg13g2"})
     (work / (name + ".log")).write_text(run.stdout + run.stderr)
+    # A run that ended by a signal proves nothing, however much it printed before.
+    if run.returncode < 0:
+        raise SystemExit(f"SPI-0002: ngspice was killed by signal {-run.returncode}; see {work / (name + '.log')}")
     return run.stdout
 
 

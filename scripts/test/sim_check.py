@@ -12,7 +12,12 @@
       applied one after another, each preceded by one with the opposite output; Icarus runs the
       Verilog model over the same sequence, and the output level at the end of each step must equal
       the model's, in order, so a node that only holds its charge from the step before is caught.
-Exit 0 when equal, 1 with the differing vectors otherwise.
+Exit 0 when equal, 1 with the differing vectors (SIM-0001) otherwise. A check that cannot run fails with
+its own ID: SIM-0002 a simulator gave no level for some vector, SIM-0003 no --netlist; TST-0076 the truth
+table missing, TST-0077 it does not parse (a line, or fewer vectors than its inputs span), TST-0078 the
+Verilog model missing, TST-0079 Icarus failed, TST-0080 Icarus printed no output for some vector, TST-0081
+the netlist missing, TST-0082 it lacks the cell's subcircuit, a port or its end, or a line of it does not
+parse, TST-0083 ngspice reported an error.
 """
 import argparse
 import re
@@ -27,11 +32,76 @@ LOGIC_HIGH, LOGIC_LOW = 0.9, 0.1  # fractions of VDD that count as a clean 1 or 
 
 
 def read_truth(cell_dir: Path):
+    """The cell's name, its inputs and its truth table {vector: output}: one row per vector, each once."""
     name = cell_dir.name
-    lines = (cell_dir / f"{name}.truth").read_text().splitlines()
-    inputs = lines[0].lstrip("# ").split(" -> ")[0].split()
-    table = dict(line.split() for line in lines[1:])
+    path = cell_dir / f"{name}.truth"
+    if not path.is_file():
+        sys.exit(f"TST-0076: {path} is missing: no truth table to check against")
+    lines = path.read_text().splitlines()
+    header = re.fullmatch(r"# ((?:\w+ )+)-> out", lines[0]) if lines else None
+    if not header:
+        sys.exit(f"TST-0077: {path}:1: not a truth table's header '# INPUT... -> out'")
+    inputs = header.group(1).split()
+    table = {}
+    for n, line in enumerate(lines[1:], 2):
+        row = line.split()
+        if len(row) != 2 or not re.fullmatch(f"[01]{{{len(inputs)}}}", row[0]) or row[1] not in ("0", "1") or row[0] in table:
+            sys.exit(f"TST-0077: {path}:{n}: not a new vector of {len(inputs)} inputs and its output: '{line}'")
+        table[row[0]] = row[1]
+    if len(table) != 1 << len(inputs):
+        sys.exit(f"TST-0077: {path}: {len(table)} of the {1 << len(inputs)} vectors of {len(inputs)} inputs")
     return name, inputs, table
+
+
+# The lines a cell's netlist holds (the tool's CDL, klayout-pex's and Magic's extractions): ngspice reads a
+# capacitor without its value as 0 F, so a line cut short is caught here, not left to the simulator.
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?(?:meg|[afpnumkgt])?"
+ELEMENT = re.compile(rf"[RC]\S*\s+\S+\s+\S+\s+{NUMBER}|[MX]\S*(?:\s+\S+){{4}}\s+[a-z_]\w*(?:\s+\w+={NUMBER})*", re.I)
+
+
+def check_netlist(name, inputs, netlist: Path):
+    """NETLIST holds the cell's subcircuit, with every port the benches drive, up to its .ENDS, and every
+    line of it parses."""
+    if not netlist.is_file():
+        sys.exit(f"TST-0081: {netlist} is missing: nothing to simulate")
+    ports, ended = None, False
+    for n, line in enumerate(netlist.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        head = line.split()
+        if ports is None and head[0].upper() == ".SUBCKT" and len(head) > 1 and head[1] == name:
+            ports = head[2:]
+        elif ports is not None and not ended and head[0].upper() == ".ENDS":
+            ended = True
+        elif ports is None or ended:
+            sys.exit(f"TST-0082: {netlist}:{n}: outside .SUBCKT {name}: '{line.strip()}'")
+        elif not ELEMENT.fullmatch(line.strip()):
+            sys.exit(f"TST-0082: not a device, resistor or capacitor line: {netlist}:{n}: '{line.strip()}'")
+    if ports is None:
+        sys.exit(f"TST-0082: {netlist} has no .SUBCKT {name}")
+    missing = [p for p in inputs + ["Y", "VDD", "VSS"] if p not in ports]
+    if missing:
+        sys.exit(f"TST-0082: {netlist}: .SUBCKT {name} lacks the port(s) {' '.join(missing)}")
+    if not ended:
+        sys.exit(f"TST-0082: {netlist}: .SUBCKT {name} has no .ENDS (cut short?)")
+
+
+def ngspice(work: Path, deck):
+    """ngspice's output over DECK; an error it reports (a line it cannot read, a model it lacks) stops the
+    check, as a run that went on without that line proves nothing."""
+    out = run_ngspice(work, deck)
+    log = work / "vectors.cir.log"
+    errors = [l.strip() for l in log.read_text().splitlines() if re.match(r"\s*error\b", l, re.I)]
+    if errors:
+        sys.exit(f"TST-0083: ngspice reported an error: {errors[0]} (see {log})")
+    return out
+
+
+def number(text):
+    try:
+        return float(text)
+    except ValueError:
+        return None
 
 
 def bits_of(k, n):
@@ -68,11 +138,22 @@ def verilog_run(cell_dir: Path, work: Path, sequence):
         f"module tb;\n  reg [{n - 1}:0] vec;\n  wire Y;\n"
         f"  {name} dut(.Y(Y), {', '.join(f'.{p}(vec[{i}])' for i, p in enumerate(inputs))});\n"
         f"  initial begin\n{steps}  end\nendmodule\n")
+    model = cell_dir / f"{name}.v"
+    if not model.is_file():
+        sys.exit(f"TST-0078: {model} is missing: no Verilog model to run")
     sim = work / "tb.vvp"
-    subprocess.run(["iverilog", "-gspecify", "-o", str(sim), str(tb), str(cell_dir / f"{name}.v")],
-                   check=True, capture_output=True, text=True)
-    out = subprocess.run(["vvp", "-n", str(sim)], check=True, capture_output=True, text=True).stdout
-    return {f"{int(f[1]):03d} {f[2]}": f[3] for f in (l.split() for l in out.splitlines() if l.startswith("VEC "))}
+    for tool, cmd in (("iverilog", ["iverilog", "-gspecify", "-o", str(sim), str(tb), str(model)]),
+                      ("vvp", ["vvp", "-n", str(sim)])):
+        run = subprocess.run(cmd, capture_output=True, text=True)
+        if run.returncode != 0:
+            how = f"killed by signal {-run.returncode}" if run.returncode < 0 else f"exit {run.returncode}"
+            said = (run.stderr or run.stdout).strip().splitlines()
+            sys.exit(f"TST-0079: {tool} failed ({how}) on {model}: {said[0] if said else 'no message'}")
+    got = {f"{int(f[1]):03d} {f[2]}": f[3] for f in (l.split() for l in run.stdout.splitlines() if l.startswith("VEC "))
+           if len(f) == 4 and f[1].isdigit()}
+    if len(got) != len(sequence):
+        sys.exit(f"TST-0080: Icarus gave {len(got)} of {len(sequence)} vectors; see {tb}")
+    return got
 
 
 def verilog_table(cell_dir: Path, work: Path):
@@ -83,14 +164,16 @@ def verilog_table(cell_dir: Path, work: Path):
 
 
 def levels_of(values, vdd, expected, work):
+    """VALUES are (key, voltage or None where ngspice printed no number)."""
     levels = {key: "1" if v > LOGIC_HIGH * vdd else "0" if v < LOGIC_LOW * vdd else f"X({v:.3f} V)"
-              for key, v in values}
+              for key, v in values if v is not None}
     if len(levels) != expected:
         sys.exit(f"SIM-0002: ngspice gave {len(levels)} of {expected} vectors; see the .log beside the deck in {work}")
     return levels
 
 
 def spice_table(name, inputs, cdl: Path, corner: str, work: Path):
+    check_netlist(name, inputs, cdl)
     vdd, ports, node = deck_setup(name, cdl, corner, work)
     deck = [f"* {name} at {corner}: DC output level for every input vector",
             ".include corner.spice", ".include cell.spice", f"VDD vdd 0 {vdd}"]
@@ -102,8 +185,8 @@ def spice_table(name, inputs, cdl: Path, corner: str, work: Path):
         deck += [f"alter V{p} dc = {vdd if b == '1' else 0}" for p, b in zip(inputs, bits)]
         deck += ["op", f"let vout = v({node[ports[0]]})", f'echo "VEC {bits} $&vout"']
     deck += [".endc", ".end", ""]
-    out = run_ngspice(work, deck)
-    values = [(l.split()[1], float(l.split()[2])) for l in out.splitlines() if l.startswith("VEC ")]
+    out = ngspice(work, deck)
+    values = [(f[1], number(f[2])) for f in (l.split() for l in out.splitlines() if l.startswith("VEC ")) if len(f) == 3]
     return levels_of(values, vdd, 1 << len(inputs), work)
 
 
@@ -115,6 +198,7 @@ PERIOD, EDGE = 0.5e-9, 20e-12
 
 def transient_table(name, inputs, netlist: Path, corner: str, work: Path, sequence):
     """The output level at the end of each step of SEQUENCE, keyed 'step vector'."""
+    check_netlist(name, inputs, netlist)
     vdd, ports, node = deck_setup(name, netlist, corner, work)
     deck = [f"* {name} at {corner}: the vectors in sequence, output level at the end of each period",
             ".include corner.spice", ".include cell.spice", f"VDD vdd 0 {vdd}"]
@@ -129,9 +213,9 @@ def transient_table(name, inputs, netlist: Path, corner: str, work: Path, sequen
     deck += [f".meas tran step{k} find v({node['Y']}) at={num((k + 1) * PERIOD - EDGE)}"
              for k in range(len(sequence))]
     deck += [f".tran 10p {num(len(sequence) * PERIOD)} 0 {num(PERIOD / 10)}", ".end", ""]
-    text = run_ngspice(work, deck)
-    values = [(f"{int(m.group(1)):03d} {sequence[int(m.group(1))]}", float(m.group(2)))
-              for m in re.finditer(r"^step(\d+)\s*=\s*(\S+)", text, re.M)]
+    text = ngspice(work, deck)
+    values = [(f"{int(m.group(1)):03d} {sequence[int(m.group(1))]}", number(m.group(2)))
+              for m in re.finditer(r"^step(\d+)\s*=\s*(\S+)", text, re.M) if int(m.group(1)) < len(sequence)]
     return levels_of(values, vdd, len(sequence), work)
 
 

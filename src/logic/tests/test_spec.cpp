@@ -60,3 +60,37 @@ TEST_CASE("a cell equal to a kit cell of the same drive is refused; another driv
   }
   CHECK_NOTHROW(rejectKitDuplicates(readSpecs({write("d2.cells", "aoi drives 2 : Y = !(C | (A & B))\n")}), cells));
 }
+
+namespace {
+// The ID of the error FN throws, and its message.
+template <typename Fn>
+std::pair<std::string, std::string> idOf(Fn fn) {
+  try {
+    fn();
+  } catch (const Error& e) {
+    return {e.id(), e.what()};
+  }
+  return {"", ""};
+}
+}  // namespace
+
+TEST_CASE("a spec file that cannot be read is refused, not read as no cell") {
+  const std::string missing = write("absent.cells", "") + ".missing";
+  const auto [id, what] = idOf([&] { readSpecs({write("ok2.cells", "nand2 drives 4 : Y = !(A & B)\n"), missing}); });
+  CHECK(id == "LOG-0016");
+  CHECK(what.find(missing) != std::string::npos);
+}
+
+TEST_CASE("a kit function list that is missing, holds no cell or a line that does not parse is refused") {
+  const std::string missing = write("kit_absent.txt", "") + ".missing";
+  CHECK(idOf([&] { readKitFunctions(missing); }).first == "KIT-0002");
+  // Empty, and only what is skipped (XOR, a tie cell's constant): nothing to compare our cells with.
+  CHECK(idOf([&] { readKitFunctions(write("kit_empty.txt", "")); }).first == "KIT-0003");
+  CHECK(idOf([&] { readKitFunctions(write("kit_skipped.txt", "sg13g2_xor2_1 X A^B\nsg13g2_tiehi L_HI 1\n")); }).first ==
+        "KIT-0003");
+  // A list cut short inside a function: refused at its line, not read as a shorter list.
+  const std::string cut = write("kit_cut.txt", "sg13g2_nand2_1 Y !(A*B)\nsg13g2_a21oi_1 Y !((A1*A2)+\n");
+  const auto [id, what] = idOf([&] { readKitFunctions(cut); });
+  CHECK(id == "LOG-0001");
+  CHECK(what.rfind(cut + ":2:", 0) == 0);
+}

@@ -10,7 +10,7 @@ using Catch::Approx;
 TEST_CASE("eq. 4.3 reproduces the textbook's Example 4.2") {
   // Static CMOS Design, section 4.2.1, Example 4.2: R_n(W/L = 2) = (5 V / 0.46 mA + 2.5 V / 0.29 mA) / 2 = 9.7 kOhm
   CHECK(ronEq43({5.0, 0.46e-3}, {2.5, 0.29e-3}) == Approx(9.7e3).epsilon(0.01));
-  // line 85: R_p(W/L = 6) = (5 V / 0.57 mA + 2.5 V / 0.24 mA) / 2 = 9.6 kOhm
+  // the same example's PMOS: R_p(W/L = 6) = (5 V / 0.57 mA + 2.5 V / 0.24 mA) / 2 = 9.6 kOhm
   CHECK(ronEq43({5.0, 0.57e-3}, {2.5, 0.24e-3}) == Approx(9.6e3).epsilon(0.01));
 }
 
