@@ -7,7 +7,7 @@ FS_BAD_SPECS = scripts/test/bad_specs.sh $(TOOL) $(KIT_FUNCTIONS)
 fs_bad_copy = rm -rf $(1) && mkdir -p $(dir $(1)) && cp -r tests/cases/bad $(1)
 
 # --- bad specs ------------------------------------------------------------------------------------
-FS_BAD := none header-removed header-garbled accepted wrong-line wrong-id rest-refused
+FS_BAD := none header-removed header-garbled accepted wrong-line wrong-id rest-refused output-written
 damage-bad-specs-none:
 	@rm -rf $(FS)/$@ && mkdir -p $(FS)/$@/cases
 	@$(CHECK) --expect-fail TST-0070 5-damage bad-specs-none -- $(FS_BAD_SPECS) $(FS)/$@/cases $(FS)/$@/run
@@ -253,6 +253,17 @@ damage-sim-pex-measure-dropped damage-sim-pex-crash: $(FS_AOI21X_NETLIST)
 	@$(CHECK) --expect-fail $(if $(findstring crash,$@),SPI-0002,'SIM-0002: ngspice gave 15 of 16 vectors') 5-damage $(patsubst damage-%,%,$@) -- \
 	  bash -c '$(call fs_patched,$(if $(findstring crash,$@),sim-ngspice-crash,sim-pex-measure-dropped),$(FS)/$@) && \
 	  $(FS)/$@/scripts/test/sim_check.py extracted $(FS_AOI21X) tt $(FS)/$@/run --netlist $<'
+
+
+# A tool that refuses a spec but leaves its output folder behind (a wrapper around the real one) must be
+# caught: a refusal leaves nothing half-written.
+damage-bad-specs-output-written:
+	@rm -rf $(FS)/$@ && mkdir -p $(FS)/$@/cases && cp tests/cases/bad/syntax.cells $(FS)/$@/cases/
+	@printf '%s\n' '#!/usr/bin/env bash' 'out=""; prev=""' 'for a in "$$@"; do [ "$$prev" = --out ] && out=$$a; prev=$$a; done' \
+	  '$(CURDIR)/$(TOOL) "$$@"; rc=$$?' '[ $$rc = 0 ] || mkdir -p "$$out"' 'exit $$rc' > $(FS)/$@/half-writing-tool
+	@chmod +x $(FS)/$@/half-writing-tool
+	@$(CHECK) --expect-fail 'TST-0074: $(FS)/$@/cases/syntax.cells' 5-damage bad-specs-output-written -- \
+	  scripts/test/bad_specs.sh $(FS)/$@/half-writing-tool $(KIT_FUNCTIONS) $(FS)/$@/cases $(FS)/$@/run
 
 FS_CHECKS := $(addprefix damage-bad-specs-,$(FS_BAD)) \
   damage-kit-list-missing damage-kit-list-empty damage-kit-list-cut damage-kit-duplicate-one \
