@@ -1,6 +1,6 @@
-# The with/without comparison (issue 5, part 3): tests/cases/compare/cmp_alu.v synthesized by Yosys and
-# built by the flow twice, with the kit's cells only (kit) and with ours added (fsg); the report
-# (reports/compare.md) gives area, worst slack and power of both, each recomputed independently.
+# The with/without comparison: tests/cases/compare/cmp_alu.v synthesized by Yosys and built by the flow
+# twice, with the kit's cells only (kit) and with ours added (fsg); the report (reports/compare.md)
+# gives area, worst slack and power of both, each recomputed independently.
 COMPARE := $(BUILD)/compare
 COMPARE_CONFIG := tests/cases/compare/config.mk
 COMPARE_REPORT := reports/compare.md

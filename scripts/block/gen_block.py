@@ -25,11 +25,19 @@ FLOP = "sg13g2_dfrbpq_1"  # D, CLK, RESET_B -> Q
 
 
 def read_lef_macros(path):
-    """{macro: ([inputs], [outputs])} of the signal pins, in LEF order."""
+    """{macro: ([inputs], [outputs])} of the signal pins, in LEF order. A LEF that is missing (BLK-0006)
+    or does not end (no END LIBRARY: a write that stopped, BLK-0007) gives no list: a block of a part
+    of the library would prove that part alone."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as e:
+        sys.exit(f"BLK-0006: no LEF {path}: {e.strerror}")
+    if not any(line.split() == ["END", "LIBRARY"] for line in lines):
+        sys.exit(f"BLK-0007: {path} is cut short: no END LIBRARY")
     macros = {}
     name = pin = None
     direction = use = None
-    for line in open(path):
+    for line in lines:
         words = line.split()
         if not words:
             continue
