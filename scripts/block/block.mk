@@ -65,7 +65,9 @@ block: tool $(KIT_FUNCTIONS) ## place and route the block of every library cell 
 
 # The checks of the block and their damage cases (below, each with what it plants or removes).
 BLOCK_SDC_DAMAGES := period-up period-down input-up input-down output-up output-down derate limit corner unparsed
+BLOCK_SLACK_CASES := setup-inside setup-past hold-inside hold-past
 BLOCK_CHECKS = check-block-flow block-cells block-drc block-lvs block-sta block-sdc \
+        $(addprefix block-sta-slack-,$(BLOCK_SLACK_CASES)) block-damage-sta-slack-missing \
         block-damage-liberty-missing block-damage-gen-lef-missing block-damage-gen-lef-truncated \
         block-drc-clip-inside block-damage-drc-m1-spacing block-damage-drc-gds-missing block-damage-drc-gds-truncated \
         block-damage-lvs-swap block-damage-lvs-cdl-missing block-damage-lvs-gds-missing block-damage-lvs-lvsdb-truncated \
@@ -198,10 +200,30 @@ block-damage-lvs-lvsdb-truncated: block-lvs
 # names another value after them: $(call block_sta,VAR=VALUE ...).
 BLOCK_STA_INPUTS = KIT_LIB=$(KIT_LIB) FSG_LIBS="$(BLOCK_TYP_LIB)" NETLIST=$(BLOCK_RESULTS)/6_final.v \
 	INSTANCES=$(BLOCK_INSTANCES) TOP=$(BLOCK_TOP)
-BLOCK_STA_TIMING = CELLS=$(BLOCK_CELLS) SDC=$(BLOCK_RESULTS)/6_final.sdc SPEF=$(BLOCK_RESULTS)/6_final.spef
+BLOCK_STA_TIMING = CELLS=$(BLOCK_CELLS) SDC=$(BLOCK_RESULTS)/6_final.sdc SPEF=$(BLOCK_RESULTS)/6_final.spef $(BLOCK_LEAST_SLACK)
+# The spec's least setup and hold slack, which sta.tcl judges the worst slacks against.
+block_spec_slack = $(shell python3 -c 'import json; print(json.load(open("tests/cases/block/spec.json"))["least_slack"]["$(1)"])')
+BLOCK_LEAST_SLACK = MIN_SETUP_SLACK=$(call block_spec_slack,setup) MIN_HOLD_SLACK=$(call block_spec_slack,hold)
 block_sta = env $(BLOCK_STA_INPUTS) $(1) sta -no_init -no_splash -exit scripts/block/sta.tcl
 block-sta: ## OpenSTA timing of the routed block with our Liberty and the routed parasitics
 	@$(CHECK) 13-block sta -- $(call block_sta,$(BLOCK_STA_TIMING))
+
+# The slack judgement on each side of each term: the least slack set 1 ps under the worst slack this
+# block measures passes, 1 ps over it fails, for setup and for hold alone (the other term at the spec's
+# value); a timing run given no least slack fails.
+.PHONY: $(addprefix block-sta-slack-,$(BLOCK_SLACK_CASES)) block-damage-sta-slack-missing
+$(addprefix block-sta-slack-,$(BLOCK_SLACK_CASES)): block-sta-slack-%:
+	@set -- $(subst -, ,$*); \
+	worst=$$($(call block_sta,$(BLOCK_STA_TIMING)) | sed -n "s/^block: worst $$1 slack \([-0-9.]*\) ns.*/\1/p"); \
+	test -n "$$worst" || { echo "BLK-0063: no worst $$1 slack measured"; exit 1; }; \
+	least=$$(echo "$$worst $(if $(findstring past,$*),+,-) 0.001" | bc -l); \
+	var=$$(echo $$1 | tr a-z A-Z); \
+	$(CHECK) $(if $(findstring past,$*),--expect-fail $(if $(findstring setup,$*),BLK-0060,BLK-0061) 13-block damage-sta-slack-$*,13-block sta-slack-$*) -- \
+	  $(call block_sta,$(BLOCK_STA_TIMING) MIN_$${var}_SLACK=$$least)
+
+block-damage-sta-slack-missing:
+	@$(CHECK) --expect-fail BLK-0062 13-block damage-sta-slack-missing -- \
+	  $(call block_sta,$(subst $(BLOCK_LEAST_SLACK),,$(BLOCK_STA_TIMING)))
 
 # Every library cell of the LEF stands in the routed netlist, and every generated instance of ours
 # keeps its cell (the flow neither removed nor resized one).

@@ -2,7 +2,8 @@
 # Fails (exit 1) when our Liberty is not read, when an instance has no Liberty cell (unresolved or
 # black box), when a library cell of CELLS is missing from the netlist or when a generated instance of
 # INSTANCES is removed or changed; and, with its own message, when an input is missing or does not
-# read (a timing run without its SPEF is one: wire load alone is not the routed block's timing).
+# read (a timing run without its SPEF is one: wire load alone is not the routed block's timing), and
+# when the worst setup or hold slack is under the spec's least.
 # Run: KIT_LIB=... FSG_LIBS="..." NETLIST=6_final.v SDC=6_final.sdc SPEF=6_final.spef CELLS=cells.txt
 #      INSTANCES=instances.txt TOP=fsg_block sta -no_init -no_splash -exit sta.tcl
 # Without SDC it checks the cells only (CELLS=library.txt: every library cell in the block). CELLS
@@ -118,3 +119,18 @@ report_checks -from [all_registers -clock_pins] -to [all_registers -data_pins] -
 report_tns -digits 3
 report_worst_slack -max -digits 3
 report_worst_slack -min -digits 3
+# The spec's least setup and hold slack (MIN_SETUP_SLACK, MIN_HOLD_SLACK in ns): a block that misses
+# either is not timed clean, and a timing run without them judges nothing.
+foreach {var kind id} {MIN_SETUP_SLACK max BLK-0060 MIN_HOLD_SLACK min BLK-0061} {
+  if { ![info exists env($var)] || ![string is double -strict $env($var)] } {
+    fail "BLK-0062: no least slack to judge against ($var not given as a number)"
+  }
+  # worst_slack_cmd gives seconds; the spec gives ns.
+  set slack [expr { [sta::worst_slack_cmd $kind] * 1e9 }]
+  set least $env($var)
+  set name [expr { $kind eq "max" ? "setup" : "hold" }]
+  if { $slack < $least } {
+    fail [format "%s: worst %s slack %.4f ns is under the spec's least %.4f ns" $id $name $slack $least]
+  }
+  puts [format "block: worst %s slack %.4f ns, the spec's least %.4f ns" $name $slack $least]
+}
