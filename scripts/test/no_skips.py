@@ -19,7 +19,9 @@ when a RUN item is its very name: never by prefix. Fails when
   TST-0051 a makefile that make reads is missing;
   TST-0052 make cannot read the makefiles into its database;  TST-0056 the database is cut short;
   TST-0053 make's database holds no check at all: nothing would prove anything;
-  TST-0055 a RUN item is no check that make knows (make runs no check for it: no result is written).
+  TST-0055 a RUN item is no check that make knows (make runs no check for it: no result is written);
+  TST-0057 a per-cell check (a pattern whose RUN items name cells) is run for some cells and not for
+           others of the same kind (CELLS, the library's, or TEST_CELLS, the test cells').
 """
 import os
 import re
@@ -137,6 +139,27 @@ def matches(pattern, item):
     return len(item) > len(before) + len(after) and item.startswith(before) and item.endswith(after)
 
 
+def per_cell_gaps(stems, variables):
+    """A pattern check whose stems name cells (check-drc/CELL, check-liberty/tt/CELL, check-verilog/DIR/CELL)
+    must name every cell of each kind it names any of, under each prefix: one cell left out is a check
+    skipped for that cell."""
+    kinds = {"library cells (CELLS)": set(variables.get("CELLS", "").split()),
+             "test cells (TEST_CELLS)": set(variables.get("TEST_CELLS", "").split())}
+    gaps = []
+    for pattern, items in sorted(stems.items()):
+        groups = {}
+        for stem in items:
+            prefix, _, cell = stem.rpartition("/")
+            groups.setdefault(prefix, set()).add(cell)
+        for prefix, named in sorted(groups.items()):
+            for kind, every in kinds.items():
+                if named & every and (missing := sorted(every - named)):
+                    at = f" under {prefix}/" if prefix else ""
+                    gaps.append(f"TST-0057: {pattern} runs for {len(named & every)} of the {len(every)} {kind}{at}: "
+                                f"not for {', '.join(missing[:5])}{' ...' if len(missing) > 5 else ''}")
+    return gaps
+
+
 def main():
     args = sys.argv[1:]
     src_dir, make_dir = ROOT / "src", ROOT
@@ -167,14 +190,19 @@ def main():
     patterns = [t for t, pattern, *_ in rules if pattern and t != "%"]
     ran = set()
     problems = []
+    stems = {}  # pattern check -> the stems of the RUN items it runs
     for item in run:
         kinds = {item} if item in explicit else set()
         if not kinds and (found := [p for p in patterns if matches(p, item)]):
             shortest = min(len(item) - len(p) + 1 for p in found)
             kinds = {p for p in found if len(item) - len(p) + 1 == shortest}
+            for p in kinds & check_names:
+                before, _, after = p.partition("%")
+                stems.setdefault(p, []).append(item[len(before):len(item) - len(after)])
         if not kinds & check_names:
             problems.append(f"TST-0055: {item} is run by make test but is no check that make knows")
         ran |= kinds & check_names
+    problems += per_cell_gaps(stems, dict(v.split("=", 1) for v in variables if "=" in v))
     for target, _, src, line, recipe in sorted(checks, key=lambda r: (r[2], r[3], r[0])):
         if target not in ran and target not in names and not any(target.startswith(f) for f in families):
             problems.append(f"TST-0001: {src}: {target} is not run by make test and not in {list_file.name}")

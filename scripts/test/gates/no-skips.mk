@@ -98,3 +98,11 @@ NS_CASES := check-no-skips-tree-copy damage-no-skips-block-left-out damage-no-sk
         damage-no-skips-database-cut damage-no-skips-no-check damage-release-list-missing damage-release-no-header
 CHECK_TARGETS += $(NS_CASES)
 .PHONY: $(NS_CASES)
+
+# One cell's check of a per-cell kind left out while every other cell's runs (a kind matched exactly,
+# but for fewer cells than it has).
+.PHONY: damage-no-skips-one-cell-left-out
+damage-no-skips-one-cell-left-out:
+	@$(CHECK) --expect-fail 'TST-0057: check-drc/% runs for' 5-damage no-skips-one-cell-left-out -- \
+	  $(call NO_SKIPS,,$(filter-out check-drc/fsg_nand2_1,$(CHECKS_RUN)))
+CHECK_TARGETS += damage-no-skips-one-cell-left-out
