@@ -22,7 +22,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from characterize import read_cell, sample_arc  # noqa: E402
 
-# Largest difference from the reference, per entry type (issue 13): delays and transitions 1 % of the
+# Largest difference from the reference, per entry type (the README's bounds): delays and transitions 1 % of the
 # reference value, internal energy 3 % of the point's larger internal energy (the energy of an output
 # fall, drawn from VDD, is the small difference of what the input's edge couples into VDD and what the
 # cell draws, and crosses zero: a share of itself means nothing there).
@@ -65,6 +65,9 @@ def differences(ref, new):
         a, b = ref[rel][0], new[rel][0]
         for tag, values in a["points"].items():
             for key in BOUNDS:
+                if scale(values, key) == 0:
+                    sys.exit(f"CHR-0025: the reference's {key} of {a['cell']} {a['corner']} {a['pin']} point {tag} "
+                             "is 0: no share of it can be judged")
                 d = (b["points"][tag][key] - values[key]) / scale(values, key)
                 if not math.isfinite(d) or abs(d) > abs(worst[key][0]):
                     worst[key] = (d, f"{a['cell']} {a['corner']} {a['pin']} {a['state']} point {tag}")

@@ -8,6 +8,8 @@
       kept: the cases just inside and just past each bound, on each side.
   damage_bench.py no-points IN_DIR OUT_DIR
       the first arc with no point left.
+  damage_bench.py zero IN_DIR OUT_DIR ENTRY
+      the first arc with its ENTRY value at its first point set to 0 (for an energy, both energies).
 """
 import json
 import shutil
@@ -32,6 +34,11 @@ def main():
         first, data = first_arc(Path(args[1]), Path(args[2]))
         point = data["points"][sorted(data["points"])[0]]
         point[args[3]] += float(args[4]) * scale(point, args[3])
+    elif len(args) == 4 and args[0] == "zero" and args[3] in BOUNDS:
+        first, data = first_arc(Path(args[1]), Path(args[2]))
+        point = data["points"][sorted(data["points"])[0]]
+        for key in (("rise_energy", "fall_energy") if args[3].endswith("energy") else (args[3],)):
+            point[key] = 0.0
     elif len(args) == 3 and args[0] == "no-points":
         first, data = first_arc(Path(args[1]), Path(args[2]))
         data["points"] = {}

@@ -190,6 +190,13 @@ damage-bench-no-points:
 	@scripts/test/damage_bench.py no-points $(BENCH_CASE)/edge $(W)/bench-damage/no-points/edge
 	@$(CHECK) --expect-fail CHR-0024 5-damage bench-no-points -- $(call bench_compare,no-points)
 
-BENCH_DAMAGES := damage-bench-no-mode damage-bench-no-cpu damage-bench-truncated damage-bench-no-points
+# A reference value of 0, of which no difference can be a share: a delay, and both energies of a point.
+damage-bench-zero-delay damage-bench-zero-energy: damage-bench-zero-%:
+	@$(call bench_copy,zero-$*)
+	@scripts/test/damage_bench.py zero $(BENCH_CASE)/fine $(W)/bench-damage/zero-$*/fine $(if $(filter delay,$*),cell_rise,rise_energy)
+	@$(CHECK) --expect-fail CHR-0025 5-damage bench-zero-$* -- $(call bench_compare,zero-$*)
+
+BENCH_DAMAGES := damage-bench-no-mode damage-bench-no-cpu damage-bench-truncated damage-bench-no-points \
+  damage-bench-zero-delay damage-bench-zero-energy
 CHECK_TARGETS += $(BENCH_DAMAGES)
 .PHONY: $(BENCH_DAMAGES)
