@@ -209,57 +209,47 @@ CHECK_TARGETS = $(BLOCK_CHECKS) check-unit check-ron check-bad-specs check-deter
         $(foreach c,$(LAYOUT_CELLS),$(foreach k,$(SIM_CORNERS),check-pex-$(k)/$(c))) \
         $(foreach k,$(SIM_CORNERS),damage-pex-swap-$(k) damage-pex-cut-$(k)) \
         $(foreach k,$(LIBERTY_CORNERS),check-liberty-read/$(k) $(foreach c,$(CELLS),check-liberty/$(k)/$(c))) \
-        damage-liberty-halved damage-liberty-truncated \
-        $(foreach k,$(LIBERTY_CORNERS),check-liberty-yosys/$(k) check-liberty-power/$(k)) damage-liberty-yosys-function \
-        damage-liberty-power-negative damage-liberty-power-when \
+        $(foreach k,$(LIBERTY_CORNERS),damage-liberty-halved/$(k) damage-liberty-truncated/$(k)) \
+        $(foreach k,$(LIBERTY_CORNERS),check-liberty-yosys/$(k) check-liberty-power/$(k) damage-liberty-yosys-function/$(k)) \
+        $(foreach k,$(LIBERTY_CORNERS),damage-liberty-power-negative/$(k) damage-liberty-power-when/$(k)) \
         check-calibration $(foreach e,$(CAL_ENTRIES),$(foreach b,inside past,$(foreach d,high low,check-calibration-bound/$(e)/$(b)/$(d))))
 # Nothing may be left out of `make test` but what NOT_YET_MET.md lists.
-# The step governor bounds the steps inside its windows as characterize.py relies on; a copy that bounds
-# every step by its coarse value, and one that lets each step run 1 % past its bound, must fail.
+# The step governor bounds the steps inside its windows as characterize.py relies on; its damage cases
+# (damage-stepgov-*: planted bugs in the governor, its library removed or garbled) are in
+# scripts/test/gates/liberty-char.mk.
 check-stepgov: $(GOVERNOR)
 	@$(CHECK) 12-liberty step-governor -- scripts/char/stepgov_check.py $< $(W)/stepgov
 
-damage-stepgov-coarse: scripts/spice/fsg_stepgov.va
-	@rm -rf $(W)/damage-stepgov && mkdir -p $(W)/damage-stepgov
-	@sed 's/\$$bound_step(h);/$$bound_step(hcoarse);/' $< > $(W)/damage-stepgov/coarse.va
-	@openvaf $(W)/damage-stepgov/coarse.va -o $(W)/damage-stepgov/coarse.osdi > $(W)/damage-stepgov/openvaf.log 2>&1
-	@$(CHECK) --expect-fail CHR-0030 5-damage step-governor-coarse -- scripts/char/stepgov_check.py \
-	  $(W)/damage-stepgov/coarse.osdi $(W)/damage-stepgov/run
-
-damage-stepgov-past: scripts/spice/fsg_stepgov.va
-	@rm -rf $(W)/damage-stepgov-past && mkdir -p $(W)/damage-stepgov-past
-	@sed 's/\$$bound_step(h);/$$bound_step(h * 1.01);/' $< > $(W)/damage-stepgov-past/past.va
-	@openvaf $(W)/damage-stepgov-past/past.va -o $(W)/damage-stepgov-past/past.osdi > $(W)/damage-stepgov-past/openvaf.log 2>&1
-	@$(CHECK) --expect-fail CHR-0030 5-damage step-governor-1pct-past -- scripts/char/stepgov_check.py \
-	  $(W)/damage-stepgov-past/past.osdi $(W)/damage-stepgov-past/run
-
 # The benchmark's comparison (scripts/char/bench.py) on a fixture of one arc in three equal copies: the new
-# mode's value moved just inside each bound must pass, just past it must fail, on each side of every
-# entry type (delays and transitions 1 %: 0.8 % and 1.2 %; energies 3 %: 2.5 % and 3.5 %).
+# mode's value at one point moved just inside each bound must pass, just past it must fail, on each side of
+# every entry type (delays and transitions 1 %: 0.8 % and 1.2 %; energies 3 %: 2.5 % and 3.5 %), the
+# copies made by scripts/test/damage_bench.py.
 BENCH_CASE := tests/cases/char-bench
 bench_shift = $(if $(findstring energy,$(1)),$(if $(filter past,$(2)),0.035,0.025),$(if $(filter past,$(2)),0.012,0.008))
 define bench_bound_check
 check-bench-bound/$(1)/$(2)/$(3):
-	@scripts/char/bench.py shift $$(BENCH_CASE)/edge $$(W)/bench-bound/$(1)-$(2)-$(3)/edge $(1) $(if $(filter low,$(3)),-)$$(call bench_shift,$(1),$(2))
+	@scripts/test/damage_bench.py shift $$(BENCH_CASE)/edge $$(W)/bench-bound/$(1)-$(2)-$(3)/edge $(1) $(if $(filter low,$(3)),-)$$(call bench_shift,$(1),$(2))
 	@$$(CHECK) $(if $(filter past,$(2)),--expect-fail CHR-0020 5-damage,13-char-bench) bench-$(1)-$(2)-$(3) -- scripts/char/bench.py compare \
 	  $$(W)/bench-bound/$(1)-$(2)-$(3)/report.md $$(BENCH_CASE)/fine $$(BENCH_CASE)/uniform $$(W)/bench-bound/$(1)-$(2)-$(3)/edge
 endef
 BENCH_ENTRIES := cell_rise cell_fall rise_transition fall_transition rise_energy fall_energy
 $(foreach e,$(BENCH_ENTRIES),$(foreach b,inside past,$(foreach d,high low,$(eval $(call bench_bound_check,$(e),$(b),$(d))))))
 
-# Damage: `make release` must refuse while the list holds a row (a copy with one row, so that the
-# check never tags).
+# Damage: `make release` must refuse while the list holds a row (a copy with one row). RELEASE_CASE runs
+# it where git finds no repository, so that a release case that is not refused still tags nothing.
+RELEASE_CASE = env GIT_DIR=$(abspath $(W))/no-repository $(MAKE) --no-print-directory release VERSION=check
 damage-release-with-row:
 	@mkdir -p $(W)/damage-release && sed -n '1,/^|---/p' NOT_YET_MET.md > $(W)/damage-release/list.md
 	@echo '| a figure | 1 | 2 | 13 |' >> $(W)/damage-release/list.md
-	@$(CHECK) --expect-fail REL-0002 5-damage release-with-a-row -- $(MAKE) --no-print-directory release VERSION=check \
-	  NOT_YET_MET=$(W)/damage-release/list.md
+	@$(CHECK) --expect-fail REL-0002 5-damage release-with-a-row -- $(RELEASE_CASE) NOT_YET_MET=$(W)/damage-release/list.md
 
 CHECK_TARGETS += damage-no-skips-check-left-out damage-no-skips-hidden-unit-test damage-release-with-row \
         check-stepgov damage-stepgov-coarse damage-stepgov-past \
         $(foreach e,$(BENCH_ENTRIES),$(foreach b,inside past,$(foreach d,high low,check-bench-bound/$(e)/$(b)/$(d))))
 
-NO_SKIPS = scripts/test/no_skips.py $(1) NOT_YET_MET.md Makefile scripts/block/block.mk -- $(2) check-no-skips
+# $(call NO_SKIPS,OPTIONS,RUN[,LIST]): make's own database of the makefiles, read with the cells `make test` gives.
+NO_SKIPS = scripts/test/no_skips.py $(1) $(or $(3),NOT_YET_MET.md) CELLS="$(strip $(CELLS))" TEST_CELLS="$(strip $(TEST_CELLS))" \
+  -- $(2) check-no-skips
 check-no-skips:
 	@$(CHECK) 0-list no-skips -- $(call NO_SKIPS,,$(CHECKS_RUN))
 
@@ -273,18 +263,17 @@ damage-no-skips-hidden-unit-test:
 	@sed -i '0,/TEST_CASE("\([^"]*\)")/s//TEST_CASE("\1", "[.]")/' $(W)/damage-no-skips/src/sizing/tests/test_ron.cpp
 	@$(CHECK) --expect-fail TST-0002 5-damage list-hidden-unit-test -- $(call NO_SKIPS,--src $(W)/damage-no-skips/src,$(CHECKS_RUN))
 
-.PHONY: damage-liberty-halved damage-liberty-truncated
 .PHONY: check-stepgov damage-stepgov-coarse damage-stepgov-past damage-release-with-row check-no-skips damage-no-skips-check-left-out damage-no-skips-hidden-unit-test check-unit check-ron check-bad-specs check-determinism check-kit-duplicates damage-swap-verilog damage-ron \
         damage-drc-m1-spacing damage-pin-narrowed check-pin-window-exact damage-pin-window-under damage-lvs-contact damage-lvs-swap damage-xor-copy check-abutment \
         damage-abutment-unmirrored damage-determinism
 check-unit:
-	@$(CHECK) 1-unit all -- bash -c 'cd $(BUILD)/tool && ctest --output-on-failure --no-tests=error'
+	@$(CHECK) 1-unit all -- scripts/test/unit.sh $(BUILD)/tool
 
 check-ron: $(BUILD)/ron/ron.json
 	@$(CHECK) 1-ron regenerated-equals-committed -- scripts/test/same.sh $(TECH)/ron.json $(BUILD)/ron/ron.json
 
 check-bad-specs:
-	@$(CHECK) 2-spec bad-specs -- scripts/test/bad_specs.sh $(TOOL) $(KIT_FUNCTIONS) $(W)/bad-specs
+	@$(CHECK) 2-spec bad-specs -- scripts/test/bad_specs.sh $(TOOL) $(KIT_FUNCTIONS) tests/cases/bad $(W)/bad-specs
 
 # The kit's cell list and Liberty functions, read by OpenSTA: no cell of ours may equal a kit cell.
 check-kit-duplicates: $(KIT_FUNCTIONS)
@@ -327,8 +316,10 @@ damage-ron: $(BUILD)/ron/ron.json
 # (KLayout issue 1907 reports the same random crashes on this kit's deck).
 run_drc = $(KLAYOUT_PY) $(DRC) --path=$(1) --topcell=$(2) --run_dir=$(3) --no_density --density_thr=1 > /dev/null; \
 	$(KLAYOUT_PY) scripts/klayout/drc_verdict.py $(3)
+# LVS also holds the CDL's .SUBCKT port order to the cell's Verilog model ($(5)): the kit's LVS matches
+# ports by name, the block's netlist connects them by order.
 run_lvs = $(KLAYOUT_PY) $(LVS) --layout=$(1) --netlist=$(2) --topcell=$(3) --run_dir=$(4) > /dev/null; \
-	$(KLAYOUT_PY) scripts/klayout/lvs_verdict.py $(4)
+	$(KLAYOUT_PY) scripts/klayout/lvs_verdict.py $(4) $(2) $(5)
 
 check-drc/%: $$(call gds_of,$$*)
 	@rm -rf $(W)/drc/$*
@@ -336,11 +327,12 @@ check-drc/%: $$(call gds_of,$$*)
 
 check-lvs/%: $$(call gds_of,$$*)
 	@rm -rf $(W)/lvs/$*
-	@$(CHECK) 7-lvs $* -- bash -c '$(call run_lvs,$<,$(<:.gds=.cdl),$*,$(W)/lvs/$*)'
+	@$(CHECK) 7-lvs $* -- bash -c '$(call run_lvs,$<,$(<:.gds=.cdl),$*,$(W)/lvs/$*,$(<:.gds=.v))'
 
 # Every laid-out cell next to every other and to the kit's inv_1, nand2_1, fill_1 and decap_4, odd rows
-# mirrored as a placer lays them: the array must be clean in the kit's DRC; with no row mirrored it
-# must not be (wells and implants of neighbouring rows then clash).
+# mirrored as a placer lays them: the array must be clean in the kit's DRC; built by a copy of
+# abut_array.py that mirrors no row (tests/patches/abutment-unmirrored.patch) it must not be (wells and
+# implants of neighbouring rows then clash).
 ALL_GDS = $(foreach c,$(LAYOUT_CELLS),$(call gds_of,$(c)))
 check-abutment: $(ALL_GDS)
 	@rm -rf $(W)/abutment && mkdir -p $(W)/abutment
@@ -350,11 +342,13 @@ check-abutment: $(ALL_GDS)
 # (Two of our cells with the kit's four show it: the clash is in every row.)
 damage-abutment-unmirrored: $(wordlist 1,2,$(ALL_GDS))
 	@rm -rf $(DG)/abutment && mkdir -p $(DG)/abutment
-	@$(CHECK) --expect-fail 'DRC-0002: pSD' 5-damage abutment-unmirrored -- bash -c '$(KLAYOUT_PY) scripts/klayout/abut_array.py \
-	  --no-mirror $(DG)/abutment/abut_array.gds $(KIT_GDS) $^ && \
+	@$(CHECK) --expect-fail 'DRC-0002: pSD' 5-damage abutment-unmirrored -- bash -c 'scripts/test/patched.sh \
+	  tests/patches/abutment-unmirrored.patch $(DG)/abutment/patched && \
+	  $(KLAYOUT_PY) $(DG)/abutment/patched/scripts/klayout/abut_array.py $(DG)/abutment/abut_array.gds $(KIT_GDS) $^ && \
 	  $(call run_drc,$(DG)/abutment/abut_array.gds,abut_array,$(DG)/abutment/drc)'
 
-# No cell of ours may equal a kit cell of its width on Activ, GatPoly and Metal1.
+# No cell of ours may equal a kit cell (every kit cell, aligned at the origin): the same boundary and an
+# empty XOR on Activ, GatPoly and Metal1.
 check-xor/%: $$(call gds_of,$$*)
 	@$(CHECK) 8-xor $* -- $(KLAYOUT_PY) scripts/klayout/xor_kit.py $< $(KIT_GDS)
 
@@ -372,11 +366,11 @@ damage-pin-narrowed: $(call gds_of,$(DAMAGE_CELL))
 	  $(DG)/pin/$(DAMAGE_CELL).gds $(TECH)
 
 # Metal2 over pin A of the NAND2 but for one via's window: its Metal2 pad exactly Mn.b from the
-# Metal2 must pass, 5 nm closer must fail.
+# Metal2 must pass, 1 nm closer must fail.
 check-pin-window-exact damage-pin-window-under: $(call gds_of,$(DAMAGE_CELL))
 	@rm -rf $(DG)/$@ && mkdir -p $(DG)/$@
 	@$(KLAYOUT_PY) scripts/klayout/damage_gds.py $< $(DG)/$@/$(DAMAGE_CELL).gds metal2-window \
-	  A:$(if $(filter check-%,$@),0,5) $(TECH)
+	  A:$(if $(filter check-%,$@),0,1) $(TECH)
 	@$(CHECK) $(if $(filter check-%,$@),9-pin-access,--expect-fail PIN-0004 5-damage) $(patsubst check-%,%,$@) -- \
 	  $(KLAYOUT_PY) scripts/klayout/pin_access.py $(DG)/$@/$(DAMAGE_CELL).gds $(TECH)
 
@@ -397,14 +391,14 @@ check-lef-pins/%: $$(call gds_of,$$*) $(LEF_LIB)
 
 damage-lef-pin-moved: $(call gds_of,fsg_a211oi_1) $(LEF_LIB)
 	@mkdir -p $(W)/damage-lef
-	@scripts/test/damage_lef.py $(LEF_LIB) $(W)/damage-lef/moved.lef fsg_a211oi_1 A1 0.48
+	@scripts/test/damage_lef.py $(LEF_LIB) $(W)/damage-lef/moved.lef fsg_a211oi_1 move A1 0.48
 	@$(CHECK) --expect-fail LEF-0005 5-damage lef-pin-moved -- $(KLAYOUT_PY) scripts/klayout/lef_pins.py \
 	  $(W)/damage-lef/moved.lef $< $(TECH)/row.json
 
 # Damage: the kit's inv_1 copied under one of our names must be found equal.
 damage-xor-copy:
 	@mkdir -p $(DG)
-	@$(KLAYOUT_PY) scripts/klayout/xor_kit.py --copy sg13g2_inv_1 fsg_inv_1 $(KIT_GDS) $(DG)/kit_copy.gds
+	@$(KLAYOUT_PY) scripts/test/kit_copy.py $(KIT_GDS) sg13g2_inv_1 fsg_inv_1 $(DG)/kit_copy.gds
 	@$(CHECK) --expect-fail XOR-0001 5-damage xor-kit-copy -- $(KLAYOUT_PY) scripts/klayout/xor_kit.py $(DG)/kit_copy.gds $(KIT_GDS)
 
 # Damage: a Metal1 bar 0.10 um from pin A of the NAND2 must fail DRC with M1.b; its pin A without
@@ -418,12 +412,12 @@ damage-drc-m1-spacing: $(call gds_of,$(DAMAGE_CELL))
 damage-lvs-contact: $(call gds_of,$(DAMAGE_CELL))
 	@rm -rf $(DG)/cont && mkdir -p $(DG)/cont
 	@$(KLAYOUT_PY) scripts/klayout/damage_gds.py $< $(DG)/cont/$(DAMAGE_CELL).gds remove-contact A
-	@$(CHECK) --expect-fail LVS-0002 5-damage lvs-contact-removed -- bash -c '$(call run_lvs,$(DG)/cont/$(DAMAGE_CELL).gds,$(LAYOUT_DIR)/$(DAMAGE_CELL)/$(DAMAGE_CELL).cdl,$(DAMAGE_CELL),$(DG)/cont/lvs)'
+	@$(CHECK) --expect-fail LVS-0002 5-damage lvs-contact-removed -- bash -c '$(call run_lvs,$(DG)/cont/$(DAMAGE_CELL).gds,$(LAYOUT_DIR)/$(DAMAGE_CELL)/$(DAMAGE_CELL).cdl,$(DAMAGE_CELL),$(DG)/cont/lvs,$(LAYOUT_DIR)/$(DAMAGE_CELL)/$(DAMAGE_CELL).v)'
 
 damage-lvs-swap: $(call gds_of,fsg_aoi21t_1)
 	@rm -rf $(DG)/swap && mkdir -p $(DG)/swap
 	@scripts/test/swap_pins.py $(LAYOUT_DIR)/fsg_aoi21t_1/fsg_aoi21t_1.cdl A C > $(DG)/swap/fsg_aoi21t_1.cdl
-	@$(CHECK) --expect-fail LVS-0002 5-damage lvs-swap-A-C -- bash -c '$(call run_lvs,$<,$(DG)/swap/fsg_aoi21t_1.cdl,fsg_aoi21t_1,$(DG)/swap/lvs)'
+	@$(CHECK) --expect-fail LVS-0002 5-damage lvs-swap-A-C -- bash -c '$(call run_lvs,$<,$(DG)/swap/fsg_aoi21t_1.cdl,fsg_aoi21t_1,$(DG)/swap/lvs,$(<:.gds=.v))'
 
 define spice_check
 check-spice-$(1)/%: %/$$$$(notdir $$$$*).cdl
@@ -472,54 +466,58 @@ check-liberty/%: $$(call kpex_of,$$(notdir $$*))
 	@$(CHECK) 12-liberty $(subst /,-,$*) -- scripts/char/verify.py $(CELLS_DIR)/$(notdir $*) $< $(patsubst %/,%,$(dir $*)) \
 	  $(call liberty_of,$(patsubst %/,%,$(dir $*))) $(W)/liberty/$*
 
-# Damage: the re-simulation must catch a Liberty copy with one cell's fall delays halved, and the read
-# check a Liberty file cut short.
+# Damage, at every corner: the re-simulation must catch a Liberty copy with one cell's fall delays halved,
+# and the read check a Liberty file cut short (the cases with an input removed or garbled, and one corner
+# of three damaged, are in scripts/test/gates/liberty-char.mk).
 LIBERTY_DAMAGE_CORNER = $(firstword $(LIBERTY_CORNERS))
-damage-liberty-halved: $(call kpex_of,fsg_a211oi_1)
-	@mkdir -p $(W)/damage-liberty
-	@scripts/char/damage_liberty.py $(call liberty_of,$(LIBERTY_DAMAGE_CORNER)) fsg_a211oi_1 $(W)/damage-liberty/halved.lib halve-fall
-	@$(CHECK) --expect-fail CHR-0010 5-damage liberty-delay-halved -- scripts/char/verify.py $(CELLS_DIR)/fsg_a211oi_1 $< \
-	  $(LIBERTY_DAMAGE_CORNER) $(W)/damage-liberty/halved.lib $(W)/damage-liberty/halved
+DL = $(W)/damage-liberty
+damage-liberty-halved/%: $(call kpex_of,fsg_a211oi_1)
+	@mkdir -p $(DL)/$*
+	@scripts/test/damage_liberty.py $(call liberty_of,$*) fsg_a211oi_1 $(DL)/$*/halved.lib halve-fall
+	@$(CHECK) --expect-fail CHR-0010 5-damage liberty-delay-halved-$* -- scripts/char/verify.py $(CELLS_DIR)/fsg_a211oi_1 $< \
+	  $* $(DL)/$*/halved.lib $(DL)/$*/halved
 
-damage-liberty-truncated:
-	@mkdir -p $(W)/damage-liberty
-	@head -c 20000 $(call liberty_of,$(LIBERTY_DAMAGE_CORNER)) > $(W)/damage-liberty/truncated.lib
-	@$(CHECK) --expect-fail LIB-0010 5-damage liberty-truncated -- scripts/char/liberty_read.sh \
-	  $(W)/damage-liberty/truncated.lib "$(strip $(CELLS))"
+damage-liberty-truncated/%:
+	@mkdir -p $(DL)/$*
+	@head -c 20000 $(call liberty_of,$*) > $(DL)/$*/truncated.lib
+	@$(CHECK) --expect-fail LIB-0010 5-damage liberty-truncated-$* -- scripts/char/liberty_read.sh \
+	  $(DL)/$*/truncated.lib "$(strip $(CELLS))"
 
 # Yosys reads each committed Liberty file and ABC maps a small design with it beside the kit's file of the
-# same corner, without a warning, using one of our cells; a copy whose first cell's function names a pin
-# the cell lacks must fail.
+# same corner, without a warning, using one of our cells; at every corner, a copy whose first cell's
+# function names a pin the cell lacks must fail.
 kit_liberty_of = $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_$(call corner_name,$(1)).lib
 YOSYS_DESIGN := tests/cases/liberty/aoi211.v
 check-liberty-yosys/%:
 	@$(CHECK) 12-liberty yosys-$* -- scripts/char/liberty_yosys.sh $(call liberty_of,$*) $(call kit_liberty_of,$*) \
 	  $(YOSYS_DESIGN) $(W)/liberty-yosys/$*
 
-damage-liberty-yosys-function:
-	@mkdir -p $(W)/damage-liberty
-	@sed '0,/function : "\([^"]*\)";/s//function : "\1+Q9";/' $(call liberty_of,$(LIBERTY_DAMAGE_CORNER)) \
-	  > $(W)/damage-liberty/function.lib
-	@$(CHECK) --expect-fail LIB-0012 5-damage liberty-yosys-unknown-pin -- scripts/char/liberty_yosys.sh \
-	  $(W)/damage-liberty/function.lib $(call kit_liberty_of,$(LIBERTY_DAMAGE_CORNER)) $(YOSYS_DESIGN) $(W)/liberty-yosys/damage
+damage-liberty-yosys-function/%:
+	@mkdir -p $(DL)/$*
+	@sed '0,/function : "\([^"]*\)";/s//function : "\1+Q9";/' $(call liberty_of,$*) > $(DL)/$*/function.lib
+	@$(CHECK) --expect-fail LIB-0012 5-damage liberty-yosys-unknown-pin-$* -- scripts/char/liberty_yosys.sh \
+	  $(DL)/$*/function.lib $(call kit_liberty_of,$*) $(YOSYS_DESIGN) $(W)/liberty-yosys/damage-$*
 
 # Internal power as the kit books it: no negative energy anywhere, and power `when` groups where the timing
-# has them. A copy with one energy just below zero (-1e-6 pJ) and one whose power groups lost their `when`
-# must fail.
+# has them. At every corner, a copy with one energy of one cell just below zero (-1e-6 pJ) and one whose
+# power groups of one cell lost their `when` must fail.
 check-liberty-power/%:
 	@$(CHECK) 12-liberty power-$* -- scripts/char/liberty_power.py $(call liberty_of,$*)
 
-damage-liberty-power-negative damage-liberty-power-when: damage-liberty-power-%:
-	@mkdir -p $(W)/damage-liberty
-	@scripts/char/damage_liberty.py $(call liberty_of,$(LIBERTY_DAMAGE_CORNER)) fsg_a211oi_1 $(W)/damage-liberty/power-$*.lib \
-	  $(if $(filter negative,$*),negative-power,drop-power-when)
-	@$(CHECK) --expect-fail $(if $(filter negative,$*),LIB-0014,LIB-0015) 5-damage liberty-power-$* -- \
-	  scripts/char/liberty_power.py $(W)/damage-liberty/power-$*.lib
+define liberty_power_damage
+damage-liberty-power-$(1)/%:
+	@mkdir -p $$(DL)/$$*
+	@scripts/test/damage_liberty.py $$(call liberty_of,$$*) fsg_a211oi_1 $$(DL)/$$*/power-$(1).lib $(2)
+	@$$(CHECK) --expect-fail $(3) 5-damage liberty-power-$(1)-$$* -- scripts/char/liberty_power.py $$(DL)/$$*/power-$(1).lib
+endef
+$(eval $(call liberty_power_damage,negative,negative-power,LIB-0014))
+$(eval $(call liberty_power_damage,when,drop-power-when,LIB-0015))
 
 # Calibration (scripts/char/calibrate.py): the benches on the kit's own CDL of five cells at tt against the
-# kit's Liberty; per entry type the median difference must stay within its bound. The measurement scaled
-# so that a median lands at 0.9 of its bound (just inside) must pass, at 1.1 (just past) must fail, on
-# each side of the kit's values, for each entry type.
+# kit's Liberty; per entry type the median difference must stay within its bound. The measurement with
+# one entry type's values scaled (scripts/test/damage_calibration.py, the others kept) so that its median
+# lands at 0.9 of its bound (just inside) must pass, at 1.1 (just past) must fail, on each side of the
+# kit's values, for each entry type.
 $(CAL)/measured.json: $(CHAR_SOURCES) scripts/char/calibrate.py
 	@rm -rf $(CAL)/work && mkdir -p $(CAL)
 	@JOBS=$(CAL_JOBS) scripts/char/calibrate.py measure $(CAL)/work $@.tmp $(CAL_CELLS) > $(CAL)/measure.log 2>&1 || \
@@ -531,7 +529,7 @@ check-calibration: $(CAL)/measured.json
 
 define cal_bound_check
 check-calibration-bound/$(1)/$(2)/$(3): $$(CAL)/measured.json
-	@scripts/char/calibrate.py shift $$< $$(CAL)/$(1)-$(2)-$(3).json $(1) $(3) $(if $(filter past,$(2)),1.1,0.9) > /dev/null
+	@scripts/test/damage_calibration.py shift $$< $$(CAL)/$(1)-$(2)-$(3).json $(1) $(3) $(if $(filter past,$(2)),1.1,0.9) > /dev/null
 	@$$(CHECK) $(if $(filter past,$(2)),--expect-fail 'CHR-0040: $(1)' 5-damage,12-liberty) calibration-$(1)-$(2)-$(3) -- \
 	  scripts/char/calibrate.py compare $$(CAL)/$(1)-$(2)-$(3).json
 endef
@@ -541,7 +539,7 @@ calibrate: ## the benches on the kit's own cells against its Liberty (reports/ca
 	@$(MAKE) --no-print-directory $(CAL)/measured.json CAL_JOBS=$(NPROC)
 	@scripts/char/calibrate.py compare $(CAL)/measured.json reports/calibration.md
 	@echo "calibrate: wrote reports/calibration.md"
-.PHONY: calibrate check-calibration damage-liberty-yosys-function damage-liberty-power-negative damage-liberty-power-when
+.PHONY: calibrate check-calibration
 
 # Magic against klayout-pex, per cell: port-net capacitances and one arc per input (reports/extraction.md).
 XCHECK := $(BUILD)/xcheck
@@ -687,10 +685,14 @@ $(BENCH)/%.arc.json: $$(call kpex_of,$$(notdir $$*)) scripts/char/characterize.p
 	scripts/char/characterize.py arc $(CELLS_DIR)/$$3 $< $$2 $$arc $@ --mode $$1 && \
 	printf 'bench    %-7s %-16s %-3s %-12s %6.1f s\n' $$1 $$3 $$2 $$arc $$(echo "$$(date +%s.%N) - $$start" | bc)
 
-# A release is tagged only when NOT_YET_MET.md holds no row.
+# A release is tagged only when NOT_YET_MET.md holds no row; a missing list, or one without its header
+# row (cut short, or another file), cannot show that.
 NOT_YET_MET ?= NOT_YET_MET.md
 release: ## tag the release VERSION (e.g. make release VERSION=0.1) once NOT_YET_MET.md is empty
 	@test -n "$(VERSION)" || { echo "REL-0001: give the version: make release VERSION=..."; false; }
+	@test -f $(NOT_YET_MET) || { echo "REL-0003: $(NOT_YET_MET) is missing: no release without the list"; false; }
+	@grep -qE '^\| *figure *\| *now *\| *wanted *\| *issue *\| *$$' $(NOT_YET_MET) || \
+	  { echo "REL-0004: $(NOT_YET_MET) has no header row | figure | now | wanted | issue |: no release"; false; }
 	@rows=$$(grep '^|' $(NOT_YET_MET) | grep -vcE '^\| *figure *\||^\|[-|]+\|$$'); \
 	if [ "$$rows" != 0 ]; then echo "REL-0002: $(NOT_YET_MET) still lists $$rows figures: no release"; false; fi
 	@git tag -a v$(VERSION) -m "fitsize-gates $(VERSION)" && echo "release: tagged v$(VERSION)"

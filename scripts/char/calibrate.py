@@ -25,6 +25,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "lib"))
 import liberty  # noqa: E402
+from run_info import run_line  # noqa: E402
 from characterize import KIT_LIB, measure_arc, measure_cell, sensitizing  # noqa: E402
 
 CORNER = "tt"
@@ -179,7 +180,8 @@ def compare(measured_path: Path, report: Path = None):
             bad.append(entry)
     print("\n".join(lines))
     if report:
-        report.write_text("\n".join(REPORT_HEAD + lines + ["", *per_cell(measured), ""]))
+        head = REPORT_HEAD[:2] + [run_line("make calibrate"), ""] + REPORT_HEAD[2:]
+        report.write_text("\n".join(head + lines + ["", *per_cell(measured), ""]))
     for entry in bad:
         print(f"CHR-0040: {entry}: median difference {found[entry][0]:.2%} from the kit's Liberty, past {BOUNDS[entry]:.1%}")
     return 1 if bad else 0

@@ -1,4 +1,4 @@
-// The design of our own for the with/without comparison (issue 5, part 3): a 16-bit magnitude
+// The design of our own for the with/without comparison: a 16-bit magnitude
 // comparator, a priority encoder and a small ALU between two register stages. Its logic is rich in
 // AND-OR-INVERT and OR-AND-INVERT terms (carries, comparisons, selects), where complex gates pay off.
 module cmp_alu (

@@ -75,7 +75,7 @@ What it does now, per cell of `cells/`:
    measures an arc: a probe of the table's four corners first, then every point, each with its windows
    and steps planned from the probe's estimate of it. ngspice bounds no step by the OSDI transistors'
    charges, so the benches bound the step themselves. How, is the mode:
-   - `edge` (the default, since issue 13): a Verilog-A device of our own, `scripts/spice/fsg_stepgov.va`
+   - `edge` (the default): a Verilog-A device of our own, `scripts/spice/fsg_stepgov.va`
      (compiled by OpenVAF into `build/osdi/`, loaded beside the kit's models; it contributes neither
      current nor charge, so it moves no node and adds nothing to ngspice's own step control), bounds the
      step through OSDI's `$bound_step`: fine around each output edge, from 0.8 of an edge (0-100 %)
@@ -107,7 +107,7 @@ What it does now, per cell of `cells/`:
    capacitances with their range over the pin's states; the input's shape as the library's
    `normalized_driver_waveform`.
 
-   **Measured as the kit measures (issue 14).** Four conventions follow the kit's Liberty, each checked
+   **Measured as the kit measures.** Four conventions follow the kit's Liberty, each checked
    by `make calibrate` (`reports/calibration.md`): the same benches on the kit's own CDL of inv_1,
    nand2_1, nor4_1, a21oi_1 and o21ai_1 at tt against its Liberty; the median of |ours / the kit's - 1|
    over every value of the type, and the bound `make test` holds it to (check `calibration`, with each
@@ -115,7 +115,7 @@ What it does now, per cell of `cells/`:
 
    | convention | how | the kit's numbers it reproduces (median) | bound |
    |---|---|---|---|
-   | input shape | sg13g2_stdcell's Liberty names no driver waveform (`../shared/kit-notes.md` line 110 says it does: it does not, in any file of the kit on this machine). The nearest that the machine has is the pre-driver shape of the characterizer the kit's files come from: `normalized_driver_waveform` "PreDriver20.5:rise" of ORFS's asap7 Liberty (`$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib`), read at run time, scaled so that its 20-80 % time is the slew; a falling edge is the rising one mirrored | delays 1.68 %, transitions 2.01 % over 1,666 values each (a linear ramp: 3.56 % and 3.28 %) | 2 %, 2.5 % |
+   | input shape | sg13g2_stdcell's Liberty names no driver waveform (`../shared/kit-notes.md`, section "The kit's Liberty conventions", says it does: it does not, in any file of the kit on this machine). The nearest that the machine has is the pre-driver shape of the characterizer the kit's files come from: `normalized_driver_waveform` "PreDriver20.5:rise" of ORFS's asap7 Liberty (`$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib`), read at run time, scaled so that its 20-80 % time is the slew; a falling edge is the rising one mirrored | delays 1.68 %, transitions 2.01 % over 1,666 values each (a linear ramp: 3.56 % and 3.28 %) | 2 %, 2.5 % |
    | pin capacitance | the input source's charge between the input's 20 % and 80 % crossings at the fastest slew and the smallest load, over 0.6 VDD, on its rise (rise_capacitance) and its fall (fall_capacitance), in each state in which the pin flips the output; the mean over those states, and their range (`*_capacitance_range`). Over every state, inputs deep in a stack came out up to 22 % under the kit's | 6.36 % over 26 values; inv_1 2.930 / 2.865 fF against the kit's 2.919 / 2.816 | 8 % |
    | internal power | per output edge (E_VDD + E_VSS) / 2 - C VDD ΔV / 2, ΔV the swing the output made (C VDD^2 / 2 for a whole swing), with `when` groups per state and a default | 18.16 % over 1,666 values; 13.3 % over inv_1, nand2_1 and a21oi_1 alone (the cells on which `../shared/kit-notes.md` records 9-14 %). Per cell, rise / fall: inv_1 7.9 % / 3.4 %, a21oi_1 11.6 % / 13.8 %, nand2_1 43.8 % / 10.5 %, nor4_1 20.8 % / 85.4 %, o21ai_1 28.6 % / 13.8 %. The sum of an arc's two edges agrees (nor4_1 A, fastest slew and least load: 13.07 against the kit's 12.85 fJ); the kit books the energy of a stack's inner nodes to one of the two edges, where this formula books half to each. Starting each edge from a DC state of its own moved none of this | 22 % |
    | leakage | the power of every source: VDD's and that of each input held high (its gate leakage) | 3.70 % over 38 states (every state 2.8-5.1 % under the kit's) | 4.5 % |
@@ -160,7 +160,7 @@ block (below) is the proof of all of them together in the flow.
     make test     # every check; ends with a per-stage timing table and 'N passed, N failed'
 
 `.ci/run` calls `make test`. It ends with the one list of figures not yet met (`NOT_YET_MET.md`: the
-figure, where it stands, where it must be and the issue that closes it); `make release VERSION=...`
+figure, where it stands, where it must be and which issue closes it); `make release VERSION=...`
 refuses to tag while that list holds a row. Quick targets: `make unit` (unit tests of every stage), `make cell-NAME`
 (one cell, e.g. `make cell-fsg_a211oi_1`), `make ron` (re-measure R_on into `tech/sg13g2/ron.json`;
 `make golden` does the same on purpose), `make lef` (the regenerated library LEF into `lef/`), `make liberty` (characterize every cell at tt, ss and ff into
@@ -168,7 +168,7 @@ refuses to tag while that list holds a row. Quick targets: `make unit` (unit tes
 `make extraction-report`, `make char-bench`, `make char-profile`, `make calibrate` (the benches on the kit's own cells
 against its Liberty, `reports/calibration.md`), `make help`.
 
-## The routed block and the comparison (`scripts/block/`, issue 5)
+## The routed block and the comparison (`scripts/block/`)
 Every library cell placed and routed in one block by OpenROAD-flow-scripts (`$FLOW_HOME`, platform
 ihp-sg13g2) and checked with the kit's decks, in every `make test` (`scripts/block/block.mk`, included
 by the Makefile; the flow and each kit deck take one job slot and one thread, `BLOCK_CORES`; `BLOCK_CPUS=0-1`
@@ -192,13 +192,18 @@ cells' pin-access check fails a pin on which no Via1 clears the cell's Metal2 an
   `block-cells` (every library cell in the routed netlist, every generated instance of ours with its
   cell), `block-drc` (the kit's run_drc.py --no_density on the merged GDS), `block-lvs` (the kit's
   run_lvs.py --run_mode=deep against OpenROAD's write_cdl of the routed design followed by the kit's CDL
-  and ours), `block-sta` (OpenSTA: the kit's Liberty and ours, the routed netlist, SDC and SPEF; fails
-  when our Liberty is not read or an instance is unresolved), `block-sdc` (the final SDC's clock, I/O
-  delays, derates and limits, and the report stage's Liberty and RC rules, against
-  `tests/cases/block/spec.json`), and their damage cases: two nets swapped in the CDL, our Liberty
-  missing or with a cell renamed, a cell missing, an instance changed; the period 1 ps longer and 1 ps
-  shorter, an input delay 1 ps longer and 1 ps shorter, a derate added, a limit added, the slow
-  corner's Liberty read; the period and an input delay 0.04 ps off, inside the 0.05 ps tolerance, pass.
+  and ours), `block-sta` (OpenSTA: the kit's Liberty and ours, the routed netlist, SDC and SPEF, each
+  required; fails when our Liberty is not read, an instance is unresolved, or the worst setup or hold
+  slack is under the spec's least, 0 ns), `block-sdc` (the final SDC's clock, I/O delays, derates and
+  limits, and the report stage's Liberty and RC rules, against `tests/cases/block/spec.json`; every
+  SDC line must parse), and their damage cases: two nets swapped in the CDL, our Liberty missing or
+  with a cell renamed, a cell missing, an instance changed; the period 1 ps longer and 1 ps shorter, an
+  input delay and an output delay 1 ps longer and 1 ps shorter, a derate added, a limit added, the slow
+  corner's Liberty read; the least slack 1 ps over the measured worst, for setup alone and for hold
+  alone; one Metal1 bar 5 nm under M1.b in a clip of the block's GDS (DRC); the period, an input delay
+  and an output delay 0.04 ps off, inside the 0.05 ps tolerance, the least slack 1 ps under the worst,
+  and the bar at exactly M1.b pass. Our Liberty of every corner (typ, slow, fast) must exist; the
+  flow times the block at typ only.
 - `make compare` builds the design of our own `tests/cases/compare/cmp_alu.v` (a 16-bit magnitude
   comparator, a priority encoder and a small ALU between two register stages; 3 ns clock) from RTL
   twice, with the kit's cells only and with ours added, and writes `reports/compare.md`: synthesized and
@@ -211,7 +216,7 @@ cells' pin-access check fails a pin on which no Via1 clears the cell's Metal2 an
   kit's cells) and 734 s (with ours), one thread each, on the 8-core machine.
 - `BLOCK_EXCLUDE="CELL ..."` leaves cells out of the block (diagnosis only: `block-cells` then fails).
 
-## Drives against the kit (issue 15)
+## Drives against the kit
 Measured on the cells the resize loop chose (`make resize`: every cell at commit 32937eb, 33.5 min wall on
 8 cores, four cells at a time with two arcs each; again for the 11 cells whose layout the router's edge
 keep-out and the wider placements' pin leans changed, at their commits), with the Liberty files made
@@ -290,7 +295,11 @@ write every limit with its verdict; the ones not met are rows of `NOT_YET_MET.md
   (`corners/*.spice`) and the R_on fit.
 - `scripts/spice/ron.cir` – the R_on bench; `scripts/spice/fsg_stepgov.va` – the characterization's
   step governor; `scripts/test/` – the check runner, the function checks
-  (Icarus Verilog and ngspice over every vector), the damage helpers and `no_skips.py`; `scripts/klayout/` – GDS
+  (Icarus Verilog and ngspice over every vector), the damage helpers that write faulty copies of data,
+  `patched.sh` (a copy of `scripts/` with one of `tests/patches/` applied), `without_tool.sh` (a command
+  run with one tool off PATH), `no_skips.py`, and `gates/*.mk`, each gate's cases with its input removed,
+  garbled, or one item of many failing; `tests/patches/` – the deliberate test bugs, each a patch that says
+  so in its first lines; `scripts/klayout/` – GDS
   writer, DRC and LVS verdicts, XOR against the kit, abutment array, LEF pins against the GDS, layout
   damage; `scripts/pex/` –
   extraction and the Magic cross-check, `scripts/magic/extract.tcl` – Magic's extraction script;
@@ -298,8 +307,7 @@ write every limit with its verdict; the ones not met are rows of `NOT_YET_MET.md
   values by rule ID and the Via1 pads for the Python checks; `scripts/block/` – the routed block and the
   comparison (their makefiles, ORFS settings, netlist writer, SDC, spec and STA checks, report);
   `tests/cases/block/`, `tests/cases/compare/` – their ORFS configurations, spec and design; `scripts/char/` –
-  characterization, the Liberty checks and their damage helper, the benchmark (`bench.py`) and the
-  profile (`profile.py`); `scripts/sta/read_liberty.tcl`.
+  characterization, the Liberty checks, the benchmark (`bench.py`) and the profile (`profile.py`); `scripts/sta/read_liberty.tcl`.
 
 ## Checks in `make test`
 Ordered by level: unit tests; R_on regenerated equal to the committed file; bad specs refused; no cell
@@ -309,16 +317,25 @@ equal to the spec over all vectors (Icarus, with `-gspecify`); per cell at tt an
 A and C swapped in the AOI21-style cell's CDL (ngspice, tt and ss) and Verilog model, and a changed
 R_on value, and a per-cell build with one CDL width changed (determinism check). Per laid-out cell: the kit's `run_drc.py --no_density` with zero violations (read from its
 report database), the kit's `run_lvs.py` against the sizing stage's CDL (verdict read from the .lvsdb and
-the log, since it exits 0 on a mismatch), and a KLayout XOR of Activ, GatPoly and Metal1 against every
-kit cell of the same width, and pin access (every signal pin's Metal1 holds two Via1 points with their
+the log, since it exits 0 on a mismatch; W and L are compared with KLayout's default relative tolerance
+of 1e-6, as the kit's deck sets none for MOS devices, and the CDL's `.SUBCKT` port order must be the
+cell's Verilog model's (a netlist that instantiates the cell by position relies on it)), and a KLayout XOR of Activ, GatPoly and
+Metal1 against every kit cell, each aligned at the origin (the same boundary and an empty XOR on all three
+layers is a copy), and pin access (every signal pin's Metal1 holds two Via1 points with their
 enclosures, V1.b apart, one of them with its Metal2 pad Mn.b clear of the cell's Metal2 and its cut V1.b
 clear of the cell's Via1, and no Metal1 but the rails comes within M1.b of the left and right edges); and an abutment array in which every ordered pair of cells (ours and the
-kit's inv_1, nand2_1, fill_1 and decap_4) stands side by side once, odd rows mirrored, clean in DRC. Layout damage caught: a
+kit's inv_1, nand2_1, fill_1 and decap_4) stands side by side once (each row begins with the cell that
+ended the row before, so that no pair falls across a row break), odd rows mirrored, clean in DRC. Layout damage caught: a
 Metal1 bar 0.10 um from a pin (DRC, M1.b), the only contact of a gate pin removed (LVS), the AOI21-style
-cell's CDL with A and C swapped (LVS), a pin narrowed by 25 nm a side (pin access), Metal2 over a pin
-but for one via's window 5 nm under Mn.b from its pad (pin access, PIN-0004; the same window at exactly
-Mn.b passes), the kit's inv_1 copied under our name (XOR), and an array (two of
-our cells with the kit's four) with no row mirrored (DRC).
+cell's CDL with A and C swapped on its devices, and with A and B swapped in its `.SUBCKT` line only
+(LVS-0002, the mismatch verdict), one device's W and one device's L changed by 1.5e-6 of themselves (LVS;
+0.5e-6 passes), a pin narrowed by 25 nm a side (pin access), Metal2 over a pin but for one via's window
+1 nm under Mn.b from its pad (pin access, PIN-0004; the same window at exactly Mn.b passes; likewise the
+two Via1 points 1 nm short and a Metal1 bar 1 nm inside M1.b of the edge), the kit's inv_1 copied under
+our name (XOR; the same copy with one shape of one layer moved 5 nm passes, for each of the three layers),
+one of our cells with its diffusion 70 nm from its edge in the full array (DRC, Act.b, against decap_4
+alone; the cell alone is clean), and an array with no row mirrored (a patched copy of
+`abut_array.py`, `tests/patches/abutment-unmirrored.patch`).
 The routed block of every cell (above): the flow, DRC 0, LVS match, OpenSTA with our Liberty, the SDC
 against its spec, and their damage cases.
 The LEF: regenerated equal to the committed file; per library cell (`scripts/klayout/lef_pins.py`) the
@@ -332,36 +349,89 @@ toggle away where the function allows); Icarus runs the Verilog model over the s
 output level at the end of every step must equal the model's, in order. Caught: the AOI21-style cell
 with its A and C labels swapped in the GDS, and with the Metal1 wire of an inner node cut (both at tt and
 ss, after extraction).
-Per committed Liberty file: OpenSTA reads it without a warning and finds exactly the library's cells;
+Per committed Liberty file (all three are required; a missing one fails): OpenSTA reads it without a
+warning and finds exactly the library's cells;
 per cell, one arc (the input with the most sensitizing states, in its last state, so that OpenSTA must
 pick the right `when` group under case analysis) is simulated again: at two index points the values
 must equal the committed ones (the full regeneration, `make liberty`, does not yet fit CI's time: a row
 of `NOT_YET_MET.md`), and at a point between index values the
-simulation must land within 10 % of OpenSTA's interpolation of the table. Caught: a copy with one
-cell's fall delays halved, and a Liberty file cut short.
+simulation must land within 10 % of OpenSTA's interpolation of the table. Caught, at each of the three
+corners: a copy with one cell's fall delays halved, and a Liberty file cut short; and the ss file alone
+lacking one cell while tt and ff are whole.
 Per committed Liberty file, Yosys reads it (`read_liberty -lib`) and ABC maps a small design
 (`tests/cases/liberty/aoi211.v`) with it beside the kit's file of the same corner (`abc -liberty KIT
 -liberty OURS`) without a warning, and the mapped design uses one of our cells (`scripts/char/liberty_yosys.sh`;
-each run with a fresh TMPDIR, as Yosys caches ABC's merged libraries there). Caught: a copy whose first
-cell's function names a pin the cell lacks (LIB-0012).
+each run with a fresh TMPDIR, as Yosys caches ABC's merged libraries there). Caught, at each corner: a
+copy whose first cell's function names a pin the cell lacks (LIB-0012).
 Per committed Liberty file, no internal energy is negative and every input whose timing has `when`
-groups has internal_power groups under the same conditions (`scripts/char/liberty_power.py`). Caught: a
-copy with one energy at -1e-06 pJ, just below zero (LIB-0014), and one whose power groups lost their
-`when` (LIB-0015). (The kit's own typ file fails the first: negative energies in mux4_1 and four latches.)
+groups has internal_power groups under the same conditions, and a default group where the timing has
+one (`scripts/char/liberty_power.py`). Caught, at each corner: a copy with one energy at -1e-06 pJ, just
+below zero (LIB-0014), and one whose power groups lost their `when` (LIB-0015). (The kit's own typ file fails the first: negative energies in mux4_1 and four latches.)
 Calibration (`scripts/char/calibrate.py`): the benches on the kit's own CDL of five cells at tt against
 the kit's Liberty, per entry type the median difference within its bound (the table above, CHR-0040);
 for each of the five entry types the measurement scaled so that its median lands at 0.9 of the bound
-passes and at 1.1 fails, with our values moved above the kit's and below them.
-The step governor keeps every step inside its windows within their bounds (caught: a copy bounded by its
-coarse value, and one whose steps run 1 % past the bound).
+passes and at 1.1 fails, with our values moved above the kit's and below them; each scales one entry type
+alone, so that the four others stay inside their bounds (`scripts/test/damage_calibration.py`).
+The step governor keeps every step inside its windows within their bounds (caught, each a patched copy
+of `fsg_stepgov.va` under `tests/patches/`: bounded by its coarse value, 1 % past the bound everywhere,
+1 % past in the first window alone and in the second alone, and as fine outside the windows as inside).
 The benchmark's comparison (`scripts/char/bench.py`) on a fixture of one arc (`tests/cases/char-bench/`):
 the new mode's value moved 0.8 % (energies 2.5 %) from the reference, up or down, passes; moved 1.2 %
 (3.5 %) fails, for each of the six entry types.
-Nothing is skipped: `scripts/test/no_skips.py` fails when a check or damage target of the Makefiles is
-not run by `make test` unless `NOT_YET_MET.md` names it, when a unit test is hidden or allowed to fail
-(Catch2 `[.]`, `[!mayfail]`, `[!shouldfail]`, `SKIP(`), or when a check's recipe swallows a failure.
-Caught: a check left out of `make test`, a unit test hidden with `[.]`; and `make release` refuses a
-list with one row (REL-0002).
+Nothing is skipped: `scripts/test/no_skips.py` reads make's own database (`make -p`, with the cells
+`make test` gives) and fails when any target of any makefile make reads whose recipe runs the check runner
+is not run by `make test`, unless `NOT_YET_MET.md` names it exactly; kinds of check (`check-drc/%`) are
+matched exactly, never by prefix. It also fails when a unit test is hidden or allowed to fail (Catch2
+`[.]`, `[!mayfail]`, `[!shouldfail]`, `SKIP(`), when a check's recipe swallows a failure (`|| true`,
+`|| :`, a leading `-`, `.IGNORE`), and when the list or a makefile is missing or garbled or make's
+database is unreadable, cut short or holds no check. `make release` refuses a list with a row (REL-0002),
+a missing list (REL-0003) and one without its header row (REL-0004).
+
+### Every gate fails on nothing
+A check that cannot run fails with an ID of its own (a missing tool, file or report section, a line that
+does not parse, a crash, a simulator killed by a signal), and a damage case counts as caught only when the
+check fails with the verdict ID of the fault it plants (`scripts/test/run_check.sh --expect-fail ID`: the
+whole ID, so that `LVS-0001`, a run that wrote no .lvsdb, is not `LVS-0002`, a mismatch). A deliberate bug
+in a program is a patch under `tests/patches/` (each says so in its first lines) that
+`scripts/test/patched.sh` applies to a copy of `scripts/`; the product scripts have no damage switch.
+Faults in data are written by the helpers in `scripts/test/`. Each gate's cases with its input removed,
+garbled, or one item of many failing live in `scripts/test/gates/*.mk`; every case below fails in
+`make test` with the ID given, and a case marked "passes" is the just-inside one beside it.
+
+| gate (check) | input removed | garbled | one item of many fails |
+|---|---|---|---|
+| set-up (`scripts/deps.sh`, run by `make` and `make test` first) | a tool off PATH: damage-deps-tool-missing (DEP-0001); the kit at `nokit`: damage-deps-kit-missing (DEP-0002); KLayout's module: damage-deps-python-missing (DEP-0006); ORFS: damage-deps-flow-missing (DEP-0007) | | |
+| unit tests (check-unit) | build folder: damage-unit-build-missing (TST-0086); no test found: damage-unit-none-found, damage-unit-empty-project (TST-0084) | test list cut: damage-unit-list-cut (TST-0087) | one test of four fails: damage-unit-one-fails (TST-0085); a test hidden with `[.]`: damage-no-skips-hidden-unit-test (TST-0002) |
+| R_on equal to the committed table (check-ron) | regenerated or committed file: damage-ron-regenerated-missing, damage-ron-committed-empty (TST-0011) | committed file cut: damage-ron-committed-truncated (TST-0010) | one value changed: damage-ron (TST-0010) |
+| bad specs refused (check-bad-specs) | no spec: damage-bad-specs-none (TST-0070); header removed: damage-bad-specs-header-removed (TST-0071) | header garbled: damage-bad-specs-header-garbled (TST-0071) | one bad family among good ones: `tests/cases/bad/*_among_good.cells`, a stack too deep in the pull-up only (`deep_pullup`, LOG-0018); one good spec filed as bad: damage-bad-specs-accepted (TST-0072); wrong line or ID: damage-bad-specs-wrong-line, -wrong-id (TST-0073); output left behind: damage-bad-specs-output-written (TST-0074); a second bad family: damage-bad-specs-rest-refused (TST-0075) |
+| no kit duplicate (check-kit-duplicates) | the kit's function list: damage-kit-list-missing (KIT-0002) | empty: damage-kit-list-empty (KIT-0003); cut inside a line: damage-kit-list-cut (LOG-0001) | one kit function among the library's: damage-kit-duplicate-one (LOG-0030) |
+| tech data (unit tests `test_tech.cpp`, `test_spec.cpp`) | tech.json or the rule table missing (TEC-0001); a spec file missing (LOG-0016) | tech.json cut or a key missing (TEC-0002) | one variable unset (TEC-0003); one rule ID not in the kit's table (TEC-0004); one deck-only rule now in the table (TEC-0005) |
+| byte-identical views (check-determinism) | per-cell build missing or empty: damage-determinism-per-cell-missing, -per-cell-empty (TST-0031); nothing written: damage-determinism-nothing (TST-0032); a run failing: damage-determinism-run-fails (TST-0033) | a view cut: damage-determinism-truncated (TST-0030) | one CDL width changed: damage-determinism (TST-0030); one file on one side only: damage-determinism-one-file-missing, -one-file-extra (TST-0031) |
+| Verilog model against the spec (check-verilog) | truth table: damage-sim-truth-missing (TST-0076); model: damage-sim-model-missing (TST-0078) | truth table cut or a row that does not parse: damage-sim-truth-truncated, -truth-line (TST-0077); a model line: damage-sim-model-line (TST-0079); Icarus killed: damage-sim-verilog-crash (TST-0079) | one vector of eight wrong: damage-sim-verilog-one-vector (SIM-0001); no output for one vector: damage-sim-verilog-vector-dropped (TST-0080); A and C swapped: damage-swap-verilog (SIM-0001) |
+| ngspice on the CDL (check-spice-tt, -ss) | CDL: damage-sim-cdl-missing (TST-0081); ngspice off PATH (SPI-0001, as below) | CDL cut or a line that does not parse: damage-sim-cdl-truncated, -cdl-line (TST-0082); an unknown model: damage-sim-cdl-model (TST-0083); ngspice killed after printing every result: damage-sim-spice-crash (SPI-0002) | one minterm wrong: damage-sim-spice-one-vector-tt, -ss (SIM-0001); one vector's result dropped: damage-sim-spice-vector-dropped (SIM-0002); A and C swapped: damage-swap-spice-tt, -ss (SIM-0001) |
+| function after extraction (check-pex-tt, -ss) | netlist: damage-sim-pex-missing (TST-0081) | netlist cut or a line that does not parse: damage-sim-pex-truncated, -pex-line (TST-0082); ngspice killed: damage-sim-pex-crash (SPI-0002) | one vector of sixteen wrong: damage-sim-pex-one-vector-tt, -ss (SIM-0001); one measurement dropped: damage-sim-pex-measure-dropped (SIM-0002); labels swapped, an inner node cut: damage-pex-swap-*, damage-pex-cut-* (SIM-0001) |
+| per-cell DRC (check-drc) | GDS: damage-drc-gds-missing (DRC-0001) | GDS cut: damage-drc-gds-truncated (DRC-0004); report cut: damage-drc-report-truncated (DRC-0003) | one Metal1 bar 0.10 um from a pin: damage-drc-m1-spacing (DRC-0002: M1.b) |
+| per-cell LVS (check-lvs) | CDL, GDS: damage-lvs-cdl-missing, damage-lvs-gds-missing (LVS-0001); Verilog model: damage-lvs-model-missing (LVS-0009) | a CDL line cut: damage-lvs-cdl-unparsed (LVS-0007); GDS cut: damage-lvs-gds-truncated (LVS-0008); .lvsdb cut: damage-lvs-lvsdb-truncated (LVS-0005); model without ports: damage-lvs-model-garbled (LVS-0010) | one device's W, one device's L 1.5e-6 past: damage-lvs-w-past, -l-past (LVS-0002; 0.5e-6 passes); two ports swapped in the `.SUBCKT` line: damage-lvs-port-order (LVS-0002); one contact removed: damage-lvs-contact (LVS-0002); two nets swapped: damage-lvs-swap (LVS-0002) |
+| abutment array (check-abutment) | one GDS of the list: damage-abutment-gds-missing (ABT-0001) | a GDS cut: damage-abutment-gds-truncated (ABT-0002); no cell of ours: damage-abutment-no-cells (ABT-0003) | one ordered pair of all: damage-abutment-one-pair (DRC-0002: Act.b; the cell alone passes); rows unmirrored (patch): damage-abutment-unmirrored (DRC-0002: pSD) |
+| XOR against the kit (check-xor) | GDS: damage-xor-gds-missing (XOR-0002) | GDS cut: damage-xor-gds-truncated (XOR-0003); a layer empty: damage-xor-layer-empty (XOR-0004); nothing to compare: damage-xor-compares-nothing (XOR-0005) | the kit's inv_1 under our name: damage-xor-copy (XOR-0001); the same with one layer of three moved 5 nm passes: check-xor-moved-Activ, -GatPoly, -Metal1 |
+| pin access (check-pins) | GDS: damage-pin-gds-missing (PIN-0005) | GDS cut: damage-pin-gds-truncated (PIN-0006); no labels: damage-pin-no-labels (PIN-0007); no boundary: damage-pin-no-boundary (PIN-0008) | one pin of three: damage-pin-narrowed, damage-pin-two-vias-under (PIN-0002), damage-pin-edge-under (PIN-0003), damage-pin-window-under (PIN-0004), damage-pin-unpinned-label (PIN-0001); the exact fits pass |
+| LEF pins (check-lef-pins) | LEF: damage-lef-missing (LEF-0008); GDS: damage-lef-gds-missing (LEF-0011); the macro: damage-lef-no-macro (LEF-0001) | LEF cut: damage-lef-truncated (LEF-0009); a line that does not parse: damage-lef-unparsed-line (LEF-0010); GDS cut: damage-lef-gds-truncated (LEF-0012) | one macro's SIZE: damage-lef-size-wider (LEF-0002); one pin renamed, two swapped, one moved: damage-lef-pin-renamed (LEF-0003), -pins-swapped (LEF-0004), -pin-moved (LEF-0005); one pin piece, one OBS dropped: damage-lef-pin-piece-dropped (LEF-0006), damage-lef-obs-dropped (LEF-0007) |
+| LEF equal to the committed file (check-lef-equal) | regenerated LEF: damage-lef-regenerated-missing (TST-0011) | committed LEF cut: damage-lef-committed-truncated (TST-0010) | one antenna value changed: damage-lef-changed (TST-0010) |
+| Liberty read (check-liberty-read, per corner) | file: damage-liberty-read-missing (LIB-0016); no cells to find: -read-no-cells-given (LIB-0017); OpenSTA off PATH: damage-liberty-read-no-sta (LIB-0021) | cut: damage-liberty-truncated/tt, /ss, /ff; a line that does not parse: damage-liberty-read-garbled (LIB-0010) | the ss file alone lacking one cell: damage-liberty-read-one-corner (LIB-0011) |
+| Liberty re-simulation (check-liberty) | cell folder, netlist, Liberty: damage-liberty-resim-no-cell, -no-netlist, -no-liberty (CHR-0014, -0015, -0016); OpenSTA, ngspice off PATH: damage-liberty-resim-no-sta, -no-ngspice (CHR-0019, SPI-0001) | Liberty cut inside the cell: damage-liberty-resim-cut (CHR-0017); a netlist line: damage-liberty-resim-netlist-garbled (CHR-0018) | one cell's fall delays halved, at each corner: damage-liberty-halved/tt, /ss, /ff (CHR-0010) |
+| Yosys and ABC (check-liberty-yosys, per corner) | file: damage-liberty-yosys-missing (LIB-0016) | a line that does not parse: damage-liberty-yosys-garbled (LIB-0020) | one cell's function naming a pin it lacks, at each corner: damage-liberty-yosys-function/tt, /ss, /ff (LIB-0012) |
+| Liberty power (check-liberty-power, per corner) | file: damage-liberty-power-missing (LIB-0016); no cell: -power-no-cells (LIB-0018) | a line that does not parse: damage-liberty-power-garbled (LIB-0019) | one energy at -1e-6 pJ, one cell's `when` dropped, at each corner: damage-liberty-power-negative/*, -power-when/* (LIB-0014, LIB-0015) |
+| calibration (check-calibration) | measurement: damage-calibration-missing (CHR-0042) | cut: damage-calibration-truncated (CHR-0043); one entry type's values dropped: damage-calibration-no-* (CHR-0044) | one entry type alone 1.1 x its bound, above and below the kit's: check-calibration-bound/*/past/* (CHR-0040: the entry); 0.9 x passes |
+| step governor (check-stepgov) | the .osdi: damage-stepgov-missing (CHR-0032); ngspice off PATH: damage-stepgov-no-ngspice (CHR-0035) | cut, or not OSDI: damage-stepgov-truncated, -not-osdi (CHR-0033) | one window of two 1 % past (patch), each: damage-stepgov-first-window, -second-window (CHR-0030); coarse, 1 % past everywhere, fine outside: -coarse, -past, -fine-outside (CHR-0030) |
+| benchmark comparison (check-bench-bound) | a mode's folder: damage-bench-no-mode (CHR-0022); CPU seconds: damage-bench-no-cpu (CHR-0023) | an arc cut, an arc without points: damage-bench-truncated, -no-points (CHR-0024); a reference value of 0: damage-bench-zero-delay, -zero-energy (CHR-0025) | one value at one point 1.2 % (energies 3.5 %) off, each entry type and side: check-bench-bound/*/past/* (CHR-0020); 0.8 % (2.5 %) passes |
+| no skips (check-no-skips) | the list: damage-no-skips-list-missing (TST-0050); a makefile: -makefile-missing (TST-0051) | a makefile line: -makefile-garbled (TST-0052); the database cut: -database-cut (TST-0056); no check at all: -no-check (TST-0053); a row of three fields: -list-row (TST-0004); no header: -list-no-header (TST-0054) | one check left out: -check-left-out, -block-left-out, -shared-rule-left-out, -prefix-left-out, -gate-fragment (TST-0001); one cell's DRC left out: -one-cell-left-out (TST-0057); a swallowed failure: -swallowed (TST-0003); a run item no check: -not-a-check (TST-0055) |
+| release (`make release`) | the list: damage-release-list-missing (REL-0003) | no header: damage-release-no-header (REL-0004) | one row left: damage-release-with-row (REL-0002) |
+| block flow (check-block-flow) | the slow Liberty: block-damage-liberty-missing (BLK-0020); the LEF: block-damage-gen-lef-missing (BLK-0006) | LEF cut: block-damage-gen-lef-truncated (BLK-0007) | one corner of three missing: block-damage-liberty-missing (BLK-0020) |
+| block DRC (block-drc) | GDS: block-damage-drc-gds-missing (DRC-0001) | GDS cut: block-damage-drc-gds-truncated (DRC-0004) | one Metal1 bar 5 nm under M1.b in a clip of the block: block-damage-drc-m1-spacing (DRC-0002: M1.b); at M1.b: block-drc-clip-inside passes |
+| block LVS (block-lvs) | CDL, GDS: block-damage-lvs-cdl-missing, -gds-missing (LVS-0001) | .lvsdb cut: block-damage-lvs-lvsdb-truncated (LVS-0005) | two nets of one instance swapped: block-damage-lvs-swap (LVS-0002) |
+| block timing (block-sta) | netlist, SDC, SPEF, a Liberty: block-damage-sta-*-missing (BLK-0050, -0051, -0052, -0058); no least slack: block-damage-sta-slack-missing (BLK-0062) | the same four cut: block-damage-sta-*-truncated (BLK-0012, -0055, -0016, -0010) | setup alone, hold alone 1 ps under the least slack: block-sta-slack-setup-past, -hold-past (BLK-0060, BLK-0061; 1 ps over passes); one cell renamed: block-damage-sta-unresolved (BLK-0013); our Liberty absent: -no-liberty (BLK-0011) |
+| block cells (block-cells) | cell list, instance list: block-damage-cells-list-missing (BLK-0053), -instances-missing (BLK-0054) | empty or two names a line: -cells-list-empty, -cells-list-unparsed (BLK-0056); an instance line cut: -instances-unparsed (BLK-0057) | one cell not placed: block-damage-cells-missing (BLK-0015); one instance changed: block-damage-instance-changed (BLK-0017) |
+| block SDC (block-sdc) | SDC, log, spec, netlist: block-damage-sdc-*-missing (BLK-0045 to -0048) | an SDC line cut: block-damage-sdc-unparsed (BLK-0049); spec, log, netlist cut (BLK-0039, -0038, -0037) | one input's and one output's delay 1 ps up and down (BLK-0041); the period (BLK-0040); a derate (BLK-0042); a limit (BLK-0043); the corner (BLK-0044); 0.04 ps inside passes: block-sdc-inside, -output-inside |
 
 ## Packages
 Debian: cmake, g++, libboost-dev (Boost.Polygon, header-only: the
