@@ -1,6 +1,6 @@
 # fitsize-gates
 
-Sizes and (in later stages) lays out complementary static CMOS gates for the IHP SG13G2 open kit, for
+Sizes, lays out and proves complementary static CMOS gates for the IHP SG13G2 open kit, for
 the complex gates sg13g2_stdcell lacks or has in one drive only (AOI211, AOI222, OAI221, AOI33 ...).
 
 What it does now, per cell of `cells/`:
@@ -80,7 +80,7 @@ What it does now, per cell of `cells/`:
      current nor charge, so it moves no node and adds nothing to ngspice's own step control), bounds the
      step through OSDI's `$bound_step`: fine around each output edge, from 0.8 of an edge (0-100 %)
      before its estimated 50 % crossing (and from the end of the input's ramp at the latest: a stack's
-     inner nodes move before the output does) to 1.4 after it (over the benchmark's 12,348 edges the
+     inner nodes move before the output does) to 1.4 after it (over the 12,348 edges of `make char-bench` as committed in a9d1e93, the
      measured edge began at most 0.66 edges before the estimate and ended at most 1.33 after it), and a
      third of the faster edge elsewhere. An edge needs max(12, sqrt(120 E / d)) steps over its edge E
      (a delay d small against its edge, a slow input against a light load, needs more: the 50 % crossing
@@ -88,14 +88,14 @@ What it does now, per cell of `cells/`:
      if each edge it measured lies inside its window and was stepped as finely as it needs, else it is
      run again planned from that measurement. Every mode probes alike: the windows follow from the probe,
      and an edge's delay depends on how long the cell rested before it (a stack's inner nodes settle
-     slowly: 1 % on nor4_4 between two probes).
+     slowly: 1 % on nor4_4 between two probes, in the runs of the same commit).
    - `uniform` (the method before): one largest step, 1/12 of the faster output edge, over each whole
-     point (delays within 0.8 % of a run at 1/150; the earlier rule, 100 steps per window, left the
-     slowest input's delays 6 % off); `fine`, the same at a quarter of that step, is the accuracy
+     point (delays within 0.8 % of a run at 1/150, measured for commit 020e31b; the earlier rule, 100 steps
+     per window, left the slowest input's delays 6 % off); `fine`, the same at a quarter of that step, is the accuracy
      reference of `make char-bench`.
    Energies and input charges are trapezoidal sums over ngspice's own time points (`wrdata`), not its
    `meas integ`, which follows the alternating currents of the extracted network's stiff nodes (by up
-   to a fifth of a small fall energy, and with the step it was given); VSS is a source of its own, so
+   to a fifth of a small fall energy, and with the step it was given, in the runs for commit d2e52ab); VSS is a source of its own, so
    that its charge is measured beside VDD's. Most of a time step goes to the
    devices' model evaluations (`reports/characterization-profile.md`), so the benches solve with KLU
    (`.option klu`) and keep only the vectors they read.
