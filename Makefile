@@ -272,7 +272,7 @@ check-unit:
 check-ron: $(BUILD)/ron/ron.json
 	@$(CHECK) 1-ron regenerated-equals-committed -- scripts/test/same.sh $(TECH)/ron.json $(BUILD)/ron/ron.json
 
-check-bad-specs:
+check-bad-specs: $(KIT_FUNCTIONS)
 	@$(CHECK) 2-spec bad-specs -- scripts/test/bad_specs.sh $(TOOL) $(KIT_FUNCTIONS) tests/cases/bad $(W)/bad-specs
 
 # The kit's cell list and Liberty functions, read by OpenSTA: no cell of ours may equal a kit cell.

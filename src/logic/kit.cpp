@@ -1,6 +1,7 @@
 #include "logic/kit.hpp"
 
 #include <algorithm>
+#include <cstdlib>
 #include <fstream>
 #include <sstream>
 
@@ -11,7 +12,13 @@ std::vector<KitCell> readKitFunctions(const std::string& path) {
   if (!in) throw Error("KIT-0002", "cannot read the kit's function list " + path);
   std::vector<KitCell> cells;
   std::string line;
+  int functions = 0, declared = -1;  // function lines read, and the count its '# end: N functions' line gives
   for (int lineNo = 1; std::getline(in, line); ++lineNo) {
+    if (line.rfind("# end: ", 0) == 0) {
+      declared = std::atoi(line.c_str() + 7);
+      continue;
+    }
+    ++functions;
     std::istringstream fields(line);
     std::string name, pin, function;
     fields >> name >> pin;
@@ -29,6 +36,11 @@ std::vector<KitCell> readKitFunctions(const std::string& path) {
     cells.push_back({name, hasDrive ? std::stoi(suffix) : 1, TruthTable::of(f, variables(f))});
   }
   if (cells.empty()) throw Error("KIT-0003", "the kit's function list " + path + " holds no cell");
+  // A list cut at a line's end still parses: only its last line tells that it is whole.
+  if (declared != functions)
+    throw Error("KIT-0004", "the kit's function list " + path + " holds " + std::to_string(functions) +
+                                " functions" + (declared < 0 ? " and no '# end: N functions' line: it is cut short"
+                                                             : ", its last line says " + std::to_string(declared)));
   return cells;
 }
 

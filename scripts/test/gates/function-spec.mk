@@ -56,6 +56,11 @@ damage-kit-list-cut: $(KIT_FUNCTIONS)
 	@rm -rf $(FS)/$@ && mkdir -p $(FS)/$@ && head -n 4 $< | sed '4s/.$$//' > $(FS)/$@/functions.txt
 	@$(CHECK) --expect-fail "LOG-0001: missing ')'" 5-damage kit-list-cut -- $(FS_KIT_LIST) $(FS)/$@/functions.txt
 
+# The list cut at the end of its tenth line: every line parses, and only its missing last line tells.
+damage-kit-list-short: $(KIT_FUNCTIONS)
+	@rm -rf $(FS)/$@ && mkdir -p $(FS)/$@ && head -n 10 $< > $(FS)/$@/functions.txt
+	@$(CHECK) --expect-fail KIT-0004 5-damage kit-list-short -- $(FS_KIT_LIST) $(FS)/$@/functions.txt
+
 # The library's specs and one spec more holding one kit function: that one cell alone is refused.
 damage-kit-duplicate-one: $(KIT_FUNCTIONS)
 	@$(CHECK) --expect-fail "LOG-0030: fsg_mynand_1 has the function and drive of the kit's sg13g2_nand2_1" 5-damage \
@@ -266,7 +271,7 @@ damage-bad-specs-output-written:
 	  scripts/test/bad_specs.sh $(FS)/$@/half-writing-tool $(KIT_FUNCTIONS) $(FS)/$@/cases $(FS)/$@/run
 
 FS_CHECKS := $(addprefix damage-bad-specs-,$(FS_BAD)) \
-  damage-kit-list-missing damage-kit-list-empty damage-kit-list-cut damage-kit-duplicate-one \
+  damage-kit-list-missing damage-kit-list-empty damage-kit-list-cut damage-kit-list-short damage-kit-duplicate-one \
   damage-unit-none-found damage-unit-empty-project damage-unit-build-missing damage-unit-list-cut damage-unit-one-fails \
   damage-ron-regenerated-missing damage-ron-committed-empty damage-ron-committed-truncated \
   $(addprefix damage-determinism-,per-cell-missing per-cell-empty nothing run-fails truncated one-file-missing one-file-extra) \

@@ -47,7 +47,7 @@ TEST_CASE("bad specs are refused with file:line") {
 }
 
 TEST_CASE("a cell equal to a kit cell of the same drive is refused; another drive is not") {
-  const std::string kit = write("kit.txt", "sg13g2_a21oi_1 Y !((A1*A2)+B1)\nsg13g2_xor2_1 X A^B\nsg13g2_tiehi L_HI 1\n");
+  const std::string kit = write("kit.txt", "sg13g2_a21oi_1 Y !((A1*A2)+B1)\nsg13g2_xor2_1 X A^B\nsg13g2_tiehi L_HI 1\n# end: 3 functions\n");
   const auto cells = readKitFunctions(kit);
   REQUIRE(cells.size() == 1);
   const auto same = readSpecs({write("dup.cells", "\naoi drives 2 1 : Y = !(C | (A & B))\n")});
@@ -81,7 +81,7 @@ TEST_CASE("a spec file that cannot be read is refused, not read as no cell") {
   CHECK(what.find(missing) != std::string::npos);
 }
 
-TEST_CASE("a kit function list that is missing, holds no cell or a line that does not parse is refused") {
+TEST_CASE("a kit function list that is missing, holds no cell, a line that does not parse or is cut short is refused") {
   const std::string missing = write("kit_absent.txt", "") + ".missing";
   CHECK(idOf([&] { readKitFunctions(missing); }).first == "KIT-0002");
   // Empty, and only what is skipped (XOR, a tie cell's constant): nothing to compare our cells with.
@@ -93,4 +93,10 @@ TEST_CASE("a kit function list that is missing, holds no cell or a line that doe
   const auto [id, what] = idOf([&] { readKitFunctions(cut); });
   CHECK(id == "LOG-0001");
   CHECK(what.rfind(cut + ":2:", 0) == 0);
+  // Cut at a line's end, every line parses: only the missing or disagreeing last line tells.
+  CHECK(idOf([&] { readKitFunctions(write("kit_short.txt", "sg13g2_nand2_1 Y !(A*B)\n")); }).first == "KIT-0004");
+  CHECK(idOf([&] {
+          readKitFunctions(write("kit_fewer.txt", "sg13g2_nand2_1 Y !(A*B)\n# end: 2 functions\n"));
+        }).first == "KIT-0004");
+  CHECK(readKitFunctions(write("kit_whole.txt", "sg13g2_nand2_1 Y !(A*B)\n# end: 1 functions\n")).size() == 1);
 }

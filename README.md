@@ -404,7 +404,7 @@ garbled, or one item of many failing live in `scripts/test/gates/*.mk`; every ca
 | unit tests (check-unit) | build folder: damage-unit-build-missing (TST-0086); no test found: damage-unit-none-found, damage-unit-empty-project (TST-0084) | test list cut: damage-unit-list-cut (TST-0087) | one test of four fails: damage-unit-one-fails (TST-0085); a test hidden with `[.]`: damage-no-skips-hidden-unit-test (TST-0002) |
 | R_on equal to the committed table (check-ron) | regenerated or committed file: damage-ron-regenerated-missing, damage-ron-committed-empty (TST-0011) | committed file cut: damage-ron-committed-truncated (TST-0010) | one value changed: damage-ron (TST-0010) |
 | bad specs refused (check-bad-specs) | no spec: damage-bad-specs-none (TST-0070); header removed: damage-bad-specs-header-removed (TST-0071) | header garbled: damage-bad-specs-header-garbled (TST-0071) | one bad family among good ones: `tests/cases/bad/*_among_good.cells`, a stack too deep in the pull-up only (`deep_pullup`, LOG-0018); one good spec filed as bad: damage-bad-specs-accepted (TST-0072); wrong line or ID: damage-bad-specs-wrong-line, -wrong-id (TST-0073); output left behind: damage-bad-specs-output-written (TST-0074); a second bad family: damage-bad-specs-rest-refused (TST-0075) |
-| no kit duplicate (check-kit-duplicates) | the kit's function list: damage-kit-list-missing (KIT-0002) | empty: damage-kit-list-empty (KIT-0003); cut inside a line: damage-kit-list-cut (LOG-0001) | one kit function among the library's: damage-kit-duplicate-one (LOG-0030) |
+| no kit duplicate (check-kit-duplicates) | the kit's function list: damage-kit-list-missing (KIT-0002) | empty: damage-kit-list-empty (KIT-0003); cut inside a line: damage-kit-list-cut (LOG-0001); cut at a line's end: damage-kit-list-short (KIT-0004, the list's last line gives its count) | one kit function among the library's: damage-kit-duplicate-one (LOG-0030) |
 | tech data (unit tests `test_tech.cpp`, `test_spec.cpp`) | tech.json or the rule table missing (TEC-0001); a spec file missing (LOG-0016) | tech.json cut or a key missing (TEC-0002) | one variable unset (TEC-0003); one rule ID not in the kit's table (TEC-0004); one deck-only rule now in the table (TEC-0005) |
 | byte-identical views (check-determinism) | per-cell build missing or empty: damage-determinism-per-cell-missing, -per-cell-empty (TST-0031); nothing written: damage-determinism-nothing (TST-0032); a run failing: damage-determinism-run-fails (TST-0033) | a view cut: damage-determinism-truncated (TST-0030) | one CDL width changed: damage-determinism (TST-0030); one file on one side only: damage-determinism-one-file-missing, -one-file-extra (TST-0031) |
 | Verilog model against the spec (check-verilog) | truth table: damage-sim-truth-missing (TST-0076); model: damage-sim-model-missing (TST-0078) | truth table cut or a row that does not parse: damage-sim-truth-truncated, -truth-line (TST-0077); a model line: damage-sim-model-line (TST-0079); Icarus killed: damage-sim-verilog-crash (TST-0079) | one vector of eight wrong: damage-sim-verilog-one-vector (SIM-0001); no output for one vector: damage-sim-verilog-vector-dropped (TST-0080); A and C swapped: damage-swap-verilog (SIM-0001) |
