@@ -211,10 +211,10 @@ cells' pin-access check fails a pin on which no Via1 clears the cell's Metal2 an
   final area, worst setup slack, power, our cells used, and the flow's time. Each figure of the flow is
   recomputed apart from it (the area from the Liberty areas of the final netlist's instances, slack and
   power by OpenSTA from the netlist, SDC and SPEF); a pair that disagrees fails (BLK-0031).
-- Time on two cores (a clean clone of c003fa5, empty HOME, `taskset -c 4,5 bash .ci/run` while `make
-  compare` ran its two one-thread builds beside it on the other cores): the block's flow 299 s, all of
-  `make test` 29 min 20 s with the klayout-pex install, 765 passed; `make compare`'s two builds 804 s (the
-  kit's cells) and 734 s (with ours), one thread each, on the 8-core machine.
+- Time on two cores (a clean clone of 7662dc3, empty HOME, `taskset -c 0,1 bash .ci/run` with nothing
+  else running on the 8-core machine): the block's flow 220 s and its DRC 98 s, all of `make test` 31 min
+  30 s with the klayout-pex install, 972 passed. `make compare`'s two builds took 804 s (the kit's cells)
+  and 734 s (with ours), one thread each, on the 8-core machine (the run committed in 935593e).
 - `BLOCK_EXCLUDE="CELL ..."` leaves cells out of the block (diagnosis only: `block-cells` then fails).
 
 ## Drives against the kit
