@@ -29,6 +29,8 @@ TEST_CELLS_DIR := $(BUILD)/test-cells
 CORNERS := tt ss ff
 SIM_CORNERS := tt ss
 CHECK := scripts/test/run_check.sh
+# $(call half_of,FILE): the first half of FILE's bytes, on stdout (the gates' truncated inputs).
+half_of = head -c $$(( $$(stat -c %s $(1)) / 2 )) $(1)
 KLAYOUT_PY := $(PYTHON_EXE)
 LAYOUT_DIR := $(BUILD)/layout
 # Every cell is laid out.
@@ -314,12 +316,15 @@ damage-ron: $(BUILD)/ron/ron.json
 # One KLayout thread per run (run_drc.py's --density_thr sets every deck's threads): make -j already
 # fills the cores, and threaded deep mode crashed once in CI with signal 11 on the abutment array
 # (KLayout issue 1907 reports the same random crashes on this kit's deck).
-run_drc = $(KLAYOUT_PY) $(DRC) --path=$(1) --topcell=$(2) --run_dir=$(3) --no_density --density_thr=1 > /dev/null; \
-	$(KLAYOUT_PY) scripts/klayout/drc_verdict.py $(3)
+# The deck's run and its verdict apart, so that a case can damage what the run wrote before it is read.
+drc_deck = $(KLAYOUT_PY) $(DRC) --path=$(1) --topcell=$(2) --run_dir=$(3) --no_density --density_thr=1 > /dev/null
+DRC_VERDICT = $(KLAYOUT_PY) scripts/klayout/drc_verdict.py
+run_drc = $(call drc_deck,$(1),$(2),$(3)); $(DRC_VERDICT) $(3)
 # LVS also holds the CDL's .SUBCKT port order to the cell's Verilog model ($(5)): the kit's LVS matches
-# ports by name, the block's netlist connects them by order.
-run_lvs = $(KLAYOUT_PY) $(LVS) --layout=$(1) --netlist=$(2) --topcell=$(3) --run_dir=$(4) > /dev/null; \
-	$(KLAYOUT_PY) scripts/klayout/lvs_verdict.py $(4) $(2) $(5)
+# ports by name, and a netlist that instantiates the cell by position relies on the order.
+lvs_deck = $(KLAYOUT_PY) $(LVS) --layout=$(1) --netlist=$(2) --topcell=$(3) --run_dir=$(4) > /dev/null
+LVS_VERDICT = $(KLAYOUT_PY) scripts/klayout/lvs_verdict.py
+run_lvs = $(call lvs_deck,$(1),$(2),$(3),$(4)); $(LVS_VERDICT) $(4) $(2) $(5)
 
 check-drc/%: $$(call gds_of,$$*)
 	@rm -rf $(W)/drc/$*

@@ -130,13 +130,13 @@ $(BLOCK_CDL): check-block-flow $$(BLOCK_CELL_CDL) scripts/block/write_cdl.tcl
 # The damage cases' inputs: an input removed is a path under $(BLOCK_REMOVED), which nothing writes;
 # one garbled is cut to half its bytes, as a write that stopped leaves it ($(call truncated,IN,OUT)).
 BLOCK_REMOVED := $(BLOCK)/removed
-truncated = mkdir -p $(dir $(2)) && head -c $$(( $$(stat -c %s $(1)) / 2 )) $(1) > $(2)
+truncated = mkdir -p $(dir $(2)) && $(call half_of,$(1)) > $(2)
 
 # The kit's DRC of a GDS of the block, every rule but density (never --disable_extra_rules); verdict
 # from the report database: $(call block_drc,GDS,RUN_DIR).
 block_drc = bash -c 'rm -rf $(2); $(BLOCK_TASKSET) $(KLAYOUT_PY) $(DRC) --path=$(1) --topcell=$(BLOCK_TOP) \
 	  --run_dir=$(2) --no_density --mp=$(BLOCK_CORES) --density_thr=$(BLOCK_CORES) > /dev/null; \
-	  $(KLAYOUT_PY) scripts/klayout/drc_verdict.py $(2)'
+	  $(DRC_VERDICT) $(2)'
 block-drc: ## the kit's DRC (--no_density) of the block's final GDS
 	@$(CHECK) 13-block drc -- $(call block_drc,$(BLOCK_GDS_FINAL),$(BLOCK)/drc)
 
@@ -169,7 +169,7 @@ block-damage-drc-gds-truncated:
 # The kit's LVS (deep: the hierarchy of cells kept) of a GDS of the block against a CDL:
 # $(call block_lvs,GDS,CDL,RUN_DIR).
 block_lvs = bash -c 'rm -rf $(3); $(BLOCK_TASKSET) $(KLAYOUT_PY) $(LVS) --layout=$(1) --netlist=$(2) \
-	  --topcell=$(BLOCK_TOP) --run_dir=$(3) --run_mode=deep > /dev/null; $(KLAYOUT_PY) scripts/klayout/lvs_verdict.py $(3)'
+	  --topcell=$(BLOCK_TOP) --run_dir=$(3) --run_mode=deep > /dev/null; $(LVS_VERDICT) $(3)'
 block-lvs: $(BLOCK_CDL) ## the kit's LVS (deep) of the block's final GDS against its routed netlist
 	@$(CHECK) 13-block lvs -- $(call block_lvs,$(BLOCK_GDS_FINAL),$(BLOCK_CDL),$(BLOCK)/lvs)
 
@@ -194,7 +194,7 @@ block-damage-lvs-lvsdb-truncated: block-lvs
 	@rm -rf $(BLOCK)/damage-lvs/lvsdb-truncated && cp -r $(BLOCK)/lvs $(BLOCK)/damage-lvs/lvsdb-truncated
 	@$(call truncated,$(BLOCK)/lvs/6_final.lvsdb,$(BLOCK)/damage-lvs/lvsdb-truncated/6_final.lvsdb)
 	@$(CHECK) --expect-fail LVS-0005 13-block damage-lvs-lvsdb-truncated -- \
-	  $(KLAYOUT_PY) scripts/klayout/lvs_verdict.py $(BLOCK)/damage-lvs/lvsdb-truncated
+	  $(LVS_VERDICT) $(BLOCK)/damage-lvs/lvsdb-truncated
 
 # OpenSTA over the routed block (scripts/block/sta.tcl), each input named in the environment; a case
 # names another value after them: $(call block_sta,VAR=VALUE ...).
@@ -202,7 +202,7 @@ BLOCK_STA_INPUTS = KIT_LIB=$(KIT_LIB) FSG_LIBS="$(BLOCK_TYP_LIB)" NETLIST=$(BLOC
 	INSTANCES=$(BLOCK_INSTANCES) TOP=$(BLOCK_TOP)
 BLOCK_STA_TIMING = CELLS=$(BLOCK_CELLS) SDC=$(BLOCK_RESULTS)/6_final.sdc SPEF=$(BLOCK_RESULTS)/6_final.spef $(BLOCK_LEAST_SLACK)
 # The spec's least setup and hold slack, which sta.tcl judges the worst slacks against.
-block_spec_slack = $(shell python3 -c 'import json; print(json.load(open("tests/cases/block/spec.json"))["least_slack"]["$(1)"])')
+block_spec_slack = $(shell python3 -c 'import json; print(json.load(open("$(BLOCK_SPEC)"))["least_slack"]["$(1)"])')
 BLOCK_LEAST_SLACK = MIN_SETUP_SLACK=$(call block_spec_slack,setup) MIN_HOLD_SLACK=$(call block_spec_slack,hold)
 block_sta = env $(BLOCK_STA_INPUTS) $(1) sta -no_init -no_splash -exit scripts/block/sta.tcl
 block-sta: ## OpenSTA timing of the routed block with our Liberty and the routed parasitics

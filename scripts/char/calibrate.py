@@ -38,6 +38,11 @@ ENTRIES = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition"
            "internal_power": ("rise_power", "fall_power")}
 
 
+def point_key(key):
+    """Where a Liberty table's value sits in a measured point: internal power is measured as energy."""
+    return key.replace("_power", "_energy")
+
+
 def fail(msg):
     sys.exit(f"calibrate: {msg}")
 
@@ -117,7 +122,7 @@ def pairs(measured):
                     for entry, keys in ENTRIES.items():
                         for key in keys:
                             source = power if entry == "internal_power" else timing
-                            ours = point[key.replace("_power", "_energy")] if entry == "internal_power" else point[key]
+                            ours = point[point_key(key)]
                             yield entry, f"{where} {key}", ours, source.one(key).table()[i][j]
         for pin in inputs:
             kp = cell.one("pin", pin)
@@ -148,7 +153,7 @@ def lacking(measured):
     for name, m in sorted(measured.items()):
         points = [p for arc in m.get("arcs") or [] for p in (arc.get("points") or {}).values()]
         for entry, keys in ENTRIES.items():
-            if not points or any(k.replace("_power", "_energy") not in p for p in points for k in keys):
+            if not points or any(point_key(k) not in p for p in points for k in keys):
                 found.setdefault(entry, f"first in {name}")
         pins = m.get("pins") or {}
         if not m.get("inputs") or any(k not in pins.get(p, {}) for p in m["inputs"]

@@ -15,11 +15,11 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "char"))
-from calibrate import BOUNDS, ENTRIES, medians, pairs  # noqa: E402
+from calibrate import BOUNDS, ENTRIES, medians, pairs, point_key  # noqa: E402
 
 # Where each entry type's values sit in a cell's measurement: the arcs' points (by key), the input pins'
 # capacitances, the leakage per input state.
-POINT_KEYS = {e: [k.replace("_power", "_energy") for k in keys] for e, keys in ENTRIES.items()}
+POINT_KEYS = {e: [point_key(k) for k in keys] for e, keys in ENTRIES.items()}
 PIN_KEYS = ("rise_capacitance", "fall_capacitance")
 
 

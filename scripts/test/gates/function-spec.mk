@@ -99,7 +99,7 @@ damage-ron-committed-empty: $(BUILD)/ron/ron.json
 	@$(CHECK) --expect-fail 'TST-0011: $(FS)/$@/ron.json' 5-damage ron-committed-empty -- scripts/test/same.sh $(FS)/$@/ron.json $<
 
 damage-ron-committed-truncated: $(BUILD)/ron/ron.json
-	@rm -rf $(FS)/$@ && mkdir -p $(FS)/$@ && head -c $$(( $$(stat -c %s $(TECH)/ron.json) / 2 )) $(TECH)/ron.json > $(FS)/$@/ron.json
+	@rm -rf $(FS)/$@ && mkdir -p $(FS)/$@ && $(call half_of,$(TECH)/ron.json) > $(FS)/$@/ron.json
 	@$(CHECK) --expect-fail TST-0010 5-damage ron-committed-truncated -- scripts/test/same.sh $(FS)/$@/ron.json $<
 
 # --- determinism (views only: no layout run) ------------------------------------------------------

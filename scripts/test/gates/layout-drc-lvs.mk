@@ -1,11 +1,9 @@
 # The per-cell DRC and LVS and the abutment array: each with its input removed and garbled, and one
 # item of many failing alone (one device's W or L just past the LVS tolerance, two ports swapped, one
-# pair of the array). The cases work on the NAND2 ($(DAMAGE_CELL)); half_of is the XOR gate's.
+# pair of the array). The cases work on the NAND2 ($(DAMAGE_CELL)).
 DAMAGE_GDS = $(call gds_of,$(DAMAGE_CELL))
 DAMAGE_CDL = $(DAMAGE_GDS:.gds=.cdl)
 DAMAGE_MODEL = $(DAMAGE_GDS:.gds=.v)
-DRC_VERDICT = $(KLAYOUT_PY) scripts/klayout/drc_verdict.py
-LVS_VERDICT = $(KLAYOUT_PY) scripts/klayout/lvs_verdict.py
 
 # --- DRC ------------------------------------------------------------------------------------------
 # No layout: the kit's run writes no report (DRC-0001); a truncated one stops the deck that reads it
@@ -20,8 +18,7 @@ damage-drc-gds-truncated: $(DAMAGE_GDS)
 
 damage-drc-report-truncated: $(DAMAGE_GDS)
 	@rm -rf $(DG)/$@ && mkdir -p $(DG)/$@
-	@$(CHECK) --expect-fail DRC-0003 5-damage drc-report-truncated -- bash -c '$(KLAYOUT_PY) $(DRC) --path=$< \
-	  --topcell=$(DAMAGE_CELL) --run_dir=$(DG)/$@/drc --no_density --density_thr=1 > /dev/null; \
+	@$(CHECK) --expect-fail DRC-0003 5-damage drc-report-truncated -- bash -c '$(call drc_deck,$<,$(DAMAGE_CELL),$(DG)/$@/drc); \
 	  r=$(DG)/$@/drc/$(DAMAGE_CELL)_$(DAMAGE_CELL)_full.lyrdb; $(call half_of,$$r) > $$r.half && mv $$r.half $$r && \
 	  $(DRC_VERDICT) $(DG)/$@/drc'
 
@@ -47,8 +44,7 @@ damage-lvs-gds-truncated: $(DAMAGE_GDS)
 # A .lvsdb cut in half: KLayout's reader raises (LVS-0005).
 damage-lvs-lvsdb-truncated: $(DAMAGE_GDS)
 	@rm -rf $(DG)/$@ && mkdir -p $(DG)/$@
-	@$(CHECK) --expect-fail LVS-0005 5-damage lvs-lvsdb-truncated -- bash -c '$(KLAYOUT_PY) $(LVS) --layout=$< \
-	  --netlist=$(DAMAGE_CDL) --topcell=$(DAMAGE_CELL) --run_dir=$(DG)/$@/lvs > /dev/null; \
+	@$(CHECK) --expect-fail LVS-0005 5-damage lvs-lvsdb-truncated -- bash -c '$(call lvs_deck,$<,$(DAMAGE_CDL),$(DAMAGE_CELL),$(DG)/$@/lvs); \
 	  r=$(DG)/$@/lvs/$(DAMAGE_CELL).lvsdb; $(call half_of,$$r) > $$r.half && mv $$r.half $$r && \
 	  $(LVS_VERDICT) $(DG)/$@/lvs $(DAMAGE_CDL) $(DAMAGE_MODEL)'
 

@@ -4,8 +4,6 @@ KIT_COPY = $(KLAYOUT_PY) scripts/test/kit_copy.py $(KIT_GDS) sg13g2_inv_1 fsg_in
 XOR_CHECK = $(KLAYOUT_PY) scripts/klayout/xor_kit.py
 PIN_CHECK = $(KLAYOUT_PY) scripts/klayout/pin_access.py
 LEF_PIN_CHECK = $(KLAYOUT_PY) scripts/klayout/lef_pins.py
-# $(call half_of,FILE): the first half of FILE's bytes, on stdout.
-half_of = head -c $$(( $$(stat -c %s $(1)) / 2 )) $(1)
 
 # --- XOR -------------------------------------------------------------------------------------------
 # One layer of three: the kit's inv_1 under our name with one shape of one layer moved by a grid step

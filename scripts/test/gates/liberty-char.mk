@@ -112,7 +112,7 @@ damage-calibration-missing:
 
 CAL_DAMAGE = $(W)/calibration-damage
 damage-calibration-truncated: $(CAL)/measured.json
-	@mkdir -p $(CAL_DAMAGE) && head -c $$(( $$(stat -c %s $<) / 2 )) $< > $(CAL_DAMAGE)/truncated.json
+	@mkdir -p $(CAL_DAMAGE) && $(call half_of,$<) > $(CAL_DAMAGE)/truncated.json
 	@$(CHECK) --expect-fail CHR-0043 5-damage calibration-truncated -- scripts/char/calibrate.py compare $(CAL_DAMAGE)/truncated.json
 
 CAL_DROPPED := $(foreach e,$(CAL_ENTRIES),damage-calibration-no-$(e))
@@ -149,7 +149,7 @@ damage-stepgov-missing:
 	  $(call ABSENT,fsg_stepgov.osdi) $(W)/$@/run
 
 damage-stepgov-truncated: $(GOVERNOR)
-	@rm -rf $(W)/$@ && mkdir -p $(W)/$@ && head -c $$(( $$(stat -c %s $<) / 2 )) $< > $(W)/$@/stepgov.osdi
+	@rm -rf $(W)/$@ && mkdir -p $(W)/$@ && $(call half_of,$<) > $(W)/$@/stepgov.osdi
 	@$(CHECK) --expect-fail CHR-0033 5-damage step-governor-truncated -- scripts/char/stepgov_check.py \
 	  $(W)/$@/stepgov.osdi $(W)/$@/run
 
@@ -181,7 +181,7 @@ damage-bench-no-cpu:
 # The reference's arc file cut to half, and the new mode's arc without a point.
 damage-bench-truncated:
 	@$(call bench_copy,truncated)
-	@for f in $(W)/bench-damage/truncated/fine/*/*.arc.json; do head -c $$(( $$(stat -c %s $$f) / 2 )) $$f > $$f.half && \
+	@for f in $(W)/bench-damage/truncated/fine/*/*.arc.json; do $(call half_of,$$f) > $$f.half && \
 	  mv $$f.half $$f; done
 	@$(CHECK) --expect-fail CHR-0024 5-damage bench-truncated -- $(call bench_compare,truncated)
 
