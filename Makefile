@@ -53,7 +53,8 @@ LEF_COMMITTED := lef/fitsize_sg13g2.lef
 CHAR := $(BUILD)/char
 # What a measurement depends on besides the netlist: the benches, the Liberty reader and where the input's
 # shape comes from.
-CHAR_SOURCES = scripts/char/characterize.py scripts/lib/spice.py scripts/lib/liberty.py $(TECH)/char.json $(GOVERNOR)
+CHAR_SOURCES = scripts/char/characterize.py scripts/lib/spice.py scripts/lib/vacask.py scripts/lib/liberty.py $(TECH)/char.json \
+  $(GOVERNOR) $(VACASK_MODELS)
 LIB_CORNERS := tt ss ff
 LIBERTY_DIR := liberty
 corner_name = $(shell sed -n '1s/^\* corner $(1): //p' $(TECH)/corners/$(1).spice)
@@ -94,7 +95,7 @@ cell-%: tool $(KIT_FUNCTIONS) ## generate one cell with its GDS and extracted ne
 	  $(CELLS_DIR)/$*/$*.magic.spice CELLS=$*
 
 .PHONY: cells lef
-cells: $(GOVERNOR) $(foreach c,$(CELLS),$(CELLS_DIR)/$(c)/$(c).cdl) \
+cells: $(GOVERNOR) $(VACASK_MODELS) $(foreach c,$(CELLS),$(CELLS_DIR)/$(c)/$(c).cdl) \
        $(foreach c,$(LIB_LAYOUT_CELLS),$(call gds_of,$(c)) $(call kpex_of,$(c)) $(call magic_of,$(c))) $(LEF_LIB)
 
 # The library's LEF from the macros `generate --layout` writes beside each cell's geometry; `make lef`
@@ -159,6 +160,12 @@ $(GOVERNOR): scripts/spice/fsg_stepgov.va
 	@openvaf $< -o $@.tmp > $(@D)/openvaf.log 2>&1 || { cat $(@D)/openvaf.log; rm -f $@.tmp; false; }
 	@mv $@.tmp $@
 
+# The kit's MOS models in VACASK's language (scripts/char/vacask_models.py), for the characterization's
+# VACASK benches; deps installs VACASK.
+VACASK_MODELS := $(BUILD)/vacask/models/cornerMOSlv.lib
+$(VACASK_MODELS): scripts/char/vacask_models.py | deps
+	@scripts/char/vacask_models.py $(BUILD)/venv/vacask $(@D) > $(BUILD)/vacask-models.log 2>&1 || { cat $(BUILD)/vacask-models.log; false; }
+
 # R_on fit: one batched ngspice run per corner (both devices, both points).
 $(BUILD)/ron/%/points.txt: scripts/spice/ron.cir $(TECH)/corners/%.spice
 	@mkdir -p $(@D)
@@ -222,17 +229,17 @@ CHECK_TARGETS = $(BLOCK_CHECKS) check-unit check-ron check-bad-specs check-deter
 check-stepgov: $(GOVERNOR)
 	@$(CHECK) 12-liberty step-governor -- scripts/char/stepgov_check.py $< $(W)/stepgov
 
-# The benchmark's comparison (scripts/char/bench.py) on a fixture of one arc in three equal copies: the new
-# mode's value at one point moved just inside each bound must pass, just past it must fail, on each side of
-# every entry type (delays and transitions 1 %: 0.8 % and 1.2 %; energies 3 %: 2.5 % and 3.5 %), the
-# copies made by scripts/test/damage_bench.py.
+# The benchmark's comparison (scripts/char/bench.py) on a fixture of one arc in three equal copies: VACASK's
+# value at one point moved just inside each bound must pass, just past it must fail, on each side of every
+# entry type (delays and transitions 1 %: 0.8 % and 1.2 %; energies 3 %: 2.5 % and 3.5 %), the copies made
+# by scripts/test/damage_bench.py.
 BENCH_CASE := tests/cases/char-bench
 bench_shift = $(if $(findstring energy,$(1)),$(if $(filter past,$(2)),0.035,0.025),$(if $(filter past,$(2)),0.012,0.008))
 define bench_bound_check
 check-bench-bound/$(1)/$(2)/$(3):
-	@scripts/test/damage_bench.py shift $$(BENCH_CASE)/edge $$(W)/bench-bound/$(1)-$(2)-$(3)/edge $(1) $(if $(filter low,$(3)),-)$$(call bench_shift,$(1),$(2))
+	@scripts/test/damage_bench.py shift $$(BENCH_CASE)/vacask $$(W)/bench-bound/$(1)-$(2)-$(3)/vacask $(1) $(if $(filter low,$(3)),-)$$(call bench_shift,$(1),$(2))
 	@$$(CHECK) $(if $(filter past,$(2)),--expect-fail CHR-0020 5-damage,13-char-bench) bench-$(1)-$(2)-$(3) -- scripts/char/bench.py compare \
-	  $$(W)/bench-bound/$(1)-$(2)-$(3)/report.md $$(BENCH_CASE)/fine $$(BENCH_CASE)/uniform $$(W)/bench-bound/$(1)-$(2)-$(3)/edge
+	  $$(W)/bench-bound/$(1)-$(2)-$(3)/report.md $$(BENCH_CASE)/fine $$(BENCH_CASE)/ngspice $$(W)/bench-bound/$(1)-$(2)-$(3)/vacask
 endef
 BENCH_ENTRIES := cell_rise cell_fall rise_transition fall_transition rise_energy fall_energy
 $(foreach e,$(BENCH_ENTRIES),$(foreach b,inside past,$(foreach d,high low,$(eval $(call bench_bound_check,$(e),$(b),$(d))))))
@@ -326,9 +333,24 @@ lvs_deck = $(KLAYOUT_PY) $(LVS) --layout=$(1) --netlist=$(2) --topcell=$(3) --ru
 LVS_VERDICT = $(KLAYOUT_PY) scripts/klayout/lvs_verdict.py
 run_lvs = $(call lvs_deck,$(1),$(2),$(3),$(4)); $(LVS_VERDICT) $(4) $(2) $(5)
 
-check-drc/%: $$(call gds_of,$$*)
-	@rm -rf $(W)/drc/$*
-	@$(CHECK) 6-drc $* -- bash -c '$(call run_drc,$<,$*,$(W)/drc/$*)'
+# The cells' DRC in one run of the deck rather than one each (the deck's start-up, ~17 s a run, was
+# most of the per-cell runs' time): drc_batch.py writes every laid-out cell flat into one GDS, in a
+# row, farther apart than any rule of the deck reaches, with each cell's box; each cell's verdict
+# (check-drc/CELL) counts the violations within its own box, and one within no box fails every cell.
+# The batch's recipe goes on past a failure (the deck exits 1 on a violation and on a crash alike):
+# the verdicts read what it wrote, each failing with its own ID where it proved nothing.
+DRC_BATCH_DIR = $(W)/drc-batch
+drc_batch = $(KLAYOUT_PY) scripts/klayout/drc_batch.py $(1)/batch.gds $(1)/boxes.json $(2)
+drc_batch_deck = $(call drc_deck,$(1)/batch.gds,drc_batch,$(1)/drc) 2> $(1)/deck.err
+drc_cell_verdict = $(DRC_VERDICT) $(1)/drc $(1)/boxes.json $(2)
+.PHONY: drc-batch
+drc-batch: $$(ALL_GDS)
+	@rm -rf $(DRC_BATCH_DIR) && mkdir -p $(DRC_BATCH_DIR)
+	@start=$$(date +%s.%N); $(call drc_batch,$(DRC_BATCH_DIR),$^); $(call drc_batch_deck,$(DRC_BATCH_DIR)); \
+	  printf 'drc-batch: one run of the deck for %d cells, %.1f s\n' $(words $^) $$(echo "$$(date +%s.%N) - $$start" | bc)
+
+check-drc/%: drc-batch
+	@$(CHECK) 6-drc $* -- $(call drc_cell_verdict,$(DRC_BATCH_DIR),$*)
 
 check-lvs/%: $$(call gds_of,$$*)
 	@rm -rf $(W)/lvs/$*
@@ -593,7 +615,7 @@ layout-report-cells:
 	@scripts/report/layout_report.py reports/layout.md $(RESULTS) $(foreach c,$(LAYOUT_CELLS),$(dir $(call gds_of,$(c))))
 	@echo "layout-report: wrote reports/layout.md"
 
-# --- characterization and Liberty (explicit: hours of ngspice; the tests re-simulate samples) ---------
+# --- characterization and Liberty (explicit: hours of VACASK; the tests re-simulate samples) ----------
 # Each arc (an input in one sensitizing state) is one job over the 7x7 index; a cell's job adds its input
 # capacitances and leakage and gathers its arcs; the tool writes one Liberty file per corner from them.
 arcs_of = $(shell scripts/char/characterize.py arcs $(CELLS_DIR)/$(1))
@@ -607,7 +629,7 @@ $(CHAR)/%.arc.json: $$(call kpex_of,$$(word 2,$$(subst /, ,$$*))) $(CHAR_SOURCES
 $(CHAR)/%.cell.json: $$(foreach a,$$(call arcs_of,$$(notdir $$*)),$(CHAR)/$$*/$$(a).arc.json) $(CHAR_SOURCES)
 	@scripts/char/characterize.py cell $(CELLS_DIR)/$(notdir $*) $(call kpex_of,$(notdir $*)) $(patsubst %/,%,$(dir $*)) $@ $(filter %.arc.json,$^)
 
-liberty: library ## characterize every cell at tt, ss and ff into liberty/ (long: every arc's 7x7 in ngspice)
+liberty: library ## characterize every cell at tt, ss and ff into liberty/ (long: every arc's 7x7 on VACASK)
 	@$(MAKE) --no-print-directory -j$(NPROC) liberty-files CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))"
 
 liberty-%: library ## characterize one corner only, e.g. make liberty-tt
@@ -665,16 +687,16 @@ $(BUILD)/resize/lib/%.json: $(TOOL) $(LIB_SPECS) scripts/opt/evaluate.py scripts
 $(BUILD)/resize/remade/%.json: $(TOOL) $(REMADE_SPEC) scripts/opt/evaluate.py scripts/char/characterize.py $(CAP_UNIT)
 	$(call resize_recipe,$(REMADE_SPEC),)
 
-# --- the characterization benchmark: the new mode against the reference, side by side ---------------
-# One arc per cell at every corner (scripts/char/bench.py arc), measured by both modes as separate jobs.
+# --- the characterization benchmark: VACASK against ngspice and the reference, side by side ----------
+# One arc per cell at every corner (scripts/char/bench.py arc), measured by each mode as separate jobs.
 BENCH := $(BUILD)/char-bench
-BENCH_MODES := fine uniform edge
-char-bench: library ## one arc per cell at every corner in the new mode, the old and a fine reference: CPU ratio and largest differences (reports/char-bench.md)
+BENCH_MODES := fine edge vacask
+char-bench: library ## one arc per cell at every corner on VACASK, on ngspice and by a fine reference: CPU ratio and largest differences (reports/char-bench.md)
 	@$(MAKE) --no-print-directory -j$(NPROC) char-bench-report CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))"
 
 .PHONY: char-bench char-bench-report
 char-bench-report: $(foreach m,$(BENCH_MODES),$(foreach k,$(LIB_CORNERS),$(foreach c,$(CELLS),$(BENCH)/$(m)/$(k)/$(c).arc.json)))
-	@scripts/char/bench.py compare reports/char-bench.md $(BENCH)/fine $(BENCH)/uniform $(BENCH)/edge
+	@scripts/char/bench.py compare reports/char-bench.md $(BENCH)/fine $(BENCH)/edge $(BENCH)/vacask
 
 # Where an arc's time goes, on a small and a large cell (reports/characterization-profile.md).
 PROFILE_CELLS := fsg_nand2_4 fsg_o222ai_2
@@ -684,7 +706,7 @@ char-profile: library $(GOVERNOR) ## profile one arc of a small and a large cell
 .PHONY: char-profile
 
 # $* is MODE/CORNER/CELL.
-$(BENCH)/%.arc.json: $$(call kpex_of,$$(notdir $$*)) scripts/char/characterize.py scripts/lib/spice.py $(GOVERNOR)
+$(BENCH)/%.arc.json: $$(call kpex_of,$$(notdir $$*)) $(CHAR_SOURCES)
 	@mkdir -p $(@D)
 	@set -- $(subst /, ,$*); start=$$(date +%s.%N); arc=$$(scripts/char/bench.py arc $(CELLS_DIR)/$$3) && \
 	scripts/char/characterize.py arc $(CELLS_DIR)/$$3 $< $$2 $$arc $@ --mode $$1 && \

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Characterization of one cell on its extracted netlist with ngspice, for the Liberty view.
+"""Characterization of one cell on its extracted netlist, on VACASK (the library's) or ngspice, for the
+Liberty view.
 
   characterize.py arcs CELLDIR
       prints one arc per line, 'PIN_STATE': every input with every state of the other inputs in which
@@ -10,22 +11,23 @@
       fall. All cells are negative-unate: the input rising makes the output fall. MODE: see MODES.
   characterize.py cell CELLDIR NETLIST CORNER OUT.json ARC.json...
       input capacitance per pin (rise and fall, with their range), leakage per input state, the input's
-      shape, and the arcs' tables: the cell's whole measurement for one corner.
+      shape, and the arcs' tables: the cell's whole measurement for one corner (on VACASK).
 
 Every quantity is measured as the kit's Liberty measures it (README, calibrated by calibrate.py): the
 input driven with the pre-driver shape that tech/sg13g2/char.json names; internal energy per output edge
 (E_VDD + E_VSS) / 2 less half of what the load took; pin capacitance from the input's charge between its
 slew thresholds; leakage of every source. The index, the thresholds (delay 50 %, slew 20-80 %) and the
 load index of each drive are read from the kit's Liberty (sg13g2_inv_<drive> gives the load index of drive
-<drive>); the corner's supply and temperature from tech/sg13g2/corners/<corner>.spice. One ngspice
-process measures a whole arc: a 2x2
-probe of the table's corners first (wide windows), then every point with its windows and time steps
-planned from the probe's interpolated delays and output edges. ngspice bounds no step by the kit's
-OSDI transistors' charges, so the bench bounds the step itself (100 steps over a whole window left the
-slowest input's delays 6 % off): in mode 'edge' finely only around the output's edges, by the step
-governor (scripts/spice/fsg_stepgov.va); in modes 'uniform' and 'fine' by one largest step over the
-whole point. A point is kept only when its edges were stepped finely enough (and, in mode 'edge', lay
-inside their windows); otherwise it is run again planned from that measurement.
+<drive>); the corner's supply and temperature from tech/sg13g2/corners/<corner>.spice. One simulator
+process measures a whole arc: a 2x2 probe of the table's corners first (wide windows), then every point
+with its windows and time steps planned from the probe's interpolated delays and output edges. ngspice
+bounds no step by the kit's OSDI transistors' charges, so the bench bounds the step itself (100 steps
+over a whole window left the slowest input's delays 6 % off): in modes 'vacask' and 'edge' finely only
+around the output's edges (and, on VACASK, over the input's ramps), by the step governor
+(scripts/spice/fsg_stepgov.va); in modes 'uniform' and 'fine' by one largest step over the whole point. A
+point is kept only when its edges were stepped finely enough (and, when governed, lay inside their
+windows); otherwise it is run again planned from that measurement. `make char-bench` holds the VACASK
+mode to the fine reference.
 """
 import json
 import math
@@ -41,6 +43,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
 import liberty  # noqa: E402
+import vacask  # noqa: E402
 from spice import ROOT, deck_setup, num, run_ngspice  # noqa: E402
 
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -51,10 +54,11 @@ PROBE_STEPS = 400
 # CAP_SETTLE after each edge for the cell to settle.
 CAP_STEPS = 30
 CAP_SETTLE = 2e-9
-# Modes: 'edge' (fine steps around the output's edges), 'uniform' (one largest step over a whole point:
-# the method before, whose cost `make char-bench` compares) and 'fine' (uniform at 1/FINE_FACTOR of its
-# step: the accuracy reference).
-MODES = ("edge", "uniform", "fine")
+# Modes: 'vacask' (the library's: fine steps around the output's edges, on VACASK), 'edge' (the same on
+# ngspice, whose cost `make char-bench` compares), 'uniform' (one largest step over a whole point, on
+# ngspice: the method before the step governor) and 'fine' (uniform at 1/FINE_FACTOR of its step: the
+# accuracy reference).
+MODES = ("vacask", "edge", "uniform", "fine")
 FINE_FACTOR = 4
 # The step governor (mode 'edge'), compiled by `make` from scripts/spice/fsg_stepgov.va.
 GOVERNOR = ROOT / "build/osdi/fsg_stepgov.osdi"
@@ -301,13 +305,130 @@ def output_at(wave, t: float):
     return float(wave[np.argmin(np.abs(wave[:, 0] - t)), 4])
 
 
-def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_points=False, mode="edge"):
+def crossing(t, v, level: float, rising: bool):
+    """The first time V crosses LEVEL upwards (RISING) or downwards, interpolated linearly between the
+    two time points around it, as ngspice's `meas` takes it; None when it never does."""
+    above = v >= level if rising else v <= level
+    hits = np.flatnonzero(~above[:-1] & above[1:])
+    if not len(hits):
+        return None
+    k = hits[0]
+    return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+
+
+# The charge integrators of the VACASK bench: node, the source whose current it integrates, its capacitance
+# (F: so that a charge of the bench's size is a voltage of about a volt).
+INTEGRATORS = (("qvdd", "vdd", 1e-12), ("qvss", "vss", 1e-12), ("qin", "vin", 1e-15))
+# VACASK's own step control off (its truncation ratio out of reach), so that the step governor alone sets
+# the steps, as it does on ngspice: with it on, VACASK took 1.8 times the time points for no accuracy
+# that the benchmark's bounds need. Its bypass of converged devices off: checking 200 parasitic
+# instances cost more than it saved.
+VACASK_OPTIONS = "nr_bypass=0 tran_lteratio=1e6"
+
+
+class VacaskBench:
+    """The same bench as Bench, run by VACASK (scripts/lib/vacask.py): one process per run, one transient
+    analysis per point, the step governor as its OSDI device, and the measurements that ngspice's `meas`
+    makes taken from each analysis's results here (crossings interpolated linearly between time points,
+    as ngspice does)."""
+
+    def __init__(self, name, netlist, corner, work, inputs, pin, state, stimulus, governor=False):
+        self.vdd, temp, ports, self.node = vacask.deck_setup(name, netlist, corner, work, [GOVERNOR] if governor else [])
+        self.node["VSS"] = "vss"
+        self.work, self.pin, self.inputs, self.stimulus, self.governed = work, pin, inputs, stimulus, governor
+        self.deck = [f"{name} at {corner}: arc {pin} in state {state}", 'include "corner.inc"', 'include "cell.inc"',
+                     f"vdd (vdd 0) vsource dc={self.vdd}", "vss (vss 0) vsource dc=0",
+                     f"vin ({self.node[pin]} 0) vsource type=\"pwl\" wave=[0, 0, 1, 0] break=\"none\"",
+                     f"cload ({self.node['Y']} 0) c c=1e-15"]
+        # Each source's charge, integrated by VACASK itself: a copy of its current into a capacitor. The
+        # trapezoidal sum over the time points (as the ngspice bench takes it) left the energies up to 17 %
+        # off the reference: VACASK's steps after a breakpoint are not trapezoidal, so that sum does not
+        # add up to the charges that its capacitors took; its own integration does.
+        self.deck += ["model cccs cccs"] + [f'f{q} (0 {q}) cccs ctlinst="{src}"\n{"c" + q} ({q} 0) c c={scale}'
+                                            for q, src, scale in INTEGRATORS]
+        if governor:
+            self.deck += ["model stepgov fsg_stepgov", f"ngov ({self.node['Y']}) stepgov"]
+        for i, p in enumerate(inputs):
+            if p != pin:
+                self.deck.append(f"v{p.lower()} ({self.node[p]} 0) vsource dc={self.vdd if state[i] == '1' else 0}")
+        self.deck.append(f"xdut ({' '.join(self.node[p] for p in ports)}) {name}")
+        self.control = [f"options temp={temp} {VACASK_OPTIONS}",
+                        f"save v({self.node[pin]}) v({self.node['Y']}) " + " ".join(f"v({q})" for q, _, _ in INTEGRATORS)]
+        self.times = {}  # tag: the input's two edges, the end of its last point and its slew (t1, t2, stop, slew)
+        self.pending = {}  # tag: the thresholds of a point added since the last run
+
+    def side(self, state):
+        self.control += [f'alter instance("v{p.lower()}") dc={self.vdd if state[i] == "1" else 0}'
+                         for i, p in enumerate(self.inputs) if p != self.pin]
+
+    def point(self, tag, slew, load, window, step, thresholds, govern=None, t1=10e-12):
+        """As Bench.point: the input rises at T1 and falls at t2, each edge followed by WINDOW; STEP is the
+        largest time step, GOVERN the governor's parameters."""
+        stim = self.stimulus
+        ramp = stim.duration(slew)
+        t2 = t1 + ramp + window
+        stop = t2 + ramp + window
+        pwl = ([(0, 0)] if t1 > 0 else []) + stim.edge(t1, slew, self.vdd) + stim.edge(t2, slew, self.vdd, rising=False)
+        self.times[tag] = (t1, t2, stop, slew)
+        # An analysis's name must be an identifier, which a point's tag (its slew and load) may not be.
+        analysis = f"p{len(self.pending)}"
+        self.pending[tag] = (analysis, thresholds)
+        if govern:
+            self.control.append('alter model("stepgov") ' + " ".join(f"{k}={num(v)}" for k, v in sorted(govern(t1, t2).items())))
+        self.control += [f'alter instance("cload") c={num(load)}',
+                         f'alter instance("vin") wave=[{", ".join(f"{num(t)}, {num(v)}" for t, v in pwl)}]',
+                         f"analysis {analysis} tran stop={num(stop)} step={num(step)} maxstep={num(step)} "
+                         f"ic={{{', '.join(f'{chr(34)}{q}{chr(34)}, 0' for q, _, _ in INTEGRATORS)}}}"]
+
+    def run(self, name, outputs=True):
+        """Runs the points added since the last run: a Measured per point, as Bench.run."""
+        # CHAR_PROFILE: VACASK's own account of the run at its end, as ngspice's in Bench.run.
+        account = ["print stats"] if os.environ.get("CHAR_PROFILE") else []
+        vacask.run_vacask(self.work, self.deck + ["", "control"] + self.control + account + ["endc"], name)
+        self.control = self.control[:2]  # the temperature and what to save hold for every run
+        found = {}
+        for tag, (analysis, th) in self.pending.items():
+            t1, t2, stop, slew = self.times[tag]
+            data = vacask.read_raw(self.work / f"{analysis}.raw")
+            t, a, y = data["time"], data[self.node[self.pin]], data[self.node["Y"]]
+            mid = self.vdd * th["input_threshold_pct_rise"]
+            lo, hi = self.vdd * th["slew_lower_threshold_pct_rise"], self.vdd * th["slew_upper_threshold_pct_rise"]
+            # The input's crossings are those of its definition: its corners are no time points here.
+            a_r = t1 + slew * float(np.interp(th["input_threshold_pct_rise"], self.stimulus.fractions, self.stimulus.times))
+            a_f = t2 + slew * float(np.interp(1 - th["input_threshold_pct_rise"], self.stimulus.fractions, self.stimulus.times))
+            times = [a_r, crossing(t, y, mid, False), crossing(t, y, hi, False),
+                     crossing(t, y, lo, False), a_f, crossing(t, y, mid, True),
+                     crossing(t, y, lo, True), crossing(t, y, hi, True)]
+            if any(x is None for x in times):
+                if outputs:
+                    continue
+                cf = tf = cr = tr = yf = yr = math.nan
+            else:
+                a_rise, yf, y_hi_f, y_lo_f, a_fall, yr, y_lo_r, y_hi_r = times
+                cf, tf, cr, tr = yf - a_rise, y_lo_f - y_hi_f, yr - a_fall, y_hi_r - y_lo_r
+            q = {name: data[name] * scale for name, _, scale in INTEGRATORS}
+
+            def charge(name, start, end):
+                return float(np.interp(end, t, q[name]) - np.interp(start, t, q[name]))
+            lo_t, hi_t = self.stimulus.threshold_times(slew)
+            qvf, qsf = charge("qvdd", t1, t2), charge("qvss", t1, t2)
+            qvr, qsr = charge("qvdd", t2, stop), charge("qvss", t2, stop)
+            qinr, qinf = charge("qin", t1 + lo_t, t1 + hi_t), charge("qin", t2 + lo_t, t2 + hi_t)
+            wave = np.column_stack([t, y, y, y, y])
+            fall = output_at(wave, t2) - output_at(wave, t1)
+            rise = output_at(wave, stop) - output_at(wave, t2)
+            found[tag] = Measured(cf, tf, cr, tr, qvf, qvr, qsf, qsr, qinr, qinf, yf, yr, fall, rise)
+        self.pending = {}
+        return found
+
+
+def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_points=False, mode="vacask"):
     """The arc's tables over the index; POINTS, if given, are (slew ns, load pF) pairs measured instead
     (keyed 'slew_load'), with the windows and steps the full table would give them, or, with
     PROBE_POINTS, probed at the points themselves (quicker for a point or two; not equal to the table's
-    values in the last digits). MODE 'edge' takes fine steps only around the output's edges (the step
-    governor), 'uniform' one largest step over each whole point (the method before it, the reference of
-    `make char-bench`)."""
+    values in the last digits). MODE 'vacask' and 'edge' take fine steps only around the output's edges
+    (the step governor), on VACASK and on ngspice; 'uniform' one largest step over each whole point, and
+    'fine' the same at a quarter of its step (the accuracy reference of `make char-bench`)."""
     if mode not in MODES:
         fail(f"CHR-0009: unknown characterization mode {mode!r} (known: {', '.join(MODES)})")
     name, inputs, truth, drive = read_cell(cell_dir)
@@ -317,10 +438,10 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
     else:
         grid = [(f"{s}_{c}", s, c) for s, c in points]
     shutil.rmtree(work, ignore_errors=True)  # no run of an earlier measurement left beside this one's
-    governed = mode == "edge"
+    governed = mode in ("vacask", "edge")
     steps = STEPS_PER_EDGE * (FINE_FACTOR if mode == "fine" else 1)
     stim = stimulus(th)
-    bench = Bench(name, netlist, corner, work, inputs, pin, state, stim, governor=governed)
+    bench = bench_class(mode)(name, netlist, corner, work, inputs, pin, state, stim, governor=governed)
     # Probe: the table's four corners with a wide window give each edge's delay and transition. Every
     # mode probes alike: a point's windows follow from it, and an edge's delay depends on how long the
     # cell rested before it (a stack's inner nodes settle slowly), so the modes must rest alike.
@@ -330,7 +451,8 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
         corners = {tag: (sl, ld) for tag, sl, ld in grid}
     # (In its own process, the governor keeps its defaults, which bound nothing.)
     for tag, (sl, ld) in corners.items():
-        bench.point(tag, sl * 1e-9, ld * 1e-12, PROBE_WINDOW, 2 * PROBE_WINDOW / PROBE_STEPS, th)
+        ramps = ramp_window(stim.duration(sl * 1e-9), INERT_WINDOWS) if mode == "vacask" else None
+        bench.point(tag, sl * 1e-9, ld * 1e-12, PROBE_WINDOW, 2 * PROBE_WINDOW / PROBE_STEPS, th, govern=ramps)
     probe = bench.run("probe.cir")
     if len(probe) != len(corners):
         fail(f"CHR-0003: {name} {pin} {state}: the probe measured {len(probe)} of {len(corners)} points; "
@@ -361,13 +483,16 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
         of the faster edge elsewhere."""
         fall, rise = m.fall_transition / swing, m.rise_transition / swing
 
-        def govern(t1, t2):
+        def govern0(t1, t2):
             t_fall, t_rise = t1 + mid + m.cell_fall, t2 + mid + m.cell_rise
             return {"h1": fall / edge_steps(m.cell_fall, fall) / margin,
                     "h2": rise / edge_steps(m.cell_rise, rise) / margin,
                     "hcoarse": min(fall, rise) / COARSE_PER_EDGE,
                     "t1a": min(max(t_fall - WINDOW_EARLY * fall, t1), t1 + ramp), "t1b": t_fall + WINDOW_LATE * fall,
                     "t2a": min(max(t_rise - WINDOW_EARLY * rise, t2), t2 + ramp), "t2b": t_rise + WINDOW_LATE * rise}
+
+        def govern(t1, t2):
+            return {**govern0(t1, t2), **(ramp_window(ramp)(t1, t2) if mode == "vacask" else {})}
         return govern
 
     def fine_enough(plan, tag, found):
@@ -432,7 +557,28 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
             "points": table}
 
 
-def measure_caps(cell_dir, netlist, corner, work):
+# On VACASK the input is given without breakpoints at its corners (each breakpoint restarts its
+# integration at first order: with them, the output's transitions at the fastest inputs came out 1.2 %
+# off the reference at the same steps); the step governor then resolves each input ramp in RAMP_STEPS.
+RAMP_STEPS = 32
+INERT_WINDOWS = {"h1": 1, "h2": 1, "hcoarse": 1, "t1a": -1, "t1b": -1, "t2a": -1, "t2b": -1}
+
+
+def ramp_window(ramp, rest=None):
+    """The governor's parameters that resolve the input's two ramps of RAMP seconds each (with REST, the
+    other windows' parameters)."""
+    def govern(t1, t2):
+        return {**(rest or {}), "hr": ramp / RAMP_STEPS, "r1a": t1, "r1b": t1 + ramp, "r2a": t2, "r2b": t2 + ramp}
+    return govern
+
+
+def bench_class(mode):
+    if mode not in MODES:
+        fail(f"CHR-0009: unknown characterization mode {mode!r} (known: {', '.join(MODES)})")
+    return VacaskBench if mode == "vacask" else Bench
+
+
+def measure_caps(cell_dir, netlist, corner, work, mode="vacask"):
     """The capacitance of each pin in every state of the other inputs in which it flips the output (its
     arcs'): the input source's charge between the input's slew thresholds at the fastest slew and the
     smallest load, over VDD times the thresholds' span, on the input's rise and on its fall; per pin the
@@ -445,7 +591,7 @@ def measure_caps(cell_dir, netlist, corner, work):
     n = len(inputs)
     caps = {}
     for pin in inputs:
-        bench = Bench(name, netlist, corner, work / pin, inputs, pin, "0" * n, stim, governor=True)
+        bench = bench_class(mode)(name, netlist, corner, work / pin, inputs, pin, "0" * n, stim, governor=True)
         slew = slews[0] * 1e-9
         ramp = stim.duration(slew)
         # Fine steps over each input edge, coarse ones while the cell settles between them.
@@ -472,34 +618,65 @@ def pin_capacitance(cap):
     return (cap["rise_capacitance"] + cap["fall_capacitance"]) / 2
 
 
-def measure_cell(cell_dir, netlist, corner, work):
+def measure_cell(cell_dir, netlist, corner, work, mode="vacask"):
     """Input capacitance (measure_caps) and leakage, measured as the kit measures them: leakage of every
-    input state as the power of every source, the inputs held high included (their gate leakage)."""
+    input state as the power of every source, the inputs held high included (their gate leakage). On
+    VACASK in mode 'vacask', else on ngspice."""
     name, inputs, _, drive = read_cell(cell_dir)
     th = kit_index(drive)[2]
     stim = stimulus(th)
+    caps = measure_caps(cell_dir, netlist, corner, work, mode)
+    leak_of = leakage_vacask if mode == "vacask" else leakage_ngspice
+    vdd, leak = leak_of(name, netlist, corner, work / "leak", inputs)
+    return {"cell": name, "corner": corner, "vdd": vdd, "drive": drive, "inputs": inputs,
+            "thresholds": th, "driver_waveform": {"name": stim.name, "voltages": stim.fractions, "times": stim.times},
+            "pins": caps, "leakage_pw": leak}
+
+
+def states_of(inputs):
+    """Every input state, each input's bit in pin order."""
     n = len(inputs)
-    caps = measure_caps(cell_dir, netlist, corner, work)
-    # Leakage: DC operating point per input vector; the power of every source (VSS is at 0 V).
-    vdd, ports, node = deck_setup(name, netlist, corner, work / "leak")
+    return ["".join(str(k >> i & 1) for i in range(n)) for k in range(1 << n)]
+
+
+def leakage_vacask(name, netlist, corner, work, inputs):
+    """Leakage per input state (pW) on VACASK: an operating point per state; the power of every source
+    (VSS is at 0 V)."""
+    vdd, temp, ports, node = vacask.deck_setup(name, netlist, corner, work)
+    deck = [f"{name} at {corner}: leakage per input state", 'include "corner.inc"', 'include "cell.inc"',
+            f"vdd (vdd 0) vsource dc={vdd}"] + [f"v{p.lower()} ({node[p]} 0) vsource dc=0" for p in inputs]
+    deck += [f"xdut ({' '.join(node[p] for p in ports)}) {name}", "", "control", f"options temp={temp}"]
+    for bits in states_of(inputs):
+        deck += [f'alter instance("v{p.lower()}") dc={vdd if b == "1" else 0}' for p, b in zip(inputs, bits)]
+        deck.append(f"analysis l_{bits} op")
+    vacask.run_vacask(work, deck + ["endc"], "leak.sim")
+    leak = {}
+    for bits in states_of(inputs):
+        data = vacask.read_raw(work / f"l_{bits}.raw")
+        sources = ["vdd"] + [f"v{p.lower()}" for p, b in zip(inputs, bits) if b == "1"]
+        leak[bits] = -vdd * sum(float(data[f"{v}:flow(br)"][0]) for v in sources) * 1e12
+    return vdd, leak
+
+
+def leakage_ngspice(name, netlist, corner, work, inputs):
+    """Leakage per input state (pW) on ngspice, as leakage_vacask."""
+    n = len(inputs)
+    vdd, ports, node = deck_setup(name, netlist, corner, work)
     deck = [f"* {name} at {corner}: leakage per input state", ".include corner.spice", ".include cell.spice",
             f"VDD vdd 0 {vdd}"] + [f"V{p} {node[p]} 0 0" for p in inputs]
     deck.append(f"XDUT {' '.join(node[p] for p in ports)} {name}")
     deck.append(".control")
-    for k in range(1 << n):
-        bits = "".join(str(k >> i & 1) for i in range(n))
+    for bits in states_of(inputs):
         deck += [f"alter V{p} dc = {vdd if b == '1' else 0}" for p, b in zip(inputs, bits)]
         currents = " ".join(["$&i(VDD)"] + [f"$&i(V{p})" for p, b in zip(inputs, bits) if b == "1"])
         deck += ["op", f'echo "LEAK {bits} {currents}"']
     deck += [".endc", ".end", ""]
-    text = run_ngspice(work / "leak", deck, "leak.cir")
+    text = run_ngspice(work, deck, "leak.cir")
     leak = {m.group(1): -vdd * sum(float(x) for x in m.group(2).split()) * 1e12
             for m in re.finditer(r"^LEAK (\S+) (.*)$", text, re.M)}
     if len(leak) != 1 << n:
-        fail(f"CHR-0006: {name}: leakage of {len(leak)} of {1 << n} states; see {work}/leak/leak.cir.log")
-    return {"cell": name, "corner": corner, "vdd": vdd, "drive": drive, "inputs": inputs,
-            "thresholds": th, "driver_waveform": {"name": stim.name, "voltages": stim.fractions, "times": stim.times},
-            "pins": caps, "leakage_pw": leak}
+        fail(f"CHR-0006: {name}: leakage of {len(leak)} of {1 << n} states; see {work}/leak.cir.log")
+    return vdd, leak
 
 
 def write_json(path: Path, data):
@@ -531,7 +708,7 @@ def main():
     if mode == "arc":
         pin, state = sys.argv[5].split("_")
         out = Path(sys.argv[6])
-        points, char_mode = None, "edge"
+        points, char_mode = None, "vacask"
         if "--mode" in sys.argv:
             char_mode = sys.argv[sys.argv.index("--mode") + 1]
             del sys.argv[sys.argv.index("--mode"):sys.argv.index("--mode") + 2]

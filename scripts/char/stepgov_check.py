@@ -1,24 +1,53 @@
 #!/usr/bin/env python3
-"""The step governor (scripts/spice/fsg_stepgov.va) bounds ngspice's steps as characterize.py relies on.
+"""The step governor (scripts/spice/fsg_stepgov.va) bounds the steps of ngspice and of VACASK as
+characterize.py relies on.
 
   stepgov_check.py OSDI WORKDIR
 
-A transient of a ramp source beside the governor, every accepted time point read back: inside the window
-[T1A, T1B] no step is longer than H1, inside [T2A, T2B] none longer than H2, and some step elsewhere is
-longer than both (so that the bounds are the windows', not the run's).
-Each window is judged on its own: CHR-0030 names the window and its first step past its bound (or the run
-without a longer step elsewhere). A run that could not check fails with its own ID: the OSDI file missing
-(CHR-0032) or not an OSDI library (CHR-0033), ngspice not running the deck (CHR-0031), a window without a
-time point inside (CHR-0034).
+A transient of a ramp source beside the governor, on each simulator, every accepted time point read back:
+inside the window [T1A, T1B] no step is longer than H1, inside [T2A, T2B] none longer than H2, inside
+the ramp windows [R1A, R1B] and [R2A, R2B] none longer than HR, and some step elsewhere is longer than
+all of them (so that the bounds are the windows', not the run's).
+Each window of each simulator is judged on its own: CHR-0030 names the simulator, the window and its first
+step past its bound (or the run without a longer step elsewhere). A run that could not check fails with
+its own ID: the OSDI file missing (CHR-0032) or not an OSDI library (CHR-0033), ngspice (CHR-0031) or
+VACASK (CHR-0036) not running the deck, a window without a time point inside (CHR-0034).
 """
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
+import vacask  # noqa: E402
+
 H1, HCOARSE, T1A, T1B = 10e-12, 200e-12, 1e-9, 2e-9
 H2, T2A, T2B, VDD = 40e-12, 3e-9, 4e-9, 1.2
-SLACK = 1.0001  # ngspice lands on a bound to the last digit or so
+HR, R1A, R1B, R2A, R2B = 15e-12, 2.2e-9, 2.6e-9, 4.3e-9, 4.7e-9
+PARAMS = {"h1": H1, "h2": H2, "hr": HR, "hcoarse": HCOARSE, "t1a": T1A, "t1b": T1B, "t2a": T2A, "t2b": T2B,
+          "r1a": R1A, "r1b": R1B, "r2a": R2A, "r2b": R2B}
+WINDOWS = ((T1A, T1B, H1, "first window"), (T2A, T2B, H2, "second window"), (R1A, R1B, HR, "first ramp window"),
+           (R2A, R2B, HR, "second ramp window"))
+SLACK = 1.0001  # a simulator lands on a bound to the last digit or so
+
+
+def steps_vacask(osdi: Path, work: Path, name: str, params: dict):
+    """The same run on VACASK: its time points, pairwise."""
+    work.mkdir(parents=True, exist_ok=True)
+    deck = [f"step governor check: {name}", f'load "{osdi.resolve()}"', 'load "resistor.osdi"',
+            "model vsource vsource", "model r resistor",
+            "model stepgov fsg_stepgov " + " ".join(f"{k}={v}" for k, v in params.items()),
+            f"va (a 0) vsource type=\"pwl\" wave=[0, 0, {T2A}, 0, {T2B}, {VDD}]", "ra (a 0) r r=1k",
+            "ngov (a) stepgov", "", "control", "save v(a)",
+            f"analysis {name} tran stop=5n step={HCOARSE} maxstep={HCOARSE}", "endc"]
+    (work / f"{name}.raw").unlink(missing_ok=True)
+    try:
+        vacask.run_vacask(work, deck, f"{name}.sim")
+        t = vacask.read_raw(work / f"{name}.raw")["time"]
+    except SystemExit as e:
+        sys.exit(f"CHR-0036: VACASK did not run the {name} check ({e})")
+    rows = [[float(x)] for x in t]
+    return list(zip(rows, rows[1:]))
 
 
 def steps(osdi: Path, work: Path, name: str, params: dict):
@@ -60,24 +89,25 @@ def main():
     ok, why = osdi_library(osdi)
     if not ok:
         sys.exit(f"CHR-0033: {osdi} is not an OSDI library ({why})")
-    pairs = steps(osdi, work, "windows", {"h1": H1, "h2": H2, "hcoarse": HCOARSE, "t1a": T1A, "t1b": T1B,
-                                           "t2a": T2A, "t2b": T2B})
     failed = []
-    for lo, hi, bound, what in ((T1A, T1B, H1, "first"), (T2A, T2B, H2, "second")):
-        inside = [(a[0], b[0]) for a, b in pairs if b[0] > lo and a[0] < hi]
-        past = [(a, b) for a, b in inside if b - a > bound * SLACK]
-        if not inside:
-            failed.append(f"CHR-0034: no time point inside the {what} window [{lo}, {hi}]")
-        elif past:
-            failed.append(f"CHR-0030: {what} window [{lo}, {hi}]: a step of {past[0][1] - past[0][0]:.3g} s at "
-                          f"{past[0][0]:.4g} s, past its bound {bound} ({len(past)} of {len(inside)} steps)")
-        else:
-            print(f"{what} window [{lo}, {hi}]: {len(inside)} steps, none past {bound}")
-    if pairs and not any(b[0] - a[0] > 2 * H2 for a, b in pairs):
-        failed.append("CHR-0030: no step outside the windows is longer than their bounds")
+    for simulator, run in (("ngspice", steps), ("VACASK", steps_vacask)):
+        pairs = run(osdi, work / simulator, "windows", PARAMS)
+        for lo, hi, bound, what in WINDOWS:
+            inside = [(a[0], b[0]) for a, b in pairs if b[0] > lo and a[0] < hi]
+            past = [(a, b) for a, b in inside if b - a > bound * SLACK]
+            if not inside:
+                failed.append(f"CHR-0034: {simulator}: no time point inside the {what} [{lo}, {hi}]")
+            elif past:
+                failed.append(f"CHR-0030: {simulator}: {what} [{lo}, {hi}]: a step of {past[0][1] - past[0][0]:.3g} s "
+                              f"at {past[0][0]:.4g} s, past its bound {bound} ({len(past)} of {len(inside)} steps)")
+            else:
+                print(f"{simulator}: {what} [{lo}, {hi}]: {len(inside)} steps, none past {bound}")
+        if pairs and not any(b[0] - a[0] > 2 * H2 for a, b in pairs):
+            failed.append(f"CHR-0030: {simulator}: no step outside the windows is longer than their bounds")
+        elif pairs:
+            print(f"{simulator}: {len(pairs)} steps in all, the longest {max(b[0] - a[0] for a, b in pairs):.3g} s")
     if failed:
         sys.exit("\n".join(failed))
-    print(f"{len(pairs)} steps in all, the longest {max(b[0] - a[0] for a, b in pairs):.3g} s")
 
 
 if __name__ == "__main__":

@@ -126,8 +126,9 @@ CHECK_TARGETS += damage-calibration-missing damage-calibration-truncated $(CAL_D
 # --- step governor (scripts/char/stepgov_check.py) --------------------------------------------------
 # Planted bugs in the governor (tests/patches/stepgov-NAME.patch), each compiled from a patched copy of
 # its source as the build compiles it: every step bounded by the coarse value; every step 1 % past its
-# bound; each window alone 1 % past its bound, the other keeping its own; the steps outside the windows as
-# fine as the second window's.
+# bound; each window alone 1 % past its bound (the output's two, the input's ramps), the others keeping
+# their own; the steps outside the windows as fine as the second window's. The VACASK run of each
+# damaged governor fails alike (its lines follow ngspice's).
 # $(call stepgov_damage,NAME,EXPECTED)
 define stepgov_damage
 damage-stepgov-$(1): tests/patches/stepgov-$(1).patch scripts/spice/fsg_stepgov.va
@@ -139,9 +140,10 @@ damage-stepgov-$(1): tests/patches/stepgov-$(1).patch scripts/spice/fsg_stepgov.
 endef
 $(eval $(call stepgov_damage,coarse,CHR-0030))
 $(eval $(call stepgov_damage,past,CHR-0030))
-$(eval $(call stepgov_damage,first-window,CHR-0030: first window))
-$(eval $(call stepgov_damage,second-window,CHR-0030: second window))
-$(eval $(call stepgov_damage,fine-outside,CHR-0030: no step outside the windows))
+$(eval $(call stepgov_damage,first-window,CHR-0030: ngspice: first window))
+$(eval $(call stepgov_damage,second-window,CHR-0030: ngspice: second window))
+$(eval $(call stepgov_damage,ramp-window,CHR-0030: ngspice: first ramp window))
+$(eval $(call stepgov_damage,fine-outside,CHR-0030: ngspice: no step outside the windows))
 
 # The governor's library missing, cut to half (a library the loader cannot map), and a text file.
 damage-stepgov-missing:
@@ -158,7 +160,7 @@ damage-stepgov-not-osdi:
 	@$(CHECK) --expect-fail CHR-0033 5-damage step-governor-not-osdi -- scripts/char/stepgov_check.py \
 	  $(W)/$@/stepgov.osdi $(W)/$@/run
 
-STEPGOV_DAMAGES := damage-stepgov-first-window damage-stepgov-second-window damage-stepgov-fine-outside \
+STEPGOV_DAMAGES := damage-stepgov-first-window damage-stepgov-second-window damage-stepgov-ramp-window damage-stepgov-fine-outside \
         damage-stepgov-missing damage-stepgov-truncated damage-stepgov-not-osdi
 CHECK_TARGETS += $(STEPGOV_DAMAGES)
 .PHONY: $(STEPGOV_DAMAGES)
@@ -167,15 +169,15 @@ CHECK_TARGETS += $(STEPGOV_DAMAGES)
 # $(call bench_copy,NAME): a fresh copy of the fixture in $(W)/bench-damage/NAME.
 bench_copy = rm -rf $(W)/bench-damage/$(1) && mkdir -p $(W)/bench-damage && cp -r $(BENCH_CASE) $(W)/bench-damage/$(1)
 bench_compare = scripts/char/bench.py compare $(W)/bench-damage/$(1)/report.md \
-  $(foreach m,fine uniform edge,$(W)/bench-damage/$(1)/$(m))
+  $(foreach m,fine ngspice vacask,$(W)/bench-damage/$(1)/$(m))
 
 # A mode's folder removed, and the CPU seconds of one mode's arc removed.
 damage-bench-no-mode:
-	@$(call bench_copy,no-mode) && rm -r $(W)/bench-damage/no-mode/edge
+	@$(call bench_copy,no-mode) && rm -r $(W)/bench-damage/no-mode/vacask
 	@$(CHECK) --expect-fail CHR-0022 5-damage bench-no-mode -- $(call bench_compare,no-mode)
 
 damage-bench-no-cpu:
-	@$(call bench_copy,no-cpu) && rm $(W)/bench-damage/no-cpu/uniform/*/*.cpu
+	@$(call bench_copy,no-cpu) && rm $(W)/bench-damage/no-cpu/ngspice/*/*.cpu
 	@$(CHECK) --expect-fail CHR-0023 5-damage bench-no-cpu -- $(call bench_compare,no-cpu)
 
 # The reference's arc file cut to half, and the new mode's arc without a point.
@@ -187,7 +189,7 @@ damage-bench-truncated:
 
 damage-bench-no-points:
 	@$(call bench_copy,no-points)
-	@scripts/test/damage_bench.py no-points $(BENCH_CASE)/edge $(W)/bench-damage/no-points/edge
+	@scripts/test/damage_bench.py no-points $(BENCH_CASE)/vacask $(W)/bench-damage/no-points/vacask
 	@$(CHECK) --expect-fail CHR-0024 5-damage bench-no-points -- $(call bench_compare,no-points)
 
 # A reference value of 0, of which no difference can be a share: a delay, and both energies of a point.
@@ -196,7 +198,16 @@ damage-bench-zero-delay damage-bench-zero-energy: damage-bench-zero-%:
 	@scripts/test/damage_bench.py zero $(BENCH_CASE)/fine $(W)/bench-damage/zero-$*/fine $(if $(filter delay,$*),cell_rise,rise_energy)
 	@$(CHECK) --expect-fail CHR-0025 5-damage bench-zero-$* -- $(call bench_compare,zero-$*)
 
+# The CPU ratio, ngspice over VACASK, at its required 2.5 (passes) and just under it (fails): ngspice's
+# seconds set against VACASK's 1.00 of the fixture.
+check-bench-ratio-at-bound: RATIO_CPU := 2.50
+damage-bench-ratio-under: RATIO_CPU := 2.49
+check-bench-ratio-at-bound damage-bench-ratio-under:
+	@$(call bench_copy,$@) && for f in $(W)/bench-damage/$@/ngspice/*/*.cpu; do echo $(RATIO_CPU) > $$f; done
+	@$(CHECK) $(if $(filter damage-%,$@),--expect-fail CHR-0026 5-damage,13-char-bench) bench-$(patsubst check-bench-%,%,$(patsubst damage-bench-%,%,$@)) -- \
+	  $(call bench_compare,$@)
+
 BENCH_DAMAGES := damage-bench-no-mode damage-bench-no-cpu damage-bench-truncated damage-bench-no-points \
-  damage-bench-zero-delay damage-bench-zero-energy
+  damage-bench-zero-delay damage-bench-zero-energy check-bench-ratio-at-bound damage-bench-ratio-under
 CHECK_TARGETS += $(BENCH_DAMAGES)
 .PHONY: $(BENCH_DAMAGES)
