@@ -484,12 +484,14 @@ $(DG)/pex/cut/fsg_aoi21t_1.gds: $(call gds_of,fsg_aoi21t_1) scripts/klayout/dama
 	@mkdir -p $(@D) && $(KLAYOUT_PY) scripts/klayout/damage_gds.py $< $@ cut-inner -
 
 # The committed Liberty files (those of the corners characterized so far): OpenSTA reads each without a
-# warning and finds exactly the library's cells; per cell one arc is re-simulated (scripts/char/verify.py):
-# two index points equal the committed values, a point between index values lands within 10 %.
+# warning and finds exactly the library's cells; per cell and corner, every arc is measured again at the
+# fastest slew with the least load and the slowest with the largest, and the cell's pin capacitances and
+# leakage too, and each value must print as the committed one (scripts/char/verify.py); OpenSTA's lookup
+# of one arc gives the same, and between index values the simulation lands within 10 %.
 check-liberty-read/%:
 	@$(CHECK) 12-liberty read-$* -- scripts/char/liberty_read.sh $(call liberty_of,$*) "$(strip $(CELLS))"
 
-check-liberty/%: $$(call kpex_of,$$(notdir $$*))
+check-liberty/%: $$(call kpex_of,$$(notdir $$*)) $(GOVERNOR) $(VACASK_MODELS)
 	@$(CHECK) 12-liberty $(subst /,-,$*) -- scripts/char/verify.py $(CELLS_DIR)/$(notdir $*) $< $(patsubst %/,%,$(dir $*)) \
 	  $(call liberty_of,$(patsubst %/,%,$(dir $*))) $(W)/liberty/$*
 

@@ -320,9 +320,9 @@ def crossing(t, v, level: float, rising: bool):
 # (F: so that a charge of the bench's size is a voltage of about a volt).
 INTEGRATORS = (("qvdd", "vdd", 1e-12), ("qvss", "vss", 1e-12), ("qin", "vin", 1e-15))
 # VACASK's own step control off (its truncation ratio out of reach), so that the step governor alone sets
-# the steps, as it does on ngspice: with it on, VACASK took 1.8 times the time points for no accuracy
-# that the benchmark's bounds need. Its bypass of converged devices off: checking 200 parasitic
-# instances cost more than it saved.
+# the steps, as it does on ngspice: with it on, fsg_a211oi_1's arc B1 0100 at tt took 2.2 times the
+# Newton iterations (67,365 against 31,201) for no accuracy that the benchmark's bounds need. Its bypass
+# of converged devices off: on, the run of its 49 points took 17 % more (31,307 against 26,811).
 VACASK_OPTIONS = "nr_bypass=0 tran_lteratio=1e6"
 
 

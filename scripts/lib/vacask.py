@@ -95,14 +95,19 @@ def cell_netlist(name: str, netlist: Path) -> tuple[str, list]:
     return "\n".join(lines) + "\n", ports
 
 
-def deck_setup(name, netlist: Path, corner: str, work: Path, osdi=()):
-    """Writes the cell (cell.inc) and the corner (corner.inc: its models and supply) into WORK; returns
-    VDD, the temperature, the subcircuit's ports in their order and the bench node of each port (VSS is
-    ground). OSDI: further compiled devices to load."""
+def require():
+    """VACASK and the converted models, as `make` installs them: without them no bench can run."""
     if not BINARY.exists():
         fail(f"VAC-0001: no VACASK at {BINARY} (run make)")
     if not (MODELS / "cornerMOSlv.lib").exists():
         fail(f"VAC-0001: no converted models in {MODELS} (run make)")
+
+
+def deck_setup(name, netlist: Path, corner: str, work: Path, osdi=()):
+    """Writes the cell (cell.inc) and the corner (corner.inc: its models and supply) into WORK; returns
+    VDD, the temperature, the subcircuit's ports in their order and the bench node of each port (VSS is
+    ground). OSDI: further compiled devices to load."""
+    require()
     work.mkdir(parents=True, exist_ok=True)
     section, vdd, temp = corner_of(corner)
     loads = [kit_osdi("psp103.osdi"), kit_osdi("psp103_nqs.osdi"), *osdi]
@@ -124,8 +129,7 @@ def deck_setup(name, netlist: Path, corner: str, work: Path, osdi=()):
 def run_vacask(work: Path, deck: list, name="bench.sim"):
     """Runs DECK in WORK on one thread; returns VACASK's output. A run that VACASK ends with an error
     (non-zero) or that a signal kills proves nothing."""
-    if not BINARY.exists():
-        fail(f"VAC-0001: no VACASK at {BINARY} (run make)")
+    require()
     (work / name).write_text("\n".join(deck) + "\n")
     run = subprocess.run([str(BINARY), "-qp", "-n", "1", "-b", "1", name], cwd=work, capture_output=True, text=True,
                          env={**os.environ, "OMP_NUM_THREADS": "1"})

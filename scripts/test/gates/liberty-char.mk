@@ -6,6 +6,8 @@ scripts/test/gates/liberty-char.mk: ;
 
 # The Liberty damage of one cell damages this one (the re-simulation's netlist is its extraction).
 LIBERTY_DAMAGE_CELL := fsg_a211oi_1
+# A cell beside it, whose checks over the same damaged file must pass.
+LIBERTY_NEIGHBOUR_CELL := fsg_a31oi_1
 # A Liberty file or netlist that is not there.
 ABSENT = $(W)/absent/$(1)
 
@@ -66,6 +68,27 @@ damage-liberty-resim-netlist-garbled: $(call kpex_of,$(LIBERTY_DAMAGE_CELL))
 	@sed '/^\.SUBCKT/a this line does not parse' $< > $(DL)/resim-garbled.spice
 	@$(CHECK) --expect-fail CHR-0018 5-damage liberty-resim-netlist-garbled -- \
 	  $(call resim,$(RESIM_CELL),$(DL)/resim-garbled.spice,$(RESIM_LIB),resim-netlist-garbled)
+
+# The least change the regeneration check must see: one value at a checked point one unit up in its last
+# printed digit. One arc of one cell wrong (its timing tables 1 % up) while every other arc and cell is
+# right: that cell's check fails, another cell's over the same file passes. A group the check looks up
+# missing (the internal_power groups without their `when`) is no pass either.
+damage-liberty-last-digit damage-liberty-one-arc check-liberty-one-arc-neighbour damage-liberty-resim-group-missing: \
+  $(call kpex_of,$(LIBERTY_DAMAGE_CELL)) $(call kpex_of,$(LIBERTY_NEIGHBOUR_CELL))
+damage-liberty-last-digit damage-liberty-one-arc: damage-liberty-%:
+	@mkdir -p $(DL) && scripts/test/damage_liberty.py $(RESIM_LIB) $(LIBERTY_DAMAGE_CELL) $(DL)/$*.lib $*
+	@$(CHECK) --expect-fail CHR-0011 5-damage liberty-$* -- \
+	  $(call resim,$(RESIM_CELL),$(call kpex_of,$(LIBERTY_DAMAGE_CELL)),$(DL)/$*.lib,$*)
+check-liberty-one-arc-neighbour:
+	@mkdir -p $(DL) && scripts/test/damage_liberty.py $(RESIM_LIB) $(LIBERTY_DAMAGE_CELL) $(DL)/one-arc-neighbour.lib one-arc
+	@$(CHECK) 12-liberty one-arc-neighbour -- $(call resim,$(CELLS_DIR)/$(LIBERTY_NEIGHBOUR_CELL),\
+	  $(call kpex_of,$(LIBERTY_NEIGHBOUR_CELL)),$(DL)/one-arc-neighbour.lib,one-arc-neighbour)
+damage-liberty-resim-group-missing:
+	@mkdir -p $(DL) && scripts/test/damage_liberty.py $(RESIM_LIB) $(LIBERTY_DAMAGE_CELL) $(DL)/group-missing.lib drop-power-when
+	@$(CHECK) --expect-fail CHR-0027 5-damage liberty-resim-group-missing -- \
+	  $(call resim,$(RESIM_CELL),$(call kpex_of,$(LIBERTY_DAMAGE_CELL)),$(DL)/group-missing.lib,group-missing)
+CHECK_TARGETS += damage-liberty-last-digit damage-liberty-one-arc check-liberty-one-arc-neighbour damage-liberty-resim-group-missing
+.PHONY: damage-liberty-last-digit damage-liberty-one-arc check-liberty-one-arc-neighbour damage-liberty-resim-group-missing
 
 # --- Yosys and ABC (scripts/char/liberty_yosys.sh) --------------------------------------------------
 yosys_check = scripts/char/liberty_yosys.sh $(1) $(call kit_liberty_of,$(LIBERTY_DAMAGE_CORNER)) $(YOSYS_DESIGN) \

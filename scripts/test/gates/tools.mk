@@ -19,13 +19,25 @@ damage-deps-flow-missing:
 CHECK_TARGETS += damage-deps-tool-missing damage-deps-kit-missing damage-deps-python-missing damage-deps-flow-missing
 
 # Each gate's own tool taken away (scripts/test/without_tool.sh): the Liberty re-simulation without
-# OpenSTA and without ngspice, the step governor and the Liberty read without theirs.
+# OpenSTA and without VACASK, the step governor and the Liberty read without theirs. VACASK lies in the
+# project's venv (scripts/deps.sh), not on PATH: a copy of the scripts outside the tree, whose build/ holds
+# none, runs without it.
 TOOL_CELL := fsg_a211oi_1
-.PHONY: damage-liberty-resim-no-sta damage-liberty-resim-no-ngspice damage-stepgov-no-ngspice damage-liberty-read-no-sta
-damage-liberty-resim-no-sta damage-liberty-resim-no-ngspice: damage-liberty-resim-no-%: $(call kpex_of,$(TOOL_CELL))
-	@$(CHECK) --expect-fail $(if $(filter sta,$*),CHR-0019,SPI-0001) 5-damage liberty-resim-no-$* -- \
-	  scripts/test/without_tool.sh $(if $(filter sta,$*),sta,ngspice) $(W)/no-$*/path -- scripts/char/verify.py \
-	  $(CELLS_DIR)/$(TOOL_CELL) $< tt $(call liberty_of,tt) $(W)/no-$*/resim
+.PHONY: damage-liberty-resim-no-sta damage-liberty-resim-no-vacask damage-stepgov-no-ngspice damage-stepgov-no-vacask damage-liberty-read-no-sta
+damage-liberty-resim-no-sta: $(call kpex_of,$(TOOL_CELL))
+	@$(CHECK) --expect-fail CHR-0019 5-damage liberty-resim-no-sta -- \
+	  scripts/test/without_tool.sh sta $(W)/no-sta/path -- scripts/char/verify.py \
+	  $(CELLS_DIR)/$(TOOL_CELL) $< tt $(call liberty_of,tt) $(W)/no-sta/resim
+
+damage-liberty-resim-no-vacask: $(call kpex_of,$(TOOL_CELL))
+	@rm -rf $(W)/no-vacask && mkdir -p $(W)/no-vacask && cp -r scripts $(W)/no-vacask/
+	@$(CHECK) --expect-fail VAC-0001 5-damage liberty-resim-no-vacask -- $(W)/no-vacask/scripts/char/verify.py \
+	  $(CELLS_DIR)/$(TOOL_CELL) $< tt $(call liberty_of,tt) $(W)/no-vacask/resim
+
+damage-stepgov-no-vacask: $(GOVERNOR)
+	@rm -rf $(W)/no-vacask-stepgov && mkdir -p $(W)/no-vacask-stepgov && cp -r scripts $(W)/no-vacask-stepgov/
+	@$(CHECK) --expect-fail CHR-0036 5-damage step-governor-no-vacask -- \
+	  $(W)/no-vacask-stepgov/scripts/char/stepgov_check.py $< $(W)/no-vacask-stepgov/run
 
 damage-stepgov-no-ngspice: $(GOVERNOR)
 	@$(CHECK) --expect-fail CHR-0035 5-damage step-governor-no-ngspice -- \
@@ -35,4 +47,5 @@ damage-liberty-read-no-sta:
 	@$(CHECK) --expect-fail LIB-0021 5-damage liberty-read-no-sta -- \
 	  scripts/test/without_tool.sh sta $(W)/no-sta-read/path -- scripts/char/liberty_read.sh $(call liberty_of,tt) "$(strip $(CELLS))"
 
-CHECK_TARGETS += damage-liberty-resim-no-sta damage-liberty-resim-no-ngspice damage-stepgov-no-ngspice damage-liberty-read-no-sta
+CHECK_TARGETS += damage-liberty-resim-no-sta damage-liberty-resim-no-vacask damage-stepgov-no-ngspice damage-stepgov-no-vacask \
+  damage-liberty-read-no-sta
