@@ -145,8 +145,6 @@ def sta_lookup(name, inputs, pin, state, liberty_path: Path, points, work: Path)
                 f'puts "POINT {k}"', f"report_dcalc -from [get_pins u/{pin}] -to [get_pins u/Y] -digits 9"]
     tcl.append("exit")
     (work / "lookup.tcl").write_text("\n".join(tcl) + "\n")
-    if shutil.which("sta") is None:
-        sys.exit("CHR-0019: sta (OpenSTA) is not on PATH: the committed table cannot be looked up")
     run = subprocess.run(["sta", "-no_init", "-no_splash", str(work / "lookup.tcl")], capture_output=True, text=True,
                          stdin=subprocess.DEVNULL)
     (work / "lookup.log").write_text(run.stdout + run.stderr)
@@ -184,6 +182,8 @@ def main():
     for path, what, code in ((netlist, "netlist", "CHR-0015"), (liberty_path, "Liberty file", "CHR-0016")):
         if not path.is_file() or path.stat().st_size == 0:
             sys.exit(f"{code}: no {what} {path} (missing or empty)")
+    if shutil.which("sta") is None:  # before the measurements, which it would follow
+        sys.exit("CHR-0019: sta (OpenSTA) is not on PATH: the committed table cannot be looked up")
     name, inputs, truth, drive = read_cell(cell_dir)
     committed = Committed(cell_group(liberty_path, name), liberty_path)
     simulates(name, inputs, netlist, corner, work / "op")
@@ -201,6 +201,16 @@ def main():
         if printed(got) != printed(want):
             problems.append(f"CHR-0011: {name} {corner} {what}: regenerated {printed(got)}, committed {printed(want)}")
 
+    # Every group and value the comparison reads, looked up before the measurements (a file that lacks
+    # one fails at once).
+    for pin in inputs:
+        states = [s for p, s in arcs if p == pin]
+        for when in ([when_of(inputs, pin, s) for s in states] if len(states) > 1 else []) + [None]:
+            for ij in points:
+                for key in TIMING:
+                    committed.table("timing", pin, when, key, *ij)
+                for table, _ in POWER:
+                    committed.table("internal_power", pin, when, table, *ij)
     measured = {}
     for pin, state in arcs:
         extra = [between] if (pin, state) == sample else []
