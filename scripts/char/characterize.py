@@ -319,6 +319,9 @@ def crossing(t, v, level: float, rising: bool):
 # The charge integrators of the VACASK bench: node, the source whose current it integrates, its capacitance
 # (F: so that a charge of the bench's size is a voltage of about a volt).
 INTEGRATORS = (("qvdd", "vdd", 1e-12), ("qvss", "vss", 1e-12), ("qin", "vin", 1e-15))
+# Each integrator's resistance to ground, which gives its node an operating point: it takes V/R, a
+# current that the charge adds back (about 1e-5 of a bench's charge, over its longest window).
+INTEGRATOR_OHMS = 1e9
 # VACASK's own step control off (its truncation ratio out of reach), so that the step governor alone sets
 # the steps, as it does on ngspice: with it on, fsg_a211oi_1's arc B1 0100 at tt took 2.2 times the
 # Newton iterations (67,365 against 31,201) for no accuracy that the benchmark's bounds need. Its bypass
@@ -344,8 +347,8 @@ class VacaskBench:
         # trapezoidal sum over the time points (as the ngspice bench takes it) left the energies up to 17 %
         # off the reference: VACASK's steps after a breakpoint are not trapezoidal, so that sum does not
         # add up to the charges that its capacitors took; its own integration does.
-        self.deck += ["model cccs cccs"] + [f'f{q} (0 {q}) cccs ctlinst="{src}"\n{"c" + q} ({q} 0) c c={scale}'
-                                            for q, src, scale in INTEGRATORS]
+        self.deck += ["model cccs cccs"] + [f'f{q} (0 {q}) cccs ctlinst="{src}"\nc{q} ({q} 0) c c={scale}\n'
+                                            f"r{q} ({q} 0) r r={INTEGRATOR_OHMS}" for q, src, scale in INTEGRATORS]
         if governor:
             self.deck += ["model stepgov fsg_stepgov", f"ngov ({self.node['Y']}) stepgov"]
         for i, p in enumerate(inputs):
@@ -353,13 +356,15 @@ class VacaskBench:
                 self.deck.append(f"v{p.lower()} ({self.node[p]} 0) vsource dc={self.vdd if state[i] == '1' else 0}")
         self.deck.append(f"xdut ({' '.join(self.node[p] for p in ports)}) {name}")
         self.control = [f"options temp={temp} {VACASK_OPTIONS}",
-                        f"save v({self.node[pin]}) v({self.node['Y']}) " + " ".join(f"v({q})" for q, _, _ in INTEGRATORS)]
+                        f"save v({self.node['Y']}) " + " ".join(f"v({q})" for q, _, _ in INTEGRATORS)]
         self.times = {}  # tag: the input's two edges, the end of its last point and its slew (t1, t2, stop, slew)
         self.pending = {}  # tag: the thresholds of a point added since the last run
+        self.start = None  # the stored operating point the next point starts from, once solved
 
     def side(self, state):
         self.control += [f'alter instance("v{p.lower()}") dc={self.vdd if state[i] == "1" else 0}'
                          for i, p in enumerate(self.inputs) if p != self.pin]
+        self.start = None
 
     def point(self, tag, slew, load, window, step, thresholds, govern=None, t1=10e-12):
         """As Bench.point: the input rises at T1 and falls at t2, each edge followed by WINDOW; STEP is the
@@ -373,12 +378,19 @@ class VacaskBench:
         # An analysis's name must be an identifier, which a point's tag (its slew and load) may not be.
         analysis = f"p{len(self.pending)}"
         self.pending[tag] = (analysis, thresholds)
+        # Every point starts from the same operating point, solved once (the input low, the side inputs as
+        # they are), not from one solved after the point before: a solution started from another point's
+        # end differed in the fourth digit, so that a point measured alone did not give the value it had
+        # in its table.
+        if self.start is None:
+            self.start = f"dc{len(self.pending)}"
+            self.control.append(f'analysis {self.start} op store="{self.start}" write=0')
         if govern:
             self.control.append('alter model("stepgov") ' + " ".join(f"{k}={num(v)}" for k, v in sorted(govern(t1, t2).items())))
         self.control += [f'alter instance("cload") c={num(load)}',
                          f'alter instance("vin") wave=[{", ".join(f"{num(t)}, {num(v)}" for t, v in pwl)}]',
                          f"analysis {analysis} tran stop={num(stop)} step={num(step)} maxstep={num(step)} "
-                         f"ic={{{', '.join(f'{chr(34)}{q}{chr(34)}, 0' for q, _, _ in INTEGRATORS)}}}"]
+                         f'icmode="uic" ic="{self.start}"']
 
     def run(self, name, outputs=True):
         """Runs the points added since the last run: a Measured per point, as Bench.run."""
@@ -386,11 +398,12 @@ class VacaskBench:
         account = ["print stats"] if os.environ.get("CHAR_PROFILE") else []
         vacask.run_vacask(self.work, self.deck + ["", "control"] + self.control + account + ["endc"], name)
         self.control = self.control[:2]  # the temperature and what to save hold for every run
+        self.start = None
         found = {}
         for tag, (analysis, th) in self.pending.items():
             t1, t2, stop, slew = self.times[tag]
             data = vacask.read_raw(self.work / f"{analysis}.raw")
-            t, a, y = data["time"], data[self.node[self.pin]], data[self.node["Y"]]
+            t, y = data["time"], data[self.node["Y"]]
             mid = self.vdd * th["input_threshold_pct_rise"]
             lo, hi = self.vdd * th["slew_lower_threshold_pct_rise"], self.vdd * th["slew_upper_threshold_pct_rise"]
             # The input's crossings are those of its definition: its corners are no time points here.
@@ -406,10 +419,16 @@ class VacaskBench:
             else:
                 a_rise, yf, y_hi_f, y_lo_f, a_fall, yr, y_lo_r, y_hi_r = times
                 cf, tf, cr, tr = yf - a_rise, y_lo_f - y_hi_f, yr - a_fall, y_hi_r - y_lo_r
-            q = {name: data[name] * scale for name, _, scale in INTEGRATORS}
-
             def charge(name, start, end):
-                return float(np.interp(end, t, q[name]) - np.interp(start, t, q[name]))
+                """The charge the integrator NAME took from START to END: its capacitor's, and what its
+                resistance took (the trapezoidal sum of its smooth voltage over R)."""
+                v = data[name]
+                scale = next(c for q, _, c in INTEGRATORS if q == name)
+                inside = (t > start) & (t < end)
+                ends = np.interp([start, end], t, v)
+                leak = np.trapezoid(np.concatenate(([ends[0]], v[inside], [ends[1]])),
+                                    np.concatenate(([start], t[inside], [end]))) / INTEGRATOR_OHMS
+                return float(scale * (ends[1] - ends[0]) + leak)
             lo_t, hi_t = self.stimulus.threshold_times(slew)
             qvf, qsf = charge("qvdd", t1, t2), charge("qvss", t1, t2)
             qvr, qsr = charge("qvdd", t2, stop), charge("qvss", t2, stop)
