@@ -108,11 +108,18 @@ What it does now, per cell of `cells/`:
      input ramp in 32 steps (a third pair of windows), and the input's 50 % crossings are taken from its
      definition, not from the time points.
    - **Charges.** Energies and input charges are the charges each source delivered: on VACASK each
-     source's current is copied into a capacitor (a `cccs`, started at 0 V), so that VACASK integrates
-     it as it integrates every charge in the cell. The trapezoidal sum over VACASK's time points left
+     source's current is copied into a capacitor (a `cccs`), so that VACASK integrates it as it
+     integrates every charge in the cell; a 1 GOhm resistor beside it gives its node an operating point,
+     and the charge adds back what that took (the trapezoidal sum of the node's smooth voltage over R,
+     about 1e-5 of a bench's charge). The trapezoidal sum of the currents over VACASK's time points left
      energies up to 17 % off the reference (its steps after a breakpoint are not trapezoidal, so that
      sum does not add up to what its capacitors took). VSS is a source of its own, so that its charge is
      measured beside VDD's.
+   - **One start for every point.** Each run solves the operating point once (the input low, the side
+     inputs set) and starts every point's transient from it (`icmode="uic"`): an operating point solved
+     after the point before starts from that point's end and lands elsewhere within the solver's
+     tolerance, which moved values in their fourth digit, so that a point measured alone (as `make
+     test` measures two of each table) did not give the value it had in its table.
    - **ngspice** stays the reference: the same benches run on ngspice (`--mode edge`: the same governor,
      the input with its breakpoints, charges as trapezoidal sums over ngspice's own time points, which
      its trapezoidal integration makes exact; `uniform`: one largest step, 1/12 of the faster output
