@@ -160,11 +160,12 @@ What it does now, per cell of `cells/`:
    on one core, and writes `reports/char-bench.md`: CPU seconds, the ratio of ngspice's to VACASK's, and
    per entry type the largest difference from the reference. It fails past 1 % for delays and
    transitions and 3 % of the point's larger energy for energies, and under a ratio of 2.5 (the
-   specification of the VACASK backend; 3 is the aim). Its run at 6b98e01 (8 cores, one arc a job):
-   VACASK 506 CPU s against ngspice's 1,022, a ratio of 2.02, under the 2.5 required; every transition
+   specification of the VACASK backend; 3 is the aim). Its run at ea3e42f (8 cores, one arc a job):
+   VACASK 450 CPU s against ngspice's 1,022, a ratio of 2.27, under the 2.5 required; every transition
    within 0.62 % and every energy within 0.86 %, and two of 24,696 delays past 1 %, both of fsg_nor3_4
-   with a slow input and a light load (both rows of `NOT_YET_MET.md`). `make liberty` at the three
-   corners took 12,556 CPU s on VACASK, against 25,655 on ngspice for the same cells. `make char-profile` writes
+   with a slow input and a light load, both below zero (both rows of `NOT_YET_MET.md`). `make liberty` at
+   the three corners took 9,402 CPU s on VACASK (`reports/characterization-time.md`), against 25,655 on
+   ngspice for the same cells in an earlier run. `make char-profile` writes
    `reports/characterization-profile.md` (where one arc's time goes, in each simulator's own account, on
    a small and a large cell).
 9. **opt** – the resize loop (`src/opt`, `fitsize-gates resize`) refines each cell after extraction.
