@@ -136,7 +136,7 @@ What it does now, per cell of `cells/`:
 
    **Measured as the kit measures.** Four conventions follow the kit's Liberty, each checked
    by `make calibrate` (`reports/calibration.md`; the figures below from its run on VACASK at commit
-   2b65033, one job on an 8-core machine): the same benches on the kit's own CDL of inv_1,
+   546b0ca, 4 jobs on an 8-core machine): the same benches on the kit's own CDL of inv_1,
    nand2_1, nor4_1, a21oi_1 and o21ai_1 at tt against its Liberty; the median of |ours / the kit's - 1|
    over every value of the type, and the bound `make test` holds it to (check `calibration`, with each
    bound's cases just inside and just past it on both sides):
