@@ -381,10 +381,12 @@ class VacaskBench:
         # Every point starts from the same operating point, solved once (the input low, the side inputs as
         # they are), not from one solved after the point before: a solution started from another point's
         # end differed in the fourth digit, so that a point measured alone did not give the value it had
-        # in its table.
+        # in its table. Newton goes on for 8 iterations past the tolerances there: within them, the
+        # solution still moved by 2e-5 V with what else the run held; 8 more left it the same to 1e-15.
         if self.start is None:
             self.start = f"dc{len(self.pending)}"
-            self.control.append(f'analysis {self.start} op store="{self.start}" write=0')
+            self.control += ["options nr_conviter=8", f'analysis {self.start} op store="{self.start}" write=0',
+                             "options nr_conviter=1"]
         if govern:
             self.control.append('alter model("stepgov") ' + " ".join(f"{k}={num(v)}" for k, v in sorted(govern(t1, t2).items())))
         self.control += [f'alter instance("cload") c={num(load)}',

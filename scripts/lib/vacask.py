@@ -128,8 +128,14 @@ def deck_setup(name, netlist: Path, corner: str, work: Path, osdi=()):
 
 def run_vacask(work: Path, deck: list, name="bench.sim"):
     """Runs DECK in WORK on one thread; returns VACASK's output. A run that VACASK ends with an error
-    (non-zero) or that a signal kills proves nothing."""
+    (non-zero) or that a signal kills proves nothing. The control block stops at its first failed
+    analysis (`abort always`): by default VACASK goes on past one, and a transient whose stored operating
+    point failed starts from zero and exits 0."""
     require()
+    if "control" not in deck:
+        fail(f"VAC-0004: the deck {name} has no control block")
+    at = deck.index("control") + 1
+    deck = deck[:at] + ["abort always"] + deck[at:]
     (work / name).write_text("\n".join(deck) + "\n")
     run = subprocess.run([str(BINARY), "-qp", "-n", "1", "-b", "1", name], cwd=work, capture_output=True, text=True,
                          env={**os.environ, "OMP_NUM_THREADS": "1"})
