@@ -116,10 +116,13 @@ What it does now, per cell of `cells/`:
      sum does not add up to what its capacitors took). VSS is a source of its own, so that its charge is
      measured beside VDD's.
    - **One start for every point.** Each run solves the operating point once (the input low, the side
-     inputs set) and starts every point's transient from it (`icmode="uic"`): an operating point solved
-     after the point before starts from that point's end and lands elsewhere within the solver's
-     tolerance, which moved values in their fourth digit, so that a point measured alone (as `make
-     test` measures two of each table) did not give the value it had in its table.
+     inputs set), with Newton going on for 8 iterations past its tolerances, and starts every point's
+     transient from it (`icmode="uic"`). An operating point solved after the point before, or solved
+     only to the tolerances, landed elsewhere within them with what else the run held (by 2e-5 V),
+     which moved values in their fourth or fifth digit, so that a point measured alone (as `make test`
+     measures two of each table) did not give the value it had in its table; now they agree to about
+     1e-14. Every control block stops at its first failed analysis (`abort always`): by default VACASK
+     goes on past one, and a transient whose operating point failed starts from zero and exits 0.
    - **ngspice** stays the reference: the same benches run on ngspice (`--mode edge`: the same governor,
      the input with its breakpoints, charges as trapezoidal sums over ngspice's own time points, which
      its trapezoidal integration makes exact; `uniform`: one largest step, 1/12 of the faster output
