@@ -139,7 +139,7 @@ What it does now, per cell of `cells/`:
 
    **Measured as the kit measures.** Four conventions follow the kit's Liberty, each checked
    by `make calibrate` (`reports/calibration.md`; the figures below from its run on VACASK at commit
-   546b0ca, 4 jobs on an 8-core machine): the same benches on the kit's own CDL of inv_1,
+   e4fc091, 4 jobs on an 8-core machine): the same benches on the kit's own CDL of inv_1,
    nand2_1, nor4_1, a21oi_1 and o21ai_1 at tt against its Liberty; the median of |ours / the kit's - 1|
    over every value of the type, and the bound `make test` holds it to (check `calibration`, with each
    bound's cases just inside and just past it on both sides):
@@ -163,12 +163,14 @@ What it does now, per cell of `cells/`:
    on one core, and writes `reports/char-bench.md`: CPU seconds, the ratio of ngspice's to VACASK's, and
    per entry type the largest difference from the reference. It fails past 1 % for delays and
    transitions and 3 % of the point's larger energy for energies, and under a ratio of 2.5 (the
-   specification of the VACASK backend; 3 is the aim). Its run at ea3e42f (8 cores, one arc a job):
-   VACASK 450 CPU s against ngspice's 1,022, a ratio of 2.27, under the 2.5 required; every transition
-   within 0.62 % and every energy within 0.86 %, and two of 24,696 delays past 1 %, both of fsg_nor3_4
-   with a slow input and a light load, both below zero (both rows of `NOT_YET_MET.md`). `make liberty` at
-   the three corners took 9,402 CPU s on VACASK (`reports/characterization-time.md`), against 25,655 on
-   ngspice for the same cells in an earlier run. `make char-profile` writes
+   specification of the VACASK backend; 3 is the aim). Its run at e4fc091 (8 cores, one arc a job,
+   both simulators' arcs side by side): VACASK 634 CPU s against ngspice's 1,215, a ratio of 1.92, under
+   the 2.5 required (CPU seconds on this machine vary by up to a third between runs: runs that measured
+   the two simulators at different times gave 2.02 and 2.27); every transition within 0.62 % and every
+   energy within 0.86 %, and two of 24,696 delays past 1 %, both of fsg_nor3_4 with a slow input and a
+   light load, both below zero (both rows of `NOT_YET_MET.md`). `make liberty` at the three corners took
+   12,660 CPU s on VACASK (`reports/characterization-time.md`; 9,402 in the run before), against 25,655
+   on ngspice for the same cells in an earlier run. `make char-profile` writes
    `reports/characterization-profile.md` (where one arc's time goes, in each simulator's own account, on
    a small and a large cell).
 9. **opt** – the resize loop (`src/opt`, `fitsize-gates resize`) refines each cell after extraction.
