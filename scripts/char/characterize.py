@@ -338,7 +338,7 @@ class VacaskBench:
     def __init__(self, name, netlist, corner, work, inputs, pin, state, stimulus, governor=False):
         self.vdd, temp, ports, self.node = vacask.deck_setup(name, netlist, corner, work, [GOVERNOR] if governor else [])
         self.node["VSS"] = "vss"
-        self.work, self.pin, self.inputs, self.stimulus, self.governed = work, pin, inputs, stimulus, governor
+        self.work, self.pin, self.inputs, self.stimulus = work, pin, inputs, stimulus
         self.deck = [f"{name} at {corner}: arc {pin} in state {state}", 'include "corner.inc"', 'include "cell.inc"',
                      f"vdd (vdd 0) vsource dc={self.vdd}", "vss (vss 0) vsource dc=0",
                      f"vin ({self.node[pin]} 0) vsource type=\"pwl\" wave=[0, 0, 1, 0] break=\"none\"",

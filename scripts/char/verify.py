@@ -24,7 +24,6 @@ Liberty file that does not read or that OpenSTA does not read cleanly (CHR-0017)
 not simulate at an operating point (CHR-0018), the cell or one of its groups or values missing from the
 file (CHR-0027).
 """
-import math
 import re
 import shutil
 import subprocess

@@ -6,9 +6,9 @@ code is the kit's own compiled PSP103 (libs.tech/ngspice/osdi), loaded as ngspic
 both simulators evaluate the same model. The cell's extracted netlist is written into VACASK's language
 here, line by line: it holds only R, C and the kit's MOS subcircuits.
 """
+import hashlib
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -55,43 +55,82 @@ def value(text: str) -> str:
 
 
 def cell_netlist(name: str, netlist: Path) -> tuple[str, list]:
-    """The cell's subcircuit in VACASK's language, and its ports in their order. Internal node names
-    (klayout-pex's 'A1.$0.GatPoly', '\\$9') are not VACASK identifiers: each becomes n<k>, numbered in
-    the order of first use, so that the same netlist always gives the same file."""
-    names, lines, ports = {}, [], None
+    """The cell's subcircuit in VACASK's language, and its ports in the order it lists them (by name).
 
-    def node(n):
-        if n not in names:
-            names[n] = f"n{len(names)}"
-        return names[n]
-    for number, line in enumerate(netlist.read_text().splitlines(), 1):
+    Written canonically: the same circuit gives the same file whatever names and order its internal
+    nodes and elements came with. klayout-pex names a net's pieces ('Y.P2.pSD') differently from run to
+    run, and a deck whose nodes are numbered otherwise solves in another order, which moved measured
+    values in their fifth digit. Each internal node is told apart by what it connects (the kinds, values
+    and terminals of its elements, and the same of its neighbours, refined until nothing more parts
+    them), numbered n<k> in that order, and the elements are sorted by what they connect. Nodes that
+    nothing parts are symmetric in the circuit, so that their order changes nothing."""
+    ports, elements = None, []
+    text = netlist.read_text().splitlines()
+    for number, line in enumerate(text, 1):
         f = line.split()
         if not f or f[0].startswith("*"):
             continue
         kind = f[0][0].upper()
         if f[0].upper() == ".SUBCKT":
-            if f[1] != name:
-                fail(f"VAC-0004: {netlist} defines {f[1]}, not {name}")
+            if f[1] != name or ports is not None:
+                fail(f"VAC-0004: {netlist} defines {f[1]}, not {name} alone")
             ports = f[2:]
             for p in ports:
                 if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", p):
                     fail(f"VAC-0004: port {p!r} of {name} is not a name VACASK reads")
-                names[p] = p
-            lines.append(f"subckt {name}({' '.join(ports)})")
         elif f[0].upper() == ".ENDS":
-            lines.append("ends")
+            if ports is None:
+                fail(f"VAC-0004: {netlist}:{number}: .ENDS without .SUBCKT")
+            break
+        elif ports is None:
+            fail(f"VAC-0004: {netlist}:{number}: a line before .SUBCKT {name}: {line.strip()}")
         elif kind in "RC" and len(f) == 4:
-            lines.append(f"  {f[0].lower()} ({node(f[1])} {node(f[2])}) {'r r' if kind == 'R' else 'c c'}={value(f[3])}")
+            elements.append((kind, tuple(f[1:3]), value(f[3])))
         elif kind in "XM" and len(f) >= 6 and f[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
             params = []
             for p in f[6:]:
                 key, _, v = p.partition("=")
                 params.append(f"{key.lower()}={value(v)}")
-            lines.append(f"  {f[0].lower()} ({' '.join(node(n) for n in f[1:5])}) {f[5]} {' '.join(params)}")
+            elements.append(("X", tuple(f[1:5]), f"{f[5]} {' '.join(params)}"))
         else:
             fail(f"VAC-0004: {netlist}:{number}: a line the VACASK writer does not read: {line.strip()}")
-    if ports is None or lines[-1] != "ends":
+    else:
         fail(f"VAC-0004: {netlist} has no whole .SUBCKT {name}")
+    # klayout-pex's port order varies from run to run as well: the subcircuit lists its ports by name.
+    ports = sorted(ports)
+    # Colour refinement: a port is its name, an internal node at first only internal.
+    nodes = sorted({n for _, ns, _ in elements for n in ns} | set(ports))
+    color = {n: ("port " + n if n in ports else "internal") for n in nodes}
+    incident = {n: [] for n in nodes}
+    for e in elements:
+        for n in set(e[1]):
+            incident[n].append(e)
+    for _ in range(len(nodes)):
+        def signature(e, n):
+            kind, ns, val = e
+            # R and C are the same either way round; a transistor's terminals are not.
+            others = sorted(color[m] for m in ns if m != n) if kind in "RC" else [color[m] for m in ns]
+            return f"{kind} {val} {[k for k, m in enumerate(ns) if m == n] if kind == 'X' else ''} {others}"
+        refined = {n: hashlib.sha1((color[n] + "|" + "|".join(sorted(signature(e, n) for e in incident[n])))
+                                   .encode()).hexdigest() if n not in ports else color[n] for n in nodes}
+        if len(set(refined.values())) == len(set(color.values())):
+            color = refined
+            break
+        color = refined
+    internal = sorted((n for n in nodes if n not in ports), key=lambda n: (color[n], n))
+    canon = {p: p for p in ports} | {n: f"n{k}" for k, n in enumerate(internal)}
+    order = {p: k for k, p in enumerate(ports)} | {n: len(ports) + k for k, n in enumerate(internal)}
+    rows = []
+    for kind, ns, val in elements:
+        ns = tuple(sorted(ns, key=order.get)) if kind in "RC" else ns
+        rows.append((kind, tuple(order[n] for n in ns), val, " ".join(canon[n] for n in ns)))
+    lines = [f"subckt {name}({' '.join(ports)})"]
+    counts = {}
+    for kind, _, val, connects in sorted(rows, key=lambda r: ("XRC".index(r[0]), r[1], r[2])):
+        k = counts[kind] = counts.get(kind, -1) + 1
+        model = {"R": f"r r={val}", "C": f"c c={val}", "X": val}[kind]
+        lines.append(f"  {kind.lower()}{k} ({connects}) {model}")
+    lines.append("ends")
     return "\n".join(lines) + "\n", ports
 
 
