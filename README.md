@@ -86,8 +86,12 @@ What it does now, per cell of `cells/`:
      the two files are converted alone, into `build/`. VACASK's own reader of ngspice files (`include
      ... lang=ngspice`) does not solve the kit's library (a singular operating point, as measured before
      this backend). The cell's extracted netlist (R, C and the kit's MOS subcircuits) is written into
-     VACASK's language line by line (`scripts/lib/vacask.py`), each internal node renamed in the order of
-     first use, so that the same netlist gives the same file; the corner's section, supply and
+     VACASK's language (`scripts/lib/vacask.py`) canonically: ports by name, each internal node told
+     apart by what it connects (the kinds, values and terminals of its elements and, refined, of its
+     neighbours' elements) and numbered in that order, the elements sorted by what they connect.
+     klayout-pex names a net's pieces and orders the ports differently from one extraction to the next
+     (7 of 42 cells differed between two runs), and a deck numbered otherwise solves in another order,
+     which moved measured values in their fifth digit; the same circuit now gives the same deck; the corner's section, supply and
      temperature come from the same `tech/sg13g2/corners/*.spice` that the ngspice benches include.
    - **Steps.** A Verilog-A device of our own, `scripts/spice/fsg_stepgov.va` (compiled by OpenVAF into
      `build/osdi/`; it contributes neither current nor charge, so it moves no node), bounds the step
