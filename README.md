@@ -84,8 +84,8 @@ What it does now, per cell of `cells/`:
      `scripts/deps.sh` writes an empty `InstanceMMixin` class there. `sg13g2tovc.py` converts the whole
      kit into the kit's own folders (it also expects `sg13g2_io.spice`, which this kit ships as `.spi`):
      the two files are converted alone, into `build/`. VACASK's own reader of ngspice files (`include
-     ... lang=ngspice`) does not solve the kit's library (a singular operating point, as measured before
-     this backend). The cell's extracted netlist (R, C and the kit's MOS subcircuits) is written into
+     ... lang=ngspice`) is not used: in the measurement that chose this route it did not solve the kit's
+     library (a singular operating point); it was not run again. The cell's extracted netlist (R, C and the kit's MOS subcircuits) is written into
      VACASK's language (`scripts/lib/vacask.py`) canonically: ports by name, each internal node told
      apart by what it connects (the kinds, values and terminals of its elements and, refined, of its
      neighbours' elements) and numbered in that order, the elements sorted by what they connect.
@@ -255,9 +255,12 @@ cells' pin-access check fails a pin on which no Via1 clears the cell's Metal2 an
   final area, worst setup slack, power, our cells used, and the flow's time. Each figure of the flow is
   recomputed apart from it (the area from the Liberty areas of the final netlist's instances, slack and
   power by OpenSTA from the netlist, SDC and SPEF); a pair that disagrees fails (BLK-0031).
-- Time on two cores (a clean clone of 7662dc3, empty HOME, `taskset -c 0,1 bash .ci/run` with nothing
-  else running on the 8-core machine): the block's flow 220 s and its DRC 98 s, all of `make test` 31 min
-  30 s with the klayout-pex install, 972 passed. `make compare`'s two builds took 804 s (the kit's cells)
+- Time on two cores (a clean clone of a76677e, empty HOME, `taskset -c 0,1 bash .ci/run` beside a
+  characterization run on the machine's 6 other cores): all of `make test` 40 min 53 s with the
+  klayout-pex and VACASK installs, 988 passed and 3 failed (the regeneration check of three cells whose
+  fresh extraction named their nodes otherwise, which the canonical VACASK deck of 5d8db1c removed);
+  per stage, summed over the two jobs: Liberty 2,215 s, the block 434 s (its flow 255 s, its DRC 92 s),
+  the damage cases 339 s, LVS 307 s, DRC 181 s (the one run of the deck over every cell 21 s). `make compare`'s two builds took 804 s (the kit's cells)
   and 734 s (with ours), one thread each, on the 8-core machine (the run committed in 935593e).
 - `BLOCK_EXCLUDE="CELL ..."` leaves cells out of the block (diagnosis only: `block-cells` then fails).
 
@@ -348,7 +351,8 @@ write every limit with its verdict; the ones not met are rows of `NOT_YET_MET.md
   writer, DRC and LVS verdicts, XOR against the kit, abutment array, LEF pins against the GDS, layout
   damage; `scripts/pex/` –
   extraction and the Magic cross-check, `scripts/magic/extract.tcl` – Magic's extraction script;
-  `scripts/lib/spice.py` – the ngspice bench set-up every check shares, `scripts/lib/rules.py` – rule
+  `scripts/lib/spice.py` – the ngspice bench set-up every check shares, `scripts/lib/vacask.py` – the
+  VACASK bench set-up (the canonical deck of a cell, the corner, runs and raw files), `scripts/lib/rules.py` – rule
   values by rule ID and the Via1 pads for the Python checks; `scripts/block/` – the routed block and the
   comparison (their makefiles, ORFS settings, netlist writer, SDC, spec and STA checks, report);
   `tests/cases/block/`, `tests/cases/compare/` – their ORFS configurations, spec and design; `scripts/char/` –
