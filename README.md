@@ -173,8 +173,9 @@ What it does now, per cell of `cells/`:
    the two simulators at different times gave 2.02 and 2.27); every transition within 0.62 % and every
    energy within 0.86 %, and two of 24,696 delays past 1 %, both of fsg_nor3_4 with a slow input and a
    light load, both below zero (both rows of `NOT_YET_MET.md`). `make liberty` at the three corners took
-   12,660 CPU s on VACASK (`reports/characterization-time.md`; 9,402 in the run before), against 25,655
-   on ngspice for the same cells in an earlier run. `make char-profile` writes
+   12,422 CPU s on VACASK at 28fe25e (`reports/characterization-time.md`; 9,402 and 12,660 in two
+   earlier runs of nearly the same benches), against 25,655 on ngspice for the same cells in an earlier
+   run. `make char-profile` writes
    `reports/characterization-profile.md` (where one arc's time goes, in each simulator's own account, on
    a small and a large cell).
 9. **opt** – the resize loop (`src/opt`, `fitsize-gates resize`) refines each cell after extraction.
