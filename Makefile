@@ -95,7 +95,8 @@ cell-%: tool $(KIT_FUNCTIONS) ## generate one cell with its GDS and extracted ne
 	  $(CELLS_DIR)/$*/$*.magic.spice CELLS=$*
 
 .PHONY: cells lef
-cells: $(GOVERNOR) $(VACASK_MODELS) $(foreach c,$(CELLS),$(CELLS_DIR)/$(c)/$(c).cdl) \
+# (Second expansion: the governor and the models are defined further down.)
+cells: $$(GOVERNOR) $$(VACASK_MODELS) $(foreach c,$(CELLS),$(CELLS_DIR)/$(c)/$(c).cdl) \
        $(foreach c,$(LIB_LAYOUT_CELLS),$(call gds_of,$(c)) $(call kpex_of,$(c)) $(call magic_of,$(c))) $(LEF_LIB)
 
 # The library's LEF from the macros `generate --layout` writes beside each cell's geometry; `make lef`
@@ -226,7 +227,7 @@ CHECK_TARGETS = $(BLOCK_CHECKS) check-unit check-ron check-bad-specs check-deter
 # The step governor bounds the steps inside its windows as characterize.py relies on; its damage cases
 # (damage-stepgov-*: planted bugs in the governor, its library removed or garbled) are in
 # scripts/test/gates/liberty-char.mk.
-check-stepgov: $(GOVERNOR)
+check-stepgov: $(GOVERNOR) $(VACASK_MODELS)
 	@$(CHECK) 12-liberty step-governor -- scripts/char/stepgov_check.py $< $(W)/stepgov
 
 # The benchmark's comparison (scripts/char/bench.py) on a fixture of one arc in three equal copies: VACASK's

@@ -154,7 +154,7 @@ CHECK_TARGETS += damage-calibration-missing damage-calibration-truncated $(CAL_D
 # damaged governor fails alike (its lines follow ngspice's).
 # $(call stepgov_damage,NAME,EXPECTED)
 define stepgov_damage
-damage-stepgov-$(1): tests/patches/stepgov-$(1).patch scripts/spice/fsg_stepgov.va
+damage-stepgov-$(1): tests/patches/stepgov-$(1).patch scripts/spice/fsg_stepgov.va $$(VACASK_MODELS)
 	@scripts/test/patched.sh $$< $$(W)/damage-stepgov-$(1)
 	@openvaf $$(W)/damage-stepgov-$(1)/scripts/spice/fsg_stepgov.va -o $$(W)/damage-stepgov-$(1)/stepgov.osdi \
 	  > $$(W)/damage-stepgov-$(1)/openvaf.log 2>&1
