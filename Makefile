@@ -97,7 +97,8 @@ cell-%: tool $(KIT_FUNCTIONS) ## generate one cell with its GDS and extracted ne
 .PHONY: cells lef
 # (Second expansion: the governor and the models are defined further down.)
 cells: $$(GOVERNOR) $$(VACASK_MODELS) $(foreach c,$(CELLS),$(CELLS_DIR)/$(c)/$(c).cdl) \
-       $(foreach c,$(LIB_LAYOUT_CELLS),$(call gds_of,$(c)) $(call kpex_of,$(c)) $(call magic_of,$(c))) $(LEF_LIB)
+       $(foreach c,$(LIB_LAYOUT_CELLS),$(call gds_of,$(c)) $(call kpex_of,$(c)) $(call magic_of,$(c)) \
+         $(patsubst %.spice,%.rc.osdi,$(call kpex_of,$(c)))) $(LEF_LIB)
 
 # The library's LEF from the macros `generate --layout` writes beside each cell's geometry; `make lef`
 # commits it (lef/), and the tests require the regenerated file to equal the committed one.
@@ -166,6 +167,11 @@ $(GOVERNOR): scripts/spice/fsg_stepgov.va
 VACASK_MODELS := $(BUILD)/vacask/models/cornerMOSlv.lib
 $(VACASK_MODELS): scripts/char/vacask_models.py | deps
 	@scripts/char/vacask_models.py $(BUILD)/venv/vacask $(@D) > $(BUILD)/vacask-models.log 2>&1 || { cat $(BUILD)/vacask-models.log; false; }
+
+# Each cell's R and C as one Verilog-A module that its VACASK benches load (scripts/lib/vacask.py), compiled
+# once per extraction rather than once per bench.
+%.kpex.rc.osdi: %.kpex.spice scripts/lib/vacask.py $(VACASK_MODELS)
+	@scripts/lib/vacask.py network $(notdir $*) $<
 
 # R_on fit: one batched ngspice run per corner (both devices, both points).
 $(BUILD)/ron/%/points.txt: scripts/spice/ron.cir $(TECH)/corners/%.spice
@@ -691,14 +697,16 @@ $(BUILD)/resize/remade/%.json: $(TOOL) $(REMADE_SPEC) scripts/opt/evaluate.py sc
 	$(call resize_recipe,$(REMADE_SPEC),)
 
 # --- the characterization benchmark: VACASK against ngspice and the reference, side by side ----------
-# One arc per cell at every corner (scripts/char/bench.py arc), measured by each mode as separate jobs.
+# One arc per cell at every corner (scripts/char/bench.py arc), measured by each mode as separate jobs, an
+# arc's three jobs one after the other: the modes share the machine alike (CPU seconds on it grow with
+# its load, by a fifth to a half with all its cores busy), as they would not if one mode ran after another.
 BENCH := $(BUILD)/char-bench
-BENCH_MODES := fine edge vacask
+BENCH_MODES := vacask edge fine
 char-bench: library ## one arc per cell at every corner on VACASK, on ngspice and by a fine reference: CPU ratio and largest differences (reports/char-bench.md)
 	@$(MAKE) --no-print-directory -j$(NPROC) char-bench-report CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))"
 
 .PHONY: char-bench char-bench-report
-char-bench-report: $(foreach m,$(BENCH_MODES),$(foreach k,$(LIB_CORNERS),$(foreach c,$(CELLS),$(BENCH)/$(m)/$(k)/$(c).arc.json)))
+char-bench-report: $(foreach k,$(LIB_CORNERS),$(foreach c,$(CELLS),$(foreach m,$(BENCH_MODES),$(BENCH)/$(m)/$(k)/$(c).arc.json)))
 	@scripts/char/bench.py compare reports/char-bench.md $(BENCH)/fine $(BENCH)/edge $(BENCH)/vacask
 
 # Where an arc's time goes, on a small and a large cell (reports/characterization-profile.md).

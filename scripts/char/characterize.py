@@ -49,29 +49,48 @@ from spice import ROOT, deck_setup, num, run_ngspice  # noqa: E402
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 STEPS_PER_EDGE = 12  # largest time step = output's 0-100 % edge / this
 PROBE_WINDOW = 20e-9
-PROBE_STEPS = 400
 # Input capacitance: each input edge in CAP_STEPS steps (within 0.2 % of a run at a tenth of that step),
 # CAP_SETTLE after each edge for the cell to settle.
 CAP_STEPS = 30
 CAP_SETTLE = 2e-9
-# Modes: 'vacask' (the library's: fine steps around the output's edges, on VACASK), 'edge' (the same on
-# ngspice, whose cost `make char-bench` compares), 'uniform' (one largest step over a whole point, on
-# ngspice: the method before the step governor) and 'fine' (uniform at 1/FINE_FACTOR of its step: the
-# accuracy reference).
+# Modes: 'vacask' (the library's: fine steps around the output's edges, on VACASK), 'edge' (the method
+# before it, on ngspice, whose cost `make char-bench` compares), 'uniform' (one largest step over a whole
+# point, on ngspice: the method before the step governor) and 'fine' (uniform at 1/FINE_FACTOR of its
+# step: the accuracy reference).
 MODES = ("vacask", "edge", "uniform", "fine")
 FINE_FACTOR = 4
-# The step governor (mode 'edge'), compiled by `make` from scripts/spice/fsg_stepgov.va.
+# The step governor (modes 'vacask' and 'edge'), compiled by `make` from scripts/spice/fsg_stepgov.va.
 GOVERNOR = ROOT / "build/osdi/fsg_stepgov.osdi"
 COARSE_PER_EDGE = 3  # largest step away from the output's edges = the faster edge / this
 # Fine steps from EARLY output edges (0-100 %) before the edge's estimated 50 % crossing to LATE after it:
 # over the benchmark's 12,348 edges, the measured edge began at most 0.66 edges before that estimate and
 # ended at most 1.33 after it.
 WINDOW_EARLY, WINDOW_LATE = 0.8, 1.4
-FIRST_MARGIN = 2.0  # the first try steps at 1/(the steps an edge needs * this) of the estimated edge
-# A delay that is small against its output's edge (a slow input against a light load) needs finer steps:
-# the 50 % crossing moves by about 0.3 E (h/E)^2 with the step h over an edge E, so an edge takes at least
-# sqrt(DELAY_STEPS_SQ * E / delay) steps (1/4 % of the delay at that step).
-DELAY_STEPS_SQ = 120
+
+
+class Plan(NamedTuple):
+    """How a mode plans an arc's points.
+    probe_steps: the probe's uniform steps over its two windows of PROBE_WINDOW (its windows, and so how
+      long the cell rests before each edge, are every mode's);
+    first_margin: the first try steps at 1/(the steps an edge needs * this) of the estimated edge (a
+      point that proves too coarse is run again, planned from its measurement);
+    delay_steps_sq: a delay that is small against its output's edge (a slow input against a light load)
+      needs finer steps: the 50 % crossing moves by about 0.3 E (h/E)^2 with the step h over an edge E,
+      so that an edge takes at least sqrt(delay_steps_sq * E / delay) steps (120: 1/4 % of the delay at
+      that step; 60: 1/2 %). Governed modes only."""
+    probe_steps: int
+    first_margin: float
+    delay_steps_sq: float
+
+
+# The edge mode keeps the plan of the method before VACASK (the baseline of `make char-bench`). The VACASK
+# mode's plan was chosen on that benchmark's 126 arcs by the Newton iterations it took (which, unlike CPU
+# seconds, do not move with the machine's load) with the same largest differences from the reference: with
+# a first margin of 1.5 instead of 2 (and VACASK_OPTIONS' residual check off) they fell by 13 %, then with
+# the delay rule at 60 and 200 probe steps by another 14.5 % (24 steps an input ramp, 9 % fewer again, put
+# a transition at 1.00 %).
+PLANS = {"vacask": Plan(200, 1.5, 60), "edge": Plan(400, 2.0, 120), "uniform": Plan(400, 1.5, 0),
+         "fine": Plan(400, 1.5, 0)}
 
 
 def fail(msg):
@@ -317,16 +336,19 @@ def crossing(t, v, level: float, rising: bool):
 
 
 # The charge integrators of the VACASK bench: node, the source whose current it integrates, its capacitance
-# (F: so that a charge of the bench's size is a voltage of about a volt).
-INTEGRATORS = (("qvdd", "vdd", 1e-12), ("qvss", "vss", 1e-12), ("qin", "vin", 1e-15))
+# (F: so that a charge of the bench's size is a voltage of about a volt); in the order of charges()'s columns.
+INTEGRATORS = (("qvdd", "vdd", 1e-12), ("qin", "vin", 1e-15), ("qvss", "vss", 1e-12))
 # Each integrator's resistance to ground, which gives its node an operating point: it takes V/R, a
 # current that the charge adds back (about 1e-5 of a bench's charge, over its longest window).
 INTEGRATOR_OHMS = 1e9
 # VACASK's own step control off (its truncation ratio out of reach), so that the step governor alone sets
 # the steps, as it does on ngspice: with it on, fsg_a211oi_1's arc B1 0100 at tt took 2.2 times the
 # Newton iterations (67,365 against 31,201) for no accuracy that the benchmark's bounds need. Its bypass
-# of converged devices off: on, the run of its 49 points took 17 % more (31,307 against 26,811).
-VACASK_OPTIONS = "nr_bypass=0 tran_lteratio=1e6"
+# of converged devices off: on, the run of its 49 points took 17 % more (31,307 against 26,811), and
+# other arcs' steps became too small. Its check of each equation's residual off, as ngspice makes none
+# (ngspice converges on the unknowns alone): with it, Newton took more iterations for no difference
+# that the benchmark's bounds see.
+VACASK_OPTIONS = "nr_bypass=0 tran_lteratio=1e6 nr_residualcheck=0"
 
 
 class VacaskBench:
@@ -421,21 +443,18 @@ class VacaskBench:
             else:
                 a_rise, yf, y_hi_f, y_lo_f, a_fall, yr, y_lo_r, y_hi_r = times
                 cf, tf, cr, tr = yf - a_rise, y_lo_f - y_hi_f, yr - a_fall, y_hi_r - y_lo_r
-            def charge(name, start, end):
-                """The charge the integrator NAME took from START to END: its capacitor's, and what its
-                resistance took (the trapezoidal sum of its smooth voltage over R)."""
-                v = data[name]
-                scale = next(c for q, _, c in INTEGRATORS if q == name)
-                inside = (t > start) & (t < end)
-                ends = np.interp([start, end], t, v)
-                leak = np.trapezoid(np.concatenate(([ends[0]], v[inside], [ends[1]])),
-                                    np.concatenate(([start], t[inside], [end]))) / INTEGRATOR_OHMS
-                return float(scale * (ends[1] - ends[0]) + leak)
+            # The integrators' voltages where charges() reads the sources' currents, the output after them.
+            wave = np.column_stack([t] + [data[q] for q, _, _ in INTEGRATORS] + [y])
+
+            def charge(start, end):
+                """What each integrator took from START to END (in INTEGRATORS' order): its capacitor's
+                charge, and what its resistance took (the trapezoidal sum of its smooth voltage over R)."""
+                ends = [np.interp([start, end], t, wave[:, k]) for k in (1, 2, 3)]
+                return [scale * (v1 - v0) + leak / INTEGRATOR_OHMS
+                        for (_, _, scale), (v0, v1), leak in zip(INTEGRATORS, ends, charges(wave, start, end))]
             lo_t, hi_t = self.stimulus.threshold_times(slew)
-            qvf, qsf = charge("qvdd", t1, t2), charge("qvss", t1, t2)
-            qvr, qsr = charge("qvdd", t2, stop), charge("qvss", t2, stop)
-            qinr, qinf = charge("qin", t1 + lo_t, t1 + hi_t), charge("qin", t2 + lo_t, t2 + hi_t)
-            wave = np.column_stack([t, y, y, y, y])
+            (qvf, _, qsf), (qvr, _, qsr) = charge(t1, t2), charge(t2, stop)
+            qinr, qinf = charge(t1 + lo_t, t1 + hi_t)[1], charge(t2 + lo_t, t2 + hi_t)[1]
             fall = output_at(wave, t2) - output_at(wave, t1)
             rise = output_at(wave, stop) - output_at(wave, t2)
             found[tag] = Measured(cf, tf, cr, tr, qvf, qvr, qsf, qsr, qinr, qinf, yf, yr, fall, rise)
@@ -460,12 +479,14 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
         grid = [(f"{s}_{c}", s, c) for s, c in points]
     shutil.rmtree(work, ignore_errors=True)  # no run of an earlier measurement left beside this one's
     governed = mode in ("vacask", "edge")
+    plan_of = PLANS[mode]
     steps = STEPS_PER_EDGE * (FINE_FACTOR if mode == "fine" else 1)
     stim = stimulus(th)
     bench = bench_class(mode)(name, netlist, corner, work, inputs, pin, state, stim, governor=governed)
     # Probe: the table's four corners with a wide window give each edge's delay and transition. Every
-    # mode probes alike: a point's windows follow from it, and an edge's delay depends on how long the
-    # cell rested before it (a stack's inner nodes settle slowly), so the modes must rest alike.
+    # mode probes over the same windows: a point's windows follow from it, and an edge's delay depends on
+    # how long the cell rested before it (a stack's inner nodes settle slowly), so the modes must rest
+    # alike. Its steps are the mode's plan's.
     corners = {"lo_lo": (slews[0], loads[0]), "lo_hi": (slews[0], loads[-1]),
                "hi_lo": (slews[-1], loads[0]), "hi_hi": (slews[-1], loads[-1])}
     if probe_points:
@@ -473,7 +494,7 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
     # (In its own process, the governor keeps its defaults, which bound nothing.)
     for tag, (sl, ld) in corners.items():
         ramps = ramp_window(stim.duration(sl * 1e-9), INERT_WINDOWS) if mode == "vacask" else None
-        bench.point(tag, sl * 1e-9, ld * 1e-12, PROBE_WINDOW, 2 * PROBE_WINDOW / PROBE_STEPS, th, govern=ramps)
+        bench.point(tag, sl * 1e-9, ld * 1e-12, PROBE_WINDOW, 2 * PROBE_WINDOW / plan_of.probe_steps, th, govern=ramps)
     probe = bench.run("probe.cir")
     if len(probe) != len(corners):
         fail(f"CHR-0003: {name} {pin} {state}: the probe measured {len(probe)} of {len(corners)} points; "
@@ -495,7 +516,7 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
 
     def edge_steps(delay, edge_0_100):
         """The steps an output edge needs (its delay and its 0-100 % edge in s)."""
-        return max(steps, math.sqrt(DELAY_STEPS_SQ * edge_0_100 / max(abs(delay), 1e-15)))
+        return max(steps, math.sqrt(plan_of.delay_steps_sq * edge_0_100 / max(abs(delay), 1e-15)))
 
     def governor(m, ramp, mid, margin):
         """Fine steps (1/margin of what each output edge needs) around its estimated 50 % crossing
@@ -541,7 +562,7 @@ def measure_arc(cell_dir, netlist, corner, pin, state, work, points=None, probe_
     # measurement.
     result, plan = {}, {}
     for tag, sl, ld in grid:
-        plan[tag] = make_plan(probe[tag] if probe_points else estimate(sl, ld), sl, FIRST_MARGIN if governed else 1.5)
+        plan[tag] = make_plan(probe[tag] if probe_points else estimate(sl, ld), sl, plan_of.first_margin)
     for attempt in range(4):
         todo = [g for g in grid if g[0] not in result]
         if not todo:

@@ -90,6 +90,22 @@ damage-liberty-resim-group-missing:
 CHECK_TARGETS += damage-liberty-last-digit damage-liberty-one-arc check-liberty-one-arc-neighbour damage-liberty-resim-group-missing
 .PHONY: damage-liberty-last-digit damage-liberty-one-arc check-liberty-one-arc-neighbour damage-liberty-resim-group-missing
 
+# The cell's R and C reach VACASK as one Verilog-A module, compiled for each bench (scripts/lib/vacask.py).
+# Planted bugs in its writer (tests/patches/vacask-NAME.patch), each run from a patched copy of the scripts
+# beside the tree's build/ and tech/: a module that does not compile (VAC-0006, nothing measured); the
+# compiler not found (VAC-0001); and every capacitance of the module 1 % low, which the re-simulation of
+# the committed Liberty must see (CHR-0011).
+NETWORK_DAMAGES := damage-liberty-resim-network-garbled damage-liberty-resim-no-openvaf damage-liberty-resim-network-capacitance
+damage-liberty-resim-network-garbled: NETWORK_EXPECT := VAC-0006
+damage-liberty-resim-no-openvaf: NETWORK_EXPECT := VAC-0001
+damage-liberty-resim-network-capacitance: NETWORK_EXPECT := CHR-0011
+$(NETWORK_DAMAGES): damage-liberty-resim-%: $(call kpex_of,$(LIBERTY_DAMAGE_CELL)) $(GOVERNOR) $(VACASK_MODELS)
+	@scripts/test/patched.sh tests/patches/vacask-$*.patch $(DL)/$* && ln -s $(CURDIR)/tech $(CURDIR)/$(BUILD) $(DL)/$*/
+	@$(CHECK) --expect-fail $(NETWORK_EXPECT) 5-damage liberty-resim-$* -- $(DL)/$*/scripts/char/verify.py \
+	  $(RESIM_CELL) $< $(LIBERTY_DAMAGE_CORNER) $(RESIM_LIB) $(DL)/$*/resim
+CHECK_TARGETS += $(NETWORK_DAMAGES)
+.PHONY: $(NETWORK_DAMAGES)
+
 # --- Yosys and ABC (scripts/char/liberty_yosys.sh) --------------------------------------------------
 yosys_check = scripts/char/liberty_yosys.sh $(1) $(call kit_liberty_of,$(LIBERTY_DAMAGE_CORNER)) $(YOSYS_DESIGN) \
   $(W)/liberty-yosys/$(2)
