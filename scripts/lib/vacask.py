@@ -8,8 +8,9 @@ both simulators evaluate the same model. The cell's extracted netlist is written
 here, line by line: it holds only R, C and the kit's MOS subcircuits. Its R and C go into one Verilog-A
 module of the cell's own, compiled by the OpenVAF that VACASK ships (openvaf-r): VACASK's resistor and
 capacitor are compiled devices too, and one instance for the whole network spares the per-instance
-overhead of hundreds of them (fsg_o222ai_2's arc A1 001111 at tt: 6.4 against 5.1 CPU s, the same values to
-1e-11 relative).
+overhead of hundreds of them (fsg_o222ai_2's arc A1 001111 at tt: 4.2 to 4.7 CPU s against 5.2 to 5.6 for
+its 695 elements, three runs each, the same values to 1e-11 relative). `make library` compiles it once per
+extraction (`vacask.py network`).
 """
 import glob
 import hashlib
@@ -72,19 +73,17 @@ def openvaf() -> Path:
     return Path(found[0])
 
 
-def network_module(module: str, mos_nodes: set, rows) -> tuple[str, list]:
+def network_module(module: str, rows) -> tuple[str, list]:
     """The Verilog-A module of the cell's R and C (ROWS: kind, value and the two nodes of each, in the
-    canonical order), and its terminals: the nodes that a transistor or a port also reaches. A node that
-    only R and C reach is the module's own."""
-    nodes = list(dict.fromkeys(n for _, _, ns in rows for n in ns))
-    terminals = [n for n in nodes if n in mos_nodes]
-    inner = [n for n in nodes if n not in mos_nodes]
+    canonical order), and its terminals: every node of the network, in the order the rows first reach
+    them. None is the module's own: with the nodes that only R and C reach inside the module, the
+    leakage operating point of fsg_a32oi_1 at ff in state 10011 did not converge (Newton's second step
+    moved a node by 37 V); with every node a terminal it converges, as with R and C as elements."""
+    terminals = list(dict.fromkeys(n for _, _, ns in rows for n in ns))
     va = lambda n: f"n_{n}"  # noqa: E731 (no terminal name may be a Verilog-A keyword)
     lines = ['`include "disciplines.vams"', f"module {module}({', '.join(map(va, terminals))});",
-             f"  inout {', '.join(map(va, terminals))};", f"  electrical {', '.join(map(va, terminals))};"]
-    if inner:
-        lines.append(f"  electrical {', '.join(map(va, inner))};")
-    lines.append("  analog begin")
+             f"  inout {', '.join(map(va, terminals))};", f"  electrical {', '.join(map(va, terminals))};",
+             "  analog begin"]
     for kind, val, (a, b) in rows:
         if kind == "R":
             if not float(val) > 0:
@@ -167,14 +166,13 @@ def cell_netlist(name: str, netlist: Path) -> tuple[str, list, str]:
         ns = tuple(sorted(ns, key=order.get)) if kind in "RC" else ns
         rows.append((kind, tuple(order[n] for n in ns), val, " ".join(canon[n] for n in ns)))
     lines = [f"subckt {name}({' '.join(ports)})"]
-    network, reached = [], set(ports)
+    network = []
     for k, (kind, _, val, connects) in enumerate(sorted(rows, key=lambda r: ("XRC".index(r[0]), r[1], r[2]))):
         if kind == "X":
             lines.append(f"  x{k} ({connects}) {val}")
-            reached.update(connects.split())
         else:
             network.append((kind, val, connects.split()))
-    module, terminals = network_module(f"{name}_rc", reached, network)
+    module, terminals = network_module(f"{name}_rc", network)
     if network:
         lines.append(f"  rc ({' '.join(terminals)}) {name}_rc")
     lines.append("ends")
