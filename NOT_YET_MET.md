@@ -7,7 +7,7 @@ without a row here; `make release` refuses to tag while a row is left. A row goe
 | figure | now | wanted | issue |
 |---|---|---|---|
 | datasheets | none | one page per cell and an index (`make datasheets`) | 7 |
-| characterization accuracy, VACASK against the fine reference (`make char-bench`) | 1 of 12,348 delays past 1 %: fsg_nor3_4's arc A 000 at tt, point 6_0 (slowest input, least load), cell_rise, reference -0.44 ps, VACASK -1.03 ps, ngspice's edge mode -0.65 ps (1 % of it is 0.004 ps): the output crosses its middle before the slow input does. Every transition within 0.79 %, every energy within 0.84 % of the point's larger energy (at a74ab5e, 8 cores) | delays and transitions within 1 %, energies within 3 % | 23 |
+| characterization accuracy, VACASK against the fine reference (`make char-bench`) | 1 of 12,348 delays past 1 %: fsg_nor3_4's arc A 000 at tt, point 6_0 (slowest input, least load), cell_rise, reference -0.44 ps, VACASK -1.03 ps, ngspice's edge mode -0.65 ps (1 % of it is 0.004 ps): the output crosses its middle before the slow input does. Every transition within 0.79 %, every energy within 0.84 % of the point's larger energy (at 443abdd and at a74ab5e, 8 cores) | delays and transitions within 1 %, energies within 3 % | 23 |
 | the three Liberty files regenerated in full by `make test` and equal to the committed ones | every arc of every cell measured again at each corner at two points of its table (the fastest slew with the least load, the slowest with the largest), with the cells' pin capacitances and leakage, each value equal to the committed one in every printed digit (126 checks); `make liberty` on VACASK took 10,795 CPU s at 60ef2da (8 jobs on 8 cores, 24 min 40 s), about 90 min on 2 cores (`reports/characterization-time.md`; 12,422 at 28fe25e, before each cell's network was one compiled module and the VACASK mode had its own plan), on top of the rest of `make test` | regenerated and compared by every `make test`, CI within 60 min on 2 cores | 23 |
 | drive-2 and drive-4 widths over the family's drive 1 (`reports/area.md`, drive limits) | 20 of 29 over: drive 2 at 1.83 to 2.50 (fsg_nand4_2 15 / 6 sites, fsg_a222oi_2 21 / 9, fsg_o33ai_2 21 / 9), drive 4 at 3.33 to 4.20 (fsg_nor3_4 21 / 5); the resize loop's least delay x area is the wider candidate (fsg_nand4_2: 15 sites and 472 ps against 11 sites and 664 ps at two fingers a device, where its 8 columns alone would take 10 sites) | at most 1.7 and 3.2 times | 15 |
 | width of the re-made inv_1 (`reports/kit-comparison.md`) | 4 sites against the kit's 3: the kit's devices (0.74 / 1.12 um, 3 sites) cost 2.07 fJ of internal energy against the switch model's folded 0.63 / 1.22 um at 1.98 fJ, and the resize loop keeps energy no worse than the start's | no wider than the kit's | 15 |

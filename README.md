@@ -193,14 +193,16 @@ What it does now, per cell of `cells/`:
    that the modes share the machine alike: CPU seconds on it grow with its load and with what runs
    beside (one arc took up to 1.46 times its seconds alone with eight copies on eight cores; the edge
    mode's arcs took 1,150 CPU s in a run of their own and 1,309 and 1,447 in two runs mixed with the
-   other modes'). Its run at a74ab5e (`make
-   char-bench`, 8 cores): VACASK 492 CPU s against ngspice's 1,309, a ratio of 2.66; every transition
-   within 0.79 % and every energy within 0.84 %, and one of 12,348 delays past 1 %: fsg_nor3_4's arc A
+   other modes'). Its run at 443abdd (`make
+   char-bench`, 8 cores): VACASK 571 CPU s against ngspice's 1,517, a ratio of 2.65 (at a74ab5e, before
+   every node of the network was a terminal of its module: 492 against 1,309, 2.66, the machine
+   slower by about a sixth in the later run, the reference's 3,670 CPU s there against 4,475); every
+   transition within 0.79 % and every energy within 0.84 %, and one of 12,348 delays past 1 %: fsg_nor3_4's arc A
    000 at tt, slowest input and least load, where the output crosses its middle before the input does
    (reference -0.44 ps, VACASK -1.03 ps, ngspice's edge mode -0.65 ps; a row of `NOT_YET_MET.md`). Of
    that ratio, the VACASK mode's plan is a share, not the simulator: ngspice's edge mode given that plan
    took 1,117 CPU s over the same arcs in a run of its own (8 jobs, not side by side), 2.27 times
-   VACASK's 492, with its transitions within 0.78 % and energies within 1.27 %. Each cell's network is
+   VACASK's 492 at a74ab5e, with its transitions within 0.78 % and energies within 1.27 %. Each cell's network is
    compiled once per extraction, outside the arcs' seconds. `make liberty` at the three corners took
    10,795 CPU s on VACASK at 60ef2da (8 jobs on 8 cores, 24 min 40 s) (`reports/characterization-time.md`; 12,422 at 28fe25e
    before the compiled network and the VACASK mode's plan), against 25,655 on ngspice for the same cells
