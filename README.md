@@ -196,7 +196,7 @@ What it does now, per cell of `cells/`:
    other modes'). Its run at 443abdd (`make
    char-bench`, 8 cores): VACASK 571 CPU s against ngspice's 1,517, a ratio of 2.65 (at a74ab5e, before
    every node of the network was a terminal of its module: 492 against 1,309, 2.66, the machine
-   slower by about a sixth in the later run, the reference's 3,670 CPU s there against 4,475); every
+   slower by about a fifth in the later run, the reference's 3,670 CPU s there against 4,475); every
    transition within 0.79 % and every energy within 0.84 %, and one of 12,348 delays past 1 %: fsg_nor3_4's arc A
    000 at tt, slowest input and least load, where the output crosses its middle before the input does
    (reference -0.44 ps, VACASK -1.03 ps, ngspice's edge mode -0.65 ps; a row of `NOT_YET_MET.md`). Of
