@@ -17,4 +17,4 @@ def run_line(command: str) -> str:
                                                                        "tests/cases/resize.json"))]
     cores = len(os.sched_getaffinity(0))  # the cores this run may use (taskset), not the machine's
     return (f"Run: `{command}` at commit {commit}{' with uncommitted changes to the sources' if changed else ''}, "
-            f"on {cores} cores.")
+            f"on {cores} core{'' if cores == 1 else 's'}.")
