@@ -209,7 +209,11 @@ What it does now, per cell of `cells/`:
    in an earlier
    run. `make char-profile` writes
    `reports/characterization-profile.md` (where one arc's time goes, in each simulator's own account, on
-   a small and a large cell).
+   a small and a large cell): in its run at dc8a474 on one core (beside a two-core `make test`), ngspice's
+   edge mode took 3.46 and 3.30 times VACASK's CPU seconds on fsg_nand2_4's and fsg_o222ai_2's arcs
+   (8.68 against 2.51 and 13.13 against 3.99), and 3.10 and 3.05 in its run at fcdb078: run one at a
+   time beside less load, these two arcs showed a larger ratio than the benchmark's 126 arcs on eight
+   busy cores (2.65).
 9. **opt** – the resize loop (`src/opt`, `fitsize-gates resize`) refines each cell after extraction.
    Its candidates are the switch model's sizes (step 0) and, for each network and each k from half its
    widest device's fingers (rounded up) to one more than them, the sizes that put that device at exactly
