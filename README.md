@@ -292,12 +292,12 @@ cells' pin-access check fails a pin on which no Via1 clears the cell's Metal2 an
   final area, worst setup slack, power, our cells used, and the flow's time. Each figure of the flow is
   recomputed apart from it (the area from the Liberty areas of the final netlist's instances, slack and
   power by OpenSTA from the netlist, SDC and SPEF); a pair that disagrees fails (BLK-0031).
-- Time on two cores (a clean clone of a76677e, empty HOME, `taskset -c 0,1 bash .ci/run` beside a
-  characterization run on the machine's 6 other cores): all of `make test` 40 min 53 s with the
-  klayout-pex and VACASK installs, 988 passed and 3 failed (the regeneration check of three cells whose
-  fresh extraction named their nodes otherwise, which the canonical VACASK deck of 5d8db1c removed);
-  per stage, summed over the two jobs: Liberty 2,215 s, the block 434 s (its flow 255 s, its DRC 92 s),
-  the damage cases 339 s, LVS 307 s, DRC 181 s (the one run of the deck over every cell 21 s). `make compare`'s two builds took 804 s (the kit's cells)
+- Time on two cores (a clean clone of fcdb078, empty HOME, `taskset -c 0,1 bash .ci/run`, beside a
+  six-core clean-clone run of the same commit for its first 19 min and two one-core profile runs of
+  3 min later): all of `make test` 44 min 36 s with the klayout-pex and VACASK installs, 994 passed,
+  0 failed; per stage, summed over the two jobs: Liberty 1,796 s (2,215 at a76677e), the block 602 s
+  (its flow 395 s, its DRC 99 s), the damage cases 472 s (the abutment array's one-pair case 171 s),
+  LVS 383 s, DRC 226 s (the abutment array 194 s), the specs 135 s (the determinism check 135 s). The six-core run beside it: 994 passed, 0 failed, in 18 min 55 s. `make compare`'s two builds took 804 s (the kit's cells)
   and 734 s (with ours), one thread each, on the 8-core machine (the run committed in 935593e).
 - `BLOCK_EXCLUDE="CELL ..."` leaves cells out of the block (diagnosis only: `block-cells` then fails).
 
