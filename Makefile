@@ -699,7 +699,8 @@ $(BUILD)/resize/remade/%.json: $(TOOL) $(REMADE_SPEC) scripts/opt/evaluate.py sc
 # --- the characterization benchmark: VACASK against ngspice and the reference, side by side ----------
 # One arc per cell at every corner (scripts/char/bench.py arc), measured by each mode as separate jobs, an
 # arc's three jobs one after the other: the modes share the machine alike (CPU seconds on it grow with
-# its load, by a fifth to a half with all its cores busy), as they would not if one mode ran after another.
+# its load: one arc took up to 1.46 times its seconds alone with eight copies on eight cores), as they
+# would not if one mode ran after another.
 BENCH := $(BUILD)/char-bench
 BENCH_MODES := vacask edge fine
 char-bench: library ## one arc per cell at every corner on VACASK, on ngspice and by a fine reference: CPU ratio and largest differences (reports/char-bench.md)

@@ -172,11 +172,12 @@ def cell_netlist(name: str, netlist: Path) -> tuple[str, list, str]:
             lines.append(f"  x{k} ({connects}) {val}")
         else:
             network.append((kind, val, connects.split()))
-    module, terminals = network_module(f"{name}_rc", network)
+    module = ""
     if network:
+        module, terminals = network_module(f"{name}_rc", network)
         lines.append(f"  rc ({' '.join(terminals)}) {name}_rc")
     lines.append("ends")
-    return "\n".join(lines) + "\n", ports, module if network else ""
+    return "\n".join(lines) + "\n", ports, module
 
 
 def require():
@@ -297,7 +298,6 @@ def main():
     name, netlist = sys.argv[2], Path(sys.argv[3])
     if not netlist.exists():
         fail(f"VAC-0004: no netlist {netlist}")
-    require()
     module = cell_netlist(name, netlist)[2]
     if not module:
         fail(f"VAC-0004: {netlist} has no R or C: no network to compile")

@@ -172,9 +172,9 @@ What it does now, per cell of `cells/`:
 
    | convention | how | the kit's numbers it reproduces (median) | bound |
    |---|---|---|---|
-   | input shape | sg13g2_stdcell's Liberty names no driver waveform (`../shared/kit-notes.md`, section "The kit's Liberty conventions", says it does: it does not, in any file of the kit on this machine). The nearest that the machine has is the pre-driver shape of the characterizer the kit's files come from: `normalized_driver_waveform` "PreDriver20.5:rise" of ORFS's asap7 Liberty (`$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib`), read at run time, scaled so that its 20-80 % time is the slew; a falling edge is the rising one mirrored | delays 1.67 %, transitions 2.11 % over 1,666 values each (a linear ramp, on ngspice at 289035e: 3.56 % and 3.28 %) | 2 %, 2.5 % |
+   | input shape | sg13g2_stdcell's Liberty names no driver waveform, in any file of the kit on this machine (as the SG13G2 kit notes: verified facts and commands, section "The kit's Liberty conventions", records: its cells were characterized with each input driven by the kit's sg13g2_buf_1). The nearest that the machine has is the pre-driver shape of the characterizer the kit's files come from: `normalized_driver_waveform` "PreDriver20.5:rise" of ORFS's asap7 Liberty (`$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib`), read at run time, scaled so that its 20-80 % time is the slew; a falling edge is the rising one mirrored | delays 1.67 %, transitions 2.11 % over 1,666 values each (a linear ramp, on ngspice at 289035e: 3.56 % and 3.28 %) | 2 %, 2.5 % |
    | pin capacitance | the input source's charge between the input's 20 % and 80 % crossings at the fastest slew and the smallest load, over 0.6 VDD, on its rise (rise_capacitance) and its fall (fall_capacitance), in each state in which the pin flips the output; the mean over those states, and their range (`*_capacitance_range`). Over every state, inputs deep in a stack came out up to 22 % under the kit's | 6.46 % over 26 values; inv_1 2.928 / 2.861 fF against the kit's 2.919 / 2.816 | 8 % |
-   | internal power | per output edge (E_VDD + E_VSS) / 2 - C VDD ΔV / 2, ΔV the swing the output made (C VDD^2 / 2 for a whole swing), with `when` groups per state and a default | 18.36 % over 1,666 values; 13.5 % over inv_1, nand2_1 and a21oi_1 alone (the cells on which `../shared/kit-notes.md` records 9-14 %). Per cell, rise / fall: inv_1 8.0 % / 4.0 %, a21oi_1 11.6 % / 13.9 %, nand2_1 44.3 % / 10.2 %, nor4_1 20.7 % / 85.8 %, o21ai_1 28.5 % / 13.9 %. The sum of an arc's two edges agrees (nor4_1 A, fastest slew and least load: 13.10 against the kit's 12.85 fJ); the kit books the energy of a stack's inner nodes to one of the two edges, where this formula books half to each. Starting each edge from a DC state of its own moved none of this | 22 % |
+   | internal power | per output edge (E_VDD + E_VSS) / 2 - C VDD ΔV / 2, ΔV the swing the output made (C VDD^2 / 2 for a whole swing), with `when` groups per state and a default | 18.36 % over 1,666 values; 13.5 % over inv_1, nand2_1 and a21oi_1 alone (the cells on which the SG13G2 kit notes: verified facts and commands, section "The kit's Liberty conventions", record 9-14 %). Per cell, rise / fall: inv_1 8.0 % / 4.0 %, a21oi_1 11.6 % / 13.9 %, nand2_1 44.3 % / 10.2 %, nor4_1 20.7 % / 85.8 %, o21ai_1 28.5 % / 13.9 %. The sum of an arc's two edges agrees (nor4_1 A, fastest slew and least load: 13.10 against the kit's 12.85 fJ); the kit books the energy of a stack's inner nodes to one of the two edges, where this formula books half to each. Starting each edge from a DC state of its own moved none of this | 22 % |
    | leakage | the power of every source: VDD's and that of each input held high (its gate leakage) | 3.70 % over 38 states (every state 2.8-5.1 % under the kit's) | 4.5 % |
 
    Each bound sits above what is reached by less than a tenth of itself, so that its just-inside case
