@@ -12,7 +12,7 @@ without a row here; `make release` refuses to tag while a row is left. A row goe
 | drive-2 and drive-4 widths over the family's drive 1 (`reports/area.md`, drive limits) | 20 of 29 over: drive 2 at 1.83 to 2.50 (fsg_nand4_2 15 / 6 sites, fsg_a222oi_2 21 / 9, fsg_o33ai_2 21 / 9), drive 4 at 3.33 to 4.20 (fsg_nor3_4 21 / 5); the resize loop's least delay x area is the wider candidate (fsg_nand4_2: 15 sites and 472 ps against 11 sites and 664 ps at two fingers a device, where its 8 columns alone would take 10 sites) | at most 1.7 and 3.2 times | 15 |
 | width of the re-made inv_1 (`reports/kit-comparison.md`) | 4 sites against the kit's 3: the kit's devices (0.74 / 1.12 um, 3 sites) cost 2.07 fJ of internal energy against the switch model's folded 0.63 / 1.22 um at 1.98 fJ, and the resize loop keeps energy no worse than the start's | no wider than the kit's | 15 |
 | largest input capacitance of the re-made drive-1 functions against the kit cell's, same benches (`reports/kit-comparison.md`) | 6 of 11 within: fsg_nand4_1 3.16 fF against 3.15 and fsg_nand3_1 3.16 against 3.15 (a pin above the kit's), fsg_inv_1 3.30 against 3.16, fsg_a22oi_1 3.21 against 3.62 (11 % under) and fsg_o21ai_1 3.07 against 3.55 (13.5 % under: the kit's o21ai_1 has 0.15 um gates, ours the kit's minimum) | within 10 % under the kit's largest, no pin above it | 15 |
-| synthesized area with our cells against the kit's alone (`make compare`, Yosys before the flow) | +1.5 % (9,216.3 against 9,079.7 um2); after the flow -0.4 % and worst slack +95 ps, both met | no larger | 15 |
-| total power of `make compare`'s design with our cells against the kit's alone (`reports/compare.md`) | +0.2 % (2.694 against 2.689 mW) | no higher | 15 |
+| synthesized area with our cells against the kit's alone (`make compare`, Yosys before the flow) | +1.5 % (9,216.3 against 9,079.7 um2); after the flow -0.6 % and worst slack +93 ps, both met (`make compare` at 0e568c6) | no larger | 15 |
+| total power of `make compare`'s design with our cells against the kit's alone (`reports/compare.md`) | +0.4 % (2.699 against 2.689 mW, `make compare` at 0e568c6; +0.2 % with the Liberty files before) | no higher | 15 |
 | Magic against klayout-pex per cell (`reports/extraction.md`, `make extraction-report`) | worst 21.7 % (fsg_o311ai_1), 34 of 54 cells beyond 5 %; `make test` holds it to no bound | a bound in `make test` that every cell keeps | 17 |
 | calibration per cell and entry type (`reports/calibration.md`): only the median over all five cells is bounded | single values up to +232.3 % (sg13g2_nor4_1 A fall_power), +62.2 % (sg13g2_o21ai_1 B1 cell_fall); per-cell medians of internal power 44.3 % (nand2_1 rise) and 85.8 % (nor4_1 fall) against a 22 % bound on the median (`make calibrate` at 60ef2da) | every cell's and every value's difference bounded | 26 |

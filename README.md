@@ -297,8 +297,8 @@ cells' pin-access check fails a pin on which no Via1 clears the cell's Metal2 an
   3 min later): all of `make test` 44 min 36 s with the klayout-pex and VACASK installs, 994 passed,
   0 failed; per stage, summed over the two jobs: Liberty 1,796 s (2,215 at a76677e), the block 602 s
   (its flow 395 s, its DRC 99 s), the damage cases 472 s (the abutment array's one-pair case 171 s),
-  LVS 383 s, DRC 226 s (the abutment array 194 s), the specs 135 s (the determinism check 135 s). The six-core run beside it: 994 passed, 0 failed, in 18 min 55 s. `make compare`'s two builds took 804 s (the kit's cells)
-  and 734 s (with ours), one thread each, on the 8-core machine (the run committed in 935593e).
+  LVS 383 s, DRC 226 s (the abutment array 194 s), the specs 135 s (the determinism check 135 s). The six-core run beside it: 994 passed, 0 failed, in 18 min 55 s. `make compare`'s two builds took 954 s (the kit's cells)
+  and 862 s (with ours), one thread each, on the 8-core machine (its run at 0e568c6).
 - `BLOCK_EXCLUDE="CELL ..."` leaves cells out of the block (diagnosis only: `block-cells` then fails).
 
 ## Drives against the kit
