@@ -19,11 +19,10 @@ KIT_FUNCTIONS := $(BUILD)/kit/functions.txt
 LIB_SPECS := $(sort $(wildcard cells/*.cells))
 TEST_SPECS := $(sort $(wildcard tests/cases/*.cells))
 CELLS_DIR := $(BUILD)/cells
-# The resize loop's choices (width factors per cell), once `make resize` has made them.
+# The resize loop's choices (width factors per cell: the library's and the re-made kit functions'),
+# once `make resize` has made them. A drive-X cell is built from its family's drive-1 choice.
 RESIZE := $(wildcard cells/resize.json)
-TEST_RESIZE := tests/cases/resize.json
-TEST_RESIZE_CHOICES := $(wildcard $(TEST_RESIZE))
-# The kit's functions re-made at drive 1, beside the kit's cells (kit-compare, area-report, resize).
+# The kit's functions re-made at drives 1 and 2, beside the kit's cells (kit-compare, area-report, resize).
 REMADE_SPEC := tests/cases/kit_remade.cells
 TEST_CELLS_DIR := $(BUILD)/test-cells
 CORNERS := tt ss ff
@@ -118,8 +117,8 @@ $(CELLS_DIR)/%.cdl: $(TOOL) $(LIB_SPECS) $(KIT_FUNCTIONS) $(TECH)/tech.json $(TE
 	  --cell $(notdir $*) --out $(CELLS_DIR) && \
 	printf 'generate %-16s %5.2f s\n' $(notdir $*) $$(echo "$$(date +%s.%N) - $$start" | bc)
 
-$(TEST_CELLS_DIR)/%.cdl: $(TOOL) $(TEST_SPECS) $(TECH)/tech.json $(TECH)/ron.json $(TEST_RESIZE_CHOICES)
-	@$(TOOL) generate --tech $(TECH) $(addprefix --spec ,$(TEST_SPECS)) $(addprefix --resize ,$(TEST_RESIZE_CHOICES)) \
+$(TEST_CELLS_DIR)/%.cdl: $(TOOL) $(TEST_SPECS) $(TECH)/tech.json $(TECH)/ron.json $(RESIZE)
+	@$(TOOL) generate --tech $(TECH) $(addprefix --spec ,$(TEST_SPECS)) $(addprefix --resize ,$(RESIZE)) \
 	  --cell $(notdir $*) --out $(TEST_CELLS_DIR)
 
 # Layout: the tool places and routes (NAME.geom.json, with the cell's other views); KLayout writes GDS.
@@ -131,9 +130,9 @@ $(CELLS_DIR)/%.geom.json: $(TOOL) $(LIB_SPECS) $(KIT_FUNCTIONS) $(TECH)/tech.jso
 	echo "$$(date +%s.%N) - $$start" | bc > $(@:.geom.json=.layout-seconds) && \
 	printf 'layout   %-16s %5.2f s\n' $(notdir $*) $$(cat $(@:.geom.json=.layout-seconds))
 
-$(LAYOUT_DIR)/%.geom.json: $(TOOL) $(TEST_SPECS) $(TECH)/tech.json $(TECH)/row.json $(TECH)/ron.json $(TEST_RESIZE_CHOICES)
+$(LAYOUT_DIR)/%.geom.json: $(TOOL) $(TEST_SPECS) $(TECH)/tech.json $(TECH)/row.json $(TECH)/ron.json $(RESIZE)
 	@start=$$(date +%s.%N); \
-	$(TOOL) generate --tech $(TECH) $(addprefix --spec ,$(TEST_SPECS)) $(addprefix --resize ,$(TEST_RESIZE_CHOICES)) \
+	$(TOOL) generate --tech $(TECH) $(addprefix --spec ,$(TEST_SPECS)) $(addprefix --resize ,$(RESIZE)) \
 	  --cell $(notdir $*) --layout --out $(LAYOUT_DIR) && \
 	echo "$$(date +%s.%N) - $$start" | bc > $(@:.geom.json=.layout-seconds) && \
 	printf 'layout   %-16s %5.2f s\n' $(notdir $*) $$(cat $(@:.geom.json=.layout-seconds))
@@ -661,11 +660,13 @@ char-time-report: ## write reports/characterization-time.md (CPU seconds per cel
 
 # --- the resize loop (explicit: each candidate is laid out, extracted and measured) ------------------
 # Per cell: reports/resize/NAME.md (every candidate) and its choice; cells/resize.json gathers the
-# library's choices and tests/cases/resize.json those of the re-made kit functions, and `make` then
-# builds every cell with them.
-resize: tool $(KIT_FUNCTIONS) ## run the resize loop of every library cell and re-made kit function into cells/resize.json, tests/cases/resize.json and reports/resize/ (long)
-	@$(MAKE) --no-print-directory -j$(NPROC) resize-all CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))" \
-	  REMADE_CELLS="$$($(TOOL) list --spec $(REMADE_SPEC))"
+# choices, and `make` then builds every cell with them. Drive 1 first, gathered, then the drives above
+# it, whose loops start from their family's drive-1 choice.
+resize: tool $(KIT_FUNCTIONS) ## run the resize loop of every library cell and re-made kit function into cells/resize.json and reports/resize/ (long)
+	@$(MAKE) --no-print-directory -j$(NPROC) resize-all CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)) | grep '_1$$')" \
+	  REMADE_CELLS="$$($(TOOL) list --spec $(REMADE_SPEC) | grep '_1$$')"
+	@$(MAKE) --no-print-directory -j$(NPROC) resize-all CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)) | grep -v '_1$$')" \
+	  REMADE_CELLS="$$($(TOOL) list --spec $(REMADE_SPEC) | grep -v '_1$$')"
 
 resize-%: tool $(KIT_FUNCTIONS) ## the resize loop of one library cell, e.g. make resize-fsg_a211oi_1 (then make resize-gather)
 	@$(MAKE) --no-print-directory $(BUILD)/resize/lib/$*.json
@@ -674,10 +675,9 @@ resize-%: tool $(KIT_FUNCTIONS) ## the resize loop of one library cell, e.g. mak
 resize-all: $(foreach c,$(CELLS),$(BUILD)/resize/lib/$(c).json) $(foreach c,$(REMADE_CELLS),$(BUILD)/resize/remade/$(c).json)
 	@$(MAKE) --no-print-directory resize-gather
 
-resize-gather: ## gather the resize choices in build/resize/ into cells/resize.json and tests/cases/resize.json
-	@scripts/opt/gather.py cells/resize.json reports/resize $(BUILD)/resize/lib
-	@scripts/opt/gather.py $(TEST_RESIZE) reports/resize $(BUILD)/resize/remade
-	@echo "resize: wrote cells/resize.json, $(TEST_RESIZE) and reports/resize/"
+resize-gather: ## gather the resize choices in build/resize/ into cells/resize.json
+	@scripts/opt/gather.py cells/resize.json reports/resize $(BUILD)/resize/lib $(BUILD)/resize/remade
+	@echo "resize: wrote cells/resize.json and reports/resize/"
 
 # The unit of the input-capacitance bound: the kit's x1 inverter extracted and measured on the same bench.
 CAP_UNIT := $(BUILD)/resize/cap-unit.txt
@@ -688,7 +688,7 @@ $(CAP_UNIT): scripts/opt/cap_unit.py scripts/char/characterize.py $(TECH)/tech.j
 # Sizes from scratch (the switch model) on every run, whatever the committed choices hold. Two arcs at a
 # time per cell: the cells with most arcs, which finish last, then use two cores.
 resize_recipe = @mkdir -p $(@D) && start=$$(date +%s.%N); JOBS=2 $(TOOL) resize --tech $(TECH) $(addprefix --spec ,$(1)) \
-	  --cell $* --cap-unit $$(cat $(CAP_UNIT)) --out $(@D) --evaluator "scripts/opt/evaluate.py --tool $(TOOL) \
+	  $(addprefix --resize ,$(RESIZE)) --cell $* --cap-unit $$(cat $(CAP_UNIT)) --out $(@D) --evaluator "scripts/opt/evaluate.py --tool $(TOOL) \
 	  $(2) --work $(@D)/$* $(addprefix --spec ,$(1)) $*" 2> $(@D)/$*.log && \
 	printf 'resize   %-16s %6.1f s, %d candidates\n' $* $$(echo "$$(date +%s.%N) - $$start" | bc) $$(grep -c '^resize ' $(@D)/$*.log)
 $(BUILD)/resize/lib/%.json: $(TOOL) $(LIB_SPECS) scripts/opt/evaluate.py scripts/char/characterize.py $(CAP_UNIT)

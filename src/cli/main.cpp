@@ -1,6 +1,7 @@
 // fitsize-gates: thin command line over the stages (logic -> sizing -> views).
 #include <algorithm>
 #include <boost/program_options.hpp>
+#include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <iostream>
@@ -40,6 +41,14 @@ std::map<std::string, sizing::Resize> readResize(const std::string& path) {
     throw Error("CLI-0008", "malformed resize choices " + path + ": " + e.what());
   }
   return r;
+}
+
+// The factors a cell is built with: its own choice; above drive 1, where it has none, its family's
+// drive-1 choice (drive X starts as drive 1's devices times X); else the switch model's.
+sizing::Resize factorsOf(const std::map<std::string, sizing::Resize>& resize, const logic::CellSpec& spec, int drive) {
+  if (auto it = resize.find(spec.name(drive)); it != resize.end()) return it->second;
+  if (auto it = resize.find(spec.name(1)); drive > 1 && it != resize.end()) return it->second;
+  return {};
 }
 
 // The sizing stage's rules per network: the kit's grid, and no device narrower than the row template
@@ -103,14 +112,15 @@ int generate(const po::variables_map& vm) {
   }
   std::map<std::string, std::string> files;
   const place::EulerPlacer euler;
+  const place::FollowPlacer follow;
   const place::InputOrderPlacer inputOrder;
-  const std::vector<const place::Placer*> placers{&euler, &inputOrder};
+  const std::vector<const place::Placer*> placers{&euler, &follow, &inputOrder};
   for (const logic::CellSpec& spec : specs)
     for (int drive : spec.drives) {
       const std::string name = spec.name(drive);
       if (!wanted.empty() && !wanted.count(name)) continue;
       found.insert(name);
-      const sizing::Resize factors = resize.count(name) ? resize.at(name) : sizing::Resize{};
+      const sizing::Resize factors = factorsOf(resize, spec, drive);
       const sizing::SizedCell s = sizing::sizeCell(spec, drive, ref, ron, rules, factors);
       const std::string base = out + "/" + name + "/" + name;
       files[base + ".cdl"] = views::cdl(s.netlist, tech.device, tech.gateLengthUm, logic::toString(spec.function));
@@ -194,14 +204,32 @@ int resize(const po::variables_map& vm) {
   const auto ref = sizing::readReferenceInverter(tech.kitCdl, tech.referenceInverter);
   const auto ruleArray = sizingRules(tech);
   const sizing::Rules rules[2] = {ruleArray[0], ruleArray[1]};
+  // Above drive 1 the loop starts from the family's drive-1 choice, X times; drive 1 from the switch
+  // model's sizes, whatever the committed choices hold.
+  std::map<std::string, sizing::Resize> resize;
+  if (vm.count("resize")) resize = readResize(vm["resize"].as<std::string>());
   std::optional<sizing::SizedCell> start;
+  sizing::Resize startFactors;
   opt::Limits limits;
   limits.capUnitPf = vm["cap-unit"].as<double>();
   for (const logic::CellSpec& spec : specs)
     for (int drive : spec.drives)
-      if (spec.name(drive) == cell) start = sizing::sizeCell(spec, drive, ref, ron, rules), limits.drive = drive;
+      if (spec.name(drive) == cell) {
+        start = sizing::sizeCell(spec, drive, ref, ron, rules), limits.drive = drive;
+        if (drive > 1) {
+          if (!resize.count(spec.name(1)))
+            throw Error("CLI-0011", cell + ": its drive 1, " + spec.name(1) + ", has no resize choice to start from");
+          startFactors = resize.at(spec.name(1));
+        }
+      }
   if (!start) throw Error("CLI-0002", "no spec defines cell " + cell);
-  const auto candidates = opt::candidates(start->start, start->budgetUm, tech.maxFingerUm);
+  auto candidates = opt::candidates(start->start, start->budgetUm, tech.maxFingerUm);
+  if (limits.drive > 1) {
+    candidates.insert(candidates.begin(), startFactors);
+    for (size_t i = 1; i < candidates.size(); ++i)
+      if (std::abs(candidates[i].n / startFactors.n - 1) < 1e-9 && std::abs(candidates[i].p / startFactors.p - 1) < 1e-9)
+        candidates.erase(candidates.begin() + static_cast<long>(i--));
+  }
   const auto steps = opt::search(candidates, [&](const sizing::Resize& s) {
     char args[64];
     std::snprintf(args, sizeof args, " %.12g %.12g", s.n, s.p);  // as gather.py writes the choice
@@ -281,7 +309,7 @@ int main(int argc, char** argv) {
       ("layout", "also place and route the cell and write its geometry (NAME.geom.json) and LEF macro")      //
       ("kit-match", "list: after each cell, the kit cells of the same function at any drive")  //
       ("points", po::value<std::vector<std::string>>(), "CORNER=FILE of R_on bench output (repeatable)")  //
-      ("resize", po::value<std::string>(), "generate: the resize loop's width factors per cell (JSON)")  //
+      ("resize", po::value<std::string>(), "generate, resize: the resize loop's width factors per cell (JSON)")  //
       ("scale-n", po::value<double>(), "generate: NMOS width factor for the --cell(s), overriding --resize")  //
       ("scale-p", po::value<double>(), "generate: PMOS width factor for the --cell(s), overriding --resize")  //
       ("evaluator", po::value<std::string>(), "resize: command that rebuilds and measures the cell: CMD N P")  //

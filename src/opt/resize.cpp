@@ -51,8 +51,16 @@ std::vector<Step> search(const std::vector<sizing::Resize>& candidates, const Ev
       std::snprintf(buf, sizeof buf, "input capacitance %.2f fF outside %.2f..%.2f", s.measure.inputCapPf * 1e3,
                     limits.capLowPf() * 1e3, limits.capHighPf() * 1e3);
       s.refused = buf;
-    } else if (!best || objective(s.measure) < objective(best->measure)) {
-      best = &s;  // a tie keeps the earlier candidate
+    } else if (limits.drive > 1 && &s != &steps.front() &&
+               (s.measure.sites > start.sites ||
+                !(s.measure.delayNs < start.delayNs ||
+                  (s.measure.delayNs == start.delayNs && s.measure.energyPj < start.energyPj)))) {
+      std::snprintf(buf, sizeof buf, "not no wider than the start (%d sites) and faster (%.1f ps)", start.sites,
+                    start.delayNs * 1e3);
+      s.refused = buf;
+    } else if (!best || objective(s.measure) < objective(best->measure) ||
+               (limits.drive > 1 && best == &steps.front())) {
+      best = &s;  // a tie keeps the earlier candidate; above drive 1 the start only where nothing else may be
     }
   }
   if (!best) throw Error("OPT-0005", "no candidate keeps the energy and input capacitance bounds");
@@ -79,6 +87,14 @@ std::string report(const std::string& cell, const std::vector<Step>& steps, cons
                 limits.tolerance * 100, limits.drive, limits.capUnitPf * 1e3, limits.capLowPf() * 1e3,
                 limits.capHighPf() * 1e3);
   r += buf;
+  if (limits.drive > 1) {
+    std::snprintf(buf, sizeof buf,
+                  "At drive %d, step 0 is the family's drive 1 (its resize choice) with every device %d times as "
+                  "wide; another candidate is chosen only if it is no wider than step 0 and has a lower delay (or "
+                  "the same delay and less energy).\n\n",
+                  limits.drive, limits.drive);
+    r += buf;
+  }
   r += "| step | N factor | P factor | sites | area um2 | delay ps | switch model ps | energy fJ | input cap fF | "
        "delay x area | verdict |\n";
   r += "|---|---|---|---|---|---|---|---|---|---|---|\n";

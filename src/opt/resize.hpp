@@ -2,7 +2,8 @@
 // to where an extra finger would begin (the wide end of a plateau of equal area), each rebuilt, laid out,
 // extracted and measured (an Evaluator does that); the choice is the candidate with the least slowest-arc
 // delay times area whose internal energy is no higher than the start's and whose largest input
-// capacitance keeps the drive's bound.
+// capacitance keeps the drive's bound. At drive 2 and above the start is drive 1's devices times the
+// drive, and the loop leaves it only for a cell that is no wider and faster (see search).
 #pragma once
 #include <functional>
 #include <string>
@@ -51,7 +52,10 @@ inline double objective(const Measure& m) { return m.delayNs * m.areaUm2; }
 std::vector<sizing::Resize> candidates(const sizing::Unsnapped& start, double budgetUm, const double (&maxFingerUm)[2]);
 
 // Every candidate measured, in order, and the choice marked; OPT-0005 when none can be chosen, OPT-0007
-// when the start cannot be laid out (its energy is every candidate's bound).
+// when the start cannot be laid out (its energy is every candidate's bound). Above drive 1 a candidate
+// other than the start (the first) is chosen only if it is no wider than the start and has a lower
+// slowest-arc delay, or the same delay and less energy: a drive-X cell then keeps drive 1's P/N split and
+// X times its input capacitance unless leaving them gains delay at no cost in width.
 std::vector<Step> search(const std::vector<sizing::Resize>& candidates, const Evaluator& evaluate, const Limits& limits);
 
 // The chosen size of a search.

@@ -109,6 +109,73 @@ std::vector<Sequence> rowSequences(const std::vector<Finger>& edges) {
   return out;
 }
 
+// Trails through `edges` whose gates follow `order`, breaking only where `order` breaks: the other row of
+// a placement with no column spent on aligning the two. Where this row has fewer fingers of an input
+// than `order`, some of its columns pass without one (plain diffusion, or the row's break). Depth-first,
+// the fingers of one device tried once per node pair; at most kMaxFollowing distinct trails, within
+// kFollowSteps steps.
+constexpr size_t kMaxFollowing = 8;
+constexpr size_t kFollowSteps = 20000;
+
+struct Follow {
+  const std::vector<Finger>& edges;
+  const Sequence& order;
+  std::vector<std::map<std::string, int>> ahead;  // per position: the fingers of each gate from there on
+  std::map<std::string, int> left;                // this row's unused fingers per gate
+  std::vector<bool> used;
+  Sequence trail;
+  std::map<std::string, Sequence> out;  // by key: each trail once
+  size_t budget = kFollowSteps;
+
+  void step(size_t i, const std::string& at) {
+    if (out.size() >= kMaxFollowing || budget == 0) return;
+    --budget;
+    if (i == order.size()) {
+      if (std::all_of(left.begin(), left.end(), [](const auto& g) { return g.second == 0; })) out.emplace(key(trail), trail);
+      return;
+    }
+    if (!order[i]) {
+      trail.push_back(std::nullopt);
+      step(i + 1, "");
+      trail.pop_back();
+      return;
+    }
+    const std::string& gate = order[i]->gate;
+    std::set<std::tuple<std::string, std::string, std::string>> tried;
+    for (size_t e = 0; e < edges.size(); ++e) {
+      const Finger& f = edges[e];
+      if (used[e] || f.gate != gate) continue;
+      for (const std::string& from : {f.left, f.right}) {
+        if (!at.empty() && from != at) continue;
+        const Finger o = oriented(f, from);
+        if (!tried.insert({o.device, o.left, o.right}).second) continue;
+        used[e] = true, --left[gate];
+        trail.push_back(o);
+        step(i + 1, o.right);
+        trail.pop_back();
+        used[e] = false, ++left[gate];
+      }
+    }
+    if (left[gate] < ahead[i].at(gate)) step(i + 1, at);  // this column without a finger of this row
+  }
+};
+
+std::vector<Sequence> following(const std::vector<Finger>& edges, const Sequence& order) {
+  Follow f{edges, order, std::vector<std::map<std::string, int>>(order.size() + 1), {},
+           std::vector<bool>(edges.size(), false), {}, {}};
+  for (size_t i = order.size(); i-- > 0;) {
+    f.ahead[i] = f.ahead[i + 1];
+    if (order[i]) ++f.ahead[i][order[i]->gate];
+  }
+  for (const Finger& e : edges) ++f.left[e.gate];
+  for (const auto& [gate, n] : f.left)
+    if (n > f.ahead[0][gate]) return {};  // more fingers than `order` has columns for: the other way round
+  f.step(0, "");
+  std::vector<Sequence> out;
+  for (auto& [k, s] : f.out) out.push_back(std::move(s));
+  return out;
+}
+
 // Aligns the rows: a column takes a finger from either row or from both when they share the gate;
 // a break must fall in a column where its row has no finger.
 std::vector<Column> align(const Sequence& n, const Sequence& p) {
@@ -240,6 +307,16 @@ std::vector<Placement> EulerPlacer::place(const logic::Netlist& n) const {
   std::vector<Placement> all;
   for (const Sequence& ns : nSeqs)
     for (const Sequence& ps : pSeqs) all.push_back(fromColumns(align(ns, ps)));
+  return ranked(std::move(all));
+}
+
+std::vector<Placement> FollowPlacer::place(const logic::Netlist& n) const {
+  const auto nFingers = fingers(n, kN), pFingers = fingers(n, kP);
+  std::vector<Placement> all;
+  for (const Sequence& ns : rowSequences(nFingers))
+    for (const Sequence& ps : following(pFingers, ns)) all.push_back(fromColumns(align(ns, ps)));
+  for (const Sequence& ps : rowSequences(pFingers))
+    for (const Sequence& ns : following(nFingers, ps)) all.push_back(fromColumns(align(ns, ps)));
   return ranked(std::move(all));
 }
 

@@ -52,6 +52,16 @@ class EulerPlacer : public Placer {
   std::vector<Placement> place(const logic::Netlist& n) const override;
 };
 
+// Each of the Euler placer's trails of one row with the other row's trails that follow its gate order
+// finger for finger (depth-first; a column passes without a finger of the row that has fewer of its
+// input's): a drive-X cell's fingers of one device and of neighbouring devices then share diffusion in
+// both rows, with no column spent on aligning them, where two sampled trails seldom agree.
+class FollowPlacer : public Placer {
+ public:
+  std::string name() const override { return "follow"; }
+  std::vector<Placement> place(const logic::Netlist& n) const override;
+};
+
 // One gate run per input: the input's fingers in both rows side by side under one poly comb, the
 // inputs in every order (exhaustive up to 7 inputs, the first kMaxOrders orders beyond), fingers turned to share
 // diffusion with their neighbours, and a column added only where neither row has room for a break.

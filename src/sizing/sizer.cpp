@@ -70,6 +70,18 @@ void sizeNetwork(SwitchNet& net, double targetOhm, double ronOhmUm, const Rules&
   }
 }
 
+void scaleNetwork(SwitchNet& net, int drive, const Rules& rules) {
+  if (net.kind != SwitchNet::Kind::Device) {
+    for (SwitchNet& k : net.kids) scaleNetwork(k, drive, rules);
+    return;
+  }
+  const double total = drive * net.width_um;
+  net.fingers = std::max(1, static_cast<int>(std::ceil(total / rules.maxFingerUm - 1e-6)));
+  const double finger =
+      rules.gridUm > 0 ? std::floor(total / net.fingers / rules.gridUm + 1e-6) * rules.gridUm : total / net.fingers;
+  net.width_um = std::max(finger, rules.minWidthUm) * net.fingers;
+}
+
 double worstCaseResistance(const logic::Netlist& n, Channel channel, double ronOhmUm) {
   const std::string top = channel == Channel::N ? n.output : "VDD";
   const std::string bottom = channel == Channel::N ? "VSS" : n.output;
@@ -112,51 +124,59 @@ std::map<std::string, double> inputLoads(const logic::Netlist& n) {
 SizedCell sizeCell(const logic::CellSpec& spec, int drive, const ReferenceInverter& ref, const RonFit& ron,
                    const Rules (&rules)[2], const Resize& resize) {
   SizedCell s{};
-  s.budgetUm = drive * (ref.nmosWidthUm + ref.pmosWidthUm);
+  const double unitBudgetUm = ref.nmosWidthUm + ref.pmosWidthUm;  // drive 1's
+  s.budgetUm = drive * unitBudgetUm;
   SwitchNet pdn = logic::pullDown(spec.function, spec.pos);
   SwitchNet pun = logic::dual(pdn);
   const std::string name = spec.name(drive);
+  auto flat = [&] { return logic::flatten(name, spec.truth.inputs, spec.output, pdn, pun); };
   auto sized = [&](double nOhm, double pOhm) {
     sizeNetwork(pdn, nOhm, ron.nmosOhmUm, rules[0]);
     sizeNetwork(pun, pOhm, ron.pmosOhmUm, rules[1]);
-    return logic::flatten(name, spec.truth.inputs, spec.output, pdn, pun);
+    return flat();
   };
   auto largestLoad = [](const logic::Netlist& n) {
     double largest = 0;
     for (const auto& [in, load] : inputLoads(n)) largest = std::max(largest, load);
     return largest;
   };
-  // Widths go as 1/R: at worst-case resistances R_N and R_P an input's load is a/R_N + b/R_P, a and b
-  // its NMOS and PMOS widths at 1 ohm. The worst-case delay at the reference load C, 0.69 max(R_N, R_P)
-  // C, is least under the budget max(a/R_N + b/R_P) <= B at R_N = R_P = R = max(a + b) / B: were one
+  // Drive 1. Widths go as 1/R: at worst-case resistances R_N and R_P an input's load is a/R_N + b/R_P, a
+  // and b its NMOS and PMOS widths at 1 ohm. The worst-case delay at the reference load C, 0.69 max(R_N,
+  // R_P) C, is least under the budget max(a/R_N + b/R_P) <= B at R_N = R_P = R = max(a + b) / B: were one
   // resistance lower, raising it to the other's would lighten every input and let both fall.
   const Rules unsnapped[2] = {{0, 0, std::numeric_limits<double>::infinity()}, {0, 0, std::numeric_limits<double>::infinity()}};
   sizeNetwork(pdn, 1.0, ron.nmosOhmUm, unsnapped[0]);
   sizeNetwork(pun, 1.0, ron.pmosOhmUm, unsnapped[1]);
-  double equalOhm = largestLoad(logic::flatten(name, spec.truth.inputs, spec.output, pdn, pun)) / s.budgetUm;
+  double equalOhm = largestLoad(flat()) / unitBudgetUm;
   // Devices held at the minimum width do not shrink with R: the least R whose snapped sizes keep the
   // budget, by bisection (a width never grows with R).
-  if (largestLoad(sized(equalOhm, equalOhm)) > s.budgetUm + 1e-9) {
+  if (largestLoad(sized(equalOhm, equalOhm)) > unitBudgetUm + 1e-9) {
     double lo = equalOhm, hi = 2 * equalOhm;
-    for (int doublings = 0; largestLoad(sized(hi, hi)) > s.budgetUm + 1e-9; ++doublings, lo = hi, hi *= 2)
+    for (int doublings = 0; largestLoad(sized(hi, hi)) > unitBudgetUm + 1e-9; ++doublings, lo = hi, hi *= 2)
       if (doublings == 60)
         throw Error("SIZ-0012", name + ": its devices at their minimum width already load an input past the budget");
     for (int i = 0; i < 40; ++i) {
       const double mid = (lo + hi) / 2;
-      (largestLoad(sized(mid, mid)) > s.budgetUm + 1e-9 ? lo : hi) = mid;
+      (largestLoad(sized(mid, mid)) > unitBudgetUm + 1e-9 ? lo : hi) = mid;
     }
     equalOhm = hi;
   }
   sizeNetwork(pdn, equalOhm, ron.nmosOhmUm, unsnapped[0]);
   sizeNetwork(pun, equalOhm, ron.pmosOhmUm, unsnapped[1]);
-  for (const logic::Device& d : logic::flatten(name, spec.truth.inputs, spec.output, pdn, pun).devices) {
+  for (const logic::Device& d : flat().devices) {
     const int r = d.channel == Channel::N ? 0 : 1;
-    s.start.load[r][d.gate] += d.width_um;
-    s.start.widest[r] = std::max(s.start.widest[r], d.width_um);
+    s.start.load[r][d.gate] += drive * d.width_um;
+    s.start.widest[r] = std::max(s.start.widest[r], drive * d.width_um);
   }
-  s.targetNOhm = equalOhm / resize.n;
-  s.targetPOhm = equalOhm / resize.p;
-  s.netlist = sized(s.targetNOhm, s.targetPOhm);
+  sized(equalOhm / resize.n, equalOhm / resize.p);
+  // Drive X: drive 1's devices, each X times as wide.
+  if (drive > 1) {
+    scaleNetwork(pdn, drive, rules[0]);
+    scaleNetwork(pun, drive, rules[1]);
+  }
+  s.targetNOhm = equalOhm / resize.n / drive;
+  s.targetPOhm = equalOhm / resize.p / drive;
+  s.netlist = flat();
   s.largestLoadUm = largestLoad(s.netlist);
   s.worstNOhm = worstCaseResistance(s.netlist, Channel::N, ron.nmosOhmUm);
   s.worstPOhm = worstCaseResistance(s.netlist, Channel::P, ron.pmosOhmUm);

@@ -29,12 +29,14 @@ sizing::SizedCell sized(const Tech& tech, const std::string& line, const sizing:
 struct Built {
   Tech tech = loadTech(std::string(FSG_SOURCE_DIR) + "/tech/sg13g2");
   layout::CellLayout cell;
-  // Both placers unless `eulerOnly`.
+  // The tool's placers unless `eulerOnly`.
   explicit Built(const std::string& line, bool eulerOnly = false, const sizing::Resize& resize = {}) {
     const auto s = sized(tech, line, resize);
     const place::EulerPlacer euler;
+    const place::FollowPlacer follow;
     const place::InputOrderPlacer inputOrder;
-    cell = eulerOnly ? layout::build(s.netlist, tech, {&euler}) : layout::build(s.netlist, tech, {&euler, &inputOrder});
+    cell = eulerOnly ? layout::build(s.netlist, tech, {&euler})
+                     : layout::build(s.netlist, tech, {&euler, &follow, &inputOrder});
   }
 };
 
@@ -121,7 +123,7 @@ TEST_CASE("every pin keeps a window for one Via1 on its labelled bar: no Metal2 
   }
 }
 
-TEST_CASE("with both placers a cell is never wider than with one; the second placer's is kept where it ranks first") {
+TEST_CASE("with every placer a cell is never wider than with one; another placer's is kept where it ranks first") {
   bool inputOrderKept = false;
   for (const char* line : {"o22ai drives 1 : Y = !((A1 | A2) & (B1 | B2))", "a22oi drives 1 : Y = !((A1 & A2) | (B1 & B2))",
                            "a211oi drives 1 : Y = !((A1 & A2) | B1 | C1)"}) {

@@ -129,3 +129,39 @@ TEST_CASE("Resize: a candidate the layout stage refuses is refused; an unbuilt s
   u.byN[1].unbuilt = "LAY-0001: no placement routes";
   CHECK_THROWS_AS(opt::search({{1, 1}, {2, 1}}, u, limits()), Error);
 }
+
+TEST_CASE("Resize above drive 1: the start is left only for a cell no wider and faster, or as fast with less energy") {
+  opt::Limits l = limits();
+  l.drive = 2;
+  l.capUnitPf = 0.0015;  // the same bounds at drive 2
+  // The start (n = 1): 1.0 ns, 10 fJ, 5 sites. Each case's candidate n = 2, just past or just inside.
+  struct Case {
+    const char* what;
+    opt::Measure m;
+    bool chosen;
+  };
+  for (const Case& c : {Case{"one site wider, much faster", {0.5, 0, 0.009, 12, 6, 0.003}, false},
+                        Case{"as wide, slower by a hair", {1.0000001, 0, 0.009, 10, 5, 0.003}, false},
+                        Case{"as wide, as fast, as much energy", {1.0, 0, 0.010, 10, 5, 0.003}, false},
+                        Case{"as wide, as fast, less energy", {1.0, 0, 0.0099999, 10, 5, 0.003}, true},
+                        Case{"as wide, faster by a hair", {0.9999999, 0, 0.010, 10, 5, 0.003}, true},
+                        Case{"narrower and faster", {0.9, 0, 0.010, 8, 4, 0.003}, true}}) {
+    INFO(c.what);
+    Table t;
+    t.byN[2] = c.m;
+    const auto steps = opt::search({{1, 1}, {2, 1}}, t, l);
+    CHECK(opt::choice(steps).n == (c.chosen ? 2.0 : 1.0));
+    CHECK(steps[1].refused.empty() == c.chosen);
+  }
+  // Among candidates that may leave the start, the least delay x area, in either order.
+  Table t;
+  t.byN[2] = {0.8, 0, 0.010, 10, 5, 0.003};  // objective 8
+  t.byN[3] = {0.9, 0, 0.010, 8, 4, 0.003};   // objective 7.2
+  for (const std::vector<sizing::Resize>& order : {std::vector<sizing::Resize>{{1, 1}, {2, 1}, {3, 1}},
+                                                   std::vector<sizing::Resize>{{1, 1}, {3, 1}, {2, 1}}})
+    CHECK(opt::choice(opt::search(order, t, l)).n == 3.0);
+  // At drive 1 the wider, faster candidate wins on delay x area as before.
+  Table w;
+  w.byN[2] = {0.5, 0, 0.009, 12, 6, 0.003};
+  CHECK(opt::choice(opt::search({{1, 1}, {2, 1}}, w, limits())).n == 2.0);
+}

@@ -90,6 +90,7 @@ TEST_CASE("every cell of the library places legally") {
           REQUIRE(!pls.empty());
           requireLegal(n, pls[0]);
         }
+        for (const Placement& pl : FollowPlacer().place(n)) requireLegal(n, pl);  // where a row can follow
       }
     }
 }
@@ -108,4 +109,35 @@ TEST_CASE("input order: one gate run per input, every order tried, breaks only w
     CHECK(std::get<0>(rank(pls.front())) <= pl.columns.size());
   }
   CHECK(pls.front().columns.size() <= 9);  // 4 blocks of 2 columns and at most one added
+}
+
+TEST_CASE("follow: a row's trail followed finger for finger by the other's, no column spent on aligning them") {
+  // a22oi at drive 2: two fingers a device in both rows. The sampled trails of the two rows seldom agree
+  // (the Euler placer's narrowest splits the inputs into more runs); followed, 8 columns hold 16 fingers.
+  const logic::Netlist n = netlist("a22oi drives 1 : Y = !((A1 & A2) | (B1 & B2))", 2, 2);
+  const auto pls = FollowPlacer().place(n);
+  REQUIRE(!pls.empty());
+  for (const Placement& pl : pls) requireLegal(n, pl);
+  const Placement& best = pls.front();
+  CHECK(best.columns.size() == 8);
+  for (const Column& c : best.columns) CHECK((c.finger[kN] && c.finger[kP] && !c.breaks[kN] && !c.breaks[kP]));
+  CHECK(std::get<1>(rank(best)) <= std::get<1>(rank(EulerPlacer().place(n).front())));
+}
+
+TEST_CASE("follow: where one row has fewer fingers of an input, its columns pass without them") {
+  // o211ai at drive 2: the NMOS two fingers a device, the PMOS of B1 and C1 one (narrow at drive 1).
+  logic::Netlist n = netlist("o211ai drives 1 : Y = !((A1 | A2) & B1 & C1)", 2, 2);
+  for (logic::Device& d : n.devices)
+    if (d.channel == logic::Channel::P && (d.gate == "B1" || d.gate == "C1")) d.fingers = 1, d.width_um = 1;
+  const auto pls = FollowPlacer().place(n);
+  REQUIRE(!pls.empty());
+  for (const Placement& pl : pls) requireLegal(n, pl);
+  CHECK(pls.front().columns.size() == 8);
+}
+
+TEST_CASE("follow: rows whose fingers of an input cannot be matched give no placement, not a wrong one") {
+  // An inverter with two NMOS fingers and three PMOS: neither row's trail can be followed column for
+  // column without the other row placing more fingers than it has.
+  logic::Netlist n = netlist("inv drives 1 : Y = !A", 2, 3);
+  for (const Placement& pl : FollowPlacer().place(n)) requireLegal(n, pl);
 }

@@ -104,9 +104,12 @@ TEST_CASE("the slides' f = !((A+B)C): NMOS all alike, PMOS A and B twice C") {
 
 TEST_CASE("widths in proportion to the depth of the worst path through them") {
   const Setup k;
-  // (A1 & A2 & A3) | B1: B1's path is one device, A's three (at drive 2, where B1 is above the minimum).
-  const SizedCell a31 = sizeCell(spec("a31oi drives 2 : Y = !((A1 & A2 & A3) | B1)"), 2, k.ref, k.ron.at("tt"), k.rules);
-  requireOnTarget(a31, k);
+  // (A1 & A2 & A3) | B1: B1's path is one device, A's three (with the NMOS twice as wide as the switch
+  // model's, where B1 is above the minimum).
+  const SizedCell a31 = sizeCell(spec("a31oi drives 1 : Y = !((A1 & A2 & A3) | B1)"), 1, k.ref, k.ron.at("tt"), k.rules,
+                                 Resize{2.0, 1.0});
+  REQUIRE(widthOf(a31, N, "B1") > k.tech.minWidthUm);
+  CHECK(a31.worstNOhm == Approx(a31.targetNOhm).epsilon(0.02));
   CHECK(widthOf(a31, N, "A1") == Approx(3 * widthOf(a31, N, "B1")).margin(2 * k.tech.gridUm));
   const SizedCell x = sizeCell(spec("x drives 1 : Y = !(((A & B) | C) & D)"), 1, k.ref, k.ron.at("tt"), k.rules);
   requireOnTarget(x, k);
@@ -126,15 +129,49 @@ TEST_CASE("the largest load is the greatest input's, whichever input it is") {
   }
 }
 
-TEST_CASE("drive 2 doubles every width") {
+TEST_CASE("drive X is drive 1's devices X times as wide, folded into fingers of the row's diffusion") {
   const Setup k;
-  const logic::CellSpec c = spec("a222oi drives 1 2 : Y = !((A1 & A2) | (B1 & B2) | (C1 & C2))");
-  const SizedCell one = sizeCell(c, 1, k.ref, k.ron.at("tt"), k.rules);
-  const SizedCell two = sizeCell(c, 2, k.ref, k.ron.at("tt"), k.rules);
-  requireOnTarget(two, k);
-  REQUIRE(one.netlist.devices.size() == two.netlist.devices.size());
-  for (size_t i = 0; i < one.netlist.devices.size(); ++i)
-    CHECK(two.netlist.devices[i].width_um == Approx(2 * one.netlist.devices[i].width_um).margin(2 * k.tech.gridUm));
+  // With resize factors, which size drive 1 before it is scaled (the nor3 family's drive 1 is led by
+  // its NMOS, the a222oi's by its PMOS).
+  for (const auto& [line, factors] : {std::pair{"a222oi drives 1 2 4 : Y = !((A1 & A2) | (B1 & B2) | (C1 & C2))", Resize{1.0, 1.0}},
+                                      std::pair{"nor3 drives 1 2 4 : Y = !(A | B | C)", Resize{2.75, 0.71}},
+                                      std::pair{"nand2 drives 1 2 4 : Y = !(A & B)", Resize{0.78, 1.22}}}) {
+    const logic::CellSpec c = spec(line);
+    const SizedCell one = sizeCell(c, 1, k.ref, k.ron.at("tt"), k.rules, factors);
+    for (int drive : {2, 4}) {
+      INFO(line << " drive " << drive);
+      const SizedCell x = sizeCell(c, drive, k.ref, k.ron.at("tt"), k.rules, factors);
+      REQUIRE(one.netlist.devices.size() == x.netlist.devices.size());
+      for (size_t i = 0; i < one.netlist.devices.size(); ++i) {
+        const logic::Device &d1 = one.netlist.devices[i], &dx = x.netlist.devices[i];
+        const double maxFinger = k.tech.maxFingerUm[dx.channel == N ? 0 : 1];
+        CHECK(dx.fingers == static_cast<int>(std::ceil(drive * d1.width_um / maxFinger - 1e-6)));
+        CHECK(dx.width_um / dx.fingers <= maxFinger + 1e-9);
+        CHECK(dx.width_um <= drive * d1.width_um + 1e-9);  // snapped down, never up
+        CHECK(dx.width_um >= drive * d1.width_um - dx.fingers * k.tech.gridUm);
+      }
+      for (const auto& [in, load] : inputLoads(one.netlist))
+        CHECK(inputLoads(x.netlist).at(in) == Approx(drive * load).margin(0.02 * drive));
+      CHECK(x.worstNOhm == Approx(one.worstNOhm / drive).epsilon(0.02));
+      CHECK(x.worstPOhm == Approx(one.worstPOhm / drive).epsilon(0.02));
+      CHECK(x.budgetUm == Approx(drive * one.budgetUm));
+      // The resize loop's start at drive X is drive 1's, X times.
+      CHECK(x.start.widest[0] == Approx(drive * one.start.widest[0]));
+      CHECK(x.start.load[1].at(c.truth.inputs.front()) == Approx(drive * one.start.load[1].at(c.truth.inputs.front())));
+    }
+  }
+}
+
+TEST_CASE("the kit's x1 pair at drive 2 is two fingers of its drive-1 devices, as the kit's drive-2 cells are") {
+  const Setup k;
+  const SizedCell two = sizeCell(spec("inv drives 2 : Y = !A"), 2, k.ref, k.ron.at("tt"), k.rules,
+                                 Resize{1.0, 1.0});
+  const SizedCell one = sizeCell(spec("inv drives 1 : Y = !A"), 1, k.ref, k.ron.at("tt"), k.rules, Resize{1.0, 1.0});
+  for (const logic::Device& d : two.netlist.devices) {
+    const double maxFinger = k.tech.maxFingerUm[d.channel == N ? 0 : 1];
+    CHECK(d.fingers == static_cast<int>(std::ceil(2 * widthOf(one, d.channel, "A") / maxFinger - 1e-6)));
+    CHECK(d.width_um == Approx(2 * widthOf(one, d.channel, "A")).margin(d.fingers * k.tech.gridUm));
+  }
 }
 
 TEST_CASE("devices held at the minimum width: the budget still holds and the other network takes the rest") {
