@@ -55,8 +55,10 @@ std::vector<Step> search(const std::vector<sizing::Resize>& candidates, const Ev
                (s.measure.sites > start.sites ||
                 !(s.measure.delayNs < start.delayNs ||
                   (s.measure.delayNs == start.delayNs && s.measure.energyPj < start.energyPj)))) {
-      std::snprintf(buf, sizeof buf, "not no wider than the start (%d sites) and faster (%.1f ps)", start.sites,
-                    start.delayNs * 1e3);
+      if (s.measure.sites > start.sites)
+        std::snprintf(buf, sizeof buf, "wider than step 0's %d sites", start.sites);
+      else
+        std::snprintf(buf, sizeof buf, "not faster than step 0's %.1f ps, nor as fast with less energy", start.delayNs * 1e3);
       s.refused = buf;
     } else if (!best || objective(s.measure) < objective(best->measure) ||
                (limits.drive > 1 && best == &steps.front())) {
@@ -79,11 +81,12 @@ std::string report(const std::string& cell, const std::vector<Step>& steps, cons
   char buf[512];
   std::string r = "# " + cell + ": resize loop\n\n";
   std::snprintf(buf, sizeof buf,
-                "Each row is one candidate (step 0: the switch model's sizes), rebuilt, laid out, extracted "
+                "Each row is one candidate (step 0: %s), rebuilt, laid out, extracted "
                 "(klayout-pex) and measured at tt. The choice has the least slowest-arc delay times area among "
                 "those whose internal energy is no higher than step 0's and whose largest input capacitance lies "
                 "within %.0f %% of %d x %.2f fF (the kit's x1 input on the same bench): %.2f..%.2f fF. The switch "
                 "model's prediction (0.69 R_worst C_load) stands next to the extracted delay.\n\n",
+                limits.drive > 1 ? "the family's drive 1, times the drive" : "the switch model's sizes",
                 limits.tolerance * 100, limits.drive, limits.capUnitPf * 1e3, limits.capLowPf() * 1e3,
                 limits.capHighPf() * 1e3);
   r += buf;
