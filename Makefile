@@ -584,7 +584,7 @@ $(XCHECK)/%.json: $$(call kpex_of,$$*) $$(call magic_of,$$*) scripts/pex/xcheck.
 	  { cat $(XCHECK)/$*.log; rm -f $@; false; }
 
 # The reports run in a sub-make that knows the cell names (as `test` does).
-area-report: library ## write reports/area.md (our widths next to the kit's, and the drive limits)
+area-report: library ## write reports/area.md (our widths next to the kit's, and the drive limits: widths and input capacitance)
 	@$(MAKE) --no-print-directory -j$(NPROC) area-report-cells CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))" \
 	  TEST_CELLS="$$($(TOOL) list $(addprefix --spec ,$(TEST_SPECS)))" REMADE_CELLS="$$($(TOOL) list --spec $(REMADE_SPEC))"
 
@@ -592,8 +592,9 @@ extraction-report: library ## write reports/extraction.md (Magic against klayout
 	@$(MAKE) --no-print-directory -j$(NPROC) extraction-report-cells CELLS="$$($(TOOL) list $(addprefix --spec ,$(LIB_SPECS)))" \
 	  TEST_CELLS="$$($(TOOL) list $(addprefix --spec ,$(TEST_SPECS)))"
 
-# The kit functions re-made at drive 1 (tests/cases/kit_remade.cells) beside the kit's cells.
-KIT_PAIRS := inv_1 nand2_1 nor2_1 nand3_1 nor3_1 nand4_1 nor4_1 a21oi_1 a22oi_1 a221oi_1 o21ai_1
+# The kit functions re-made at drives 1 and 2 (tests/cases/kit_remade.cells) beside the kit's cells.
+KIT_PAIRS := inv_1 nand2_1 nor2_1 nand3_1 nor3_1 nand4_1 nor4_1 a21oi_1 a22oi_1 a221oi_1 o21ai_1 \
+  nand2_2 nor2_2 nor3_2 nor4_2 a21oi_2
 kit-compare: library ## write reports/kit-comparison.md (benches on kit cells vs the kit's Liberty; re-made cells vs the kit's)
 	@$(MAKE) --no-print-directory -j$(NPROC) kit-compare-cells TEST_CELLS="$$($(TOOL) list $(addprefix --spec ,$(TEST_SPECS)))"
 
@@ -612,10 +613,10 @@ extraction-report-cells: $(foreach c,$(LAYOUT_CELLS),$(XCHECK)/$(c).json)
 	@scripts/report/extraction_report.py reports/extraction.md $^
 	@echo "extraction-report: wrote reports/extraction.md"
 
-area-report-cells: $(foreach c,$(TEST_LAYOUT_CELLS),$(call gds_of,$(c)))
+area-report-cells: $(foreach c,$(TEST_LAYOUT_CELLS),$(call gds_of,$(c))) $(foreach c,$(LIB_LAYOUT_CELLS) $(REMADE_CELLS),$(call kpex_of,$(c)))
 	@$(TOOL) list $(addprefix --spec ,$(LIB_SPECS)) --kit-functions $(KIT_FUNCTIONS) --kit-match > $(BUILD)/kit/match.txt
 	@$(TOOL) list $(addprefix --spec ,$(TEST_SPECS)) --kit-functions $(KIT_FUNCTIONS) --kit-match >> $(BUILD)/kit/match.txt
-	@scripts/report/area_report.py reports/area.md $(BUILD)/kit/match.txt \
+	@scripts/report/area_report.py reports/area.md $(BUILD)/kit/match.txt $(BUILD)/area-report \
 	  $(foreach c,$(LIB_LAYOUT_CELLS) $(REMADE_CELLS),$(dir $(call gds_of,$(c))))
 	@echo "area-report: wrote reports/area.md"
 

@@ -56,10 +56,17 @@ def corner_of(corner: str):
 
 
 def value(text: str) -> str:
-    """An extracted netlist's number in VACASK's spelling (klayout-pex writes capacitances as '1.2f')."""
-    scale = {"f": "e-15", "p": "e-12", "n": "e-9", "u": "e-6", "m": "e-3"}
-    if text[-1:].lower() in scale and re.fullmatch(r"[0-9.eE+-]+[fpnumFPNUM]", text):
-        return text[:-1] + scale[text[-1].lower()]
+    """An extracted netlist's number in VACASK's spelling (klayout-pex writes capacitances as '1.2f', and
+    the least of them with an exponent as well, '3.3235e-05f'); the digits are kept as written.
+
+    >>> value("1.2f"), value("3.3235e-05f"), value("2.5E+1p"), value("120.5")
+    ('1.2e-15', '3.3235e-20', '2.5e-11', '120.5')
+    """
+    scale = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3}
+    number = re.fullmatch(r"([0-9.+-]+)(?:[eE]([+-]?[0-9]+))?([fpnumFPNUM])", text)
+    if number:
+        mantissa, exponent, unit = number.groups()
+        return f"{mantissa}e{int(exponent or 0) + scale[unit.lower()]}"
     if not re.fullmatch(r"[0-9.eE+-]+", text):
         fail(f"VAC-0004: a value that is not a number: {text!r}")
     return text

@@ -4,26 +4,34 @@ equivalent: the kit cell of the same function (same drive where the kit has it),
 synthesis tool builds from the kit's cells (Yosys and ABC mapping our functional model onto the kit's
 Liberty). Where ours is wider, the row says why.
 The drive limits, each written as a verdict (and the exit status is 0 either way: the report records):
-  - a re-made kit function at drive 1 no wider than the kit's cell;
+  - a re-made kit function (drive 1 or 2) no wider than the kit's cell;
   - a drive-1 library cell narrower than what Yosys and ABC build from the kit's cells;
   - a drive-2 and a drive-4 cell at most 1.7 and 3.2 times its family's drive-1 width (ours, from the
-    library or the re-made kit functions).
-usage: area_report.py OUT.md KIT_MATCH_FILE CELL_DIR...   (CELL_DIR holds NAME.geom.json, .cdl, .v)"""
+    library or the re-made kit functions);
+  - a drive-X cell's largest input capacitance within 10 % of X times its family's drive 1's, each
+    measured at tt on its klayout-pex netlist as the Liberty files measure it.
+usage: area_report.py OUT.md KIT_MATCH_FILE WORK CELL_DIR...   (CELL_DIR holds NAME.geom.json, .cdl, .v,
+       .kpex.spice)"""
 import json
 import os
 import re
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 LIB = KIT / "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 SITE_AREA = 0.48 * 3.78  # um2 of one site of a row
+CAP_WITHIN = 0.10  # a drive-X cell's largest input capacitance against X times its drive 1's
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lib"))
 from run_info import run_line  # noqa: E402
 from kit_lef import kit_sites  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "char"))
+from characterize import measure_caps, pin_capacitance  # noqa: E402
 
 
 def devices(cdl_text):
@@ -59,8 +67,33 @@ def family(name):
     return name[len("fsg_"):].rsplit("_", 1)[0]
 
 
+def largest_cap(cell_dir: Path, work: Path):
+    pins = measure_caps(cell_dir, cell_dir / f"{cell_dir.name}.kpex.spice", "tt", work / cell_dir.name)
+    return max(pin_capacitance(c) for c in pins.values())
+
+
+def capacitance_verdicts(cell_dirs, work: Path):
+    """Each drive-X cell's largest input capacitance against X times its family's drive 1's."""
+    dirs = {Path(d).name: Path(d) for d in cell_dirs}
+    pairs = [(n, f"fsg_{family(n)}_1") for n in sorted(dirs) if int(n.rsplit("_", 1)[1]) > 1]
+    wanted = sorted({c for pair in pairs for c in pair if c in dirs})
+    with ProcessPoolExecutor(int(os.environ.get("JOBS", os.cpu_count()))) as pool:
+        caps = dict(zip(wanted, pool.map(largest_cap, [dirs[c] for c in wanted], [work] * len(wanted))))
+    out = []
+    for name, one in pairs:
+        drive = int(name.rsplit("_", 1)[1])
+        what = f"{name} largest input capacitance within {CAP_WITHIN:.0%} of {drive} x its drive 1's ({one})"
+        if one not in caps:
+            out.append((what, "no drive-1 cell of ours", False))
+            continue
+        ratio = caps[name] / (drive * caps[one])
+        out.append((what, f"{caps[name] * 1e3:.2f} fF against {drive} x {caps[one] * 1e3:.2f} ({ratio:.3f})",
+                    abs(ratio - 1) <= CAP_WITHIN))
+    return out
+
+
 def main():
-    out, match_file, cell_dirs = sys.argv[1], sys.argv[2], sys.argv[3:]
+    out, match_file, work, cell_dirs = sys.argv[1], sys.argv[2], Path(sys.argv[3]), sys.argv[4:]
     matches = {l.split()[0]: l.split()[1:] for l in open(match_file) if l.strip()}
     sites = kit_sites()
     kit_dev = devices((KIT / "cdl/sg13g2_stdcell.cdl").read_text())
@@ -88,7 +121,7 @@ def main():
         ratio = f"{ours_sites / one:.2f}" if one and drive > 1 else "-"
         rows.append(f"| {name} | {ours_sites} | {n_dev} ({n_fing}) | {kit_text} | {kit_s} | "
                     f"{kit_t if kit_t is not None else '-'} | {ratio} | {why} |")
-        if drive == 1 and same and kit.endswith("_1"):
+        if same and kit.endswith(f"_{drive}"):  # a re-made kit function: the kit's own cell is its bound
             verdicts.append((f"{name} no wider than {kit}", f"{ours_sites} sites against {kit_s}", ours_sites <= kit_s))
         elif drive == 1 and not same:
             verdicts.append((f"{name} narrower than the kit's composition {kit_text}",
@@ -98,6 +131,7 @@ def main():
             verdicts.append((f"{name} at most {limit} x its drive 1 (fsg_{family(name)}_1)",
                              f"{ours_sites} / {one} = {ours_sites / one:.2f}" if one else "no drive-1 cell of ours",
                              bool(one) and ours_sites <= limit * one))
+    verdicts += capacitance_verdicts(cell_dirs, work)
     failed = [v for v in verdicts if not v[2]]
     text = ["# Area: our cells next to the kit's nearest equivalent", "",
             run_line("make area-report"), "",
@@ -107,9 +141,11 @@ def main():
             "| cell | sites | transistors | kit nearest | kit sites | kit transistors | ratio to drive 1 | why wider |",
             "|---|---|---|---|---|---|---|---|", *rows, "",
             "## Drive limits", "",
-            f"{len(verdicts) - len(failed)} of {len(verdicts)} met. A re-made kit function at drive 1 no wider than "
+            f"{len(verdicts) - len(failed)} of {len(verdicts)} met. A re-made kit function no wider than "
             "the kit's cell; a drive-1 library cell narrower than the kit's composition; drive 2 and 4 at most "
-            + " and ".join(f"{v} x" for v in DRIVE_LIMITS.values()) + " the family's drive 1.", "",
+            + " and ".join(f"{v} x" for v in DRIVE_LIMITS.values()) + " the family's drive 1; a drive-X cell's "
+            f"largest input capacitance within {CAP_WITHIN:.0%} of X times its drive 1's (each pin measured at tt "
+            "on its klayout-pex netlist as the Liberty files measure it).", "",
             "| limit | measured | verdict |", "|---|---|---|",
             *[f"| {what} | {measured} | {'met' if ok else 'NOT MET'} |" for what, measured, ok in verdicts], ""]
     Path(out).write_text("\n".join(text))

@@ -2,8 +2,8 @@
 """Kit comparison at tt (reports/kit-comparison.md):
   1. the characterization benches run on kit cells (extracted from the kit's GDS by klayout-pex, as ours
      are) against the kit's own Liberty: how close our measurement comes to the kit's;
-  2. the test-only re-made kit functions against the kit's cells of the same function and drive:
-     area, delay at three loads, internal energy, input capacitance and leakage.
+  2. the test-only re-made kit functions (drives 1 and 2) against the kit's cells of the same function
+     and drive: area, delay at three loads, internal energy, input capacitance and leakage.
 usage: kit_compare.py OUT.md WORK KIT_GDS PAIR...   PAIR = KITCELL:OURCELLDIR (our cell's truth table and
        pin names are the kit cell's; OURCELLDIR holds NAME.kpex.spice and NAME.geom.json)"""
 import json
@@ -28,7 +28,7 @@ from run_info import run_line  # noqa: E402
 
 KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CORNER = "tt"
-SLEW, LOADS = 3, (1, 3, 5)  # the index's middle slew; loads of 0.0234, 0.0648 and 0.18 pF at drive 1
+SLEW, LOADS = 3, (1, 3, 5)  # the index's middle slew; loads of 0.0234, 0.0648 and 0.18 pF at drive 1, the drive's own above
 DELAY_LIMIT = 1.05          # our worst-case delay over the kit cell's, at each load
 CAP_WITHIN = 0.10           # our largest input capacitance at most this far under the kit cell's largest
 
@@ -70,6 +70,7 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     part1, part2, limits = [], [], []
     kit_widths = kit_sites()
+    loads_of = {}  # drive -> the loads of the delay columns
     with ProcessPoolExecutor(int(os.environ.get("JOBS", os.cpu_count()))) as pool:
         for kit_cell, ours in pairs:
             ours = Path(ours)
@@ -107,6 +108,9 @@ def main():
             o_caps = [pin_capacitance(c) for c in o_cell["pins"].values()]
             k_caps = list(kcap.values())
             cols, ratios = [], []
+            any_arc = next(iter(o_arcs.values()))
+            slew = any_arc["slews"][SLEW]
+            loads_of[read_cell(ours)[3]] = [any_arc["loads"][i] for i in LOADS]
             for load_i in LOADS:
                 p = f"{SLEW}_{load_i}"
                 o = max(max(v["points"][p]["cell_rise"], v["points"][p]["cell_fall"]) for v in o_arcs.values())
@@ -126,8 +130,6 @@ def main():
             limits.append((f"{ours.name}: largest input capacitance within {CAP_WITHIN:.0%} of {kit_cell}'s "
                            "largest, no pin above it", f"{max(o_caps) * 1e3:.2f} fF against {max(k_caps) * 1e3:.2f}",
                            max(o_caps) >= (1 - CAP_WITHIN) * max(k_caps) and max(o_caps) <= max(k_caps)))
-    any_arc = next(iter(k_arcs.values()))
-    slew, loads = any_arc["slews"][SLEW], [any_arc["loads"][i] for i in LOADS]
     failed = [v for v in limits if not v[2]]
     text = [
         "# Kit comparison (tt: 1.2 V, 25 C)", "",
@@ -145,12 +147,14 @@ def main():
         "fall_transition mean / max | input cap | leakage |", "|---|---|---|---|---|---|---|---|", *part1, "",
         "## 2. Re-made kit functions against the kit's cells, on the same benches", "",
         f"Ours / the kit's cell extracted from its GDS and measured on the same benches (ratio). Width in sites. "
-        f"Delay: the slowest arc and edge at the kit's middle slew, {slew} ns, and loads of "
-        f"{', '.join(f'{c} pF' for c in loads)}, in ps. Input capacitance: the largest pin's, fF. Internal energy: "
-        "mean over arcs of the rise and fall energies at the middle load, fJ. Leakage: mean over input states, pW.", "",
-        "| cells | sites | " + " | ".join(f"delay @ {c} pF" for c in loads)
-        + " | input cap fF | internal energy fJ | leakage pW |", "|---|---|---|---|---|---|---|---|", *part2, "",
-        "## Limits at drive 1", "",
+        f"Delay: the slowest arc and edge at the kit's middle slew, {slew} ns, and three loads of the drive's "
+        "index, in ps: "
+        + "; ".join(f"drive {d}: {', '.join(f'{c} pF' for c in loads_of[d])}" for d in sorted(loads_of))
+        + ". Input capacitance: the largest pin's, fF. Internal energy: mean over arcs of the rise and fall energies "
+        "at the middle load, fJ. Leakage: mean over input states, pW.", "",
+        "| cells | sites | delay @ least load | delay @ middle load | delay @ largest load"
+        " | input cap fF | internal energy fJ | leakage pW |", "|---|---|---|---|---|---|---|---|", *part2, "",
+        "## Limits", "",
         f"{len(limits) - len(failed)} of {len(limits)} met.", "",
         "| limit | measured | verdict |", "|---|---|---|",
         *[f"| {what} | {measured} | {'met' if ok else 'NOT MET'} |" for what, measured, ok in limits], ""]

@@ -27,15 +27,28 @@ What it does now, per cell of `cells/`:
    diffusion that holds a contact, Cnt.a + 2 Cnt.c (rule IDs `grid`, `Act_a`, `Cnt_a`, `Cnt_c`); where
    that minimum holds devices, R is the least that keeps B (bisection). At the kit's x1 sizes, nand2
    to nand4 and nor2 to nor4 come out of this budget as 0.74 + 1.12 um per input, the kit's own.
+   This sizes drive 1 (with its resize choice, item 9). Drive X is drive 1's devices, each X times as wide
+   and folded again into fingers no wider than the row's diffusion (0.74 um NMOS, 1.12 um PMOS), each
+   snapped down to the grid, as the kit's drive-2 cells are its drive-1 devices doubled in two fingers
+   (a21oi_2, nand2_2, nor4_2 in its CDL): its input capacitance is X times drive 1's and its P/N split
+   drive 1's. Sizing drive X on its own budget instead moved the input budget to the slower network
+   (nor3_4: PMOS 6.33 um in six fingers a device against 1.08 um of NMOS), fastest per input
+   capacitance but a site a finger of the long stack: 20 of 29 drive-2 and drive-4 cells were wider
+   than 1.7 and 3.2 times their drive 1.
 3. **views** – CDL in the kit's style (devices wider than the row's diffusion folded into `ng` fingers),
    Verilog with a specify block (the style of `sg13g2_stdcell.v`), the spec's truth table and a sizing
    report.
-4. **place** – two placers behind a `Placer` interface (`src/place`): `euler` takes gate columns from
+4. **place** – three placers behind a `Placer` interface (`src/place`): `euler` takes gate columns from
    Euler trails through each network's finger graph, the NMOS and PMOS rows aligned by dynamic
-   programming so that an input's devices share a poly column where they can; `input-order` puts each
-   input's fingers of both rows under one poly comb and tries every order of the inputs. The layout
-   stage routes the narrowest candidates of both first and keeps the first that routes (the placer is
-   named in `NAME.geom.json`).
+   programming so that an input's devices share a poly column where they can; `follow` gives each of
+   those trails of one row the other row's trails that follow its gate order finger for finger (a
+   column passes without a finger of the row with fewer of that input's), found depth-first, so that a
+   drive-X cell's fingers of one device and of neighbouring devices share diffusion in both rows with
+   no column spent on aligning them, as in the kit's drive-2 cells (two sampled trails seldom agree:
+   a22oi_2 took 11 sites with the other two placers, 10 with this one); `input-order` puts each input's
+   fingers of both rows under one poly comb and tries every order of the inputs. The layout stage
+   routes the narrowest candidates of all first (the best 8 of each placer) and keeps the first that
+   routes (the placer is named in `NAME.geom.json`).
 5. **route** – our own grid router (A* with rip-up and reroute, legality checked geometrically against
    each layer's spacing rule); it also picks where each inner node's contact goes. It wires in Metal1
    alone where it can; for a cell it cannot, it may also run horizontal Metal2 over the cell through
@@ -226,11 +239,18 @@ What it does now, per cell of `cells/`:
    capacitance lies within 15 % of X times the unit: the input capacitance of the kit's `sg13g2_inv_1`
    (0.74 + 1.12 um) extracted from the kit's GDS and measured on the same bench (`scripts/opt/cap_unit.py`,
    3.156 fF). A candidate the layout stage refuses (LAY-...) is listed and refused; no candidate inside
-   the bounds is an error (OPT-0005). `make resize` runs it for every library cell and every re-made kit
-   function (long) and writes `reports/resize/NAME.md` (every candidate, with the switch model's 0.69 R C
-   prediction beside the extracted delay) and the choices into `cells/resize.json` and
-   `tests/cases/resize.json`, which `make` then builds the cells with. The Liberty files must be made
-   again after a resize.
+   the bounds is an error (OPT-0005). Above drive 1, step 0 is the family's drive 1 (its choice) times
+   the drive, and another candidate is chosen only if it is no wider than step 0 and has a lower
+   slowest-arc delay (or the same delay and less energy): a drive-X cell keeps drive 1's P/N split and X
+   times its input capacitance unless leaving them gains delay at no cost in width, since synthesis
+   picks a drive for speed per input capacitance and a block pays for every site (the choice by delay
+   times area alone made wider cells that grew the blocks built with them). `make resize` runs it for
+   every library cell and every re-made kit function (long), drive 1 first and then the drives above,
+   and writes `reports/resize/NAME.md` (every candidate, with the switch model's 0.69 R C prediction
+   beside the extracted delay) and the choices into `cells/resize.json` (the library's and the re-made
+   kit functions', among them the drive 1 of families that start at drive 2), which `make` then builds
+   the cells with; a drive-X cell without a choice of its own is built from its drive 1's. The Liberty
+   files must be made again after a resize.
 
 Every cell is laid out and extracted: `make` places, routes and extracts each one, and `make test`
 proves each alone (DRC, LVS, XOR against the kit, function after extraction) and all of them abutted. A
@@ -332,7 +352,8 @@ defined twice (LOG-0017), a series stack deeper than `max_series_stack` in `tech
 (LOG-0030; the kit's cell list and Liberty functions are read through OpenSTA,
 `scripts/sta/kit_functions.tcl`). Test-only cells (`tests/cases/*.cells`: the kit functions re-made
 at drive 1 for comparison, among them nand3, nor3 and a221oi, the drive 1 of library families that start
-at drive 2, and the AOI21-style cell `fsg_aoi21t_1` for the swap damage tests) are never
+at drive 2; the kit's drive-2 functions nand2_2, nor2_2, nor3_2, nor4_2 and a21oi_2 re-made as every
+drive above 1 is built; and the AOI21-style cell `fsg_aoi21t_1` for the swap damage tests) are never
 part of the library; `tests/cases/bad/` holds the refused specs, each with its expected ID and line.
 
 ## Outputs (all under build/, never committed)
@@ -362,13 +383,15 @@ against klayout-pex per cell, one arc per input and the output net's capacitance
 the re-made kit functions beside the kit's cells), `reports/characterization-time.md` (`make
 char-time-report` after `make liberty`: CPU seconds per cell and corner), `reports/char-bench.md` (`make
 char-bench`), `reports/characterization-profile.md` (`make char-profile`), `reports/resize/NAME.md`,
-`cells/resize.json` and `tests/cases/resize.json` (`make resize`) and `reports/area.md` (`make area-report`: each laid-out cell's width and transistors next to the kit's
+`cells/resize.json` (`make resize`) and `reports/area.md` (`make area-report`: each laid-out cell's width and transistors next to the kit's
 same-function cell, or what Yosys and ABC build from the kit's cells, and the drive limits: a re-made kit
-function at drive 1 no wider than the kit's cell, a drive-1 library cell narrower than the kit's
-composition, a drive-2 and a drive-4 cell at most 1.7 and 3.2 times its family's drive-1 width). The
-kit comparison's part 2 measures the re-made functions and the kit's cells on the same benches and holds
-them to the drive-1 limits: width in sites no larger than the kit cell's, the worst-case delay at the
-kit's middle slew and loads of 0.0234, 0.0648 and 0.18 pF at most 1.05 times the kit cell's, and the
+function no wider than the kit's cell, a drive-1 library cell narrower than the kit's
+composition, a drive-2 and a drive-4 cell at most 1.7 and 3.2 times its family's drive-1 width, and a
+drive-X cell's largest input capacitance within 10 % of X times its drive 1's, measured at tt on the
+klayout-pex netlists as the Liberty files measure it). The
+kit comparison's part 2 measures the re-made functions (drives 1 and 2) and the kit's cells on the same benches and holds
+them to these limits: width in sites no larger than the kit cell's, the worst-case delay at the
+kit's middle slew and three loads of the drive's index (at drive 1 0.0234, 0.0648 and 0.18 pF) at most 1.05 times the kit cell's, and the
 largest input capacitance within 10 % under the kit cell's largest with no pin above it. Both reports
 write every limit with its verdict; the ones not met are rows of `NOT_YET_MET.md`.
 
