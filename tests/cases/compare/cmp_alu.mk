@@ -1,6 +1,7 @@
-# OpenROAD-flow-scripts configuration of the comparison design, built twice by `make compare`: with the
-# kit's cells only, and with our library added (scripts/block/orfs.mk adds it when FSG_LEF is set).
-# Yosys synthesizes it from RTL, so ABC chooses among the cells each build offers.
+# OpenROAD-flow-scripts configuration of the first comparison design, built four times by `make compare`:
+# with the kit's cells only and with our library added (scripts/block/orfs.mk adds it when FSG_LEF is
+# set), each with the flow's speed and area scripts (ABC_AREA, from scripts/block/compare.mk). Yosys
+# synthesizes it from RTL, so ABC chooses among the cells each build offers.
 export DESIGN_NAME = cmp_alu
 export DESIGN_NICKNAME = cmp_alu
 include $(FSG_SCRIPTS)/orfs.mk
