@@ -15,13 +15,19 @@ compare_work = $(CURDIR)/$(COMPARE)/$(1)
 # $(call compare_part,N,BUILD): the build's design (1), cells (2: kit, fsg) or script (3: speed, area).
 compare_part = $(word $(1),$(subst -, ,$(2)))
 
-.PHONY: compare $(addprefix compare-,$(COMPARE_BUILDS))
+.PHONY: compare compare-report $(addprefix compare-,$(COMPARE_BUILDS))
 compare: tool ## build the comparison designs with the kit's cells only and with ours added, speed and area scripts (reports/compare.md)
 	@$(BLOCK_SUBMAKE) -j$(COMPARE_JOBS) $(addprefix compare-,$(COMPARE_BUILDS)) CELLS="$(BLOCK_LIST)"
+	@$(BLOCK_SUBMAKE) compare-report COMPARE_COMMAND="make compare COMPARE_JOBS=$(COMPARE_JOBS)"
+
+# The report alone, from the builds that are there (each figure recomputed again); it names the run
+# that wrote it (COMPARE_COMMAND).
+COMPARE_COMMAND ?= make compare-report
+compare-report: ## reports/compare.md again from the builds of `make compare` that are there
 	@python3 scripts/block/compare_report.py --kit-lib $(KIT_LIB) --fsg-lib $(firstword $(BLOCK_TYP_LIB)) \
 	  --kit-lef $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef --fsg-lef $(LEF_LIB) \
 	  $(foreach d,$(sort $(COMPARE_DESIGNS)),--design $(d)=$(COMPARE_CASES)/$(d).v) --out $(COMPARE_REPORT) \
-	  --command "make compare COMPARE_JOBS=$(COMPARE_JOBS)" --flow-threads $(BLOCK_CORES) \
+	  --command "$(COMPARE_COMMAND)" --flow-threads $(BLOCK_CORES) \
 	  $(foreach b,$(COMPARE_BUILDS),$(b)=$(call compare_work,$(b)))
 	@echo "compare: wrote $(COMPARE_REPORT)"
 
