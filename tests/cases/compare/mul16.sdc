@@ -1,8 +1,9 @@
 # Constraints of the second comparison design (tests/cases/compare/mul16.v): one clock, inputs and
-# outputs budgeted a fifth of the period each, as cmp_alu.sdc. The period leaves the multiplier's
-# register-to-register path (its adder array) a margin at the typical corner with the kit's cells
-# alone, as cmp_alu's 3 ns does: tight enough that the flow sizes for speed, loose enough that the
-# builds close without its repair dominating the area.
+# outputs budgeted a fifth of the period each, as cmp_alu.sdc. The period: the multiplier's
+# register-to-register path (its adder array) takes about 5 ns with the kit's cells at the typical
+# corner (the kit's speed build closes with 1.03 ns to spare at 6 ns, `make compare` at 445e43f, as
+# cmp_alu's with 0.43 ns at 3 ns), so that every build meets its clock at the flow's defaults and a slower
+# mapping shows as less slack, not as a failed build.
 current_design mul16
 set clk_period 6.0
 set clk_io_pct 0.2
