@@ -266,7 +266,7 @@ figure, where it stands, where it must be and which issue closes it); `make rele
 refuses to tag while that list holds a row. Quick targets: `make unit` (unit tests of every stage), `make cell-NAME`
 (one cell, e.g. `make cell-fsg_a211oi_1`), `make ron` (re-measure R_on into `tech/sg13g2/ron.json`;
 `make golden` does the same on purpose), `make lef` (the regenerated library LEF into `lef/`), `make liberty` (characterize every cell at tt, ss and ff into
-`liberty/`), `make resize` (the resize loop of every cell), `make kit-compare`, `make compare` (the design of our own with and without our cells, `reports/compare.md`), `make area-report`,
+`liberty/`), `make resize` (the resize loop of every cell), `make kit-compare`, `make compare` (the designs of our own with and without our cells, speed and area scripts, `reports/compare.md`), `make area-report`,
 `make extraction-report`, `make char-bench`, `make char-profile`, `make calibrate` (the benches on the kit's own cells
 against its Liberty, `reports/calibration.md`), `make help`.
 
@@ -306,19 +306,36 @@ cells' pin-access check fails a pin on which no Via1 clears the cell's Metal2 an
   and an output delay 0.04 ps off, inside the 0.05 ps tolerance, the least slack 1 ps under the worst,
   and the bar at exactly M1.b pass. Our Liberty of every corner (typ, slow, fast) must exist; the
   flow times the block at typ only.
-- `make compare` builds the design of our own `tests/cases/compare/cmp_alu.v` (a 16-bit magnitude
-  comparator, a priority encoder and a small ALU between two register stages; 3 ns clock) from RTL
-  twice, with the kit's cells only and with ours added, and writes `reports/compare.md`: synthesized and
-  final area, worst setup slack, power, our cells used, and the flow's time. Each figure of the flow is
-  recomputed apart from it (the area from the Liberty areas of the final netlist's instances, slack and
-  power by OpenSTA from the netlist, SDC and SPEF); a pair that disagrees fails (BLK-0031).
+- `make compare` builds two designs of our own from RTL, each with its SDC and ORFS configuration
+  (`tests/cases/compare/DESIGN.{v,sdc,mk}`, one floorplan for its four builds): `cmp_alu` (a 16-bit
+  magnitude comparator, a priority encoder and a small ALU between two register stages; 3 ns clock,
+  560 to 800 cells) and `mul16` (a datapath: a 16x16 unsigned multiplier between two register stages;
+  6 ns clock, 1,870 to 2,220 cells in a 240 um core). Each is built to the end of the flow four times:
+  with the kit's cells only and with ours added, each with the flow's speed script (its default
+  synthesis) and with its area script (`ABC_AREA=1`); `COMPARE_JOBS` flows at once (2), one thread
+  each. `reports/compare.md` gives for every build the synthesized area (Yosys), the standard-cell area
+  after the flow, worst setup slack, total power, our cells used with their counts and the flow's time,
+  and for each design and script two limits, met or NOT MET with their numbers: the area after the
+  flow no larger with our cells than with the kit's alone, the worst setup slack no worse. Each figure
+  is recomputed apart from the flow (the synthesized area from the Liberty areas of the synthesized
+  netlist's instances, the area after the flow from the LEF footprints of the final DEF's components,
+  antenna diodes counted, slack and power by OpenSTA from the final netlist, SDC and SPEF): a pair that
+  disagrees fails (BLK-0031), as does a figure that cannot be read (BLK-0032), a build that is not what
+  its name says (the other ABC script in Yosys's log, our cells in a kit build, our Liberty not read by
+  an fsg build: BLK-0033) and a design not built four ways at one period (BLK-0034). `make
+  compare-report` writes the report again from the builds there are. Its run at 445e43f (`make compare
+  COMPARE_JOBS=3` on the 8-core machine, three one-thread flows at once, 30 min 50 s): the speed script
+  meets both limits on cmp_alu (area -0.6 %, slack +93 ps) and the slack on mul16 (+4 ps), where the
+  area is +6.6 %; the area script meets the slack on both (+307 ps, +192 ps) and the area on neither
+  (+4.9 %, +2.2 %).
 - Time on two cores (a clean clone of fcdb078, empty HOME, `taskset -c 0,1 bash .ci/run`, beside a
   six-core clean-clone run of the same commit for its first 19 min and two one-core profile runs of
   3 min later): all of `make test` 44 min 36 s with the klayout-pex and VACASK installs, 994 passed,
   0 failed; per stage, summed over the two jobs: Liberty 1,796 s (2,215 at a76677e), the block 602 s
   (its flow 395 s, its DRC 99 s), the damage cases 472 s (the abutment array's one-pair case 171 s),
-  LVS 383 s, DRC 226 s (the abutment array 194 s), the specs 135 s (the determinism check 135 s). The six-core run beside it: 994 passed, 0 failed, in 18 min 55 s. `make compare`'s two builds took 954 s (the kit's cells)
-  and 862 s (with ours), one thread each, on the 8-core machine (its run at 0e568c6).
+  LVS 383 s, DRC 226 s (the abutment array 194 s), the specs 135 s (the determinism check 135 s). The six-core run beside it: 994 passed, 0 failed, in 18 min 55 s. `make compare`'s eight builds, one thread each, on the
+  8-core machine, three at once (its run at 445e43f): cmp_alu 526 s (the kit's cells, speed script),
+  551 s (with ours, speed), 325 s (kit, area), 360 s (ours, area); mul16 856, 1,291, 538 and 565 s.
 - `BLOCK_EXCLUDE="CELL ..."` leaves cells out of the block (diagnosis only: `block-cells` then fails).
 
 ## Drives against the kit
@@ -416,7 +433,7 @@ write every limit with its verdict; the ones not met are rows of `NOT_YET_MET.md
   VACASK bench set-up (the canonical deck of a cell, the corner, runs and raw files), `scripts/lib/rules.py` – rule
   values by rule ID and the Via1 pads for the Python checks; `scripts/block/` – the routed block and the
   comparison (their makefiles, ORFS settings, netlist writer, SDC, spec and STA checks, report);
-  `tests/cases/block/`, `tests/cases/compare/` – their ORFS configurations, spec and design; `scripts/char/` –
+  `tests/cases/block/`, `tests/cases/compare/` – their ORFS configurations, spec and designs (RTL and SDC); `scripts/char/` –
   characterization, the Liberty checks, the benchmark (`bench.py`) and the profile (`profile.py`); `scripts/sta/read_liberty.tcl`.
 
 ## Checks in `make test`
