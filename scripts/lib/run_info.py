@@ -8,8 +8,8 @@ ROOT = Path(__file__).resolve().parents[2]
 
 
 def run_line(command: str) -> str:
-    def git(*args):
-        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    def git(*args):  # trailing whitespace only: a status line starts with its column of spaces
+        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True).stdout.rstrip()
     commit = git("rev-parse", "--short=7", "HEAD") or "no commit (not a git checkout)"
     # Documents, reports and committed data written by a run are not the sources it ran on.
     changed = [l for l in git("status", "--porcelain", "--untracked-files=no").splitlines()
