@@ -3,8 +3,9 @@ the block's own Metal1: the kit's DRC of the clip takes a third of the whole blo
 The clip keeps, whole (nothing cut, as a cut shape would break width and enclosure rules), every
 instance and top-level shape that overlaps a window 5 um around the first of our cells (fsg_*, by name
 and place), and every top-level shape touching a kept via; the top cell keeps the block's name.
-The bar (M1.a wide, 0.6 um long: above M1.d's area; clear of all other Metal1 by M1.b) faces the
-first edge of the clip's Metal1 (its shapes by lower left corner) that leaves room for it:
+The bar (M1.a wide, 0.6 um long: above M1.d's area; clear of all other Metal1 by M1.b, Euclidean, as the
+deck measures) faces the first edge of the clip's Metal1 (its shapes by lower left corner) that leaves
+room for it:
   m1-inside   the bar exactly M1.b from that Metal1 (must pass)
   m1-spacing  the bar one grid step closer than M1.b (one M1.b violation)
 usage: python3 damage_block_gds.py IN.gds OUT.gds TECH_DIR MODE
@@ -62,9 +63,13 @@ def bar_beside(edge):
         box = (db.Box(x + near, mid - length // 2, x + far, mid + length // 2) if vertical
                else db.Box(mid - length // 2, y + near, mid + length // 2, y + far))
         step = db.Vector(-side * grid, 0) if vertical else db.Vector(0, -side * grid)
-        if all(inner.contains(b.p1) and inner.contains(b.p2) and (metal & db.Region(b)).is_empty()
-               and metal.interacting(db.Region(b.enlarged(space, space))).count() == 1
-               for b in (box, box.moved(step))):
+        moved = box.moved(step)
+        # Spacing measured as the deck measures it (Euclidean, against every Metal1 of the clip, the
+        # faced polygon's other edges included): none under M1.b at M1.b, the faced edge alone a step closer.
+        if (all(inner.contains(b.p1) and inner.contains(b.p2) and (metal & db.Region(b)).is_empty()
+                for b in (box, moved))
+                and db.Region(box).separation_check(metal, space).count() == 0
+                and db.Region(moved).separation_check(metal, space).count() == 1):
             return box, step
     return None
 
