@@ -217,10 +217,10 @@ What it does now, per cell of `cells/`:
    took 1,117 CPU s over the same arcs in a run of its own (8 jobs, not side by side), 2.27 times
    VACASK's 492 at a74ab5e, with its transitions within 0.78 % and energies within 1.27 %. Each cell's network is
    compiled once per extraction, outside the arcs' seconds. `make liberty` at the three corners took
-   10,795 CPU s on VACASK at 60ef2da (8 jobs on 8 cores, 24 min 40 s) (`reports/characterization-time.md`; 12,422 at 28fe25e
-   before the compiled network and the VACASK mode's plan), against 25,655 on ngspice for the same cells
-   in an earlier
-   run. `make char-profile` writes
+   6,543 CPU s on VACASK from ea8d7de's sources (6 jobs beside three one-thread flows on 8 cores, 20 min 7 s;
+   `reports/characterization-time.md`), with drive X built from drive 1's devices, whose netlists are
+   smaller; 10,795 at 60ef2da (8 jobs on 8 cores, 24 min 40 s) and 12,422 at 28fe25e before the compiled
+   network and the VACASK mode's plan, against 25,655 on ngspice for the cells of an earlier run. `make char-profile` writes
    `reports/characterization-profile.md` (where one arc's time goes, in each simulator's own account, on
    a small and a large cell): in its run at dc8a474 on one core (beside a two-core `make test`), ngspice's
    edge mode took 3.46 and 3.30 times VACASK's CPU seconds on fsg_nand2_4's and fsg_o222ai_2's arcs
@@ -323,36 +323,54 @@ cells' pin-access check fails a pin on which no Via1 clears the cell's Metal2 an
   disagrees fails (BLK-0031), as does a figure that cannot be read (BLK-0032), a build that is not what
   its name says (the other ABC script in Yosys's log, our cells in a kit build, our Liberty not read by
   an fsg build: BLK-0033) and a design not built four ways at one period (BLK-0034). `make
-  compare-report` writes the report again from the builds there are. Its run at 445e43f (`make compare
-  COMPARE_JOBS=3` on the 8-core machine, three one-thread flows at once, 30 min 50 s): the speed script
-  meets both limits on cmp_alu (area -0.6 %, slack +93 ps) and the slack on mul16 (+4 ps), where the
-  area is +6.6 %; the area script meets the slack on both (+307 ps, +192 ps) and the area on neither
-  (+4.9 %, +2.2 %).
+  compare-report` writes the report again from the builds there are. Its run with the Liberty files of
+  14bc1a0 (`make compare COMPARE_JOBS=4`, four one-thread flows at once on 6 of the 8-core machine's
+  cores, report written at 61cc29e): the speed script meets both limits on cmp_alu (area -0.6 %, slack
+  +130 ps) and the slack on mul16 (+123 ps), where the area is +5.0 %; the area script meets both on
+  mul16 (-2.3 %, +248 ps) and the slack on cmp_alu (+314 ps), where the area is +4.9 %.
 - Time on two cores (a clean clone of fcdb078, empty HOME, `taskset -c 0,1 bash .ci/run`, beside a
   six-core clean-clone run of the same commit for its first 19 min and two one-core profile runs of
   3 min later): all of `make test` 44 min 36 s with the klayout-pex and VACASK installs, 994 passed,
   0 failed; per stage, summed over the two jobs: Liberty 1,796 s (2,215 at a76677e), the block 602 s
   (its flow 395 s, its DRC 99 s), the damage cases 472 s (the abutment array's one-pair case 171 s),
   LVS 383 s, DRC 226 s (the abutment array 194 s), the specs 135 s (the determinism check 135 s). The six-core run beside it: 994 passed, 0 failed, in 18 min 55 s. `make compare`'s eight builds, one thread each, on the
-  8-core machine, three at once (its run at 445e43f): cmp_alu 526 s (the kit's cells, speed script),
-  551 s (with ours, speed), 325 s (kit, area), 360 s (ours, area); mul16 856, 1,291, 538 and 565 s.
+  8-core machine, four at once beside a two-core CI run (the run above): cmp_alu 620 s (the kit's cells,
+  speed script), 614 s (with ours, speed), 387 s (kit, area), 432 s (ours, area); mul16 1,003, 1,101, 604
+  and 608 s (three at once at 445e43f: cmp_alu 526, 551, 325, 360 s; mul16 856, 1,291, 538, 565 s).
 - `BLOCK_EXCLUDE="CELL ..."` leaves cells out of the block (diagnosis only: `block-cells` then fails).
 
 ## Drives against the kit
 Measured on the cells the resize loop chose (`make resize`: every cell at commit 32937eb, 33.5 min wall on
-8 cores, four cells at a time with two arcs each; again for the 11 cells whose layout the router's edge
-keep-out and the wider placements' pin leans changed, at their commits), with the Liberty files made
-after them:
-- The library takes 537 sites over its 42 cells, against 1,236 before the drive was the kit's.
+8 cores, four cells at a time with two arcs each; the 33 cells above drive 1 again, at 93b5ba2 and, for
+the 23 that ran after a fix of the VACASK deck's numbers, at 6c80617, three at a time with two arcs each,
+beside three one-thread flows, about 30 min wall: every one kept its step 0, drive 1's devices times the
+drive), with the Liberty files made after them:
+- The library takes 493 sites over its 42 cells (537 when drive X was sized on its own budget; 1,236
+  before the drive was the kit's); its 28 cells of drives 2 and 4 take 388 sites against 432.
 - The re-made kit functions at drive 1 (`reports/kit-comparison.md`, part 2: ours and the kit's cells
-  on the same benches, klayout-pex extractions): nand2, nor2, nand3, nor3, nand4, nor4, a21oi, a22oi,
-  a221oi and o21ai at the kit cell's width; the worst-case delay at the kit's middle slew (0.3294 ns)
-  and loads of 0.0234, 0.0648 and 0.18 pF at 0.847 to 1.004 times the kit cell's (inv_1: 1.033); the
-  largest input capacitance 0.865 to 1.005 times the kit cell's largest. The limits not met (inv_1's
-  width, five cells' input capacitance) are rows of `NOT_YET_MET.md`.
+  on the same benches, klayout-pex extractions, `make kit-compare` at 14bc1a0): nand2, nor2, nand3,
+  nor3, nand4, nor4, a21oi, a22oi, a221oi and o21ai at the kit cell's width; the worst-case delay at the
+  kit's middle slew (0.3294 ns) and loads of 0.0234, 0.0648 and 0.18 pF at 0.847 to 1.004 times the kit
+  cell's (inv_1: 1.033); the largest input capacitance 0.865 to 1.005 times the kit cell's largest.
+- The kit's drive-2 functions re-made as every drive above 1 is built (the same report): nand2_2,
+  nor2_2 and a21oi_2 at the kit cell's width, nor3_2 at 8 sites against 9 and nor4_2 at 11 against
+  12, with the kit cell's own device sizes; the worst-case delay at the middle slew and loads of 0.0468,
+  0.1296 and 0.36 pF at 0.977 to 1.015 times the kit cell's; the largest input capacitance 0.939 to 1.074
+  times the kit cell's largest. The limits not met (inv_1's width; the largest input capacitance above
+  the kit cell's on inv_1, nand3_1, nand4_1 and four of the drive-2 cells, more than 10 % under it on
+  a22oi_1 and o21ai_1) are rows of `NOT_YET_MET.md`.
 - Every drive-1 library cell is narrower than what Yosys and ABC build from the kit's cells for its
-  function: 6 to 11 sites against 10 to 19 (`reports/area.md`). Of the drive-2 and drive-4 cells, 9 of
-  29 are within 1.7 and 3.2 times their family's drive 1; the others are a row of `NOT_YET_MET.md`.
+  function: 6 to 11 sites against 10 to 19 (`reports/area.md`, `make area-report` at ea8d7de). Of the
+  drive-2 and drive-4 cells, 16 of 28 are within 1.7 and 3.2 times their family's drive 1 (9 of 29
+  before); every one's largest input capacitance is within 0.950 to 1.052 times X times its drive 1's.
+  The 12 over are a row of `NOT_YET_MET.md`, with why.
+- The blocks they make (`reports/compare.md`, `make compare COMPARE_JOBS=4` with the Liberty files
+  above, report written at 61cc29e, four one-thread flows at once on 6 of 8 cores): with our cells added
+  the worst setup slack is better in all four builds (cmp_alu +130 and +314 ps with the speed and area
+  scripts, mul16 +123 and +248 ps) and the standard-cell area after the flow smaller in two (cmp_alu's
+  speed build -0.6 %, mul16's area build -2.3 %, +2.2 % with drive X sized on its own budget) and larger
+  in two (cmp_alu's area build +4.9 %, where ABC's area script ends in `upsize -c`, which took our
+  nand2_4 18 times; mul16's speed build +5.0 %, +6.6 % before): rows of `NOT_YET_MET.md`.
 
 ## Cell specs (`cells/*.cells`)
 One cell family per line, `#` starts a comment:
