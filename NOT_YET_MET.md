@@ -7,7 +7,7 @@ without a row here; `make release` refuses to tag while a row is left. A row goe
 | figure | now | wanted | issue |
 |---|---|---|---|
 | datasheets | none | one page per cell and an index (`make datasheets`) | 7 |
-| characterization accuracy, VACASK against the fine reference (`make char-bench`) | 1 of 12,348 delays past 1 %: fsg_nor3_4's arc A 000 at tt, point 6_0 (slowest input, least load), cell_rise, reference -0.44 ps, VACASK -1.03 ps, ngspice's edge mode -0.65 ps (1 % of it is 0.004 ps): the output crosses its middle before the slow input does. Every transition within 0.79 %, every energy within 0.84 % of the point's larger energy (at 443abdd and at a74ab5e, 8 cores) | delays and transitions within 1 %, energies within 3 % | 23 |
+| characterization accuracy, VACASK against the fine reference (`make char-bench`) | 2 of 12,348 delays past 1 % (`make char-bench` at 9424f76, 6 jobs on 6 of 8 cores), both at ff, point 6_0 (slowest input, least load), cell_rise, where the output crosses its middle within 2 ps of the slow input (1 % of it is 0.02 ps): fsg_nand4_4's arc A 0111, reference -1.698 ps, VACASK -1.756 ps (+3.4 %), ngspice's edge mode -1.720 ps; fsg_nand3_4's, reference 1.713 ps, VACASK 1.673 ps (-2.4 %). Every transition within 0.72 %, every energy within 0.83 % of the point's larger energy (at 443abdd, with the cells before, one delay of this kind past 1 %, fsg_nor3_4's) | delays and transitions within 1 %, energies within 3 % | 23 |
 | the three Liberty files regenerated in full by `make test` and equal to the committed ones | every arc of every cell measured again at each corner at two points of its table (the fastest slew with the least load, the slowest with the largest), with the cells' pin capacitances and leakage, each value equal to the committed one in every printed digit (126 checks); `make liberty` on VACASK took 6,543 CPU s from ea8d7de's sources (6 jobs beside three one-thread flows on 8 cores, 20 min 7 s), about 55 min on 2 cores (`reports/characterization-time.md`; 10,795 at 60ef2da before drive X was drive 1's devices times X), on top of the rest of `make test` (44 min 36 s on 2 cores at fcdb078) | regenerated and compared by every `make test`, CI within 60 min on 2 cores | 23 |
 | drive-2 and drive-4 widths over the family's drive 1 (`reports/area.md`, drive limits) | 12 of 28 over (`make area-report` at ea8d7de): at the contacted pitch (0.51 um a column and 0.62 um for both edges) a row of 10 fingers takes 12 sites and one of 12 takes 15, so a311oi_2, a32oi_2 and o311ai_2 (13, 15 and 13 sites against 7; 11.9 allowed) and a33oi_2 (17 against 8; 13.6 allowed) cannot be within 1.7 times at that pitch; a211oi_2, nand4_2, o211ai_2 and o22ai_2 (11 against 6, where 8 columns take 10 sites), a222oi_2, o222ai_2 and o33ai_2 (17 against 9, where 12 columns take 15) and nand4_4 (20 against 6, where 16 columns take 19) for want of a placement of that width that routes within the layout stage's tries (on a copy, a211oi_2 routed at 10 with 160 pin-slot combinations a placement instead of 96, o22ai_2 at 10 with the best 16 placements of each placer instead of 8, nand4_4 at 19 with 1,000 combinations; all three raised took the library's layout from 210 to 738 CPU s) | at most 1.7 and 3.2 times | 35 |
 | width of the re-made inv_1 (`reports/kit-comparison.md`) | 4 sites against the kit's 3: the kit's devices (0.74 / 1.12 um, 3 sites) cost 2.07 fJ of internal energy against the switch model's folded 0.63 / 1.22 um at 1.98 fJ, and the resize loop keeps energy no worse than the start's | no wider than the kit's | 35 |

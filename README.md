@@ -206,13 +206,17 @@ What it does now, per cell of `cells/`:
    that the modes share the machine alike: CPU seconds on it grow with its load and with what runs
    beside (one arc took up to 1.46 times its seconds alone with eight copies on eight cores; the edge
    mode's arcs took 1,150 CPU s in a run of their own and 1,309 and 1,447 in two runs mixed with the
-   other modes'). Its run at 443abdd (`make
-   char-bench`, 8 cores): VACASK 571 CPU s against ngspice's 1,517, a ratio of 2.65 (at a74ab5e, before
-   every node of the network was a terminal of its module: 492 against 1,309, 2.66, the machine
-   slower by about a fifth in the later run, the reference's 3,670 CPU s there against 4,475); every
-   transition within 0.79 % and every energy within 0.84 %, and one of 12,348 delays past 1 %: fsg_nor3_4's arc A
-   000 at tt, slowest input and least load, where the output crosses its middle before the input does
-   (reference -0.44 ps, VACASK -1.03 ps, ngspice's edge mode -0.65 ps; a row of `NOT_YET_MET.md`). Of
+   other modes'). Its run at 9424f76 (`make
+   char-bench`, 6 jobs on 6 of 8 cores beside a two-core CI run), with drive X built from drive 1's
+   devices: VACASK 328 CPU s against ngspice's 929, a ratio of 2.83; every transition within 0.72 % and
+   every energy within 0.83 %, and two of 12,348 delays past 1 %, both at ff at the slowest input and
+   least load, where the output crosses its middle within 2 ps of the input (1 % of that is 0.02 ps):
+   fsg_nand4_4's arc A 0111 (reference -1.698 ps, VACASK -1.756 ps, +3.4 %; ngspice's edge mode -1.720
+   ps) and fsg_nand3_4's (reference 1.713 ps, VACASK 1.673 ps, -2.4 %), a row of `NOT_YET_MET.md`. Its
+   run at 443abdd (8 cores, the cells before): 571 against 1,517, a ratio of 2.65 (at a74ab5e, before
+   every node of the network was a terminal of its module: 492 against 1,309, 2.66); every transition
+   within 0.79 % and every energy within 0.84 %, and one delay past 1 %, fsg_nor3_4's at the slowest
+   input and least load (reference -0.44 ps, VACASK -1.03 ps). Of
    that ratio, the VACASK mode's plan is a share, not the simulator: ngspice's edge mode given that plan
    took 1,117 CPU s over the same arcs in a run of its own (8 jobs, not side by side), 2.27 times
    VACASK's 492 at a74ab5e, with its transitions within 0.78 % and energies within 1.27 %. Each cell's network is
