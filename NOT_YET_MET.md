@@ -15,5 +15,5 @@ without a row here; `make release` refuses to tag while a row is left. A row goe
 | standard-cell area after the flow with our cells against the kit's alone (`make compare`: cmp_alu and mul16, each with the flow's speed and area scripts) | 2 of 4 larger (`make compare COMPARE_JOBS=4`, report at 61cc29e): cmp_alu with the area script +4.9 % (8,282.7 against 7,896.3 um2; ABC's area script ends in `upsize -c`, which took our nand2_4 18 times), mul16 with the speed script +5.0 % (25,759.0 against 24,530.7 um2); cmp_alu's speed build -0.6 % and mul16's area build -2.3 % met; the worst setup slack no worse in all four (+123 to +314 ps) | no larger on both designs with both scripts | 35 |
 | synthesized area with our cells against the kit's alone (`make compare`, Yosys before the flow) | 3 of 4 larger (the same run): cmp_alu +1.5 % with the speed script and +6.3 % with the area script, mul16 +6.1 % with the speed script; mul16 with the area script -3.2 % | no larger | 35 |
 | total power of `make compare`'s designs with our cells against the kit's alone (`reports/compare.md`) | higher in all 4 builds (the same run): cmp_alu +0.1 % and +2.8 % with the speed and area scripts, mul16 +0.7 % and +11.1 % | no higher | 35 |
-| Magic against klayout-pex per cell (`reports/extraction.md`, `make extraction-report`) | worst 21.7 % (fsg_o311ai_1), 34 of 54 cells beyond 5 %; `make test` holds it to no bound | a bound in `make test` that every cell keeps | 17 |
+| Magic against klayout-pex per cell (`reports/extraction.md`, `make extraction-report`) | worst 21.7 % (fsg_o311ai_1), 37 of 59 cells beyond 5 % (`make extraction-report` at 4425b0f); `make test` holds it to no bound | a bound in `make test` that every cell keeps | 17 |
 | calibration per cell and entry type (`reports/calibration.md`): only the median over all five cells is bounded | single values up to +232.3 % (sg13g2_nor4_1 A fall_power), +62.2 % (sg13g2_o21ai_1 B1 cell_fall); per-cell medians of internal power 44.3 % (nand2_1 rise) and 85.8 % (nor4_1 fall) against a 22 % bound on the median (`make calibrate` at 60ef2da) | every cell's and every value's difference bounded | 26 |
