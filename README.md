@@ -332,12 +332,14 @@ cells' pin-access check fails a pin on which no Via1 clears the cell's Metal2 an
   cores, report written at 61cc29e): the speed script meets both limits on cmp_alu (area -0.6 %, slack
   +130 ps) and the slack on mul16 (+123 ps), where the area is +5.0 %; the area script meets both on
   mul16 (-2.3 %, +248 ps) and the slack on cmp_alu (+314 ps), where the area is +4.9 %.
-- Time on two cores (a clean clone of fcdb078, empty HOME, `taskset -c 0,1 bash .ci/run`, beside a
-  six-core clean-clone run of the same commit for its first 19 min and two one-core profile runs of
-  3 min later): all of `make test` 44 min 36 s with the klayout-pex and VACASK installs, 994 passed,
-  0 failed; per stage, summed over the two jobs: Liberty 1,796 s (2,215 at a76677e), the block 602 s
-  (its flow 395 s, its DRC 99 s), the damage cases 472 s (the abutment array's one-pair case 171 s),
-  LVS 383 s, DRC 226 s (the abutment array 194 s), the specs 135 s (the determinism check 135 s). The six-core run beside it: 994 passed, 0 failed, in 18 min 55 s. `make compare`'s eight builds, one thread each, on the
+- Time on two cores (a clean clone of 9424f76, empty HOME, `taskset -c 0,1 bash .ci/run`, beside
+  `make char-bench` and `make extraction-report` on the other six cores): all of `make test` 27 min
+  45 s with the klayout-pex and VACASK installs, 1,039 passed, 0 failed; per stage, summed over the two
+  jobs: Liberty 1,050 s (drive X's netlists now drive 1's devices times X), the block 332 s (its flow
+  205 s, its DRC 67 s), the damage cases 267 s (the abutment array's one-pair case 102 s), LVS 224 s,
+  DRC 125 s (the abutment array 104 s), the specs 108 s (the determinism check 107 s). At fcdb078,
+  beside a six-core clean-clone run of the same commit: 44 min 36 s, 994 passed, 0 failed (Liberty
+  1,796 s, the block 602 s). `make compare`'s eight builds, one thread each, on the
   8-core machine, four at once beside a two-core CI run (the run above): cmp_alu 620 s (the kit's cells,
   speed script), 614 s (with ours, speed), 387 s (kit, area), 432 s (ours, area); mul16 1,003, 1,101, 604
   and 608 s (three at once at 445e43f: cmp_alu 526, 551, 325, 360 s; mul16 856, 1,291, 538, 565 s).
