@@ -1,7 +1,6 @@
 // fitsize-gates: thin command line over the stages (logic -> sizing -> views).
 #include <algorithm>
 #include <boost/program_options.hpp>
-#include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <iostream>
@@ -223,13 +222,7 @@ int resize(const po::variables_map& vm) {
         }
       }
   if (!start) throw Error("CLI-0002", "no spec defines cell " + cell);
-  auto candidates = opt::candidates(start->start, start->budgetUm, tech.maxFingerUm);
-  if (limits.drive > 1) {
-    candidates.insert(candidates.begin(), startFactors);
-    for (size_t i = 1; i < candidates.size(); ++i)
-      if (std::abs(candidates[i].n / startFactors.n - 1) < 1e-9 && std::abs(candidates[i].p / startFactors.p - 1) < 1e-9)
-        candidates.erase(candidates.begin() + static_cast<long>(i--));
-  }
+  const auto candidates = opt::candidates(start->start, start->budgetUm, tech.maxFingerUm, startFactors);
   const auto steps = opt::search(candidates, [&](const sizing::Resize& s) {
     char args[64];
     std::snprintf(args, sizeof args, " %.12g %.12g", s.n, s.p);  // as gather.py writes the choice

@@ -9,13 +9,16 @@
 
 namespace fsg::opt {
 
-std::vector<sizing::Resize> candidates(const sizing::Unsnapped& start, double budgetUm, const double (&maxFingerUm)[2]) {
-  std::vector<sizing::Resize> out{{1.0, 1.0}};
+std::vector<sizing::Resize> candidates(const sizing::Unsnapped& start, double budgetUm, const double (&maxFingerUm)[2],
+                                       const sizing::Resize& first) {
+  std::vector<sizing::Resize> out;
   auto add = [&](sizing::Resize r) {
     for (const sizing::Resize& o : out)
       if (std::abs(o.n / r.n - 1) < 1e-9 && std::abs(o.p / r.p - 1) < 1e-9) return;
     out.push_back(r);
   };
+  add(first);
+  add({1.0, 1.0});
   for (int led : {0, 1}) {
     const int other = 1 - led;
     if (start.widest[led] <= 0) continue;

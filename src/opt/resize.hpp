@@ -45,11 +45,13 @@ using Evaluator = std::function<Measure(const sizing::Resize&)>;
 
 inline double objective(const Measure& m) { return m.delayNs * m.areaUm2; }
 
-// The candidates, the start (1, 1) first: for each network and each k from half its widest device's
-// fingers at the start (rounded up) to one more than them, the factor that makes that device exactly k
-// fingers of the row's diffusion, with the other network scaled so that the largest input load is the
-// budget again. `maxFingerUm` is [NMOS, PMOS]. Each distinct pair once.
-std::vector<sizing::Resize> candidates(const sizing::Unsnapped& start, double budgetUm, const double (&maxFingerUm)[2]);
+// The candidates, `first` first (the loop's step 0: the switch model's sizes at drive 1, drive 1's
+// choice above it), then the switch model's (1, 1): for each network and each k from half its widest
+// device's fingers at the start (rounded up) to one more than them, the factor that makes that device
+// exactly k fingers of the row's diffusion, with the other network scaled so that the largest input load
+// is the budget again. `maxFingerUm` is [NMOS, PMOS]. Each distinct pair once.
+std::vector<sizing::Resize> candidates(const sizing::Unsnapped& start, double budgetUm, const double (&maxFingerUm)[2],
+                                       const sizing::Resize& first = {});
 
 // Every candidate measured, in order, and the choice marked; OPT-0005 when none can be chosen, OPT-0007
 // when the start cannot be laid out (its energy is every candidate's bound). Above drive 1 a candidate

@@ -25,6 +25,15 @@ double parseSpiceLength(const std::string& value) {
 }
 
 
+// A device of `totalUm` in equal fingers no wider than the row's diffusion, each snapped down to the
+// grid (so that no input's load grows past its budget) and kept at or above the minimum.
+void fold(SwitchNet& device, double totalUm, const Rules& rules) {
+  device.fingers = std::max(1, static_cast<int>(std::ceil(totalUm / rules.maxFingerUm - 1e-6)));
+  const double finger = rules.gridUm > 0 ? std::floor(totalUm / device.fingers / rules.gridUm + 1e-6) * rules.gridUm
+                                         : totalUm / device.fingers;
+  device.width_um = std::max(finger, rules.minWidthUm) * device.fingers;
+}
+
 }  // namespace
 
 ReferenceInverter readReferenceInverter(const std::string& cdlPath, const std::string& cell) {
@@ -52,10 +61,7 @@ void sizeNetwork(SwitchNet& net, double targetOhm, double ronOhmUm, const Rules&
   switch (net.kind) {
     case SwitchNet::Kind::Device: {
       const double ideal = ronOhmUm / targetOhm;
-      net.fingers = std::max(1, static_cast<int>(std::ceil(ideal / rules.maxFingerUm - 1e-6)));
-      const double finger =
-          rules.gridUm > 0 ? std::floor(ideal / net.fingers / rules.gridUm + 1e-6) * rules.gridUm : ideal / net.fingers;
-      net.width_um = std::max(finger, rules.minWidthUm) * net.fingers;
+      fold(net, ideal, rules);
       return;
     }
     case SwitchNet::Kind::Parallel:  // worst case: only one branch conducts
@@ -75,11 +81,7 @@ void scaleNetwork(SwitchNet& net, int drive, const Rules& rules) {
     for (SwitchNet& k : net.kids) scaleNetwork(k, drive, rules);
     return;
   }
-  const double total = drive * net.width_um;
-  net.fingers = std::max(1, static_cast<int>(std::ceil(total / rules.maxFingerUm - 1e-6)));
-  const double finger =
-      rules.gridUm > 0 ? std::floor(total / net.fingers / rules.gridUm + 1e-6) * rules.gridUm : total / net.fingers;
-  net.width_um = std::max(finger, rules.minWidthUm) * net.fingers;
+  fold(net, drive * net.width_um, rules);
 }
 
 double worstCaseResistance(const logic::Netlist& n, Channel channel, double ronOhmUm) {

@@ -165,3 +165,20 @@ TEST_CASE("Resize above drive 1: the start is left only for a cell no wider and 
   w.byN[2] = {0.5, 0, 0.009, 12, 6, 0.003};
   CHECK(opt::choice(opt::search({{1, 1}, {2, 1}}, w, limits())).n == 2.0);
 }
+
+TEST_CASE("Resize candidates: a given step 0 comes first, then the switch model's, each pair once") {
+  const sizing::Resize first{0.8, 1.1};
+  const auto c = opt::candidates(nand2Start(), 1.86, kFinger, first);
+  REQUIRE(c.size() >= 3);
+  CHECK(c[0].n == first.n);
+  CHECK(c[0].p == first.p);
+  CHECK(c[1].n == 1.0);
+  CHECK(c[1].p == 1.0);
+  for (size_t i = 0; i < c.size(); ++i)
+    for (size_t j = i + 1; j < c.size(); ++j) CHECK_FALSE((c[i].n == c[j].n && c[i].p == c[j].p));
+  // A step 0 equal to one of the loop's own candidates is not measured twice.
+  const auto plain = opt::candidates(nand2Start(), 1.86, kFinger);
+  const auto again = opt::candidates(nand2Start(), 1.86, kFinger, plain[2]);
+  CHECK(again.size() == plain.size());
+  CHECK(again[0].n == plain[2].n);
+}
