@@ -67,6 +67,10 @@ def family(name):
     return name[len("fsg_"):].rsplit("_", 1)[0]
 
 
+def drive_of(name):
+    return int(name.rsplit("_", 1)[1])
+
+
 def largest_cap(cell_dir: Path, work: Path):
     pins = measure_caps(cell_dir, cell_dir / f"{cell_dir.name}.kpex.spice", "tt", work / cell_dir.name)
     return max(pin_capacitance(c) for c in pins.values())
@@ -75,13 +79,13 @@ def largest_cap(cell_dir: Path, work: Path):
 def capacitance_verdicts(cell_dirs, work: Path):
     """Each drive-X cell's largest input capacitance against X times its family's drive 1's."""
     dirs = {Path(d).name: Path(d) for d in cell_dirs}
-    pairs = [(n, f"fsg_{family(n)}_1") for n in sorted(dirs) if int(n.rsplit("_", 1)[1]) > 1]
+    pairs = [(n, f"fsg_{family(n)}_1") for n in sorted(dirs) if drive_of(n) > 1]
     wanted = sorted({c for pair in pairs for c in pair if c in dirs})
     with ProcessPoolExecutor(int(os.environ.get("JOBS", os.cpu_count()))) as pool:
         caps = dict(zip(wanted, pool.map(largest_cap, [dirs[c] for c in wanted], [work] * len(wanted))))
     out = []
     for name, one in pairs:
-        drive = int(name.rsplit("_", 1)[1])
+        drive = drive_of(name)
         what = f"{name} largest input capacitance within {CAP_WITHIN:.0%} of {drive} x its drive 1's ({one})"
         if one not in caps:
             out.append((what, "no drive-1 cell of ours", False))
@@ -105,7 +109,7 @@ def main():
         name = Path(d).name
         ours_sites = ours[name]
         n_dev, n_fing = devices(Path(f"{d}/{name}.cdl").read_text())[name]
-        drive = int(name.rsplit("_", 1)[1])
+        drive = drive_of(name)
         same = matches.get(name, [])
         if same:
             kit = next((k for k in same if k.endswith(f"_{drive}")), same[0])
